@@ -1,0 +1,28 @@
+# khotile make targets
+
+MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC ?= magic
+CELLS = kt_pair_n kt_mirror_n kt_mirror_p
+CONFIGS = signoff/khotile.toml
+
+export PDK_ROOT ?= /opt/pdk
+
+.PHONY: all layout test signoff clean
+
+all: layout signoff
+
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/manifest.json build/layout/manifest.d/*.json
+	CELLS="$(CELLS)" $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@grep -E "^layout:" build/layout/magic.log
+	@for cell in $(CELLS); do test -s build/layout/$$cell.gds || { echo "layout: no GDS for $$cell"; exit 1; }; done
+
+test:
+	tclsh tests/all.tcl
+
+signoff: layout
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+clean:
+	rm -rf build

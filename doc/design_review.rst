@@ -1,0 +1,141 @@
+Design review
+=============
+
+The table lists the cases found by the design review of the plan (R1 to R9)
+and by the second review of the plan, filed as project issue 5 (S1 and S2).
+Each row gives the fix now in the design and the testbench or run that covers
+it, and the severity is as the reviewers graded it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 38 8 30 24
+
+   * - case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - **R1.** G3, G2 and G4 couple about half of each pair's Cgs from bp and
+       lp onto vcm (96 fF from bp and 72 fF from lp at code 4). On a bare
+       40 kohm divider Q at code 4 reaches 4.8, and from 79 kohm up the code 7
+       poles move into the right half-plane.
+     - high
+     - About 5 pF of decoupling on vcm and a divider of about 15 uA.
+     - q_code4 of the ac testbench at all nine corners, and the code 7
+       wake-up of the duty-cycle testbench, which cannot settle while the loop
+       oscillates (not built yet, listed in signoff/pending as
+       bpf_biquad:spec:q_mid and bpf_biquad:spec:wake_up).
+   * - **R2.** Power-down holds the bias core at zero, which is the very state
+       in which the start-up device injects. At hot_leakage a weak start-up
+       fed 3 to 64 uA into the power-down clamp, against the 2 uA limit.
+     - high
+     - Power-down also opens the start-up path.
+     - idd_pd_ua of the supply testbench at hot_leakage (not built yet,
+       listed in signoff/pending as bpf_biquad:spec:idd_pd).
+   * - **R3.** The divider is opened at both ends, so one switch tied on
+       leaves the other open and adds no current, and a tail switch tied on
+       still has its mirror gate pulled off. The named fault "power-down gate
+       tied on" could never fail idd_pd and would fail sign-off on every
+       landing.
+     - high
+     - One buffered net (pd_on) drives every power-down switch, and the fault
+       ties the output of that buffer to its enabled level. About 125 uA then
+       flows in power-down.
+     - The [[fault]] entry against spec:idd_pd (not built yet, listed in
+       signoff/pending under bpf_biquad:faults:\*).
+   * - **R4.** The CI budget counted seven corners, but nine are locked
+       (sf_hot and fs_cold added) and every row is judged at each of them. At
+       the plan's own rates CI took 63 to 72 minutes against the 60 minute
+       limit.
+     - high
+     - The plan lists all nine corners, THD runs at codes 0, 4 and 7, each
+       tone window ends 10 us after enable, and the stage budgets total
+       53 minutes on two cores.
+     - The time of each stage, which .ci/run prints on every run. The
+       printing runs now, and the biquad stages are not built yet (listed in
+       signoff/pending as layout:bpf_biquad, the bpf_biquad:spec rows and
+       bpf_biquad:faults:\*).
+   * - **R5.** With pd high from power-up, the parked bp, lp and vcm sit near
+       0 V, which is 1.78 V under vcm at 2.97 V. At slow_rc and code 0 the
+       first wake-up then took about 5.8 us (0.5 us of bias start, 0.9 us of
+       OTA slewing and 4.4 us of ringing down from 0.4 V).
+     - high
+     - Every capacitor of the parked set is split between vdd and vss in the
+       ratio of vcm, so the set rises to 0.6 vdd with the supply. The
+       duty-cycle testbench starts from a supply ramp with pd high.
+     - The first wake-up of the duty-cycle testbench at every corner (not
+       built yet, listed in signoff/pending as bpf_biquad:spec:wake_up).
+   * - **R6.** A testbench that printed 0 when it found no peak passed the
+       maximum-only rows f0_code0 (1.5 MHz) and thd (1 %), for example with
+       the tail switch of the fixed segment wired to code0. A planted fault
+       that doubled the core's mirror ratio cut the current to 0.086 times
+       and passed as well.
+     - medium
+     - The no-result value of every figure lies on the failing side of its
+       row. The planted fault doubles the core-to-tail mirror instead, which
+       raises f0 at code 0 to about 1.77 MHz at fast_rc.
+     - The no-peak measurement test of each testbench and the [[fault]]
+       against spec:f0_code0 (not built yet, listed in signoff/pending as
+       bpf_biquad:spec:f0_code0 and under bpf_biquad:faults:\*).
+   * - **R7.** A pair finger of 0.6 um by 4.5 um lags 1.3 degrees at 3 MHz.
+       With 1 degree more from the mirrors, Q at code 4 came to 3.94 at tt
+       and 4.05 at the cap bcs corners.
+     - high
+     - Pair and mirror lag together are kept to at most 1.5 degrees, pair
+       fingers are of minimum width and about 2.3 um long (0.33 degrees), and
+       the damping is sized on the simulated Q.
+     - q_code4 of the ac testbench at fast_rc, hot_leakage and fs_cold (not
+       built yet, listed in signoff/pending as bpf_biquad:spec:q_mid, with
+       the damping under sizing:\*).
+   * - **R8.** The THD budget left out G2, which is three units driven by lp
+       at the same swing, so its third harmonic reaches bp divided only by
+       8/3. At cold_linearity the overdrive falls to about 0.18 V, one pair's
+       HD3 is about 0.96 %, and the total came to 0.86 to 1.03 %.
+     - medium
+     - THD at cold_linearity is budgeted at 0.5 % in the schematic, and above
+       that the unit pair is linearised rather than given more current.
+       Estimates of how the four terms combine range from 0.25 to 0.75 of one
+       pair's HD3, and a behavioural square-law loop at code 4 gives 0.16 to
+       0.22, so the margin depends on how far the real pairs depart from the
+       square law.
+     - The thd testbench at cold_linearity, codes 0, 4 and 7, first on the
+       schematic (not built yet, listed in signoff/pending as
+       bpf_biquad:spec:thd).
+   * - **R9.** The draft stretch bound of 100 uVrms lay under the physical
+       floor. At code 4 (about 17 uS per OTA unit) the pair devices alone
+       give about 217 uVrms from f0/2 to 2 f0 and the mirrors raise it to
+       about 460 uVrms, so 100 uVrms would take about 4.7 times the gm and C,
+       some 575 uA.
+     - medium
+     - The specification gives this stretch row no number, so its bound is
+       locked at 250 uVrms, near the pair floor. No current or THD is traded
+       for it.
+     - vn_in_uvrms of the noise testbench, printed as a stretch row (not
+       built yet, listed in signoff/pending as stretch:noise_in).
+   * - **S1.** bp is an unbuffered integrating node, and no load on bp or vcm
+       was stated or simulated. A load of 1.5 pF from bp to vss at slow_rc
+       scales f0 by sqrt(3/4.5) = 0.82 and takes the worst code 7 from 3.5 to
+       2.9 MHz, under the 3.0 MHz limit, and 0.5 pF from bp to vcm puts about
+       9 % of bp on vcm, where G3 and G2 feed it back and lift Q at code 4
+       from 3 to above 4.5.
+     - high
+     - The port table in the description of the block states the largest
+       load (bp at most 0.5 pF to vss and 0.1 pF to vcm, vcm at most 1 pF to
+       vss with no DC load). C1 and the vcm decoupling are sized with that
+       load, and every biquad testbench runs both unloaded and at full load.
+     - The ac, thd and dutycycle testbenches at both loads (not built yet,
+       listed in signoff/pending as bpf_biquad:spec:f0_code7 and
+       bpf_biquad:spec:q_mid).
+   * - **S2.** In power-down the divider is open at both ends, so bp, lp and
+       vcm float on about 10.4 pF. Net leakage of 10 pA moves them 0.1 V in
+       0.1 s, and after seconds at 85 C they sit near a rail. An enable at
+       code 0 after ten seconds finds them up to 1.8 V off, and G3 slewing
+       them at about 0.4 V/us adds about 4 us to the usual 3 us of linear
+       settling, against the 5 us limit. The duty-cycle testbench misses this
+       because its off-times are under 1 ms.
+     - high
+     - A weak MOS divider of about 0.2 uA holds vcm in power-down, within the
+       2 uA idd_pd limit. The duty-cycle testbench gains a wake-up from the
+       settled power-down operating point.
+     - That wake-up and idd_pd_ua of the supply testbench at hot_leakage (not
+       built yet, listed in signoff/pending as bpf_biquad:spec:wake_up and
+       bpf_biquad:spec:idd_pd).

@@ -1,0 +1,123 @@
+khotile
+=======
+
+khotile builds analog primitives from leaf cells drawn by hand in Magic. You
+load it in Magic (or in tclsh, since it writes .mag text and calls no Magic
+command) and call one procedure per primitive:
+
+.. code-block:: tcl
+
+   lappend auto_path /path/to/khotile/khotile
+   package require khotile
+   khotile::outdir build/layout
+   khotile::pair kt_pair_n segments {2 1 2 4} sources {s0 s1 s2 s3} ring p
+
+Each call checks its parameters, draws the cell and writes NAME.mag into the
+output folder, and adds an entry for it to manifest.json there. A bad
+parameter stops the call with a message that names the parameter, and no file
+is written. The kit's device generators are never called.
+
+Leaf cells
+----------
+
+A finger leaf holds one gate with half a source/drain region on each side, so
+fingers abut with shared diffusion. Each half has its own contact, because
+Magic cuts no contact from a contact area split across two cells. The pair
+finger is 0.15 um wide, so its diffusion widens to 0.30 um at the contacts and
+stays 0.07 um clear of the gate poly. The gate contact sits at the top of the
+poly. A dummy is the same finger with its gate and both diffusions on one
+metal1 strap.
+
+=======================  ================  =====  =====  ==========
+leaf                     device            W um   L um   pitch um
+=======================  ================  =====  =====  ==========
+hvn_finger_w0p15_l2p30   sg13_hv_nmos      0.15   2.30   3.08
+hvn_dummy_w0p15_l2p30    sg13_hv_nmos      0.15   2.30   3.08
+hvn_finger_w0p50_l1p00   sg13_hv_nmos      0.50   1.00   1.72
+hvn_dummy_w0p50_l1p00    sg13_hv_nmos      0.50   1.00   1.72
+hvp_finger_w0p50_l1p00   sg13_hv_pmos      0.50   1.00   1.72
+hvp_dummy_w0p50_l1p00    sg13_hv_pmos      0.50   1.00   1.72
+ptap                     p+ substrate tap  1 x 1 um tile
+ntap                     n+ n-well tap     1 x 1 um tile
+=======================  ================  =====  =====  ==========
+
+A leaf name carries its W and L. The leaf table in khotile/khotile.tcl gives
+the pitch, bounding box and pad positions that the primitives rely on, and a
+test compares every box with the drawn .mag. To add a size, draw the leaf and
+add its row to that table.
+
+Pair
+----
+
+``khotile::pair NAME ?key value ...?`` draws a differential pair as one row.
+Every unit pair is an ABBA group: half the A fingers, all the B fingers, then
+the other half of A, so A and B have the same centroid in every segment. A
+and B meet on a shared source, and segments meet on a shared A drain. The B
+fingers are mirrored top to bottom, so the A gate, drain and source straps
+lie above the row and the B ones are their mirror image below it. Each
+segment has its own source strap, drawn on both sides.
+
+=========  ============  ==========================================
+parameter  default       meaning
+=========  ============  ==========================================
+type       n             n or p
+w, l       0.15, 2.30    finger size in um, which selects the leaves
+fingers    2             fingers per side in each unit pair (2, 6, 10 ...)
+segments   {2 1 2 4}     unit pairs in each segment
+sources    {s0 s1 s2 s3} source net of each segment
+da, db     da, db        drain nets
+ga, gb     ga, gb        gate nets
+bulk       vss           ring net, which the dummies are tied to
+ring       p             p, n or none
+=========  ============  ==========================================
+
+Mirror
+------
+
+``khotile::mirror NAME ?key value ...?`` draws a ratioed mirror as one row of
+drain slots, each two fingers around one drain. The slots are dealt from the
+middle outwards and mirrored, so every output has its centroid at the middle
+of the row, and an output with an odd slot count gets its odd slot in the
+middle. The gate strap is above the row, and the source strap and one strap
+per output, each across the whole row, are below it.
+
+=========  ============  ==========================================
+parameter  default       meaning
+=========  ============  ==========================================
+type       n             n or p
+w, l       0.50, 1.00    finger size in um
+ratio      {2 1 2 4}     units of each output
+fingers    2             fingers per unit (even)
+gate       g             gate net
+source     s             source net
+drains     {d0 d1 d2 d3} drain net of each output
+bulk       vss           ring net, which the dummies are tied to
+ring       p             p, n or none
+=========  ============  ==========================================
+
+Ring
+----
+
+A ring is a closed loop of ptap or ntap tiles on a 1 um pitch, at least
+1.0 um clear of the content it encloses. The pair and the mirror draw their
+own ring when ``ring`` is p or n and tie both end dummies to it. An n ring
+also draws n-well 0.62 um beyond its outer edge. ``khotile::ring NAME kind p
+enclose CELL`` places a ring around a cell built earlier by khotile.
+
+=========  =======  ==========================================
+parameter  default  meaning
+=========  =======  ==========================================
+kind       p        p or n (iso is not drawn yet)
+net        vss      ring net
+clearance  1.0      content to the inner ring edge in um, at least 0.5
+enclose             the khotile cell to enclose
+=========  =======  ==========================================
+
+Manifest
+--------
+
+build/layout/manifest.json holds one entry per primitive: its kind, bounding
+box, leaves, finger pitch, the finger order of each row (A, B or an output
+letter, with ``*`` for a dummy), the x position and flip of every finger,
+the nets, and the ring's inner and outer box. The layout check reads it to
+know where to look.

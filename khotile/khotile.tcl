@@ -1,0 +1,296 @@
+# khotile core
+
+namespace eval khotile {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable leafdir [file join $root leaves]
+    variable outdir [file join $root build layout]
+
+    # Units: every length is in um, and the .mag grid is 5 nm
+    variable grid 0.005
+    variable scale 200
+
+    # Leaf geometry, as drawn in leaves/
+    #   width     abutment pitch along the row
+    #   box       drawn bounding box {x1 y1 x2 y2}
+    #   pad       metal1 source/drain pad width at each edge
+    #   gate      metal1 gate pad {x1 y1 x2 y2}, gate contact at the top
+    variable leaves {
+        hvn_finger_w0p15_l2p30 {type n w 0.15 l 2.30 role finger width 3.08 box {0 -0.255 3.08 0.53} pad 0.30 gate {1.41 0.25 1.67 0.51}}
+        hvn_dummy_w0p15_l2p30  {type n w 0.15 l 2.30 role dummy  width 3.08 box {0 -0.255 3.08 0.53} pad 0.30 gate {0 0.25 3.08 0.51}}
+        hvn_finger_w0p50_l1p00 {type n w 0.50 l 1.00 role finger width 1.72 box {0 -0.43 1.72 0.63} pad 0.30 gate {0.73 0.35 0.99 0.61}}
+        hvn_dummy_w0p50_l1p00  {type n w 0.50 l 1.00 role dummy  width 1.72 box {0 -0.43 1.72 0.63} pad 0.30 gate {0 0.35 1.72 0.61}}
+        hvp_finger_w0p50_l1p00 {type p w 0.50 l 1.00 role finger width 1.72 box {0 -0.87 1.72 0.87} pad 0.30 gate {0.73 0.35 0.99 0.61}}
+        hvp_dummy_w0p50_l1p00  {type p w 0.50 l 1.00 role dummy  width 1.72 box {0 -0.87 1.72 0.87} pad 0.30 gate {0 0.35 1.72 0.61}}
+        ptap                   {type p role tap width 1.0 box {0 0 1.0 1.0}}
+        ntap                   {type n role tap width 1.0 box {0 0 1.0 1.0}}
+    }
+
+    # Straps
+    #   track      metal2 strap width
+    #   pitch      strap pitch, first strap one pitch past the gate pads
+    #   stub       metal1 gate stub width
+    #   via        via1 area in Magic, 5 nm around the 0.19 um cut
+    #   gap        diffusion gap between a row and its end dummy
+    #   clearance  row content to the inner edge of a ring
+    variable strap {track 0.30 pitch 0.70 stub 0.31 via 0.20 gap 0.30 clearance 1.0 nwell 0.62}
+}
+
+# Output folder
+proc khotile::outdir {{path {}}} {
+    variable outdir
+    if {$path ne {}} {set outdir [file normalize $path]}
+    return $outdir
+}
+
+# Report a bad parameter
+proc khotile::fail {primitive parameter message} {
+    return -code error -errorcode [list KHOTILE $primitive $parameter] "khotile $primitive: $parameter: $message"
+}
+
+# Leaf lookup
+proc khotile::leaf {name} {
+    variable leaves
+    variable leafdir
+    if {![dict exists $leaves $name]} {
+        return -code error -errorcode [list KHOTILE leaf $name] "khotile: no leaf $name is drawn (leaves: [join [dict keys $leaves] {, }])"
+    }
+    set path [file join $leafdir $name.mag]
+    if {![file readable $path]} {
+        return -code error -errorcode [list KHOTILE leaf $name] "khotile: leaf $name is missing, no file $path"
+    }
+    return [dict get $leaves $name]
+}
+
+proc khotile::leafname {type role w l} {
+    set tag [format "w%sp%02d_l%sp%02d" {*}[khotile::split_um $w] {*}[khotile::split_um $l]]
+    return hv${type}_${role}_$tag
+}
+
+proc khotile::split_um {value} {
+    set hundredths [expr {round($value * 100)}]
+    return [list [expr {$hundredths / 100}] [expr {$hundredths % 100}]]
+}
+
+proc khotile::leaf_timestamp {name} {
+    variable leafdir
+    set handle [open [file join $leafdir $name.mag]]
+    set text [read $handle]
+    close $handle
+    if {![regexp -line {^timestamp (\d+)$} $text -> stamp]} {
+        return -code error "khotile: leaf $name has no timestamp line"
+    }
+    return $stamp
+}
+
+# Parameter checks shared by the primitives
+proc khotile::check_keys {primitive params defaults} {
+    foreach key [dict keys $params] {
+        if {![dict exists $defaults $key]} {
+            khotile::fail $primitive $key "unknown parameter (known: [join [dict keys $defaults] {, }])"
+        }
+    }
+}
+
+proc khotile::check_count {primitive parameter value {least 1}} {
+    if {![string is integer -strict $value] || $value < $least} {
+        khotile::fail $primitive $parameter "must be a whole number of at least $least, not '$value'"
+    }
+}
+
+proc khotile::check_name {primitive parameter value} {
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $value]} {
+        khotile::fail $primitive $parameter "'$value' is no valid cell or net name"
+    }
+}
+
+proc khotile::check_type {primitive value} {
+    if {$value ni {n p}} {
+        khotile::fail $primitive type "must be n or p, not '$value'"
+    }
+}
+
+# Cell under construction
+proc khotile::cell_new {name} {
+    return [dict create name $name rects {} uses {} labels {}]
+}
+
+proc khotile::paint {cellvar layer x1 y1 x2 y2} {
+    upvar 1 $cellvar cell
+    if {$x2 < $x1} {lassign [list $x2 $x1] x1 x2}
+    if {$y2 < $y1} {lassign [list $y2 $y1] y1 y2}
+    dict update cell rects rects {
+        dict lappend rects $layer [list $x1 $y1 $x2 $y2]
+    }
+}
+
+# Place a leaf or a built cell, mirrored top to bottom when flip is 1
+proc khotile::place {cellvar child instance x y {flip 0} {box {}} {stamp {}}} {
+    upvar 1 $cellvar cell
+    if {$box eq {}} {set box [dict get [khotile::leaf $child] box]}
+    if {$stamp eq {}} {set stamp [khotile::leaf_timestamp $child]}
+    set transform [expr {$flip ? [list 1 0 $x 0 -1 $y] : [list 1 0 $x 0 1 $y]}]
+    dict lappend cell uses [list $child $instance $transform $box $stamp]
+}
+
+proc khotile::label {cellvar layer text x1 y1 x2 y2} {
+    upvar 1 $cellvar cell
+    dict lappend cell labels [list $layer $text $x1 $y1 $x2 $y2]
+}
+
+# Via1 with both metal pads
+proc khotile::via1 {cellvar x y} {
+    upvar 1 $cellvar cell
+    variable strap
+    set half [expr {[dict get $strap via] / 2.0}]
+    set pad [expr {$half + 0.055}]
+    khotile::paint cell metal1 [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+    khotile::paint cell metal2 [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+    khotile::paint cell via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Horizontal metal2 strap through a list of via points
+proc khotile::strap {cellvar y xs} {
+    upvar 1 $cellvar cell
+    variable strap
+    set half [expr {[dict get $strap track] / 2.0}]
+    set xs [lsort -real $xs]
+    khotile::paint cell metal2 [expr {[lindex $xs 0] - $half}] [expr {$y - $half}] [expr {[lindex $xs end] + $half}] [expr {$y + $half}]
+    foreach x $xs {khotile::via1 cell $x $y}
+    return [list [expr {[lindex $xs 0] - $half}] [expr {$y - $half}] [expr {[lindex $xs end] + $half}] [expr {$y + $half}]]
+}
+
+# Bounding box of everything drawn
+proc khotile::bbox {cell} {
+    set xs {}
+    set ys {}
+    dict for {layer rects} [dict get $cell rects] {
+        foreach rect $rects {
+            lassign $rect x1 y1 x2 y2
+            lappend xs $x1 $x2
+            lappend ys $y1 $y2
+        }
+    }
+    foreach use [dict get $cell uses] {
+        lassign $use child instance transform box
+        lassign $transform a b c d e f
+        lassign $box x1 y1 x2 y2
+        foreach {x y} [list $x1 $y1 $x2 $y2] {
+            lappend xs [expr {$a * $x + $b * $y + $c}]
+            lappend ys [expr {$d * $x + $e * $y + $f}]
+        }
+    }
+    if {![llength $xs]} {return {0 0 0 0}}
+    set xs [lsort -real $xs]
+    set ys [lsort -real $ys]
+    return [list [lindex $xs 0] [lindex $ys 0] [lindex $xs end] [lindex $ys end]]
+}
+
+# Nearest grid point
+proc khotile::on_grid {value} {
+    variable grid
+    return [expr {round($value / $grid) * $grid}]
+}
+
+# Length in grid units; an off-grid length is an error
+proc khotile::units {value} {
+    variable scale
+    set units [expr {$value * $scale}]
+    set rounded [expr {round($units)}]
+    if {abs($units - $rounded) > 1e-6} {
+        return -code error "khotile: $value um is off the 5 nm grid"
+    }
+    return $rounded
+}
+
+# Write the cell as NAME.mag
+proc khotile::write {cell {stamp 1797984000}} {
+    variable outdir
+    file mkdir $outdir
+    set name [dict get $cell name]
+    set lines [list magic "tech ihp-sg13g2" "magscale 1 2" "timestamp $stamp"]
+
+    # Paint sections, contacts last so that they cut through their metals
+    set order {nwell hvndiff hvpdiff poly metal1 metal2 via1}
+    set layers [dict keys [dict get $cell rects]]
+    foreach layer [concat [lmap one $order {expr {$one in $layers ? $one : [continue]}}] \
+                          [lmap one $layers {expr {$one in $order ? [continue] : $one}}]] {
+        lappend lines "<< $layer >>"
+        foreach rect [dict get $cell rects $layer] {
+            lappend lines "rect [join [lmap value $rect {khotile::units $value}]]"
+        }
+    }
+
+    # Instances
+    foreach use [dict get $cell uses] {
+        lassign $use child instance transform box childstamp
+        lassign $transform a b c d e f
+        lappend lines "use $child  $instance" "timestamp $childstamp" \
+            "transform $a $b [khotile::units $c] $d $e [khotile::units $f]" \
+            "box [join [lmap value $box {khotile::units $value}]]"
+    }
+
+    # Port labels in the order given
+    if {[llength [dict get $cell labels]]} {
+        lappend lines "<< labels >>"
+        set index 0
+        foreach label [dict get $cell labels] {
+            lassign $label layer text x1 y1 x2 y2
+            incr index
+            lappend lines "flabel $layer s [khotile::units $x1] [khotile::units $y1] [khotile::units $x2] [khotile::units $y2] 0 FreeSans 80 0 0 0 $text"
+            lappend lines "port $index nsew signal bidirectional"
+        }
+    }
+    lappend lines "<< end >>"
+
+    set path [file join $outdir $name.mag]
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+    return $path
+}
+
+# Manifest of every primitive built, one entry per cell
+proc khotile::manifest_add {name entry} {
+    variable outdir
+    set folder [file join $outdir manifest.d]
+    file mkdir $folder
+    set handle [open [file join $folder $name.json] w]
+    puts $handle $entry
+    close $handle
+
+    set parts {}
+    foreach path [lsort [glob -directory $folder *.json]] {
+        set handle [open $path]
+        lappend parts "[khotile::js [file rootname [file tail $path]]]: [string trim [read $handle]]"
+        close $handle
+    }
+    set handle [open [file join $outdir manifest.json] w]
+    puts $handle "\{\n[join $parts ",\n"]\n\}"
+    close $handle
+}
+
+# JSON writers
+proc khotile::js {text} {
+    return "\"[string map {\\ \\\\ \" \\\"} $text]\""
+}
+
+proc khotile::jn {value} {
+    return [format %.6g $value]
+}
+
+proc khotile::jlist {items} {
+    return "\[[join $items {, }]\]"
+}
+
+proc khotile::jobject {args} {
+    set parts {}
+    foreach {key value} $args {lappend parts "[khotile::js $key]: $value"}
+    return "\{[join $parts {, }]\}"
+}
+
+# Integers from 0 to count - 1
+proc khotile::range {count} {
+    set values {}
+    for {set index 0} {$index < $count} {incr index} {lappend values $index}
+    return $values
+}

@@ -1,0 +1,191 @@
+# khotile mirror: interdigitated ratioed mirror
+
+namespace eval khotile::mirror {}
+
+proc khotile::mirror::defaults {} {
+    return {
+        type n w 0.50 l 1.00 ratio {2 1 2 4} fingers 2
+        gate g source s drains {d0 d1 d2 d3} bulk vss ring p
+    }
+}
+
+proc khotile::mirror::check {name params} {
+    khotile::check_name mirror name $name
+    khotile::check_keys mirror $params [khotile::mirror::defaults]
+    set type [dict get $params type]
+    khotile::check_type mirror $type
+
+    # Two fingers share each drain, so a unit is an even finger count
+    set fingers [dict get $params fingers]
+    khotile::check_count mirror fingers $fingers 2
+    if {$fingers % 2} {
+        khotile::fail mirror fingers "a unit needs an even finger count, not $fingers"
+    }
+
+    set ratio [dict get $params ratio]
+    if {![llength $ratio]} {
+        khotile::fail mirror ratio "needs at least one output"
+    }
+    foreach step $ratio {
+        khotile::check_count mirror ratio $step 1
+    }
+    set drains [dict get $params drains]
+    if {[llength $drains] != [llength $ratio]} {
+        khotile::fail mirror drains "needs one drain net per ratio step ([llength $ratio]), not [llength $drains]"
+    }
+    set nets [concat [lmap key {gate source bulk} {dict get $params $key}] $drains]
+    foreach net $nets {
+        khotile::check_name mirror nets $net
+    }
+    if {[llength [lsort -unique $nets]] != [llength $nets]} {
+        khotile::fail mirror nets "every net must differ: $nets"
+    }
+
+    set ring [dict get $params ring]
+    if {$ring ni {p n none}} {
+        khotile::fail mirror ring "must be p, n or none, not '$ring'"
+    }
+    if {($ring eq "p" && $type eq "p") || ($ring eq "n" && $type eq "n")} {
+        khotile::fail mirror ring "a $ring ring cannot hold $type-type devices"
+    }
+
+    foreach role {finger dummy} {
+        khotile::leaf [khotile::leafname $type $role [dict get $params w] [dict get $params l]]
+    }
+}
+
+# Centred order of drain slots: halves mirrored about the middle, odd slots in the middle
+proc khotile::mirror::pattern {counts} {
+    set half [lmap count $counts {expr {$count / 2}}]
+    set full $half
+    set middle {}
+    foreach count $counts index [khotile::range [llength $counts]] {
+        if {$count % 2} {lappend middle $index}
+    }
+
+    # Deal the half from the middle outwards: most left in proportion, then the larger output
+    set outward {}
+    while {[tcl::mathop::+ {*}$half] > 0} {
+        set best -1
+        foreach remaining $half total $full index [khotile::range [llength $half]] {
+            if {$remaining == 0} continue
+            set share [expr {double($remaining) / $total}]
+            if {$best < 0 || $share > $best_share + 1e-9
+                    || (abs($share - $best_share) < 1e-9 && $total > [lindex $full $best])} {
+                set best $index
+                set best_share $share
+            }
+        }
+        lappend outward $best
+        lset half $best [expr {[lindex $half $best] - 1}]
+    }
+    return [concat [lreverse $outward] $middle $outward]
+}
+
+proc khotile::mirror::draw {name params} {
+    variable ::khotile::strap
+    dict with params {}
+    set finger [khotile::leafname $type finger $w $l]
+    set dummy [khotile::leafname $type dummy $w $l]
+    set info [khotile::leaf $finger]
+    set pitch [dict get $info width]
+    set pad [dict get $info pad]
+    lassign [dict get $info gate] -> gate_bottom -> gate_top
+    set dummy_info [khotile::leaf $dummy]
+    set gap [dict get $strap gap]
+    set half_stub [expr {[dict get $strap stub] / 2.0}]
+    set via_pad [expr {[dict get $strap via] / 2.0 + 0.055}]
+
+    # Drain slots of two fingers each
+    set slots [khotile::mirror::pattern [lmap step $ratio {expr {$step * $fingers / 2}}]]
+    set total [expr {2 * [llength $slots]}]
+
+    # Straps: gate above, source then drains below
+    set track [dict get $strap pitch]
+    set gate_track [expr {$gate_top + $track}]
+    set source_track [expr {-$gate_track}]
+    set drain_tracks [lmap index [khotile::range [llength $ratio]] {expr {$source_track - ($index + 1) * $track}}]
+
+    set cell [khotile::cell_new $name]
+    set start [expr {[dict get $dummy_info width] + $gap}]
+
+    # Fingers and gate stubs
+    set gates {}
+    for {set index 0} {$index < $total} {incr index} {
+        set x [expr {$start + $index * $pitch}]
+        khotile::place cell $finger f$index $x 0
+        set centre [expr {$x + $pitch / 2.0}]
+        lappend gates $centre
+        khotile::paint cell metal1 [expr {$centre - $half_stub}] $gate_bottom [expr {$centre + $half_stub}] [expr {$gate_track + $via_pad}]
+    }
+
+    # End dummies
+    set end [expr {$start + $total * $pitch}]
+    khotile::place cell $dummy dummy_left 0 0
+    khotile::place cell $dummy dummy_right [expr {$end + $gap}] 0
+
+    # Source and drain stubs, all downwards
+    set source_points {}
+    set drain_points [lrepeat [llength $ratio] {}]
+    for {set index 0} {$index <= $total} {incr index} {
+        set x [expr {$start + $index * $pitch}]
+        set left [expr {$index > 0 ? $x - $pad : $x}]
+        set right [expr {$index < $total ? $x + $pad : $x}]
+        set centre [expr {($left + $right) / 2.0}]
+        if {$index % 2 == 0} {
+            khotile::paint cell metal1 $left [expr {$pad / 2.0}] $right [expr {$source_track - $via_pad}]
+            lappend source_points $centre
+        } else {
+            set output [lindex $slots [expr {$index / 2}]]
+            khotile::paint cell metal1 $left [expr {$pad / 2.0}] $right [expr {[lindex $drain_tracks $output] - $via_pad}]
+            lset drain_points $output [concat [lindex $drain_points $output] $centre]
+        }
+    }
+
+    # Metal2 straps, each drain strap across the whole row
+    set first [lindex $source_points 0]
+    set last [lindex $source_points end]
+    khotile::label cell metal2 $gate {*}[khotile::strap cell $gate_track $gates]
+    khotile::label cell metal2 $source {*}[khotile::strap cell $source_track $source_points]
+    foreach net $drains points $drain_points y $drain_tracks {
+        set box [khotile::strap cell $y $points]
+        khotile::paint cell metal2 [expr {$first - [dict get $strap track] / 2.0}] [lindex $box 1] [expr {$last + [dict get $strap track] / 2.0}] [lindex $box 3]
+        khotile::label cell metal2 $net {*}$box
+    }
+
+    # Ring, with both dummies tied to it
+    set ring_entry null
+    if {$ring ne "none"} {
+        set content [khotile::bbox $cell]
+        lassign [khotile::ring::tiles cell $ring $content $bulk [dict get $strap clearance]] inner outer
+        lassign [dict get $dummy_info gate] -> tie_bottom -> tie_top
+        khotile::paint cell metal1 [lindex $inner 0] $tie_bottom $pad $tie_top
+        set far [expr {$end + $gap + [dict get $dummy_info width]}]
+        khotile::paint cell metal1 [expr {$far - $pad}] $tie_bottom [lindex $inner 2] $tie_top
+        set tile [dict get [khotile::leaf [expr {$ring eq "p" ? "ptap" : "ntap"}]] width]
+        set ring_entry [khotile::ring::entry $ring $bulk $inner $outer $tile]
+    }
+
+    khotile::write $cell
+    set letters [lmap slot $slots {format %c [expr {65 + $slot}]}]
+    set order [concat * [lmap letter $letters {list $letter $letter}] *]
+    set xs [concat 0 [lmap index [khotile::range $total] {expr {$start + $index * $pitch}}] [expr {$end + $gap}]]
+    khotile::manifest_add $name [khotile::jobject \
+        kind [khotile::js mirror] type [khotile::js $type] \
+        bbox [khotile::jlist [lmap value [khotile::bbox $cell] {khotile::jn $value}]] \
+        finger [khotile::js $finger] dummy [khotile::js $dummy] pitch [khotile::jn $pitch] \
+        ratio [khotile::jlist $ratio] \
+        rows [khotile::jlist [list [khotile::jobject y [khotile::jn 0] order [khotile::js [join [join $order] ""]] \
+            x [khotile::jlist [lmap value $xs {khotile::jn $value}]] \
+            flipped [khotile::jlist [lrepeat [llength $xs] 0]]]]] \
+        nets [khotile::jobject gate [khotile::js $gate] source [khotile::js $source] bulk [khotile::js $bulk] \
+            drains [khotile::jlist [lmap net $drains {khotile::js $net}]]] \
+        ring $ring_entry]
+    return $name
+}
+
+proc khotile::mirror {name args} {
+    set params [dict merge [khotile::mirror::defaults] $args]
+    khotile::mirror::check $name $params
+    return [khotile::mirror::draw $name $params]
+}

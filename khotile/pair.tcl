@@ -1,0 +1,200 @@
+# khotile pair: segmented ABBA differential pair
+
+namespace eval khotile::pair {}
+
+proc khotile::pair::defaults {} {
+    return {
+        type n w 0.15 l 2.30 fingers 2 segments {2 1 2 4}
+        da da db db ga ga gb gb sources {s0 s1 s2 s3} bulk vss ring p
+    }
+}
+
+proc khotile::pair::check {name params} {
+    khotile::check_name pair name $name
+    khotile::check_keys pair $params [khotile::pair::defaults]
+    set type [dict get $params type]
+    khotile::check_type pair $type
+
+    # ABBA needs an even count per side, and an odd half so that A and B meet on a source
+    set fingers [dict get $params fingers]
+    khotile::check_count pair fingers $fingers 2
+    if {$fingers % 2} {
+        khotile::fail pair fingers "an ABBA quad needs an even finger count per side, not $fingers"
+    }
+    if {($fingers / 2) % 2 == 0} {
+        khotile::fail pair fingers "$fingers fingers per side put a drain between A and B; use 2, 6, 10 and so on"
+    }
+
+    set segments [dict get $params segments]
+    if {![llength $segments]} {
+        khotile::fail pair segments "needs at least one segment"
+    }
+    foreach count $segments {
+        khotile::check_count pair segments $count 1
+    }
+    set sources [dict get $params sources]
+    if {[llength $sources] != [llength $segments]} {
+        khotile::fail pair sources "needs one source net per segment ([llength $segments]), not [llength $sources]"
+    }
+    set nets [concat [lmap key {da db ga gb bulk} {dict get $params $key}] $sources]
+    foreach net $nets {
+        khotile::check_name pair nets $net
+    }
+    if {[llength [lsort -unique $nets]] != [llength $nets]} {
+        khotile::fail pair nets "every net must differ: $nets"
+    }
+
+    set ring [dict get $params ring]
+    if {$ring ni {p n none}} {
+        khotile::fail pair ring "must be p, n or none, not '$ring'"
+    }
+    if {($ring eq "p" && $type eq "p") || ($ring eq "n" && $type eq "n")} {
+        khotile::fail pair ring "a $ring ring cannot hold $type-type devices"
+    }
+
+    foreach role {finger dummy} {
+        khotile::leaf [khotile::leafname $type $role [dict get $params w] [dict get $params l]]
+    }
+}
+
+proc khotile::pair::draw {name params} {
+    variable ::khotile::strap
+    dict with params {}
+    set finger [khotile::leafname $type finger $w $l]
+    set dummy [khotile::leafname $type dummy $w $l]
+    set info [khotile::leaf $finger]
+    set pitch [dict get $info width]
+    set pad [dict get $info pad]
+    lassign [dict get $info gate] -> gate_bottom -> gate_top
+    set dummy_info [khotile::leaf $dummy]
+    set gap [dict get $strap gap]
+    set half_stub [expr {[dict get $strap stub] / 2.0}]
+    set via_pad [expr {[dict get $strap via] / 2.0 + 0.055}]
+
+    # Finger order: A half, B, A half for every unit pair
+    set order {}
+    set segment_of {}
+    foreach count $segments index [khotile::range [llength $segments]] {
+        for {set unit 0} {$unit < $count} {incr unit} {
+            foreach side [concat [lrepeat [expr {$fingers / 2}] A] [lrepeat $fingers B] [lrepeat [expr {$fingers / 2}] A]] {
+                lappend order $side
+                lappend segment_of $index
+            }
+        }
+    }
+    set total [llength $order]
+
+    # Nets at the diffusion boundaries
+    set nodes [list $da]
+    foreach side $order index $segment_of {
+        set drain [expr {$side eq "A" ? $da : $db}]
+        set here [lindex $nodes end]
+        if {$here eq $drain} {
+            lappend nodes [lindex $sources $index]
+        } elseif {$here eq [lindex $sources $index]} {
+            lappend nodes $drain
+        } else {
+            return -code error "khotile pair: finger order breaks shared diffusion at $here"
+        }
+    }
+
+    # Straps: gates nearest the row, drains next, sources outermost
+    set track [dict get $strap pitch]
+    set gate_track [expr {$gate_top + $track}]
+    set drain_track [expr {$gate_track + $track}]
+    set source_track [expr {$drain_track + $track}]
+
+    set cell [khotile::cell_new $name]
+    set start [expr {[dict get $dummy_info width] + $gap}]
+
+    # Fingers, B mirrored so that its gate faces its own strap
+    set gates_a {}
+    set gates_b {}
+    foreach side $order index [khotile::range $total] {
+        set x [expr {$start + $index * $pitch}]
+        set flip [expr {$side eq "B"}]
+        khotile::place cell $finger f$index $x 0 $flip
+        set centre [expr {$x + $pitch / 2.0}]
+        if {$flip} {
+            lappend gates_b $centre
+            khotile::paint cell metal1 [expr {$centre - $half_stub}] [expr {-$gate_bottom}] [expr {$centre + $half_stub}] [expr {-$gate_track - $via_pad}]
+        } else {
+            lappend gates_a $centre
+            khotile::paint cell metal1 [expr {$centre - $half_stub}] $gate_bottom [expr {$centre + $half_stub}] [expr {$gate_track + $via_pad}]
+        }
+    }
+
+    # End dummies
+    set end [expr {$start + $total * $pitch}]
+    khotile::place cell $dummy dummy_left 0 0
+    khotile::place cell $dummy dummy_right [expr {$end + $gap}] 0
+
+    # Source and drain stubs
+    set drains_a {}
+    set drains_b {}
+    set source_points [lrepeat [llength $segments] {}]
+    foreach net $nodes index [khotile::range [expr {$total + 1}]] {
+        set x [expr {$start + $index * $pitch}]
+        set left [expr {$index > 0 ? $x - $pad : $x}]
+        set right [expr {$index < $total ? $x + $pad : $x}]
+        set centre [expr {($left + $right) / 2.0}]
+        if {$net eq $da} {
+            khotile::paint cell metal1 $left [expr {-$pad / 2.0}] $right [expr {$drain_track + $via_pad}]
+            lappend drains_a $centre
+        } elseif {$net eq $db} {
+            khotile::paint cell metal1 $left [expr {$pad / 2.0}] $right [expr {-$drain_track - $via_pad}]
+            lappend drains_b $centre
+        } else {
+            khotile::paint cell metal1 $left [expr {-$source_track - $via_pad}] $right [expr {$source_track + $via_pad}]
+            set segment [lsearch -exact $sources $net]
+            lset source_points $segment [concat [lindex $source_points $segment] $centre]
+        }
+    }
+
+    # Metal2 straps with their port labels
+    khotile::label cell metal2 $ga {*}[khotile::strap cell $gate_track $gates_a]
+    khotile::label cell metal2 $gb {*}[khotile::strap cell [expr {-$gate_track}] $gates_b]
+    khotile::label cell metal2 $da {*}[khotile::strap cell $drain_track $drains_a]
+    khotile::label cell metal2 $db {*}[khotile::strap cell [expr {-$drain_track}] $drains_b]
+    foreach net $sources points $source_points {
+        khotile::label cell metal2 $net {*}[khotile::strap cell $source_track $points]
+        khotile::strap cell [expr {-$source_track}] $points
+    }
+
+    # Ring, with both dummies tied to it
+    set ring_entry null
+    if {$ring ne "none"} {
+        set content [khotile::bbox $cell]
+        lassign [khotile::ring::tiles cell $ring $content $bulk [dict get $strap clearance]] inner outer
+        lassign [dict get $dummy_info gate] -> tie_bottom -> tie_top
+        khotile::paint cell metal1 [lindex $inner 0] $tie_bottom $pad $tie_top
+        set far [expr {$end + $gap + [dict get $dummy_info width]}]
+        khotile::paint cell metal1 [expr {$far - $pad}] $tie_bottom [lindex $inner 2] $tie_top
+        set tile [dict get [khotile::leaf [expr {$ring eq "p" ? "ptap" : "ntap"}]] width]
+        set ring_entry [khotile::ring::entry $ring $bulk $inner $outer $tile]
+    }
+
+    khotile::write $cell
+    set box [khotile::bbox $cell]
+    set xs [concat 0 [lmap index [khotile::range $total] {expr {$start + $index * $pitch}}] [expr {$end + $gap}]]
+    set roles [concat * $order *]
+    set flips [concat 0 [lmap side $order {expr {$side eq "B"}}] 0]
+    set segment_list [concat -1 $segment_of -1]
+    khotile::manifest_add $name [khotile::jobject \
+        kind [khotile::js pair] type [khotile::js $type] \
+        bbox [khotile::jlist [lmap value $box {khotile::jn $value}]] \
+        finger [khotile::js $finger] dummy [khotile::js $dummy] pitch [khotile::jn $pitch] \
+        rows [khotile::jlist [list [khotile::jobject y [khotile::jn 0] order [khotile::js [join $roles ""]] \
+            x [khotile::jlist [lmap value $xs {khotile::jn $value}]] \
+            flipped [khotile::jlist $flips] segment [khotile::jlist $segment_list]]]] \
+        nets [khotile::jobject da [khotile::js $da] db [khotile::js $db] ga [khotile::js $ga] gb [khotile::js $gb] \
+            bulk [khotile::js $bulk] sources [khotile::jlist [lmap net $sources {khotile::js $net}]]] \
+        ring $ring_entry]
+    return $name
+}
+
+proc khotile::pair {name args} {
+    set params [dict merge [khotile::pair::defaults] $args]
+    khotile::pair::check $name $params
+    return [khotile::pair::draw $name $params]
+}

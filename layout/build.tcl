@@ -1,0 +1,25 @@
+# Build every test cell in Magic
+set top [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $top khotile]
+package require khotile
+
+set cells {kt_pair_n kt_mirror_n kt_mirror_p}
+if {[info exists ::env(CELLS)] && $::env(CELLS) ne ""} {set cells $::env(CELLS)}
+
+drc off
+addpath [file join $top leaves]
+addpath [file join $top build layout]
+
+foreach cell $cells {
+    # Draw the cell from its script
+    puts "layout: drawing $cell"
+    source [file join $top layout $cell.tcl]
+
+    # Read it back and write its GDS
+    load [file join $top build layout $cell] -silent
+    select top cell
+    expand
+    gds write [file join $top build layout $cell.gds]
+    puts "layout: wrote build/layout/$cell.gds"
+}
+quit -noprompt

@@ -1,0 +1,32 @@
+#!/usr/bin/env bash
+# khotile set-up
+set -euo pipefail
+
+packages=(tcl make rsync git)
+tools=(magic netgen klayout ngspice signoff)
+pdk=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2
+
+# Install Debian packages
+sudo=""
+if [ "$(id -u)" != 0 ]; then sudo=sudo; fi
+echo "install: apt packages ${packages[*]}"
+$sudo apt-get update -qq
+$sudo env DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends "${packages[@]}" > /dev/null
+
+# Check the EDA tools and the kit
+missing=0
+for tool in "${tools[@]}"; do
+    if command -v "$tool" > /dev/null; then
+        echo "install: found $tool"
+    else
+        echo "install: $tool is missing; it must be on PATH" >&2
+        missing=1
+    fi
+done
+if [ -f "$pdk/libs.tech/magic/ihp-sg13g2.magicrc" ]; then
+    echo "install: found IHP SG13G2 in $pdk"
+else
+    echo "install: IHP SG13G2 is missing; set PDK_ROOT to the folder that holds ihp-sg13g2" >&2
+    missing=1
+fi
+exit $missing

@@ -1,0 +1,193 @@
+# khotile primitive tests
+package require tcltest 2
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root khotile]
+package require khotile
+
+set scratch [makeDirectory khotile_out]
+khotile::outdir $scratch
+
+proc files_written {} {
+    return [lsort [glob -nocomplain -directory [khotile::outdir] -tails *.mag]]
+}
+
+proc read_text {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc fresh {} {
+    file delete -force [khotile::outdir]
+    file mkdir [khotile::outdir]
+}
+
+# Bad parameters: a clear message and no file
+test pair-odd-fingers {an odd finger count stops the pair} -setup fresh -body {
+    list [catch {khotile::pair bad fingers 3} message] $message [files_written]
+} -result {1 {khotile pair: fingers: an ABBA quad needs an even finger count per side, not 3} {}}
+
+test pair-even-half {four fingers per side would put a drain between A and B} -setup fresh -body {
+    catch {khotile::pair bad fingers 4} message
+    list [string match "*fingers:*use 2, 6, 10*" $message] [files_written]
+} -result {1 {}}
+
+test pair-fingers-below-least {one finger per side is under the least count} -setup fresh -body {
+    catch {khotile::pair bad fingers 1} message
+    list $message [files_written]
+} -result {{khotile pair: fingers: must be a whole number of at least 2, not '1'} {}}
+
+test pair-zero-segment {a segment of zero unit pairs stops the pair} -setup fresh -body {
+    catch {khotile::pair bad segments {2 0} sources {s0 s1}} message
+    list $message [files_written]
+} -result {{khotile pair: segments: must be a whole number of at least 1, not '0'} {}}
+
+test pair-sources-count {one source net per segment} -setup fresh -body {
+    catch {khotile::pair bad segments {2 1} sources {s0}} message
+    list $message [files_written]
+} -result {{khotile pair: sources: needs one source net per segment (2), not 1} {}}
+
+test pair-ring-kind {an unknown ring kind stops the pair} -setup fresh -body {
+    catch {khotile::pair bad ring x} message
+    list $message [files_written]
+} -result {{khotile pair: ring: must be p, n or none, not 'x'} {}}
+
+test pair-ring-type {an n ring around NMOS is refused} -setup fresh -body {
+    catch {khotile::pair bad ring n} message
+    list $message [files_written]
+} -result {{khotile pair: ring: a n ring cannot hold n-type devices} {}}
+
+test pair-missing-leaf {a gate length with no leaf stops the pair} -setup fresh -body {
+    catch {khotile::pair bad l 3.0} message
+    list [string match "khotile: no leaf hvn_finger_w0p15_l3p00 is drawn*" $message] [files_written]
+} -result {1 {}}
+
+test pair-unknown-key {a misspelt parameter is named} -setup fresh -body {
+    catch {khotile::pair bad finger 2} message
+    list [string match "khotile pair: finger: unknown parameter*" $message] [files_written]
+} -result {1 {}}
+
+test mirror-zero-ratio {a zero ratio step stops the mirror} -setup fresh -body {
+    catch {khotile::mirror bad ratio {2 0 2 4}} message
+    list $message [files_written]
+} -result {{khotile mirror: ratio: must be a whole number of at least 1, not '0'} {}}
+
+test mirror-negative-ratio {a negative ratio step stops the mirror} -setup fresh -body {
+    catch {khotile::mirror bad ratio {2 -1} drains {d0 d1}} message
+    list $message [files_written]
+} -result {{khotile mirror: ratio: must be a whole number of at least 1, not '-1'} {}}
+
+test mirror-odd-fingers {a unit of three fingers stops the mirror} -setup fresh -body {
+    catch {khotile::mirror bad fingers 3} message
+    list $message [files_written]
+} -result {{khotile mirror: fingers: a unit needs an even finger count, not 3} {}}
+
+test mirror-shared-net {two drains on one net stop the mirror} -setup fresh -body {
+    catch {khotile::mirror bad ratio {1 1} drains {d0 d0}} message
+    list [string match "khotile mirror: nets: every net must differ*" $message] [files_written]
+} -result {1 {}}
+
+test ring-unknown-kind {an unknown ring kind stops the ring} -setup fresh -body {
+    catch {khotile::ring bad kind q enclose kt} message
+    list $message [files_written]
+} -result {{khotile ring: kind: must be p or n, not 'q'} {}}
+
+test ring-iso-not-drawn {the iso ring is refused until it is drawn} -setup fresh -body {
+    catch {khotile::ring bad kind iso enclose kt} message
+    list [string match "khotile ring: kind: the iso ring*" $message] [files_written]
+} -result {1 {}}
+
+test ring-clearance-limit {a clearance just under 0.5 um is refused} -setup fresh -body {
+    catch {khotile::ring bad clearance 0.495 enclose kt} message
+    list $message [files_written]
+} -result {{khotile ring: clearance: must be at least 0.5 um, not '0.495'} {}}
+
+test ring-missing-cell {a ring around a cell never built is refused} -setup fresh -body {
+    catch {khotile::ring bad enclose nothing_here} message
+    list [string match "khotile ring: enclose: no khotile cell 'nothing_here'*" $message] [files_written]
+} -result {1 {}}
+
+test leaf-file-missing {a leaf in the table without its file is named} -setup {
+    set saved $khotile::leafdir
+    set khotile::leafdir [makeDirectory empty_leaves]
+} -body {
+    fresh
+    catch {khotile::mirror bad} message
+    list [string match "khotile: leaf hvn_finger_w0p50_l1p00 is missing*" $message] [files_written]
+} -cleanup {
+    set khotile::leafdir $saved
+} -result {1 {}}
+
+test off-grid {a length off the 5 nm grid is an error} -body {
+    list [khotile::units 0.31] [catch {khotile::units 0.3125} message] $message
+} -result {62 1 {khotile: 0.3125 um is off the 5 nm grid}}
+
+# Centred mirror patterns
+proc centroid {pattern output} {
+    set sum 0.0
+    set count 0
+    foreach slot $pattern index [khotile::range [llength $pattern]] {
+        if {$slot == $output} {set sum [expr {$sum + $index}]; incr count}
+    }
+    return [list $count [expr {$sum / $count}]]
+}
+
+test pattern-2124 {2:1:2:4 keeps every count and centres every output} -body {
+    set pattern [khotile::mirror::pattern {2 1 2 4}]
+    list $pattern [lmap output {0 1 2 3} {centroid $pattern $output}]
+} -result {{3 2 0 3 1 3 0 2 3} {{2 4.0} {1 4.0} {2 4.0} {4 4.0}}}
+
+test pattern-order {unequal counts in both orders give mirrored patterns} -body {
+    list [khotile::mirror::pattern {4 2}] [khotile::mirror::pattern {2 4}]
+} -result {{0 1 0 0 1 0} {1 0 1 1 0 1}}
+
+# Drawn cells
+test pair-build {the default pair is ABBA in every unit pair and writes its manifest} -setup fresh -body {
+    khotile::pair kt_pair
+    set manifest [read_text [file join [khotile::outdir] manifest.json]]
+    regexp {"order": "([^"]*)"} $manifest -> order
+    list [files_written] $order [regexp {"ring": \{"kind": "p"} $manifest]
+} -result {kt_pair.mag *ABBAABBAABBAABBAABBAABBAABBAABBAABBA* 1}
+
+test mirror-build {the 2:1:2:4 mirror has its dummies and a closed ring of tiles} -setup fresh -body {
+    khotile::mirror kt_mirror
+    set text [read_text [file join [khotile::outdir] kt_mirror.mag]]
+    set tiles [regexp -all -line {^use ptap } $text]
+    regexp {"inner": \[([^\]]*)\]} [read_text [file join [khotile::outdir] manifest.json]] -> inner
+    lassign [split [string map {" " ""} $inner] ,] x1 y1 x2 y2
+    set expected [expr {2 * round($x2 - $x1 + 2) + 2 * round($y2 - $y1)}]
+    list [regexp -all -line {^use hvn_dummy_w0p50_l1p00 } $text] [expr {$tiles == $expected}]
+} -result {2 1}
+
+test ring-build {a standalone ring encloses a built cell} -setup fresh -body {
+    khotile::mirror core ring none
+    khotile::ring core_ring kind p enclose core
+    set text [read_text [file join [khotile::outdir] core_ring.mag]]
+    list [files_written] [regexp -line {^use core } $text]
+} -result {{core.mag core_ring.mag} 1}
+
+# Leaf table against the drawn leaves
+test leaf-boxes {every leaf table box equals the box drawn in its .mag} -body {
+    set wrong {}
+    dict for {name info} $khotile::leaves {
+        set text [read_text [file join $khotile::leafdir $name.mag]]
+        set xs {}
+        set ys {}
+        foreach {-> x1 y1 x2 y2} [regexp -all -inline -line {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $text] {
+            lappend xs $x1 $x2
+            lappend ys $y1 $y2
+        }
+        set drawn [lmap value [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
+            [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]] {expr {$value / 200.0}}]
+        set table [dict get $info box]
+        foreach a $drawn b $table {
+            if {abs($a - $b) > 1e-9} {lappend wrong $name; break}
+        }
+    }
+    set wrong
+} -result {}
+
+cleanupTests

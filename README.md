@@ -1,0 +1,73 @@
+# khotile
+
+khotile is a Tcl library for Magic that tiles a few hand-drawn leaf cells into
+analog primitives on IHP SG13G2: a segmented common-centroid ABBA pair, an
+interdigitated ratioed mirror with end dummies, and closed p+ and n-well tap
+rings. Its first block will be bpf_biquad, the tunable gm-C bandpass biquad of
+a class-1 agile filter at 3.3 V (see doc/bpf_biquad.rst).
+
+The leaves are .mag files in leaves/, drawn by hand. The primitives place
+instances of them, add the metal straps and write one .mag per primitive into
+build/layout, together with a manifest (build/layout/manifest.json) that
+records each primitive's kind, bounding box, finger order and nets. Three test
+cells are built from them and judged by `signoff`. The library is described in
+doc/khotile.rst.
+
+## Set-up on a fresh machine
+
+You need root (or sudo) for the Debian packages. Run the main job, which builds
+every layout from source and runs `signoff run` on every configuration:
+
+    bash scripts/install.sh && make all
+
+Run the tests:
+
+    bash scripts/install.sh && make test
+
+scripts/install.sh installs Tcl, make, rsync and git from Debian and stops
+with a message if a tool below is missing. These tools cannot come from a
+package registry and must already be on PATH:
+
+| tool | used for |
+|---|---|
+| Magic 8.3 | reading the leaves and writing .mag and GDS |
+| KLayout, netgen, ngspice | DRC, LVS and simulation, run by signoff |
+| signoff | the sign-off of every configuration |
+| IHP SG13G2 kit | under $PDK_ROOT/ihp-sg13g2 (default /opt/pdk) |
+
+`signoff` is the project's sign-off tool. Only a run whose last line is
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is
+listed in signoff/pending, which is not a sign-off.
+
+## Make targets
+
+| target | what it does |
+|---|---|
+| `make layout` | draws every test cell from layout/*.tcl into build/layout (.mag, .gds, manifest) |
+| `make test` | runs the khotile tests in tests/ with tcltest |
+| `make signoff` | `make layout`, then `signoff run` on every configuration |
+| `make all` | the same as `make signoff` |
+
+.ci/run does the set-up, the tests, the layout and the sign-off in that order,
+prints signoff/pending and ends with the time of each stage.
+
+## Test cells
+
+| cell | contents | schematic |
+|---|---|---|
+| kt_pair_n | the OTA unit's NMOS input pair, segments of 2, 1, 2 and 4 unit pairs, in a p+ ring | netlists/kt_pair_n.spice |
+| kt_mirror_n | the 2:1:2:4 NMOS tail mirror in a p+ ring | netlists/kt_mirror_n.spice |
+| kt_mirror_p | a 1:1 PMOS load mirror in an n-well ring | netlists/kt_mirror_p.spice |
+
+signoff/khotile.toml lists them. DRC, LVS and extraction pass on all three, and
+the benches of the khotile rows (mirror ratio, pair offset, capacitor ratio)
+are not written yet, so that run ends in SIGNOFF OPEN. The areas that it
+reports are 1291.6 um2 for kt_pair_n, 416.75 um2 for kt_mirror_n and
+237.98 um2 for kt_mirror_p (`signoff run signoff/khotile.toml`, the stage
+"khotile cells" of .ci/run).
+
+## Open work
+
+signoff/pending lists every row, cell and fault of the specification that is
+not built or not met yet, and CI prints it. doc/design_review.rst keeps the
+review cases of the plan and what covers each of them.
