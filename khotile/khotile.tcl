@@ -48,15 +48,24 @@ proc khotile::fail {primitive parameter message} {
 }
 
 # Leaf lookup
-proc khotile::leaf {name} {
+proc khotile::leaf_problem {name} {
     variable leaves
     variable leafdir
     if {![dict exists $leaves $name]} {
-        return -code error -errorcode [list KHOTILE leaf $name] "khotile: no leaf $name is drawn (leaves: [join [dict keys $leaves] {, }])"
+        return "no leaf $name is drawn (leaves: [join [dict keys $leaves] {, }])"
     }
     set path [file join $leafdir $name.mag]
     if {![file readable $path]} {
-        return -code error -errorcode [list KHOTILE leaf $name] "khotile: leaf $name is missing, no file $path"
+        return "leaf $name is missing, no file $path"
+    }
+    return ""
+}
+
+proc khotile::leaf {name} {
+    variable leaves
+    set problem [khotile::leaf_problem $name]
+    if {$problem ne ""} {
+        return -code error -errorcode [list KHOTILE leaf $name] "khotile: $problem"
     }
     return [dict get $leaves $name]
 }
@@ -107,6 +116,66 @@ proc khotile::check_type {primitive value} {
     if {$value ni {n p}} {
         khotile::fail $primitive type "must be n or p, not '$value'"
     }
+}
+
+# Nets of a row: valid and all different
+proc khotile::check_nets {primitive nets} {
+    foreach net $nets {
+        khotile::check_name $primitive nets $net
+    }
+    if {[llength [lsort -unique $nets]] != [llength $nets]} {
+        khotile::fail $primitive nets "every net must differ: $nets"
+    }
+}
+
+# Ring kind of a row, and the leaves that it needs
+proc khotile::check_row {primitive params} {
+    set type [dict get $params type]
+    set ring [dict get $params ring]
+    if {$ring ni {p n none}} {
+        khotile::fail $primitive ring "must be p, n or none, not '$ring'"
+    }
+    if {($ring eq "p" && $type eq "p") || ($ring eq "n" && $type eq "n")} {
+        khotile::fail $primitive ring "a $ring ring cannot hold $type-type devices"
+    }
+    foreach role {finger dummy} {
+        set problem [khotile::leaf_problem [khotile::leafname $type $role [dict get $params w] [dict get $params l]]]
+        if {$problem ne ""} {
+            khotile::fail $primitive "w, l" $problem
+        }
+    }
+}
+
+# Leaves and strap sizes of a row
+proc khotile::row {type w l} {
+    variable strap
+    set finger [khotile::leafname $type finger $w $l]
+    set dummy [khotile::leafname $type dummy $w $l]
+    set info [khotile::leaf $finger]
+    set dummy_info [khotile::leaf $dummy]
+    lassign [dict get $info gate] -> gate_bottom -> gate_top
+    return [dict create finger $finger dummy $dummy \
+        pitch [dict get $info width] pad [dict get $info pad] \
+        gate_bottom $gate_bottom gate_top $gate_top \
+        dummy_width [dict get $dummy_info width] dummy_gate [dict get $dummy_info gate] \
+        gap [dict get $strap gap] half_stub [expr {[dict get $strap stub] / 2.0}] \
+        via_pad [expr {[dict get $strap via] / 2.0 + 0.055}] track [dict get $strap pitch]]
+}
+
+# Ring around a row, both end dummies tied to it; returns its manifest entry
+proc khotile::row_ring {cellvar row ring net end} {
+    upvar 1 $cellvar cell
+    variable strap
+    if {$ring eq "none"} {return null}
+    set content [khotile::bbox $cell]
+    lassign [khotile::ring::tiles cell $ring $content $net [dict get $strap clearance]] inner outer
+    lassign [dict get $row dummy_gate] -> tie_bottom -> tie_top
+    set pad [dict get $row pad]
+    khotile::paint cell metal1 [lindex $inner 0] $tie_bottom $pad $tie_top
+    set far [expr {$end + [dict get $row gap] + [dict get $row dummy_width]}]
+    khotile::paint cell metal1 [expr {$far - $pad}] $tie_bottom [lindex $inner 2] $tie_top
+    set tile [dict get [khotile::leaf [expr {$ring eq "p" ? "ptap" : "ntap"}]] width]
+    return [khotile::ring::entry $ring $net $inner $outer $tile]
 }
 
 # Cell under construction

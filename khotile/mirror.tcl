@@ -34,24 +34,8 @@ proc khotile::mirror::check {name params} {
         khotile::fail mirror drains "needs one drain net per ratio step ([llength $ratio]), not [llength $drains]"
     }
     set nets [concat [lmap key {gate source bulk} {dict get $params $key}] $drains]
-    foreach net $nets {
-        khotile::check_name mirror nets $net
-    }
-    if {[llength [lsort -unique $nets]] != [llength $nets]} {
-        khotile::fail mirror nets "every net must differ: $nets"
-    }
-
-    set ring [dict get $params ring]
-    if {$ring ni {p n none}} {
-        khotile::fail mirror ring "must be p, n or none, not '$ring'"
-    }
-    if {($ring eq "p" && $type eq "p") || ($ring eq "n" && $type eq "n")} {
-        khotile::fail mirror ring "a $ring ring cannot hold $type-type devices"
-    }
-
-    foreach role {finger dummy} {
-        khotile::leaf [khotile::leafname $type $role [dict get $params w] [dict get $params l]]
-    }
+    khotile::check_nets mirror $nets
+    khotile::check_row mirror $params
 }
 
 # Centred order of drain slots: halves mirrored about the middle, odd slots in the middle
@@ -83,31 +67,21 @@ proc khotile::mirror::pattern {counts} {
 }
 
 proc khotile::mirror::draw {name params} {
-    variable ::khotile::strap
     dict with params {}
-    set finger [khotile::leafname $type finger $w $l]
-    set dummy [khotile::leafname $type dummy $w $l]
-    set info [khotile::leaf $finger]
-    set pitch [dict get $info width]
-    set pad [dict get $info pad]
-    lassign [dict get $info gate] -> gate_bottom -> gate_top
-    set dummy_info [khotile::leaf $dummy]
-    set gap [dict get $strap gap]
-    set half_stub [expr {[dict get $strap stub] / 2.0}]
-    set via_pad [expr {[dict get $strap via] / 2.0 + 0.055}]
+    set row [khotile::row $type $w $l]
+    dict with row {}
 
     # Drain slots of two fingers each
     set slots [khotile::mirror::pattern [lmap step $ratio {expr {$step * $fingers / 2}}]]
     set total [expr {2 * [llength $slots]}]
 
     # Straps: gate above, source then drains below
-    set track [dict get $strap pitch]
-    set gate_track [expr {$gate_top + $track}]
+        set gate_track [expr {$gate_top + $track}]
     set source_track [expr {-$gate_track}]
     set drain_tracks [lmap index [khotile::range [llength $ratio]] {expr {$source_track - ($index + 1) * $track}}]
 
     set cell [khotile::cell_new $name]
-    set start [expr {[dict get $dummy_info width] + $gap}]
+    set start [expr {$dummy_width + $gap}]
 
     # Fingers and gate stubs
     set gates {}
@@ -149,22 +123,12 @@ proc khotile::mirror::draw {name params} {
     khotile::label cell metal2 $source {*}[khotile::strap cell $source_track $source_points]
     foreach net $drains points $drain_points y $drain_tracks {
         set box [khotile::strap cell $y $points]
-        khotile::paint cell metal2 [expr {$first - [dict get $strap track] / 2.0}] [lindex $box 1] [expr {$last + [dict get $strap track] / 2.0}] [lindex $box 3]
+        khotile::paint cell metal2 [expr {$first - [dict get $::khotile::strap track] / 2.0}] [lindex $box 1] [expr {$last + [dict get $::khotile::strap track] / 2.0}] [lindex $box 3]
         khotile::label cell metal2 $net {*}$box
     }
 
     # Ring, with both dummies tied to it
-    set ring_entry null
-    if {$ring ne "none"} {
-        set content [khotile::bbox $cell]
-        lassign [khotile::ring::tiles cell $ring $content $bulk [dict get $strap clearance]] inner outer
-        lassign [dict get $dummy_info gate] -> tie_bottom -> tie_top
-        khotile::paint cell metal1 [lindex $inner 0] $tie_bottom $pad $tie_top
-        set far [expr {$end + $gap + [dict get $dummy_info width]}]
-        khotile::paint cell metal1 [expr {$far - $pad}] $tie_bottom [lindex $inner 2] $tie_top
-        set tile [dict get [khotile::leaf [expr {$ring eq "p" ? "ptap" : "ntap"}]] width]
-        set ring_entry [khotile::ring::entry $ring $bulk $inner $outer $tile]
-    }
+    set ring_entry [khotile::row_ring cell $row $ring $bulk $end]
 
     khotile::write $cell
     set letters [lmap slot $slots {format %c [expr {65 + $slot}]}]

@@ -37,39 +37,14 @@ proc khotile::pair::check {name params} {
         khotile::fail pair sources "needs one source net per segment ([llength $segments]), not [llength $sources]"
     }
     set nets [concat [lmap key {da db ga gb bulk} {dict get $params $key}] $sources]
-    foreach net $nets {
-        khotile::check_name pair nets $net
-    }
-    if {[llength [lsort -unique $nets]] != [llength $nets]} {
-        khotile::fail pair nets "every net must differ: $nets"
-    }
-
-    set ring [dict get $params ring]
-    if {$ring ni {p n none}} {
-        khotile::fail pair ring "must be p, n or none, not '$ring'"
-    }
-    if {($ring eq "p" && $type eq "p") || ($ring eq "n" && $type eq "n")} {
-        khotile::fail pair ring "a $ring ring cannot hold $type-type devices"
-    }
-
-    foreach role {finger dummy} {
-        khotile::leaf [khotile::leafname $type $role [dict get $params w] [dict get $params l]]
-    }
+    khotile::check_nets pair $nets
+    khotile::check_row pair $params
 }
 
 proc khotile::pair::draw {name params} {
-    variable ::khotile::strap
     dict with params {}
-    set finger [khotile::leafname $type finger $w $l]
-    set dummy [khotile::leafname $type dummy $w $l]
-    set info [khotile::leaf $finger]
-    set pitch [dict get $info width]
-    set pad [dict get $info pad]
-    lassign [dict get $info gate] -> gate_bottom -> gate_top
-    set dummy_info [khotile::leaf $dummy]
-    set gap [dict get $strap gap]
-    set half_stub [expr {[dict get $strap stub] / 2.0}]
-    set via_pad [expr {[dict get $strap via] / 2.0 + 0.055}]
+    set row [khotile::row $type $w $l]
+    dict with row {}
 
     # Finger order: A half, B, A half for every unit pair
     set order {}
@@ -99,13 +74,12 @@ proc khotile::pair::draw {name params} {
     }
 
     # Straps: gates nearest the row, drains next, sources outermost
-    set track [dict get $strap pitch]
-    set gate_track [expr {$gate_top + $track}]
+        set gate_track [expr {$gate_top + $track}]
     set drain_track [expr {$gate_track + $track}]
     set source_track [expr {$drain_track + $track}]
 
     set cell [khotile::cell_new $name]
-    set start [expr {[dict get $dummy_info width] + $gap}]
+    set start [expr {$dummy_width + $gap}]
 
     # Fingers, B mirrored so that its gate faces its own strap
     set gates_a {}
@@ -162,17 +136,7 @@ proc khotile::pair::draw {name params} {
     }
 
     # Ring, with both dummies tied to it
-    set ring_entry null
-    if {$ring ne "none"} {
-        set content [khotile::bbox $cell]
-        lassign [khotile::ring::tiles cell $ring $content $bulk [dict get $strap clearance]] inner outer
-        lassign [dict get $dummy_info gate] -> tie_bottom -> tie_top
-        khotile::paint cell metal1 [lindex $inner 0] $tie_bottom $pad $tie_top
-        set far [expr {$end + $gap + [dict get $dummy_info width]}]
-        khotile::paint cell metal1 [expr {$far - $pad}] $tie_bottom [lindex $inner 2] $tie_top
-        set tile [dict get [khotile::leaf [expr {$ring eq "p" ? "ptap" : "ntap"}]] width]
-        set ring_entry [khotile::ring::entry $ring $bulk $inner $outer $tile]
-    }
+    set ring_entry [khotile::row_ring cell $row $ring $bulk $end]
 
     khotile::write $cell
     set box [khotile::bbox $cell]

@@ -21,7 +21,10 @@ proc khotile::ring::check {name params} {
     if {![string is double -strict $clearance] || $clearance < 0.5} {
         khotile::fail ring clearance "must be at least 0.5 um, not '$clearance'"
     }
-    khotile::leaf [expr {$kind eq "p" ? "ptap" : "ntap"}]
+    set problem [khotile::leaf_problem [expr {$kind eq "p" ? "ptap" : "ntap"}]]
+    if {$problem ne ""} {
+        khotile::fail ring kind $problem
+    }
 }
 
 # Tile a ring around a box; returns {inner outer}

@@ -62,7 +62,7 @@ test pair-ring-type {an n ring around NMOS is refused} -setup fresh -body {
 
 test pair-missing-leaf {a gate length with no leaf stops the pair} -setup fresh -body {
     catch {khotile::pair bad l 3.0} message
-    list [string match "khotile: no leaf hvn_finger_w0p15_l3p00 is drawn*" $message] [files_written]
+    list [string match "khotile pair: w, l: no leaf hvn_finger_w0p15_l3p00 is drawn*" $message] [files_written]
 } -result {1 {}}
 
 test pair-unknown-key {a misspelt parameter is named} -setup fresh -body {
@@ -116,10 +116,40 @@ test leaf-file-missing {a leaf in the table without its file is named} -setup {
 } -body {
     fresh
     catch {khotile::mirror bad} message
-    list [string match "khotile: leaf hvn_finger_w0p50_l1p00 is missing*" $message] [files_written]
+    list [string match "khotile mirror: w, l: leaf hvn_finger_w0p50_l1p00 is missing*" $message] [files_written]
 } -cleanup {
     set khotile::leafdir $saved
 } -result {1 {}}
+
+test ring-tile-missing {a ring whose tap leaf is missing is refused} -setup {
+    set saved $khotile::leafdir
+    set khotile::leafdir [makeDirectory empty_leaves]
+} -body {
+    fresh
+    catch {khotile::ring bad kind n enclose kt} message
+    list [string match "khotile ring: kind: leaf ntap is missing*" $message] [files_written]
+} -cleanup {
+    set khotile::leafdir $saved
+} -result {1 {}}
+
+test leaf-garbled {a leaf file without its header stops the draw and writes nothing} -setup {
+    set saved $khotile::leafdir
+    set khotile::leafdir [makeDirectory garbled_leaves]
+    foreach name [dict keys $khotile::leaves] {
+        makeFile "rect 0 0 1 1" $name.mag $khotile::leafdir
+    }
+} -body {
+    fresh
+    list [catch {khotile::mirror bad} message] $message [files_written]
+} -cleanup {
+    set khotile::leafdir $saved
+} -result {1 {khotile: leaf hvn_finger_w0p50_l1p00 has no timestamp line} {}}
+
+test ring-clearance-least {a clearance of exactly 0.5 um is accepted} -setup fresh -body {
+    khotile::mirror core ring none
+    khotile::ring core_ring kind p clearance 0.5 enclose core
+    files_written
+} -result {core.mag core_ring.mag}
 
 test off-grid {a length off the 5 nm grid is an error} -body {
     list [khotile::units 0.31] [catch {khotile::units 0.3125} message] $message
