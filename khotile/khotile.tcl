@@ -136,7 +136,7 @@ proc khotile::check_row {primitive params} {
         khotile::fail $primitive ring "must be p, n or none, not '$ring'"
     }
     if {($ring eq "p" && $type eq "p") || ($ring eq "n" && $type eq "n")} {
-        khotile::fail $primitive ring "a $ring ring cannot hold $type-type devices"
+        khotile::fail $primitive ring "[expr {$ring eq "n" ? "an" : "a"}] $ring ring cannot hold $type-type devices"
     }
     foreach role {finger dummy} {
         set problem [khotile::leaf_problem [khotile::leafname $type $role [dict get $params w] [dict get $params l]]]

@@ -29,6 +29,16 @@ proc khotile::mirror::check {name params} {
     foreach step $ratio {
         khotile::check_count mirror ratio $step 1
     }
+
+    # Only one output may have an odd slot count, which takes the middle
+    set odd {}
+    foreach step $ratio index [khotile::range [llength $ratio]] {
+        if {($step * $fingers / 2) % 2} {lappend odd $index}
+    }
+    if {[llength $odd] > 1} {
+        khotile::fail mirror ratio "outputs [join $odd { and }] each have an odd number of drain slots, so one row cannot centre every output; double the fingers per unit"
+    }
+
     set drains [dict get $params drains]
     if {[llength $drains] != [llength $ratio]} {
         khotile::fail mirror drains "needs one drain net per ratio step ([llength $ratio]), not [llength $drains]"

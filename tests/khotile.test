@@ -58,7 +58,7 @@ test pair-ring-kind {an unknown ring kind stops the pair} -setup fresh -body {
 test pair-ring-type {an n ring around NMOS is refused} -setup fresh -body {
     catch {khotile::pair bad ring n} message
     list $message [files_written]
-} -result {{khotile pair: ring: a n ring cannot hold n-type devices} {}}
+} -result {{khotile pair: ring: an n ring cannot hold n-type devices} {}}
 
 test pair-missing-leaf {a gate length with no leaf stops the pair} -setup fresh -body {
     catch {khotile::pair bad l 3.0} message
@@ -85,8 +85,19 @@ test mirror-odd-fingers {a unit of three fingers stops the mirror} -setup fresh 
     list $message [files_written]
 } -result {{khotile mirror: fingers: a unit needs an even finger count, not 3} {}}
 
+test mirror-two-odd {two outputs with an odd slot count cannot share the middle} -setup fresh -body {
+    catch {khotile::mirror bad ratio {1 1} drains {d0 d1}} message
+    list $message [files_written]
+} -result {{khotile mirror: ratio: outputs 0 and 1 each have an odd number of drain slots, so one row cannot centre every output; double the fingers per unit} {}}
+
+test mirror-one-odd {one output with an odd slot count takes the middle} -setup fresh -body {
+    khotile::mirror kt ratio {1 2} drains {d0 d1}
+    regexp {"order": "([^"]*)"} [read_text [file join [khotile::outdir] manifest.json]] -> order
+    set order
+} -result {*BBAABB*}
+
 test mirror-shared-net {two drains on one net stop the mirror} -setup fresh -body {
-    catch {khotile::mirror bad ratio {1 1} drains {d0 d0}} message
+    catch {khotile::mirror bad ratio {2 2} drains {d0 d0}} message
     list [string match "khotile mirror: nets: every net must differ*" $message] [files_written]
 } -result {1 {}}
 
