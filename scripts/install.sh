@@ -6,12 +6,20 @@ packages=(tcl make rsync git)
 tools=(magic netgen klayout ngspice signoff)
 pdk=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2
 
-# Install Debian packages
+# Install the Debian packages not there yet
 sudo=""
 if [ "$(id -u)" != 0 ]; then sudo=sudo; fi
-echo "install: apt packages ${packages[*]}"
-$sudo apt-get update -qq
-$sudo env DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends "${packages[@]}" > /dev/null
+wanted=()
+for package in "${packages[@]}"; do
+    dpkg -s "$package" > /dev/null 2>&1 || wanted+=("$package")
+done
+if [ ${#wanted[@]} -gt 0 ]; then
+    echo "install: apt packages ${wanted[*]}"
+    $sudo apt-get update -qq
+    $sudo env DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends "${wanted[@]}" > /dev/null
+else
+    echo "install: apt packages ${packages[*]} are installed"
+fi
 
 # Check the EDA tools and the kit
 missing=0
