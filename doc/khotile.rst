@@ -79,8 +79,9 @@ drain slots, each two fingers around one drain. The slots are dealt from the
 middle outwards and mirrored, so every output has its centroid at the middle
 of the row. An output with an odd slot count gets its odd slot in the middle,
 so only one output may have one, and khotile refuses a ratio that gives two
-(double the fingers per unit instead). The gate strap is above the row, and the source strap and one strap
-per output, each across the whole row, are below it.
+(double the fingers per unit instead). The gate strap is above the row, and
+the source strap and one strap per output, each across the whole row, are
+below it.
 
 =========  ============  ==========================================
 parameter  default       meaning

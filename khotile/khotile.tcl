@@ -159,7 +159,8 @@ proc khotile::row {type w l} {
         gate_bottom $gate_bottom gate_top $gate_top \
         dummy_width [dict get $dummy_info width] dummy_gate [dict get $dummy_info gate] \
         gap [dict get $strap gap] half_stub [expr {[dict get $strap stub] / 2.0}] \
-        via_pad [expr {[dict get $strap via] / 2.0 + 0.055}] track [dict get $strap pitch]]
+        via_pad [khotile::via_pad] track_pitch [dict get $strap pitch] \
+        half_track [expr {[dict get $strap track] / 2.0}]]
 }
 
 # Ring around a row, both end dummies tied to it; returns its manifest entry
@@ -168,14 +169,13 @@ proc khotile::row_ring {cellvar row ring net end} {
     variable strap
     if {$ring eq "none"} {return null}
     set content [khotile::bbox $cell]
-    lassign [khotile::ring::tiles cell $ring $content $net [dict get $strap clearance]] inner outer
+    lassign [khotile::ring::tiles cell $ring $content $net [dict get $strap clearance]] inner outer entry
     lassign [dict get $row dummy_gate] -> tie_bottom -> tie_top
     set pad [dict get $row pad]
     khotile::paint cell metal1 [lindex $inner 0] $tie_bottom $pad $tie_top
     set far [expr {$end + [dict get $row gap] + [dict get $row dummy_width]}]
     khotile::paint cell metal1 [expr {$far - $pad}] $tie_bottom [lindex $inner 2] $tie_top
-    set tile [dict get [khotile::leaf [expr {$ring eq "p" ? "ptap" : "ntap"}]] width]
-    return [khotile::ring::entry $ring $net $inner $outer $tile]
+    return $entry
 }
 
 # Cell under construction
@@ -206,12 +206,18 @@ proc khotile::label {cellvar layer text x1 y1 x2 y2} {
     dict lappend cell labels [list $layer $text $x1 $y1 $x2 $y2]
 }
 
+# Half width of the metal pads around a via1
+proc khotile::via_pad {} {
+    variable strap
+    return [expr {[dict get $strap via] / 2.0 + 0.055}]
+}
+
 # Via1 with both metal pads
 proc khotile::via1 {cellvar x y} {
     upvar 1 $cellvar cell
     variable strap
     set half [expr {[dict get $strap via] / 2.0}]
-    set pad [expr {$half + 0.055}]
+    set pad [khotile::via_pad]
     khotile::paint cell metal1 [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
     khotile::paint cell metal2 [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
     khotile::paint cell via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]

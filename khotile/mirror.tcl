@@ -86,9 +86,9 @@ proc khotile::mirror::draw {name params} {
     set total [expr {2 * [llength $slots]}]
 
     # Straps: gate above, source then drains below
-        set gate_track [expr {$gate_top + $track}]
+    set gate_track [expr {$gate_top + $track_pitch}]
     set source_track [expr {-$gate_track}]
-    set drain_tracks [lmap index [khotile::range [llength $ratio]] {expr {$source_track - ($index + 1) * $track}}]
+    set drain_tracks [lmap index [khotile::range [llength $ratio]] {expr {$source_track - ($index + 1) * $track_pitch}}]
 
     set cell [khotile::cell_new $name]
     set start [expr {$dummy_width + $gap}]
@@ -133,7 +133,7 @@ proc khotile::mirror::draw {name params} {
     khotile::label cell metal2 $source {*}[khotile::strap cell $source_track $source_points]
     foreach net $drains points $drain_points y $drain_tracks {
         set box [khotile::strap cell $y $points]
-        khotile::paint cell metal2 [expr {$first - [dict get $::khotile::strap track] / 2.0}] [lindex $box 1] [expr {$last + [dict get $::khotile::strap track] / 2.0}] [lindex $box 3]
+        khotile::paint cell metal2 [expr {$first - $half_track}] [lindex $box 1] [expr {$last + $half_track}] [lindex $box 3]
         khotile::label cell metal2 $net {*}$box
     }
 

@@ -74,9 +74,9 @@ proc khotile::pair::draw {name params} {
     }
 
     # Straps: gates nearest the row, drains next, sources outermost
-        set gate_track [expr {$gate_top + $track}]
-    set drain_track [expr {$gate_track + $track}]
-    set source_track [expr {$drain_track + $track}]
+    set gate_track [expr {$gate_top + $track_pitch}]
+    set drain_track [expr {$gate_track + $track_pitch}]
+    set source_track [expr {$drain_track + $track_pitch}]
 
     set cell [khotile::cell_new $name]
     set start [expr {$dummy_width + $gap}]

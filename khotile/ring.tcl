@@ -27,7 +27,7 @@ proc khotile::ring::check {name params} {
     }
 }
 
-# Tile a ring around a box; returns {inner outer}
+# Tile a ring around a box; returns {inner outer manifest-entry}
 proc khotile::ring::tiles {cellvar kind box net clearance} {
     upvar 1 $cellvar cell
     variable ::khotile::strap
@@ -69,13 +69,12 @@ proc khotile::ring::tiles {cellvar kind box net clearance} {
     set corner [list {*}[lrange $outer 0 1] [expr {[lindex $outer 0] + $pitch}] [expr {[lindex $outer 1] + $pitch}]]
     khotile::paint cell metal1 {*}$corner
     khotile::label cell metal1 $net {*}$corner
-    return [list [list $left $bottom $right $top] $outer]
-}
 
-proc khotile::ring::entry {kind net inner outer pitch} {
-    return [khotile::jobject kind [khotile::js $kind] net [khotile::js $net] tile [khotile::jn $pitch] \
+    set inner [list $left $bottom $right $top]
+    set entry [khotile::jobject kind [khotile::js $kind] net [khotile::js $net] tile [khotile::jn $pitch] \
         inner [khotile::jlist [lmap value $inner {khotile::jn $value}]] \
         outer [khotile::jlist [lmap value $outer {khotile::jn $value}]]]
+    return [list $inner $outer $entry]
 }
 
 # Ring around a cell already built by khotile
@@ -95,12 +94,11 @@ proc khotile::ring::draw {name params} {
     set stamp 1797984000
     khotile::place cell $enclosed ${enclosed}_0 0 0 0 $box $stamp
     set kind [dict get $params kind]
-    lassign [khotile::ring::tiles cell $kind $box [dict get $params net] [dict get $params clearance]] inner outer
+    lassign [khotile::ring::tiles cell $kind $box [dict get $params net] [dict get $params clearance]] inner outer entry
     khotile::write $cell $stamp
-    set pitch [dict get [khotile::leaf [expr {$kind eq "p" ? "ptap" : "ntap"}]] width]
     khotile::manifest_add $name [khotile::jobject kind [khotile::js ring] \
         bbox [khotile::jlist [lmap value [khotile::bbox $cell] {khotile::jn $value}]] \
-        enclose [khotile::js $enclosed] ring [khotile::ring::entry $kind [dict get $params net] $inner $outer $pitch]]
+        enclose [khotile::js $enclosed] ring $entry]
     return $name
 }
 
