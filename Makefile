@@ -2,12 +2,13 @@
 
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC ?= magic
+PYTHON ?= /usr/bin/python3
 CELLS = kt_pair_n kt_mirror_n kt_mirror_p
 CONFIGS = signoff/khotile.toml
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all layout test signoff clean
+.PHONY: all layout test sizing devices signoff clean
 
 all: layout signoff
 
@@ -20,6 +21,13 @@ layout:
 
 test:
 	tclsh tests/all.tcl
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests/sizing
+
+sizing:
+	$(PYTHON) -m sizing
+
+devices:
+	$(PYTHON) sizing/characterise.py
 
 signoff: layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status

@@ -70,8 +70,28 @@ You assert pd to power the block down. The rules are:
 The weak divider is needed because the parked set would otherwise float on
 about 10.4 pF and drift toward a rail with leakage over seconds at 85 C.
 
+Sizing
+------
+
+The sizes come from the sizing code in sizing/, which you run with
+`make sizing`. It writes the SPICE parameters that the netlists use
+(netlists/sizes.spice) and a report of the sizes, the bias per corner and
+the predicted f0 and Q at every code and corner (doc/sizing.md). The main
+choices are:
+
+* a unit pair of two fingers of 0.15 um by 5.0 um per side at about
+  0.87 uA of tail current, for 0.30 V of 2 Id/gm at tt;
+* a constant-gm core of 8 and 32 pair fingers with an rppd resistor, and
+  tail units of two fingers of 0.5 um by 1.0 um;
+* C1 of 15 and C2 of 20 cap_cmim units, each behind a short rppd lead
+  resistor that cancels the OTA excess phase, and 30 units of vcm
+  decoupling.
+
+C1 is smaller than C2 so that Q at code 4 sits near 3 with the port loads on
+bp and without them.
+
 Status
 ------
 
-Nothing of the block is built yet. Sizing, netlists, testbenches and layout
-come in later issues, and signoff/pending lists every open row.
+The sizing is done. Netlists, testbenches and layout come in later issues,
+and signoff/pending lists every open row.

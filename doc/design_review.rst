@@ -1,8 +1,9 @@
 Design review
 =============
 
-The table lists the cases found by the design review of the plan (R1 to R9)
-and by the second review of the plan, filed as project issue 5 (S1 and S2).
+The table lists the cases found by the design review of the plan (R1 to R9),
+by the second review of the plan, filed as project issue 5 (S1 and S2), and
+by the sizing of the biquad from the kit's device data (P1 to P4).
 Each row gives the fix now in the design and the testbench or run that covers
 it, and the severity is as the reviewers graded it.
 
@@ -83,9 +84,13 @@ it, and the severity is as the reviewers graded it.
      - Pair and mirror lag together are kept to at most 1.5 degrees, pair
        fingers are of minimum width and about 2.3 um long (0.33 degrees), and
        the damping is sized on the simulated Q.
-     - q_code4 of the ac testbench at fast_rc, hot_leakage and fs_cold (not
-       built yet, listed in signoff/pending as bpf_biquad:spec:q_mid, with
-       the damping under sizing:\*).
+     - The sizing code predicts the lag at code 4 (0.79 degrees at fast_rc,
+       doc/sizing.md from `make sizing`), sets the lead resistors of C1 and C2
+       to cancel it and the C1 to C2 ratio for Q, and fails above 1.5
+       degrees at the cap bcs corners (tests/sizing/test_design.py). On the
+       schematic, q_code4 of the ac testbench at fast_rc, hot_leakage and
+       fs_cold (not built yet, listed in signoff/pending as
+       bpf_biquad:spec:q_mid).
    * - **R8.** The THD budget left out G2, which is three units driven by lp
        at the same swing, so its third harmonic reaches bp divided only by
        8/3. At cold_linearity the overdrive falls to about 0.18 V, one pair's
@@ -139,3 +144,54 @@ it, and the severity is as the reviewers graded it.
      - That wake-up and idd_pd_ua of the supply testbench at hot_leakage (not
        built yet, listed in signoff/pending as bpf_biquad:spec:wake_up and
        bpf_biquad:spec:idd_pd).
+   * - **P1.** In the kit's PSP model a pair finger of 0.15 um by 2.3 um
+       reaches only 0.20 V of 2 Id/gm at tt at the budgeted tail of 0.87 uA,
+       and it needs 1.97 uA per unit pair for 0.3 V. The plan's finger
+       therefore misses either the HD3 budget or the supply budget. The
+       plan's square-law estimate does not hold for it in the kit's model.
+     - high
+     - The sizing code takes the shortest pair leaf whose 2 Id/gm reaches
+       0.30 V within the supply budget, which is 0.15 um by 5.0 um. Its lag
+       at code 4 is 0.41 degrees at tt, and with the mirrors 0.69 degrees,
+       inside the R7 budget. The leaf is not drawn yet.
+     - test_short_pair_leaf_refused_for_its_overdrive and
+       test_no_pair_within_a_small_budget in tests/sizing/test_design.py;
+       the leaf is listed in signoff/pending as layout:leaf_pair_l5p00.
+   * - **P2.** The kit's hv models run quasi-static (swnqs is 5 only with
+       rfmode = 1, and rfmode is 0 by default), so a schematic simulation
+       leaves out the pair's non-quasi-static lag, 0.4 w Cgs/gm, which is
+       about 0.4 degree at code 4.
+     - medium
+     - None yet. The sizing code includes that lag in its prediction of Q,
+       so the prediction of Q stands above the schematic's by about the
+       lag's share.
+     - The comparison of the sizing code's f0 and Q with the tt schematic,
+       which comes with the ac testbench (listed in signoff/pending as
+       bpf_biquad:spec:q_mid).
+   * - **P3.** The port loads to vss (0.5 pF from bp and 1 pF from vcm) are
+       outside the 3:2 split, so with the full load the parked set rises to
+       0.521 vdd, not 0.6 vdd. At 2.97 V that is 0.24 V under vcm at the
+       first enable, more than the 0.1 V that R5 allows.
+     - medium
+     - None yet. The split stays 3:2, which is exact unloaded. Whether the
+       first wake-up at full load still holds its limit is for the
+       duty-cycle testbench to show; more units to vdd on the decoupling can
+       then centre the parked level between no load and full load.
+     - The parked levels in doc/sizing.md, and the first wake-up of the
+       duty-cycle testbench at full load (not built yet, listed in
+       signoff/pending as bpf_biquad:spec:wake_up).
+   * - **P4.** f0 spreads over the nine corners by 1.72 at code 0, against
+       the 1.48 of the plan, because the constant-gm core holds gm R only
+       within the drift of the inversion level, and the full load adds 0.6 pF
+       to bp, so the loaded code 7 sits lower again. The worst code 0
+       (unloaded, fast_rc) and the worst code 7 (loaded, slow_rc) cannot both
+       reach the design aims of 1.35 and 3.3 MHz.
+     - medium
+     - The capacitor counts balance the two margins against the limits:
+       1.384 MHz at code 0 and 3.188 MHz at code 7 are predicted, 6 % inside
+       each limit. A core with less drift of gm R is the fix if the
+       schematic margins come out thinner.
+     - The rows per corner in doc/sizing.md, and the f0 rows of the ac
+       testbench at the nine corners (not built yet, listed in
+       signoff/pending as bpf_biquad:spec:f0_code0 and
+       bpf_biquad:spec:f0_code7).

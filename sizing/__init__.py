@@ -1,0 +1,1 @@
+"""Sizing of bpf_biquad from the kit's device data."""

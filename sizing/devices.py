@@ -1,0 +1,244 @@
+"""Device and passive tables written by sizing/characterise.py."""
+
+import csv
+import math
+import pathlib
+
+import numpy
+
+DATA = pathlib.Path(__file__).resolve().parent / "data"
+DEVICE_COLUMNS = ("corner", "leaf", "type", "w_um", "l_um", "vsb_v", "vds_v",
+                  "vgs_v", "vth_v", "id_ua_per_um", "gm_id_per_v",
+                  "gds_us_per_um", "cgs_ff_per_um", "cgg_ff_per_um",
+                  "cjd_ff_per_um")
+PASSIVE_COLUMNS = ("corner", "element", "value")
+NUMERIC = DEVICE_COLUMNS[3:]
+
+
+class TableError(Exception):
+    """A device or passive table that can't be used."""
+
+
+def _rows(path, columns):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise TableError(f"{path}: table not found; run make devices")
+    with path.open(newline="") as handle:
+        lines = [line for line in handle if not line.startswith("#")]
+    reader = csv.reader(lines)
+    header = next(reader, None)
+    if header is None or tuple(header) != columns:
+        raise TableError(f"{path}: header {header} is not {list(columns)}")
+    rows = []
+    for number, fields in enumerate(reader, start=2):
+        if len(fields) != len(columns):
+            raise TableError(f"{path}: data line {number} has {len(fields)} "
+                             f"fields, expected {len(columns)}")
+        rows.append(dict(zip(columns, fields)))
+    if not rows:
+        raise TableError(f"{path}: no data rows")
+    return rows
+
+
+def _number(path, row, key):
+    try:
+        value = float(row[key])
+    except ValueError:
+        raise TableError(f"{path}: {key} = {row[key]!r} is not a number")
+    if not math.isfinite(value):
+        raise TableError(f"{path}: {key} = {row[key]!r} is not finite")
+    return value
+
+
+class Curve:
+    """One leaf at one corner and one source-to-body voltage, against vgs."""
+
+    def __init__(self, rows, width, length):
+        self.width = width
+        self.length = length
+        column = lambda key: numpy.array([row[key] for row in rows])
+        self.vgs = column("vgs_v")
+        self.vth = column("vth_v")
+        self.density = column("id_ua_per_um")
+        self.gm_id = column("gm_id_per_v")
+        self.gds = column("gds_us_per_um")
+        self.cgs = column("cgs_ff_per_um")
+        self.cgg = column("cgg_ff_per_um")
+        self.cjd = column("cjd_ff_per_um")
+        self.log_density = numpy.log(self.density)
+        if numpy.any(numpy.diff(self.vgs) <= 0):
+            raise TableError("vgs is not increasing")
+        if numpy.any(numpy.diff(self.density) <= 0):
+            raise TableError("drain current does not rise with vgs")
+
+    def at_density(self, density):
+        """Operating point at a drain current density in uA/um."""
+        low, high = self.density[0], self.density[-1]
+        if not low <= density <= high:
+            raise TableError(f"current density {density:.4g} uA/um outside "
+                             f"the table ({low:.3g} to {high:.3g})")
+        x = self.log_density
+        point = math.log(density)
+        result = {key: float(numpy.interp(point, x, getattr(self, key)))
+                  for key in ("vgs", "vth", "gm_id", "gds", "cgs", "cgg",
+                              "cjd")}
+        result["vov"] = result["vgs"] - result["vth"]
+        result["veff"] = 2 / result["gm_id"]
+        result["density"] = density
+        return result
+
+    def density_at_veff(self, veff):
+        """Current density at which 2 Id/gm equals veff."""
+        values = 2 / self.gm_id
+        order = numpy.argsort(values)
+        if not values.min() <= veff <= values.max():
+            raise TableError(f"2 Id/gm = {veff:.3f} V outside the table")
+        return float(numpy.exp(numpy.interp(
+            veff, values[order], numpy.log(self.density)[order])))
+
+
+def _bracket(values, wanted, what):
+    """Neighbours of a value among swept ones, and the weight between."""
+    if not values[0] - 1e-9 <= wanted <= values[-1] + 1e-9:
+        raise TableError(f"{what} {wanted:.3f} V outside the swept "
+                         f"{values[0]} to {values[-1]} V")
+    if len(values) == 1:
+        return values[0], values[0], 0.0
+    for low, high in zip(values, values[1:]):
+        if wanted <= high + 1e-9:
+            return low, high, min(max((wanted - low) / (high - low), 0), 1)
+    return values[-2], values[-1], 1.0
+
+
+class DeviceTable:
+    """Sweeps of every leaf at every corner, source-to-body and drain
+    voltage."""
+
+    def __init__(self, path=DATA / "devices.csv"):
+        self.path = pathlib.Path(path)
+        groups = {}
+        geometry = {}
+        for row in _rows(self.path, DEVICE_COLUMNS):
+            values = {key: _number(self.path, row, key) for key in NUMERIC}
+            if row["type"] not in ("n", "p"):
+                raise TableError(f"{self.path}: type {row['type']!r}")
+            key = (row["corner"], row["leaf"], values["vsb_v"],
+                   values["vds_v"])
+            groups.setdefault(key, []).append(values)
+            geometry[row["leaf"]] = (row["type"], values["w_um"],
+                                     values["l_um"])
+        self.geometry = geometry
+        self.curves = {}
+        for key, rows in groups.items():
+            width, length = geometry[key[1]][1:]
+            try:
+                self.curves[key] = Curve(rows, width, length)
+            except TableError as error:
+                raise TableError(f"{self.path}: {key[0]} {key[1]}: {error}")
+        self.corners = sorted({key[0] for key in self.curves})
+        self.swept = {}
+        for corner, leaf, vsb, vds in self.curves:
+            vsbs, vdss = self.swept.setdefault((corner, leaf), (set(), set()))
+            vsbs.add(vsb)
+            vdss.add(vds)
+        self.swept = {key: (sorted(a), sorted(b))
+                      for key, (a, b) in self.swept.items()}
+
+    def require(self, corners, leaves):
+        """Fail unless every corner holds every leaf."""
+        for corner in corners:
+            for leaf in leaves:
+                if not self._swept(corner, leaf)[0]:
+                    raise TableError(f"{self.path}: no sweep of {leaf} at "
+                                     f"{corner}")
+
+    def _swept(self, corner, leaf):
+        return self.swept.get((corner, leaf), ([], []))
+
+    def _weights(self, corner, leaf, vsb, vds):
+        """Swept curves around (vsb, vds) and their bilinear weights."""
+        vsbs, vdss = self._swept(corner, leaf)
+        if not vsbs:
+            raise TableError(f"{self.path}: no sweep of {leaf} at {corner}")
+        where = f"{leaf} at {corner}:"
+        b0, b1, bw = _bracket(vsbs, vsb, f"{where} vsb")
+        d0, d1, dw = _bracket(vdss, vds, f"{where} vds")
+        result = []
+        for body, body_weight in ((b0, 1 - bw), (b1, bw)):
+            for drain, drain_weight in ((d0, 1 - dw), (d1, dw)):
+                weight = body_weight * drain_weight
+                if weight == 0:
+                    continue
+                try:
+                    curve = self.curves[(corner, leaf, body, drain)]
+                except KeyError:
+                    raise TableError(f"{where} no sweep at vsb {body} and "
+                                     f"vds {drain}")
+                result.append((curve, weight))
+        return result
+
+    def point(self, corner, leaf, density, vsb=0.0, vds=1.2):
+        """Operating point, bilinear in vsb and vds between the sweeps."""
+        result = None
+        for curve, weight in self._weights(corner, leaf, vsb, vds):
+            here = curve.at_density(density)
+            if result is None:
+                result = {key: weight * value for key, value in here.items()}
+            else:
+                for key, value in here.items():
+                    result[key] += weight * value
+        result["veff"] = 2 / result["gm_id"]
+        result["density"] = density
+        return result
+
+    def density_at_vgs(self, corner, leaf, vgs, vsb=0.0, vds=1.2):
+        """Current density at which the leaf has the given vgs."""
+        parts = self._weights(corner, leaf, vsb, vds)
+        low = max(numpy.log(c.density[0]) for c, _ in parts)
+        high = min(numpy.log(c.density[-1]) for c, _ in parts)
+
+        def gate(log_density):
+            return sum(w * numpy.interp(log_density, c.log_density, c.vgs)
+                       for c, w in parts)
+
+        if not gate(low) <= vgs <= gate(high):
+            raise TableError(f"{leaf} at {corner}: vgs {vgs:.3f} V outside "
+                             f"the table")
+        for _ in range(40):
+            middle = (low + high) / 2
+            if gate(middle) < vgs:
+                low = middle
+            else:
+                high = middle
+        return float(math.exp((low + high) / 2))
+
+    def curve(self, corner, leaf, vsb=0.0, vds=None):
+        """One swept curve; vds defaults to the lowest swept."""
+        if vds is None:
+            vdss = self._swept(corner, leaf)[1]
+            vds = vdss[0] if vdss else 0.0
+        try:
+            return self.curves[(corner, leaf, vsb, vds)]
+        except KeyError:
+            raise TableError(f"{self.path}: no sweep of {leaf} at {corner}, "
+                             f"vsb {vsb} and vds {vds}")
+
+
+class PassiveTable:
+    """Resistance of each rppd unit and capacitance of cap_cmim per corner."""
+
+    def __init__(self, path=DATA / "passives.csv"):
+        self.path = pathlib.Path(path)
+        self.values = {}
+        for row in _rows(self.path, PASSIVE_COLUMNS):
+            value = _number(self.path, row, "value")
+            if value <= 0:
+                raise TableError(f"{self.path}: {row['element']} at "
+                                 f"{row['corner']} is {value}")
+            self.values[(row["corner"], row["element"])] = value
+
+    def get(self, corner, element):
+        try:
+            return self.values[(corner, element)]
+        except KeyError:
+            raise TableError(f"{self.path}: no {element} at {corner}")

@@ -13,6 +13,14 @@ records each primitive's kind, bounding box, finger order and nets. Three test
 cells are built from them and judged by `signoff`. The library is described in
 doc/khotile.rst.
 
+The biquad is sized by the Python package in sizing/. It reads a table of the
+hv devices, rppd and cap_cmim at the nine corners of the specification
+(sizing/data, written by ngspice sweeps of the kit's models), chooses the
+leaves and finger counts, the core resistor, the capacitor counts and the vcm
+divider, and predicts f0 and Q at every code and corner with a linear model of
+the loop. It writes the SPICE parameters of the netlists (netlists/sizes.spice)
+and a report with the plan's budget table (doc/sizing.md).
+
 ## Set-up on a fresh machine
 
 You need root (or sudo) for the Debian packages. Run the main job, which builds
@@ -24,8 +32,8 @@ Run the tests:
 
     bash scripts/install.sh && make test
 
-scripts/install.sh installs Tcl, make, rsync and git from Debian and stops
-with a message if a tool below is missing. These tools cannot come from a
+scripts/install.sh installs Tcl, make, rsync, git, Python 3 with NumPy, SymPy
+and pytest from Debian and stops with a message if a tool below is missing. These tools cannot come from a
 package registry and must already be on PATH:
 
 | tool | used for |
@@ -44,12 +52,15 @@ listed in signoff/pending, which is not a sign-off.
 | target | what it does |
 |---|---|
 | `make layout` | draws every test cell from layout/*.tcl into build/layout (.mag, .gds, manifest) |
-| `make test` | runs the khotile tests in tests/ with tcltest |
+| `make test` | runs the khotile tests in tests/ with tcltest and the sizing tests in tests/sizing with pytest |
+| `make sizing` | writes netlists/sizes.spice and doc/sizing.md from the committed device tables |
+| `make devices` | rebuilds the device tables in sizing/data with ngspice (one thread per run) |
 | `make signoff` | `make layout`, then `signoff run` on every configuration |
 | `make all` | the same as `make signoff` |
 
-.ci/run does the set-up, the tests, the layout and the sign-off in that order,
-prints signoff/pending and ends with the time of each stage.
+.ci/run does the set-up, the tests, the sizing, the layout and the sign-off in
+that order, prints signoff/pending and ends with the time of each stage. Its
+sizing stage fails if `make sizing` changes a committed file.
 
 ## Test cells
 

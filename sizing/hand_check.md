@@ -1,0 +1,22 @@
+f0 at code 7 and tt, unloaded, worked by hand from the unit pair gm and the
+node capacitances that the code reports below. At code 7 all 9 unit pairs
+of each OTA unit conduct, and G2 and G4 are 3 units each:
+
+    G2 = G4 = 3 x 9 x 2.9105 uS = 78.58 uS
+    f0 = G / (2 pi sqrt(Cbp Clp)) = 78.58 uS / (2 pi x sqrt(2.3439 pF x 3.0838 pF))
+       = 78.58 uS / (2 pi x 2.6885 pF) = 4.652 MHz
+
+vcm is not a perfect AC ground. The gates of G3 and G4 couple bp onto vcm
+and those of G2 couple lp onto it, each by one unit input's 13.44 fF, against
+the 4.548 pF of decoupling:
+
+    k_bp = 4 x 13.44 fF / 4548 fF = 0.01182
+    k_lp = 3 x 13.44 fF / 4548 fF = 0.00887
+
+G4 sees bp - vcm, so its gain falls by (1 - k_bp). G2 sees vcm - lp, and G3
+adds G3 k_lp of lp into bp, so the loop feedback falls by
+(1 - k_lp (1 + 1/3)) = 0.98818:
+
+    f0 = 4.652 MHz x sqrt(0.98818 x 0.98818) = 4.597 MHz
+
+f0 at code 7, tt, by hand: 4.597 MHz
