@@ -4,7 +4,7 @@ MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC ?= magic
 PYTHON ?= /usr/bin/python3
 CELLS = kt_pair_n kt_mirror_n kt_mirror_p
-CONFIGS = signoff/khotile.toml
+CONFIGS = signoff/khotile.toml signoff/bpf_biquad.toml
 
 export PDK_ROOT ?= /opt/pdk
 
@@ -21,7 +21,7 @@ layout:
 
 test:
 	tclsh tests/all.tcl
-	$(PYTHON) -m pytest -q -p no:cacheprovider tests/sizing
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests/sizing tests/benches
 
 sizing:
 	$(PYTHON) -m sizing

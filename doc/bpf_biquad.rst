@@ -90,8 +90,108 @@ choices are:
 C1 is smaller than C2 so that Q at code 4 sits near 3 with the port loads on
 bp and without them.
 
+Schematic
+---------
+
+The schematic is netlists/bpf_biquad.spice, one subcircuit per cell, with
+the sizes of netlists/sizes.spice written out. It uses sg13_hv_nmos,
+sg13_hv_pmos, cap_cmim and rppd only.
+
+===========  ================================================================
+subcircuit   contents
+===========  ================================================================
+ota_pair     the four ABBA segments of the input pair, with an end dummy at
+             each end of every segment
+ota_tail     the 2:1:2:4 tail mirror with its end dummies and segment switches
+ota_unit     the symmetric OTA with low-voltage cascode mirrors
+bias         constant-gm core with its rppd resistor, start-up, tail
+             reference, cascode bias and power-down clamps
+logic        hv inverters and NOR gates for pd and code0 to code2, and the
+             pd_on net
+vcm_ref      the switched rppd divider, the weak pmos hold and the
+             decoupling
+park         the switches that park bp and lp on vcm
+cap_c1       C1 behind its lead resistor
+cap_c2       C2 behind its lead resistor
+bpf_biquad   the top cell: G1, G3 and three units each of G2 and G4
+===========  ================================================================
+
+The input pairs sit in an isolated p-well whose body is the OTA's own vss
+tap, so their body terminal is vss in the schematic. The start-up device
+injects into the core only while the core sits at zero, through a switch
+that pd opens.
+
+Operating point at tt
+---------------------
+
+The table gives the operating point at tt, code 4, with the inputs on vcm
+and the full port load (`signoff sim signoff/bpf_biquad.toml op --corner tt
+--schematic`). The pair figures are those of one side of one unit pair of G1.
+
+==============================  ==========
+quantity                        value
+==============================  ==========
+supply current, code 4          104.3 uA
+core current (M2)               1.597 uA
+tail reference (two units)      1.635 uA
+pair side current               0.425 uA
+pair side gm                    2.891 uS
+pair 2 Id/gm                    0.294 V
+pair vgs - vth                  0.259 V
+pmos mirror vgs - vth           0.154 V
+nmos mirror vgs - vth           0.106 V
+tail drain, fixed segment       0.892 V
+vcm                             1.975 V
+bp                              1.977 V
+lp                              1.971 V
+vbn                             0.700 V
+vbcp                            1.756 V
+vbcn                            1.145 V
+pair drain                      2.526 V
+pair source                     0.899 V
+==============================  ==========
+
+Results on the schematic
+------------------------
+
+The table gives each row of the specification at the nine corners, from
+`signoff run signoff/bpf_biquad.toml` on the schematic. f0 and Q are given
+unloaded and at the full port load (unloaded / loaded), and the ac testbench
+prints both under one name, so both are judged.
+
+==============  ===============  ===============  ===========  ===============  ===========
+corner          f0 code 0 (MHz)  f0 code 7 (MHz)  Q code 4     idd code 7 (uA)  idd pd (uA)
+==============  ===============  ===============  ===========  ===============  ===========
+tt              1.025 / 0.921    4.517 / 4.053    2.94 / 3.53  145.1            0.0210
+slow_rc         0.791 / 0.718    3.497 / 3.162    2.91 / 3.44  136.0            0.0103
+fast_rc         1.386 / 1.233    6.074 / 5.396    2.98 / 3.62  152.7            0.0527
+hot_current     1.091 / 0.980    4.817 / 4.321    2.96 / 3.55  206.7            0.0614
+cold_headroom   0.825 / 0.749    3.633 / 3.282    2.92 / 3.44  92.5             0.0001
+cold_linearity  0.973 / 0.874    4.269 / 3.829    2.95 / 3.54  95.7             0.0023
+hot_leakage     1.286 / 1.145    5.612 / 4.982    3.07 / 3.75  208.3            0.1668
+sf_hot          0.808 / 0.732    3.567 / 3.227    2.94 / 3.49  137.2            0.0332
+fs_cold         1.354 / 1.205    5.923 / 5.260    2.96 / 3.61  150.3            0.0101
+==============  ===============  ===============  ===========  ===============  ===========
+
+The worst figures are f0 at code 0 of 1.386 MHz at fast_rc (unloaded), f0 at
+code 7 of 3.162 MHz at slow_rc (loaded), Q at code 4 of 3.75 at hot_leakage
+(loaded), 208.3 uA at code 7 at hot_leakage and 0.167 uA in power-down at
+hot_leakage. Every row holds at every corner.
+
+The design aims of the schematic issue are met for idd_pd (under 1 uA) and
+for Q at code 4 at eight corners, and missed by a little for the rest: f0 at
+code 0 is 1.386 MHz against an aim of 1.35 MHz, f0 at code 7 3.162 MHz
+against 3.3 MHz, Q 3.75 at hot_leakage against 3.7, and idd at code 7
+208 uA at hot_leakage against 200 uA. The f0 spread over the corners is too
+wide to reach both f0 aims (design review P4), and the capacitor counts
+balance the three margins (5.4 % at code 7, 8.2 % at code 0 and 6.6 % on Q).
+
+The tt figures lie within 3 % of the sizing code's prediction at codes 0, 4
+and 7 (tests/benches/test_tuning.py).
+
 Status
 ------
 
-The sizing is done. Netlists, testbenches and layout come in later issues,
-and signoff/pending lists every open row.
+The schematic meets the ac and supply rows at the nine corners. The
+duty-cycle and THD testbenches, the faults and the layout come in later
+issues, and signoff/pending lists every open row.

@@ -21,17 +21,21 @@ it, and the severity is as the reviewers graded it.
        poles move into the right half-plane.
      - high
      - About 5 pF of decoupling on vcm and a divider of about 15 uA.
-     - q_code4 of the ac testbench at all nine corners, and the code 7
-       wake-up of the duty-cycle testbench, which cannot settle while the loop
-       oscillates (not built yet, listed in signoff/pending as
-       bpf_biquad:spec:q_mid and bpf_biquad:spec:wake_up).
+     - q_code4 of the ac testbench at all nine corners, both unloaded and
+       with 0.1 pF from bp to vcm: 2.91 to 3.75 with 28 units of
+       decoupling, the highest at hot_leakage (q_mid/schematic of
+       `signoff run signoff/bpf_biquad.toml`). The code 7 wake-up of the
+       duty-cycle testbench, which cannot settle while the loop oscillates,
+       is not built yet (listed in signoff/pending as
+       bpf_biquad:spec:wake_up).
    * - **R2.** Power-down holds the bias core at zero, which is the very state
        in which the start-up device injects. At hot_leakage a weak start-up
        fed 3 to 64 uA into the power-down clamp, against the 2 uA limit.
      - high
      - Power-down also opens the start-up path.
-     - idd_pd_ua of the supply testbench at hot_leakage (not built yet,
-       listed in signoff/pending as bpf_biquad:spec:idd_pd).
+     - idd_pd_ua of the supply testbench after a transient into power-down
+       from code 7: 0.167 uA at hot_leakage, the highest of the nine corners
+       (idd_pd/schematic of `signoff run signoff/bpf_biquad.toml`).
    * - **R3.** The divider is opened at both ends, so one switch tied on
        leaves the other open and adds no current, and a tail switch tied on
        still has its mirror gate pulled off. The named fault "power-down gate
@@ -41,8 +45,8 @@ it, and the severity is as the reviewers graded it.
      - One buffered net (pd_on) drives every power-down switch, and the fault
        ties the output of that buffer to its enabled level. About 125 uA then
        flows in power-down.
-     - The [[fault]] entry against spec:idd_pd (not built yet, listed in
-       signoff/pending under bpf_biquad:faults:\*).
+     - The [[fault]] entry against spec:idd_pd (not planted yet, listed in
+       signoff/pending as faults:pd_gate_tied_on).
    * - **R4.** The CI budget counted seven corners, but nine are locked
        (sf_hot and fs_cold added) and every row is judged at each of them. At
        the plan's own rates CI took 63 to 72 minutes against the 60 minute
@@ -52,9 +56,10 @@ it, and the severity is as the reviewers graded it.
        tone window ends 10 us after enable, and the stage budgets total
        53 minutes on two cores.
      - The time of each stage, which .ci/run prints on every run. The
-       printing runs now, and the biquad stages are not built yet (listed in
-       signoff/pending as layout:bpf_biquad, the bpf_biquad:spec rows and
-       bpf_biquad:faults:\*).
+       stage "biquad benches" runs the schematic sign-off (ac, supply and op
+       at the nine corners). The layout, duty-cycle, THD and fault stages
+       are not built yet (listed in signoff/pending as layout:bpf_biquad,
+       bpf_biquad:spec:wake_up, bpf_biquad:spec:thd and faults:\*).
    * - **R5.** With pd high from power-up, the parked bp, lp and vcm sit near
        0 V, which is 1.78 V under vcm at 2.97 V. At slow_rc and code 0 the
        first wake-up then took about 5.8 us (0.5 us of bias start, 0.9 us of
@@ -74,9 +79,10 @@ it, and the severity is as the reviewers graded it.
      - The no-result value of every figure lies on the failing side of its
        row. The planted fault doubles the core-to-tail mirror instead, which
        raises f0 at code 0 to about 1.77 MHz at fast_rc.
-     - The no-peak measurement test of each testbench and the [[fault]]
-       against spec:f0_code0 (not built yet, listed in signoff/pending as
-       bpf_biquad:spec:f0_code0 and under bpf_biquad:faults:\*).
+     - The no-peak and no -3 dB cases of the ac testbench's measurement
+       (tests/benches/test_ac.py), which print 1000 MHz, 0 MHz and a Q of 0.
+       The [[fault]] against spec:f0_code0 is not planted yet (listed in
+       signoff/pending as faults:doubled_bias_mirror).
    * - **R7.** A pair finger of 0.6 um by 4.5 um lags 1.3 degrees at 3 MHz.
        With 1 degree more from the mirrors, Q at code 4 came to 3.94 at tt
        and 4.05 at the cap bcs corners.
@@ -88,9 +94,10 @@ it, and the severity is as the reviewers graded it.
        doc/sizing.md from `make sizing`), sets the lead resistors of C1 and C2
        to cancel it and the C1 to C2 ratio for Q, and fails above 1.5
        degrees at the cap bcs corners (tests/sizing/test_design.py). On the
-       schematic, q_code4 of the ac testbench at fast_rc, hot_leakage and
-       fs_cold (not built yet, listed in signoff/pending as
-       bpf_biquad:spec:q_mid).
+       schematic, q_code4 of the ac testbench is 3.62 at fast_rc, 3.75 at
+       hot_leakage and 3.61 at fs_cold, loaded (q_mid/schematic of
+       `signoff run signoff/bpf_biquad.toml`). The schematic leaves out the
+       pair's non-quasi-static lag (P2).
    * - **R8.** The THD budget left out G2, which is three units driven by lp
        at the same swing, so its third harmonic reaches bp divided only by
        8/3. At cold_linearity the overdrive falls to about 0.18 V, one pair's
@@ -127,9 +134,11 @@ it, and the severity is as the reviewers graded it.
        load (bp at most 0.5 pF to vss and 0.1 pF to vcm, vcm at most 1 pF to
        vss with no DC load). C1 and the vcm decoupling are sized with that
        load, and every biquad testbench runs both unloaded and at full load.
-     - The ac, thd and dutycycle testbenches at both loads (not built yet,
-       listed in signoff/pending as bpf_biquad:spec:f0_code7 and
-       bpf_biquad:spec:q_mid).
+     - The ac testbench at both loads at the nine corners: f0 at code 7 is
+       3.162 MHz at slow_rc loaded and 3.497 MHz unloaded, and Q at code 4
+       3.75 at hot_leakage loaded (`signoff run signoff/bpf_biquad.toml`).
+       The thd and duty-cycle testbenches are not built yet (listed in
+       signoff/pending as bpf_biquad:spec:thd and bpf_biquad:spec:wake_up).
    * - **S2.** In power-down the divider is open at both ends, so bp, lp and
        vcm float on about 10.4 pF. Net leakage of 10 pA moves them 0.1 V in
        0.1 s, and after seconds at 85 C they sit near a rail. An enable at
@@ -165,9 +174,10 @@ it, and the severity is as the reviewers graded it.
      - None yet. The sizing code includes that lag in its prediction of Q,
        so the prediction of Q stands above the schematic's by about the
        lag's share.
-     - The comparison of the sizing code's f0 and Q with the tt schematic,
-       which comes with the ac testbench (listed in signoff/pending as
-       bpf_biquad:spec:q_mid).
+     - tests/benches/test_tuning.py compares the sizing code's f0 and Q with
+       the tt schematic at codes 0, 4 and 7. The schematic's Q stands about
+       3 % above the prediction, so the lag missing from the model is smaller
+       than the other differences between the two.
    * - **P3.** The port loads to vss (0.5 pF from bp and 1 pF from vcm) are
        outside the 3:2 split, so with the full load the parked set rises to
        0.521 vdd, not 0.6 vdd. At 2.97 V that is 0.24 V under vcm at the
@@ -188,10 +198,10 @@ it, and the severity is as the reviewers graded it.
        reach the design aims of 1.35 and 3.3 MHz.
      - medium
      - The capacitor counts balance the two margins against the limits:
-       1.384 MHz at code 0 and 3.188 MHz at code 7 are predicted, 6 % inside
-       each limit. A core with less drift of gm R is the fix if the
+       with a wiring allowance of 50 fF on bp and on lp, 1.383 MHz at code 0
+       and 3.219 MHz at code 7 are predicted, 7 % inside each limit. A core with less drift of gm R is the fix if the
        schematic margins come out thinner.
      - The rows per corner in doc/sizing.md, and the f0 rows of the ac
-       testbench at the nine corners (not built yet, listed in
-       signoff/pending as bpf_biquad:spec:f0_code0 and
-       bpf_biquad:spec:f0_code7).
+       testbench at the nine corners: 1.386 MHz at code 0 (fast_rc) and
+       3.162 MHz at code 7 (slow_rc) on the schematic (f0_code0/schematic and
+       f0_code7/schematic of `signoff run signoff/bpf_biquad.toml`).

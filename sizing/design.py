@@ -49,7 +49,8 @@ class Targets:
     load_bp_vss_pf: float = 0.5
     load_bp_vcm_pf: float = 0.1
     load_vcm_vss_pf: float = 1.0
-    cap_step: int = 5
+    wiring_ff: float = 50.0
+    coarse_step: int = 5
 
 
 def limits_targets(path=LIMITS):
@@ -348,6 +349,8 @@ def filter_at(passives, corner, sizes, ota, loaded):
         gate_ground=ota["gate_ground_ff"] * 1e-15,
         c1=sizes["c1_units"] * unit_cap, c2=sizes["c2_units"] * unit_cap,
         lead1=lead, lead2=lead,
+        wiring_bp=sizes["wiring_ff"] * 1e-15,
+        wiring_lp=sizes["wiring_ff"] * 1e-15,
         cdecap=sizes["decap_units"] * unit_cap,
         rvcm=sizes["divider_thevenin_ohm"][corner],
         load_bp=(targets_load(sizes, "bp_vss") if loaded else 0.0),
@@ -393,6 +396,7 @@ def size(table=None, passives=None, targets=None, corner_list=None):
     table.require(names, needed)
 
     sizes = {"vdd": vdd, "vcm_fraction": targets.vcm_fraction,
+             "wiring_ff": targets.wiring_ff,
              "loads_pf": {"bp_vss": targets.load_bp_vss_pf,
                           "bp_vcm": targets.load_bp_vcm_pf,
                           "vcm_vss": targets.load_vcm_vss_pf}}
@@ -532,26 +536,39 @@ def lead_resistor(passives, ohms):
 def choose_capacitors(passives, targets, sizes, otas, names):
     """Unit counts of C1, C2 and the decoupling, and the lead resistor.
 
-    The pick balances the f0 margins against the two limits, among the
-    counts whose Q at code 4 stays within the aims at every corner and
-    load.
+    The pick balances the margins of the f0 and Q rows against their
+    limits, among the counts whose Q at code 4 stays within the aims at
+    every corner and load. A coarse grid is searched first and then every count near its
+    best.
     """
-    step = targets.cap_step
     unit_tt = passives.get("tt", "cmim_w10_l10")
     ota4 = otas[("tt", 4)]
-    best = None
-    for c1 in range(step, 41, step):
-        for c2 in range(step, 41, step):
-            sizes["c1_units"], sizes["c2_units"] = c1, c2
-            # lead cancels the lag of G2 and G4 at code 4
-            wanted = 2 * ota4["tau_ns"] * 1e-9 / ((c1 + c2) * unit_tt)
-            length, ohms = lead_resistor(passives, wanted)
-            sizes["lead_length_um"], sizes["lead_ohm"] = length, ohms
-            sizes["decap_units"] = decap_units(targets, sizes, ota4,
-                                               unit_tt)
-            score = capacitor_score(passives, targets, sizes, otas, names)
-            if score is not None and (best is None or score > best[0]):
-                best = (score, c1, c2, length, ohms, sizes["decap_units"])
+    tried = {}
+
+    def trial(c1, c2):
+        if (c1, c2) in tried:
+            return tried[(c1, c2)]
+        sizes["c1_units"], sizes["c2_units"] = c1, c2
+        # lead cancels the lag of G2 and G4 at code 4
+        wanted = 2 * ota4["tau_ns"] * 1e-9 / ((c1 + c2) * unit_tt)
+        length, ohms = lead_resistor(passives, wanted)
+        sizes["lead_length_um"], sizes["lead_ohm"] = length, ohms
+        sizes["decap_units"] = decap_units(targets, sizes, ota4, unit_tt)
+        score = capacitor_score(passives, targets, sizes, otas, names)
+        tried[(c1, c2)] = (score, c1, c2, length, ohms, sizes["decap_units"])
+        return tried[(c1, c2)]
+
+    step = targets.coarse_step
+    coarse = [trial(c1, c2) for c1 in range(step, 41, step)
+              for c2 in range(step, 41, step)]
+    best = max((t for t in coarse if t[0] is not None), default=None,
+               key=lambda t: t[0])
+    if best is not None:
+        _, c1, c2 = best[:3]
+        fine = [trial(a, b) for a in range(max(1, c1 - step + 1), c1 + step)
+                for b in range(max(1, c2 - step + 1), c2 + step)]
+        best = max((t for t in fine + [best] if t[0] is not None),
+                   key=lambda t: t[0])
     if best is None:
         raise SizingError(f"no C1 and C2 up to 40 units each holds Q at "
                           f"code 4 within {targets.q_aim_low} to "
@@ -566,7 +583,7 @@ def decap_units(targets, sizes, ota, unit_cap):
     couple = (ota["gate_couple_ff"] * (1 + OTA_UNITS["G4"]) * 1e-15
               + targets.load_bp_vcm_pf * 1e-12)
     ratio = OTA_UNITS["G2"] / OTA_UNITS["G3"]
-    for units in range(targets.cap_step, 201, targets.cap_step):
+    for units in range(1, 201):
         share = couple / (units * unit_cap)
         rise = 1 / (1 - (1 + ratio) * share) - 1
         if 0 < rise <= targets.vcm_q_rise_max:
@@ -576,18 +593,22 @@ def decap_units(targets, sizes, ota, unit_cap):
 
 
 def capacitor_score(passives, targets, sizes, otas, names):
-    """Smaller f0 margin against the limits, or None where Q misses."""
+    """Least margin of the f0 and Q rows against their limits, or None
+    where Q at code 4 leaves the aims."""
+    margins = []
     for name in names:
         for loaded in (False, True):
-            mid = filter_at(passives, name, sizes, otas[(name, 4)], loaded)
-            if not targets.q_aim_low <= mid["q"] <= targets.q_aim_high:
+            q = filter_at(passives, name, sizes, otas[(name, 4)], loaded)["q"]
+            if not targets.q_aim_low <= q <= targets.q_aim_high:
                 return None
+            margins += [targets.q_max / q, q / targets.q_min]
     highest = max(filter_at(passives, name, sizes, otas[(name, 0)],
                             False)["f0_mhz"] for name in names)
     lowest = min(filter_at(passives, name, sizes, otas[(name, 7)],
                            True)["f0_mhz"] for name in names)
-    margin = min(targets.f0_code0_max_mhz / highest,
-                 lowest / targets.f0_code7_min_mhz)
+    margins += [targets.f0_code0_max_mhz / highest,
+                lowest / targets.f0_code7_min_mhz]
+    margin = min(margins)
     return margin if margin > 1 else None
 
 
@@ -655,15 +676,21 @@ def check_overdrive(targets, otas, names):
 
 
 def parked_level(targets, sizes, passives):
-    """Parked level of bp, lp and vcm over vdd, unloaded and loaded."""
+    """Split of every capacitor to vdd, and the parked level over vdd.
+
+    C1 and C2 are split as near 0.6 as whole units allow, and the
+    decoupling takes the rest, so the whole set comes as near 0.6 as one
+    unit allows.
+    """
     unit = passives.get("tt", "cmim_w10_l10")
     total = sizes["c1_units"] + sizes["c2_units"] + sizes["decap_units"]
-    to_vdd = sum(round(sizes[key] * targets.vcm_fraction)
-                 for key in ("c1_units", "c2_units", "decap_units"))
-    sizes["c1_vdd_units"] = round(sizes["c1_units"] * targets.vcm_fraction)
-    sizes["c2_vdd_units"] = round(sizes["c2_units"] * targets.vcm_fraction)
-    sizes["decap_vdd_units"] = round(sizes["decap_units"]
-                                     * targets.vcm_fraction)
+    fraction = targets.vcm_fraction
+    sizes["c1_vdd_units"] = round(sizes["c1_units"] * fraction)
+    sizes["c2_vdd_units"] = round(sizes["c2_units"] * fraction)
+    sizes["decap_vdd_units"] = (round(total * fraction)
+                                - sizes["c1_vdd_units"]
+                                - sizes["c2_vdd_units"])
+    to_vdd = round(total * fraction)
     load = (targets.load_bp_vss_pf + targets.load_vcm_vss_pf) * 1e-12
     return {"unloaded": to_vdd / total,
             "loaded": to_vdd * unit / (total * unit + load)}

@@ -27,6 +27,8 @@ class Biquad:
     gate_ground: float = 0.0
     lead1: float = 0.0
     lead2: float = 0.0
+    wiring_bp: float = 0.0
+    wiring_lp: float = 0.0
     cdecap: float = math.inf
     rvcm: float = math.inf
     load_bp: float = 0.0
@@ -62,7 +64,9 @@ class Biquad:
         else:
             admit(vcm, None, s * self.cdecap + 1 / self.rvcm)
 
-        # loads
+        # wiring allowance and loads
+        admit(bp, None, s * self.wiring_bp)
+        admit(lp, None, s * self.wiring_lp)
         admit(bp, None, s * self.load_bp)
         admit(bp, vcm, s * self.load_bp_vcm)
         admit(vcm, None, s * self.load_vcm)

@@ -229,11 +229,13 @@ def report_lines(d):
     highest = max(d.figures[(n, False, 0)]["f0_mhz"] for n in d.names)
     lowest = min(d.figures[(n, True, 7)]["f0_mhz"] for n in d.names)
     out += ["",
-            f"The C1 and C2 counts balance the two f0 margins: the worst "
-            f"code 0 is {highest:.3f} MHz against {t.f0_code0_max_mhz} MHz "
-            f"and the worst code 7 {lowest:.3f} MHz against "
-            f"{t.f0_code7_min_mhz} MHz, a margin of "
-            f"{(s['f0_margin'] - 1) * 100:.1f} % on each side at best. "
+            f"The C1 and C2 counts balance the margins of the f0 and Q rows "
+            f"against their limits, with a wiring allowance of "
+            f"{s['wiring_ff']:g} fF on bp and on lp for the layout. The "
+            f"worst code 0 is {highest:.3f} MHz against "
+            f"{t.f0_code0_max_mhz} MHz and the worst code 7 {lowest:.3f} "
+            f"MHz against {t.f0_code7_min_mhz} MHz, and the least margin "
+            f"of the three rows is {(s['f0_margin'] - 1) * 100:.1f} %. "
             f"{aims_sentence(t, highest, lowest)}", ""]
 
     # budget table
@@ -243,11 +245,13 @@ def report_lines(d):
     # vcm
     out += ["", "## vcm, decoupling and the parked set", "",
             f"The divider draws {d.supply['tt']['divider_ua']:.1f} uA at tt. "
-            f"The decoupling is the least multiple of "
-            f"{t.cap_step} units that keeps the Q rise from vcm feedback at "
+            f"The decoupling is the least unit count that keeps the Q rise "
+            f"from vcm feedback at "
             f"code 4 (loaded) within {t.vcm_q_rise_max:.0%}. Every capacitor "
-            f"of the parked set is split three parts to vdd and two to vss, "
-            f"so the set parks at {d.park['unloaded']:.3f} vdd unloaded. "
+            f"of the parked set is split as near three parts to vdd and two "
+            f"to vss as whole units allow, and the decoupling takes the "
+            f"rest, so the set parks at {d.park['unloaded']:.3f} vdd "
+            f"unloaded. "
             f"At the full port load (0.5 pF from bp and 1 pF from vcm to "
             f"vss) it parks at {d.park['loaded']:.3f} vdd, "
             f"{(t.vcm_fraction - d.park['loaded']) * 2.97:.2f} V below vcm "

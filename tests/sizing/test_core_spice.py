@@ -52,11 +52,6 @@ def core_deck(sizes, corner, process, res, vdd, temp):
     return "\n".join(lines) + "\n"
 
 
-@pytest.fixture(scope="module")
-def sized():
-    return des.size()
-
-
 @pytest.mark.parametrize("corner, process, res, vdd, temp", [
     ("tt", "tt", "typ", 3.3, 27),
     ("slow_rc", "ss", "wcs", 2.97, 85),

@@ -33,8 +33,8 @@ Run the tests:
     bash scripts/install.sh && make test
 
 scripts/install.sh installs Tcl, make, rsync, git, Python 3 with NumPy, SymPy
-and pytest from Debian and stops with a message if a tool below is missing. These tools cannot come from a
-package registry and must already be on PATH:
+and pytest from Debian and stops with a message if a tool below is missing.
+These tools cannot come from a package registry and must already be on PATH:
 
 | tool | used for |
 |---|---|
@@ -52,14 +52,14 @@ listed in signoff/pending, which is not a sign-off.
 | target | what it does |
 |---|---|
 | `make layout` | draws every test cell from layout/*.tcl into build/layout (.mag, .gds, manifest) |
-| `make test` | runs the khotile tests in tests/ with tcltest and the sizing tests in tests/sizing with pytest |
+| `make test` | runs the khotile tests in tests/ with tcltest, and the sizing and bench tests in tests/sizing and tests/benches with pytest |
 | `make sizing` | writes netlists/sizes.spice and doc/sizing.md from the committed device tables |
 | `make devices` | rebuilds the device tables in sizing/data with ngspice (one thread per run) |
-| `make signoff` | `make layout`, then `signoff run` on every configuration |
+| `make signoff` | `make layout`, then `signoff run` on signoff/khotile.toml and signoff/bpf_biquad.toml |
 | `make all` | the same as `make signoff` |
 
-.ci/run does the set-up, the tests, the sizing, the layout and the sign-off in
-that order, prints signoff/pending and ends with the time of each stage. Its
+.ci/run does the set-up, the tests, the sizing, the layout and the sign-off of
+the khotile cells and of the biquad in that order, prints signoff/pending and ends with the time of each stage. Its
 sizing stage fails if `make sizing` changes a committed file.
 
 ## Test cells
@@ -76,6 +76,24 @@ are not written yet, so that run ends in SIGNOFF OPEN. The areas that it
 reports are 1291.6 um2 for kt_pair_n, 416.75 um2 for kt_mirror_n and
 237.98 um2 for kt_mirror_p (`signoff run signoff/khotile.toml`, the stage
 "khotile cells" of .ci/run).
+
+## bpf_biquad
+
+The biquad's schematic is netlists/bpf_biquad.spice, and signoff/bpf_biquad.toml
+judges it. Until the block is laid out, that configuration has no layout, so
+signoff holds the schematic to every row of the specification (the items
+ROW/schematic) while the rows themselves stay open. The testbenches are plain
+ngspice decks in benches/:
+
+| bench | figures | what it does |
+|---|---|---|
+| ac | f0_code0_mhz to f0_code7_mhz, q_code0 to q_code7 | AC at every code, unloaded and at the full port load; benches/ac.py reads f0 at the peak and Q from the -3 dB points |
+| supply | idd_code7_ua, idd_pd_ua | supply current at code 7, and after a transient from code 7 into power-down |
+| op | node voltages and bias currents | operating point at code 4, for the block description |
+
+You can run one bench at one corner while you design, for example
+`signoff sim signoff/bpf_biquad.toml ac --corner slow_rc --schematic`. The
+results of the last full run are in doc/bpf_biquad.rst.
 
 ## Open work
 

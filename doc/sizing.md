@@ -19,15 +19,15 @@ The predictions come from a linear nodal model of the loop (sizing/model.py). It
 | core M2 | hvn_finger_w0p15_l5p00 | 0.15 x 5 | 32 | not yet |
 | core pmos mirror device | hvp_finger_w0p50_l1p00 | 0.5 x 1 | 4 | yes |
 
-The segments hold 2, 1, 2, 4 unit pairs (fixed, bit 0, bit 1, bit 2), so the codes span f0 by 4.50 against the 3.81 that the limits need over the predicted corner spread.
+The segments hold 2, 1, 2, 4 unit pairs (fixed, bit 0, bit 1, bit 2), so the codes span f0 by 4.50 against the 3.79 that the limits need over the predicted corner spread.
 
 | element | value |
 |---|---|
 | core resistor | 9 rppd units of 0.5 x 18.1 um, 83.98 kohm at tt |
-| lead resistor of C1 and C2 | rppd 2 x 1.7 um, 255 ohm at tt |
-| C1 | 15 cap_cmim units, 9 to vdd, 2.274 pF drawn at tt |
-| C2 | 20 cap_cmim units, 12 to vdd, 3.032 pF drawn at tt |
-| vcm decoupling | 30 cap_cmim units, 18 to vdd, 4.548 pF at tt |
+| lead resistor of C1 and C2 | rppd 2 x 1.8 um, 268 ohm at tt |
+| C1 | 16 cap_cmim units, 10 to vdd, 2.426 pF drawn at tt |
+| C2 | 18 cap_cmim units, 11 to vdd, 2.729 pF drawn at tt |
+| vcm decoupling | 28 cap_cmim units, 16 to vdd, 4.245 pF at tt |
 | vcm divider | rppd 0.5 x 40 um, 4 units to vdd and 6 to vss |
 
 ## Bias and supply per corner
@@ -52,14 +52,14 @@ The ideal loop is the symbolic transfer of sizing/relations.py with the unit gm 
 
 | code | unit pairs | OTA unit gm (uS) | f0 ideal loop (MHz) | Q ideal loop | f0 unloaded (MHz) | Q unloaded | f0 loaded (MHz) | Q loaded |
 |---|---|---|---|---|---|---|---|---|
-| 0 | 2 | 5.82 | 1.043 | 2.61 | 1.043 | 2.62 | 0.928 | 3.17 |
-| 1 | 3 | 8.73 | 1.563 | 2.61 | 1.560 | 2.63 | 1.386 | 3.19 |
-| 2 | 4 | 11.64 | 2.081 | 2.61 | 2.074 | 2.64 | 1.842 | 3.19 |
-| 3 | 5 | 14.55 | 2.598 | 2.61 | 2.587 | 2.64 | 2.296 | 3.19 |
-| 4 | 6 | 17.46 | 3.113 | 2.61 | 3.096 | 2.64 | 2.748 | 3.19 |
-| 5 | 7 | 20.37 | 3.627 | 2.61 | 3.603 | 2.64 | 3.198 | 3.18 |
-| 6 | 8 | 23.28 | 4.140 | 2.61 | 4.108 | 2.64 | 3.647 | 3.18 |
-| 7 | 9 | 26.19 | 4.652 | 2.62 | 4.610 | 2.64 | 4.094 | 3.18 |
+| 0 | 2 | 5.82 | 1.065 | 2.84 | 1.044 | 2.85 | 0.937 | 3.44 |
+| 1 | 3 | 8.73 | 1.595 | 2.84 | 1.562 | 2.87 | 1.399 | 3.46 |
+| 2 | 4 | 11.64 | 2.124 | 2.84 | 2.077 | 2.87 | 1.859 | 3.46 |
+| 3 | 5 | 14.55 | 2.651 | 2.84 | 2.589 | 2.87 | 2.316 | 3.46 |
+| 4 | 6 | 17.46 | 3.177 | 2.84 | 3.099 | 2.87 | 2.772 | 3.45 |
+| 5 | 7 | 20.37 | 3.702 | 2.84 | 3.606 | 2.87 | 3.226 | 3.45 |
+| 6 | 8 | 23.28 | 4.226 | 2.84 | 4.110 | 2.87 | 3.679 | 3.44 |
+| 7 | 9 | 26.19 | 4.748 | 2.84 | 4.613 | 2.87 | 4.129 | 3.44 |
 
 ## Rows per corner
 
@@ -67,17 +67,17 @@ Code 0 is shown unloaded and code 7 loaded, the sides that decide the f0 rows.
 
 | corner | f0 code 0 (MHz) | f0 code 7 (MHz) | Q code 4 unloaded | Q code 4 loaded | OTA lag code 4 (deg) |
 |---|---|---|---|---|---|
-| tt | 1.043 | 4.094 | 2.64 | 3.19 | 0.69 |
-| slow_rc | 0.803 | 3.188 | 2.64 | 3.13 | 0.60 |
-| fast_rc | 1.384 | 5.361 | 2.65 | 3.25 | 0.79 |
-| hot_current | 1.110 | 4.361 | 2.62 | 3.16 | 0.67 |
-| cold_headroom | 0.840 | 3.335 | 2.63 | 3.13 | 0.61 |
-| cold_linearity | 0.967 | 3.796 | 2.66 | 3.21 | 0.70 |
-| hot_leakage | 1.278 | 4.952 | 2.66 | 3.26 | 0.78 |
-| sf_hot | 0.816 | 3.241 | 2.64 | 3.14 | 0.61 |
-| fs_cold | 1.352 | 5.240 | 2.65 | 3.24 | 0.77 |
+| tt | 1.044 | 4.129 | 2.87 | 3.45 | 0.69 |
+| slow_rc | 0.805 | 3.219 | 2.87 | 3.40 | 0.61 |
+| fast_rc | 1.383 | 5.401 | 2.88 | 3.52 | 0.80 |
+| hot_current | 1.111 | 4.398 | 2.85 | 3.42 | 0.68 |
+| cold_headroom | 0.842 | 3.367 | 2.86 | 3.40 | 0.61 |
+| cold_linearity | 0.968 | 3.828 | 2.90 | 3.48 | 0.71 |
+| hot_leakage | 1.277 | 4.988 | 2.89 | 3.54 | 0.79 |
+| sf_hot | 0.818 | 3.272 | 2.87 | 3.40 | 0.62 |
+| fs_cold | 1.351 | 5.278 | 2.88 | 3.52 | 0.78 |
 
-The C1 and C2 counts balance the two f0 margins: the worst code 0 is 1.384 MHz against 1.5 MHz and the worst code 7 3.188 MHz against 3.0 MHz, a margin of 6.3 % on each side at best. The design aims of code 0 at most 1.35 MHz and code 7 at least 3.3 MHz are not reached: the predicted corner spread of f0 is too wide for both.
+The C1 and C2 counts balance the margins of the f0 and Q rows against their limits, with a wiring allowance of 50 fF on bp and on lp for the layout. The worst code 0 is 1.383 MHz against 1.5 MHz and the worst code 7 3.219 MHz against 3.0 MHz, and the least margin of the three rows is 7.3 %. The design aims of code 0 at most 1.35 MHz and code 7 at least 3.3 MHz are not reached: the predicted corner spread of f0 is too wide for both.
 
 ## Budgets of the plan, recomputed
 
@@ -87,20 +87,20 @@ The C1 and C2 counts balance the two f0 margins: the worst code 0 is 1.384 MHz a
 | unit pair overdrive at cold_linearity | at least 0.18 V | 2 Id/gm 0.198 V |
 | unit pair tail current | about 0.85 uA | 0.869 uA |
 | unit pair gm | about 2.8 uS | 2.910 uS |
-| C1, C2, drawn and parasitic | about 2.7 pF each | 2.34 pF and 3.08 pF unloaded, drawn 2.27 and 3.03 pF |
-| OTA excess phase at code 4, cap bcs | at most 1.5 degrees | 0.79 degrees at fast_rc, cancelled by the 255 ohm lead resistors |
-| nominal Q at code 4 | about 3 | 2.64 unloaded, 3.19 loaded |
+| C1, C2, drawn and parasitic | about 2.7 pF each | 2.50 pF and 2.78 pF unloaded, drawn 2.43 and 2.73 pF |
+| OTA excess phase at code 4, cap bcs | at most 1.5 degrees | 0.80 degrees at fast_rc, cancelled by the 268 ohm lead resistors |
+| nominal Q at code 4 | about 3 | 2.87 unloaded, 3.45 loaded |
 | THD at cold_linearity, schematic | at most 0.5 % | one pair's HD3 at 100 mV peak is 0.80 % (0.35 % at tt); the four OTAs give 0.25 to 0.75 of it, 0.20 to 0.60 % |
 | supply current, code 7, tt | at most 150 uA | 148.1 uA, 211.4 uA at hot_current (1.43 times) |
 | bias, vcm divider and inverters | at most 25 uA | 22.9 uA, the divider 16.1 uA |
 | power-down current, hot_leakage | at most 0.8 uA | not estimated; the supply bench measures it |
-| wake-up, code 0, slow corner | about 3 us | 3.52 us at slow_rc (0.5 us bias start and 2.2 times 2Q/w0) |
-| area | 0.04 mm2 stretch | 65 cap_cmim units of 100 um2, 0.0065 mm2 before spacing and dummies; the OTA units need the layout |
-| input-referred noise, code 4 | 250 uVrms stretch | 204 uVrms from the pair devices alone, f0/2 to 2 f0 |
+| wake-up, code 0, slow corner | about 3 us | 3.75 us at slow_rc (0.5 us bias start and 2.2 times 2Q/w0) |
+| area | 0.04 mm2 stretch | 62 cap_cmim units of 100 um2, 0.0062 mm2 before spacing and dummies; the OTA units need the layout |
+| input-referred noise, code 4 | 250 uVrms stretch | 205 uVrms from the pair devices alone, f0/2 to 2 f0 |
 
 ## vcm, decoupling and the parked set
 
-The divider draws 16.1 uA at tt. The decoupling is the least multiple of 5 units that keeps the Q rise from vcm feedback at code 4 (loaded) within 15%. Every capacitor of the parked set is split three parts to vdd and two to vss, so the set parks at 0.600 vdd unloaded. At the full port load (0.5 pF from bp and 1 pF from vcm to vss) it parks at 0.521 vdd, 0.24 V below vcm at 2.97 V.
+The divider draws 16.1 uA at tt. The decoupling is the least unit count that keeps the Q rise from vcm feedback at code 4 (loaded) within 15%. Every capacitor of the parked set is split as near three parts to vdd and two to vss as whole units allow, and the decoupling takes the rest, so the set parks at 0.597 vdd unloaded. At the full port load (0.5 pF from bp and 1 pF from vcm to vss) it parks at 0.515 vdd, 0.25 V below vcm at 2.97 V.
 
 ## Hand check
 
@@ -127,7 +127,7 @@ adds G3 k_lp of lp into bp, so the loop feedback falls by
 
 f0 at code 7, tt, by hand: 4.597 MHz
 
-The code's figures for this check: unit pair gm 2.9105 uS, bp 2.3439 pF, lp 3.0838 pF, gate coupling of one OTA unit input 13.44 fF, decoupling 4.548 pF, and f0 at code 7 unloaded 4.6103 MHz.
+The code's figures for this check: unit pair gm 2.9105 uS, bp 2.4955 pF, lp 2.7806 pF, gate coupling of one OTA unit input 13.44 fF, decoupling 4.245 pF, and f0 at code 7 unloaded 4.6126 MHz.
 
 ## What the model leaves out
 
