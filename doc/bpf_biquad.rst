@@ -33,9 +33,10 @@ pd                   input      power-down, asserted high
 ===================  =========  ==========================================  ==============================
 
 bp is an unbuffered integrating node, and a load beyond the table moves f0
-and Q. C1 and the vcm decoupling are sized with the full load, and every
-testbench of the block runs once unloaded and once at full load. You should
-read bp against vcm, because both follow supply ripple alike.
+and Q. C1 and the vcm decoupling are sized with the full load. Every
+testbench of the block runs at full load, and the ac testbench runs
+unloaded as well. You should read bp against vcm, because both follow
+supply ripple alike.
 
 Every row below is judged at each of the nine locked corners.
 
@@ -189,9 +190,61 @@ balance the three margins (5.4 % at code 7, 8.2 % at code 0 and 6.6 % on Q).
 The tt figures lie within 3 % of the sizing code's prediction at codes 0, 4
 and 7 (tests/benches/test_tuning.py).
 
+Wake-up and distortion
+----------------------
+
+The duty-cycle testbench ramps the supply over 20 us with pd high, then
+enables the block four times at 1 kHz (0.5 ms on, 0.5 ms off) at codes 0,
+7, 4 and 0, and once more at code 0 from the operating point with pd high,
+which is the state after an arbitrarily long power-down. Each wake-up gets
+a 100 mVpp differential tone at its code's f0 from 1 us before the enable
+to 10 us after it. wake_us is the time from the start of the enable edge
+until the envelope of bp - vcm, taken as half its peak-to-peak value over
+one period, stays within 1 dB of the AC gain at f0 times the tone. The thd
+testbench drives 200 mVpp differential at f0 of codes 0, 4 and 7 and takes
+the second to fifth harmonic of bp - vcm over six whole periods after
+eleven periods of settling. Both run at the full port load.
+
+==============  ==================  ======================
+corner          worst wake-up (us)  THD code 0 / 4 / 7 (%)
+==============  ==================  ======================
+tt              3.73                0.26 / 0.26 / 0.31
+slow_rc         4.30                0.20 / 0.20 / 0.31
+fast_rc         1.93                0.34 / 0.33 / 0.41
+hot_current     3.27                0.18 / 0.19 / 0.23
+cold_headroom   4.53                0.28 / 0.40 / 0.44
+cold_linearity  4.00                0.41 / 0.38 / 0.46
+hot_leakage     2.09                0.20 / 0.25 / 0.32
+sf_hot          4.37                0.23 / 0.23 / 0.27
+fs_cold         2.08                0.29 / 0.38 / 0.46
+==============  ==================  ======================
+
+The figures are those of `signoff run signoff/bpf_biquad.toml` on the
+schematic. The longest wake-up is 4.53 us at cold_headroom, the wake from
+the long power-down at code 0, and the code 0 wake-ups at slow_rc,
+cold_headroom, sf_hot and cold_linearity take 3.2 to 4.5 us. That is close to what linear settling alone needs
+(2.21 times 2Q/w0 is 3.4 us at slow_rc), so the 4 us aim of the duty-cycle
+issue is missed at cold_headroom, slow_rc, sf_hot and cold_linearity while
+the 5 us limit holds. THD is at most 0.46 % at cold_linearity, inside the
+0.5 % aim of design review R8, so the unit pair needs no linearising.
+
+Faults
+------
+
+signoff/bpf_biquad.toml plants three faults in copies of the schematic,
+each a patch in tests/faults. In the last run each failed its row:
+
+====================  ==================  ============================================
+fault                 row                 figure with the fault
+====================  ==================  ============================================
+doubled_bias_mirror   f0_code0/schematic  1.922 MHz at fast_rc, 7 of 18 values over 1.5
+removed_startup       wake_up/schematic   10 us (no wake-up) at every corner
+pd_gate_tied_on       idd_pd/schematic    208.3 uA at hot_leakage, every corner over 2
+====================  ==================  ============================================
+
 Status
 ------
 
-The schematic meets the ac and supply rows at the nine corners. The
-duty-cycle and THD testbenches, the faults and the layout come in later
-issues, and signoff/pending lists every open row.
+The schematic meets every binding row at the nine corners, and the three
+netlist faults are caught. The layout comes in later issues, and
+signoff/pending lists every open row.

@@ -26,8 +26,7 @@ it, and the severity is as the reviewers graded it.
        decoupling, the highest at hot_leakage (q_mid/schematic of
        `signoff run signoff/bpf_biquad.toml`). The code 7 wake-up of the
        duty-cycle testbench, which cannot settle while the loop oscillates,
-       is not built yet (listed in signoff/pending as
-       bpf_biquad:spec:wake_up).
+       settles in 0.60 to 0.99 us at every corner.
    * - **R2.** Power-down holds the bias core at zero, which is the very state
        in which the start-up device injects. At hot_leakage a weak start-up
        fed 3 to 64 uA into the power-down clamp, against the 2 uA limit.
@@ -45,8 +44,11 @@ it, and the severity is as the reviewers graded it.
      - One buffered net (pd_on) drives every power-down switch, and the fault
        ties the output of that buffer to its enabled level. About 125 uA then
        flows in power-down.
-     - The [[fault]] entry against spec:idd_pd (not planted yet, listed in
-       signoff/pending as faults:pd_gate_tied_on).
+     - The [[fault]] pd_gate_tied_on of signoff/bpf_biquad.toml
+       (tests/faults/pd_gate_tied_on.patch) against spec:idd_pd/schematic:
+       with the fault, 208.3 uA flow in power-down at hot_leakage and every
+       corner fails, against 0.167 uA without it (`signoff run
+       signoff/bpf_biquad.toml`).
    * - **R4.** The CI budget counted seven corners, but nine are locked
        (sf_hot and fs_cold added) and every row is judged at each of them. At
        the plan's own rates CI took 63 to 72 minutes against the 60 minute
@@ -56,10 +58,11 @@ it, and the severity is as the reviewers graded it.
        tone window ends 10 us after enable, and the stage budgets total
        53 minutes on two cores.
      - The time of each stage, which .ci/run prints on every run. The
-       stage "biquad benches" runs the schematic sign-off (ac, supply and op
-       at the nine corners). The layout, duty-cycle, THD and fault stages
-       are not built yet (listed in signoff/pending as layout:bpf_biquad,
-       bpf_biquad:spec:wake_up, bpf_biquad:spec:thd and faults:\*).
+       stage "biquad benches" runs the whole schematic sign-off: the ac,
+       supply, thd and duty-cycle testbenches at the nine corners and the
+       three netlist faults, and signoff prints the time of spec and of
+       faults apart. The layout stages are not built yet (listed in
+       signoff/pending as layout:bpf_biquad and faults:\*).
    * - **R5.** With pd high from power-up, the parked bp, lp and vcm sit near
        0 V, which is 1.78 V under vcm at 2.97 V. At slow_rc and code 0 the
        first wake-up then took about 5.8 us (0.5 us of bias start, 0.9 us of
@@ -68,8 +71,10 @@ it, and the severity is as the reviewers graded it.
      - Every capacitor of the parked set is split between vdd and vss in the
        ratio of vcm, so the set rises to 0.6 vdd with the supply. The
        duty-cycle testbench starts from a supply ramp with pd high.
-     - The first wake-up of the duty-cycle testbench at every corner (not
-       built yet, listed in signoff/pending as bpf_biquad:spec:wake_up).
+     - The first wake-up of the duty-cycle testbench, after a 20 us supply
+       ramp with pd high, at every corner at the full port load: 1.9 to
+       4.3 us, the longest at sf_hot, against the 5 us limit
+       (wake_up/schematic of `signoff run signoff/bpf_biquad.toml`).
    * - **R6.** A testbench that printed 0 when it found no peak passed the
        maximum-only rows f0_code0 (1.5 MHz) and thd (1 %), for example with
        the tail switch of the fixed segment wired to code0. A planted fault
@@ -80,9 +85,12 @@ it, and the severity is as the reviewers graded it.
        row. The planted fault doubles the core-to-tail mirror instead, which
        raises f0 at code 0 to about 1.77 MHz at fast_rc.
      - The no-peak and no -3 dB cases of the ac testbench's measurement
-       (tests/benches/test_ac.py), which print 1000 MHz, 0 MHz and a Q of 0.
-       The [[fault]] against spec:f0_code0 is not planted yet (listed in
-       signoff/pending as faults:doubled_bias_mirror).
+       (tests/benches/test_ac.py), which print 1000 MHz, 0 MHz and a Q of 0,
+       the flat-output case of the thd measurement (100 %) and the
+       unsettled case of the wake-up measurement (the 10 us window). The
+       [[fault]] doubled_bias_mirror (tests/faults/doubled_bias_mirror.patch)
+       raises f0 at code 0 to 1.922 MHz at fast_rc and fails
+       spec:f0_code0/schematic (`signoff run signoff/bpf_biquad.toml`).
    * - **R7.** A pair finger of 0.6 um by 4.5 um lags 1.3 degrees at 3 MHz.
        With 1 degree more from the mirrors, Q at code 4 came to 3.94 at tt
        and 4.05 at the cap bcs corners.
@@ -109,9 +117,10 @@ it, and the severity is as the reviewers graded it.
        pair's HD3, and a behavioural square-law loop at code 4 gives 0.16 to
        0.22, so the margin depends on how far the real pairs depart from the
        square law.
-     - The thd testbench at cold_linearity, codes 0, 4 and 7, first on the
-       schematic (not built yet, listed in signoff/pending as
-       bpf_biquad:spec:thd).
+     - The thd testbench at the nine corners, codes 0, 4 and 7, on the
+       schematic: 0.41, 0.38 and 0.46 % at cold_linearity, the highest
+       anywhere, so no linearised pair is needed (thd/schematic of
+       `signoff run signoff/bpf_biquad.toml`).
    * - **R9.** The draft stretch bound of 100 uVrms lay under the physical
        floor. At code 4 (about 17 uS per OTA unit) the pair devices alone
        give about 217 uVrms from f0/2 to 2 f0 and the mirrors raise it to
@@ -133,12 +142,13 @@ it, and the severity is as the reviewers graded it.
      - The port table in the description of the block states the largest
        load (bp at most 0.5 pF to vss and 0.1 pF to vcm, vcm at most 1 pF to
        vss with no DC load). C1 and the vcm decoupling are sized with that
-       load, and every biquad testbench runs both unloaded and at full load.
+       load. Every biquad testbench runs at full load, and the ac testbench
+       unloaded as well.
      - The ac testbench at both loads at the nine corners: f0 at code 7 is
        3.162 MHz at slow_rc loaded and 3.497 MHz unloaded, and Q at code 4
        3.75 at hot_leakage loaded (`signoff run signoff/bpf_biquad.toml`).
-       The thd and duty-cycle testbenches are not built yet (listed in
-       signoff/pending as bpf_biquad:spec:thd and bpf_biquad:spec:wake_up).
+       The thd and duty-cycle testbenches run at full load at the nine
+       corners as well.
    * - **S2.** In power-down the divider is open at both ends, so bp, lp and
        vcm float on about 10.4 pF. Net leakage of 10 pA moves them 0.1 V in
        0.1 s, and after seconds at 85 C they sit near a rail. An enable at
@@ -150,9 +160,11 @@ it, and the severity is as the reviewers graded it.
      - A weak MOS divider of about 0.2 uA holds vcm in power-down, within the
        2 uA idd_pd limit. The duty-cycle testbench gains a wake-up from the
        settled power-down operating point.
-     - That wake-up and idd_pd_ua of the supply testbench at hot_leakage (not
-       built yet, listed in signoff/pending as bpf_biquad:spec:wake_up and
-       bpf_biquad:spec:idd_pd).
+     - The fifth wake-up of the duty-cycle testbench, at code 0 from the
+       operating point with pd high: 0.41 to 4.53 us over the nine corners,
+       the longest at cold_headroom, and idd_pd_ua of the supply testbench,
+       0.167 uA at hot_leakage with the hold (`signoff run
+       signoff/bpf_biquad.toml`).
    * - **P1.** In the kit's PSP model a pair finger of 0.15 um by 2.3 um
        reaches only 0.20 V of 2 Id/gm at tt at the budgeted tail of 0.87 uA,
        and it needs 1.97 uA per unit pair for 0.3 V. The plan's finger
@@ -183,13 +195,13 @@ it, and the severity is as the reviewers graded it.
        0.521 vdd, not 0.6 vdd. At 2.97 V that is 0.24 V under vcm at the
        first enable, more than the 0.1 V that R5 allows.
      - medium
-     - None yet. The split stays 3:2, which is exact unloaded. Whether the
-       first wake-up at full load still holds its limit is for the
-       duty-cycle testbench to show; more units to vdd on the decoupling can
-       then centre the parked level between no load and full load.
+     - None. The split stays as near 3:2 as whole units allow, which is
+       right unloaded. At full load the first wake-up after power-up still
+       holds the limit with room (at most 4.3 us), so the decoupling is not
+       moved toward vdd.
      - The parked levels in doc/sizing.md, and the first wake-up of the
-       duty-cycle testbench at full load (not built yet, listed in
-       signoff/pending as bpf_biquad:spec:wake_up).
+       duty-cycle testbench at full load at the nine corners
+       (wake_up/schematic of `signoff run signoff/bpf_biquad.toml`).
    * - **P4.** f0 spreads over the nine corners by 1.72 at code 0, against
        the 1.48 of the plan, because the constant-gm core holds gm R only
        within the drift of the inversion level, and the full load adds 0.6 pF

@@ -1,0 +1,185 @@
+"""Wake-up times of the duty-cycle bench from its wrdata files."""
+
+import math
+import os
+import pathlib
+import sys
+
+# enables of the duty cycle and of the long power-down run, with their codes
+CYCLE = ((0.5e-3, 0), (1.5e-3, 7), (2.5e-3, 4), (3.5e-3, 0))
+LONG = ((2e-6, 0),)
+AMPLITUDE = 0.05
+WINDOW = 10e-6
+BAND_DB = 1.0
+POINTS_PER_PERIOD = 64
+
+
+class BenchError(Exception):
+    """A waveform or tone file that can't be read."""
+
+
+def read_wave(path):
+    """Times and values of a wrdata file of one vector."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path.name}: no such file")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].split()[:1] != ["time"]:
+        raise BenchError(f"{path.name}: no time header")
+    times, values = [], []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2:
+            raise BenchError(f"{path.name}: line {number} has {len(fields)} "
+                             f"fields, expected 2")
+        try:
+            time, value = float(fields[0]), float(fields[1])
+        except ValueError:
+            raise BenchError(f"{path.name}: line {number} is not numeric")
+        if times and time <= times[-1]:
+            raise BenchError(f"{path.name}: time does not rise at line "
+                             f"{number}")
+        times.append(time)
+        values.append(value)
+    if len(times) < 10:
+        raise BenchError(f"{path.name}: {len(times)} points")
+    return times, values
+
+
+def read_tones(path):
+    """f0 and peak gain of each code, as the deck's AC found them."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path.name}: no such file")
+    lines = path.read_text().split("\n")
+    if lines[0].split() != ["code", "f0", "gain"]:
+        raise BenchError(f"{path.name}: no header")
+    tones = {}
+    for line in lines[1:]:
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            code, frequency, gain = int(fields[0]), float(fields[1]), \
+                float(fields[2])
+        except (ValueError, IndexError):
+            raise BenchError(f"{path.name}: line {line!r} is not a code, "
+                             f"f0 and gain")
+        if frequency <= 0 or gain <= 0:
+            raise BenchError(f"{path.name}: code {code} has f0 {frequency} "
+                             f"and gain {gain}")
+        tones[code] = (frequency, gain)
+    return tones
+
+
+def window_samples(times, values, start, stop, step):
+    """Values from start to stop at a fixed step, linear in between."""
+    if start < times[0] or stop > times[-1]:
+        raise BenchError(f"window {start:.4g} to {stop:.4g} s lies outside "
+                         f"the waveform")
+    result = []
+    index = 0
+    count = int(round((stop - start) / step))
+    for i in range(count + 1):
+        t = start + i * step
+        while index < len(times) - 2 and times[index + 1] < t:
+            index += 1
+        t0, t1 = times[index], times[index + 1]
+        result.append((t, values[index] + (values[index + 1] - values[index])
+                       * (t - t0) / (t1 - t0)))
+    return result
+
+
+def envelope(samples, frequency):
+    """Half the peak-to-peak value over one period, every half period.
+
+    Each point stands at the middle of its period, so an offset of bp from
+    vcm does not count as amplitude.
+    """
+    period = 1 / frequency
+    start, stop = samples[0][0], samples[-1][0]
+    points = []
+    centre = start + period / 2
+    index = 0
+    while centre + period / 2 <= stop + 1e-15:
+        low_edge, high_edge = centre - period / 2, centre + period / 2
+        while samples[index][0] < low_edge:
+            index += 1
+        values = []
+        j = index
+        while j < len(samples) and samples[j][0] <= high_edge:
+            values.append(samples[j][1])
+            j += 1
+        points.append((centre, (max(values) - min(values)) / 2))
+        centre += period / 2
+    return points
+
+
+def wake_time(times, values, enable, frequency, settled, window=WINDOW):
+    """Time from enable until the envelope stays within 1 dB of settled.
+
+    Returns the time in seconds and a reason, which is empty when the
+    envelope settles. The crossing is interpolated in dB between the last
+    peak outside the band and the first one inside it.
+    """
+    step = 1 / (frequency * POINTS_PER_PERIOD)
+    samples = window_samples(times, values, enable, enable + window, step)
+    peaks = envelope(samples, frequency)
+    if not peaks:
+        return window, "no half period in the window"
+    low = settled * 10 ** (-BAND_DB / 20)
+    high = settled * 10 ** (BAND_DB / 20)
+    outside = [i for i, (_, level) in enumerate(peaks)
+               if not low <= level <= high]
+    if not outside:
+        return peaks[0][0] - enable, ""
+    last = outside[-1]
+    if last == len(peaks) - 1:
+        return window, (f"envelope {20 * math.log10(max(peaks[-1][1], 1e-12) / settled):+.2f}"
+                        f" dB off at the end of the window")
+    (ta, ea), (tb, eb) = peaks[last], peaks[last + 1]
+    edge = low if ea < low else high
+    da = 20 * math.log10(max(ea, 1e-12) / edge)
+    db = 20 * math.log10(eb / edge)
+    crossing = ta + (tb - ta) * da / (da - db) if da != db else tb
+    return crossing - enable, ""
+
+
+def figures(folder):
+    folder = pathlib.Path(folder)
+    tones = read_tones(folder / "wake_tones")
+    out, log = [], []
+    for name, schedule in (("wake_cycle", CYCLE), ("wake_long", LONG)):
+        times, values = read_wave(folder / name)
+        for enable, code in schedule:
+            if code not in tones:
+                raise BenchError(f"wake_tones: no code {code}")
+            frequency, gain = tones[code]
+            wake, why = wake_time(times, values, enable, frequency,
+                                  gain * AMPLITUDE)
+            where = f"{name} at {enable * 1e3:.4g} ms, code {code}"
+            if why:
+                log.append(f"dutycycle: {where}: {why}; wake_us is the "
+                           f"window length")
+            else:
+                log.append(f"dutycycle: {where}: settled")
+            out.append(f"wake_us = {wake * 1e6:.4g}")
+    return out, log
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        out, log = figures(folder)
+    except BenchError as error:
+        print(f"dutycycle: {error}", file=sys.stderr)
+        return 1
+    for line in log + out:
+        print(line)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

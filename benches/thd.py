@@ -1,0 +1,145 @@
+"""THD of bp from the thd bench's wrdata files."""
+
+import math
+import os
+import pathlib
+import sys
+
+CODES = (0, 4, 7)
+HARMONICS = range(2, 6)
+POINTS_PER_PERIOD = 64
+
+# value on the failing side of the row, for a run with no tone
+NO_THD = 100.0
+
+
+class BenchError(Exception):
+    """A waveform or tone file that can't be read."""
+
+
+def read_wave(path):
+    """Times and values of a wrdata file of one vector."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path.name}: no such file")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].split()[:1] != ["time"]:
+        raise BenchError(f"{path.name}: no time header")
+    times, values = [], []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2:
+            raise BenchError(f"{path.name}: line {number} has {len(fields)} "
+                             f"fields, expected 2")
+        try:
+            time, value = float(fields[0]), float(fields[1])
+        except ValueError:
+            raise BenchError(f"{path.name}: line {number} is not numeric")
+        if times and time <= times[-1]:
+            raise BenchError(f"{path.name}: time does not rise at line "
+                             f"{number}")
+        times.append(time)
+        values.append(value)
+    if len(times) < 10:
+        raise BenchError(f"{path.name}: {len(times)} points")
+    return times, values
+
+
+def read_tone(path):
+    """Tone frequency and the window that the deck read."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path.name}: no such file")
+    fields = path.read_text().split()
+    try:
+        frequency, start, stop = (float(field) for field in fields)
+    except ValueError:
+        raise BenchError(f"{path.name}: expected frequency, start and stop")
+    return frequency, start, stop
+
+
+def resample(times, values, start, count, step):
+    """Values at start + i step, cubic through the four nearest points."""
+    result = []
+    index = 0
+    last = len(times) - 1
+    for i in range(count):
+        t = start + i * step
+        while index < last - 1 and times[index + 1] < t:
+            index += 1
+        first = min(max(index - 1, 0), last - 3)
+        xs = times[first:first + 4]
+        ys = values[first:first + 4]
+        value = 0.0
+        for j in range(4):
+            weight = 1.0
+            for k in range(4):
+                if k != j:
+                    weight *= (t - xs[k]) / (xs[j] - xs[k])
+            value += weight * ys[j]
+        result.append(value)
+    return result
+
+
+def thd_percent(times, values, frequency, start, stop):
+    """THD from the second to the fifth harmonic over whole periods."""
+    if frequency <= 0:
+        raise BenchError(f"tone frequency {frequency} is not positive")
+    periods = (stop - start) * frequency
+    if abs(periods - round(periods)) > 1e-3 or round(periods) < 1:
+        raise BenchError(f"window of {periods:.4f} periods is not a whole "
+                         f"number of periods")
+    if start < times[0] - 1e-12 or stop > times[-1] + 1e-12:
+        raise BenchError("window lies outside the waveform")
+    periods = round(periods)
+    count = periods * POINTS_PER_PERIOD
+    step = (stop - start) / count
+    samples = resample(times, values, start, count, step)
+
+    def amplitude(harmonic):
+        re = im = 0.0
+        for i, sample in enumerate(samples):
+            angle = 2 * math.pi * harmonic * periods * i / count
+            re += sample * math.cos(angle)
+            im -= sample * math.sin(angle)
+        return 2 * math.hypot(re, im) / count
+
+    fundamental = amplitude(1)
+    if fundamental <= 0:
+        return None
+    distortion = math.sqrt(sum(amplitude(k) ** 2 for k in HARMONICS))
+    return 100 * distortion / fundamental
+
+
+def figures(folder, codes=CODES):
+    out, log = [], []
+    for code in codes:
+        times, values = read_wave(pathlib.Path(folder) / f"thd_code{code}")
+        frequency, start, stop = read_tone(
+            pathlib.Path(folder) / f"thd_tone{code}")
+        thd = thd_percent(times, values, frequency, start, stop)
+        if thd is None:
+            log.append(f"thd: code {code}: no fundamental at bp; thd_pct "
+                       f"takes its failing value")
+            thd = NO_THD
+        log.append(f"thd: code {code} at {frequency / 1e6:.4f} MHz")
+        out.append(f"thd_pct = {thd:.4g}")
+    return out, log
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        out, log = figures(folder)
+    except BenchError as error:
+        print(f"thd: {error}", file=sys.stderr)
+        return 1
+    for line in log + out:
+        print(line)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -89,7 +89,14 @@ ngspice decks in benches/:
 |---|---|---|
 | ac | f0_code0_mhz to f0_code7_mhz, q_code0 to q_code7 | AC at every code, unloaded and at the full port load; benches/ac.py reads f0 at the peak and Q from the -3 dB points |
 | supply | idd_code7_ua, idd_pd_ua | supply current at code 7, and after a transient from code 7 into power-down |
+| thd | thd_pct, once for each of codes 0, 4 and 7 | 200 mVpp differential at f0, the second to fifth harmonic of bp - vcm over six whole periods after eleven to settle; benches/thd.py |
+| dutycycle | wake_us, once for each of five wake-ups | supply ramp with pd high, four enables at 1 kHz at codes 0, 7, 4 and 0, and one enable at code 0 from the power-down operating point, each with a tone at its code's f0; benches/dutycycle.py reads the envelope |
 | op | node voltages and bias currents | operating point at code 4, for the block description |
+
+The configuration also plants three faults in copies of the netlist
+(tests/faults): a doubled core-to-tail mirror ratio must fail f0 at code 0,
+a removed start-up device the wake-up, and the pd_on buffer tied to its
+enabled level the power-down current.
 
 You can run one bench at one corner while you design, for example
 `signoff sim signoff/bpf_biquad.toml ac --corner slow_rc --schematic`. The
