@@ -167,11 +167,11 @@ tt              1.025 / 0.921    4.517 / 4.053    2.94 / 3.53  145.1            
 slow_rc         0.791 / 0.718    3.497 / 3.162    2.91 / 3.44  136.0            0.0103
 fast_rc         1.386 / 1.233    6.074 / 5.396    2.98 / 3.62  152.7            0.0527
 hot_current     1.091 / 0.980    4.817 / 4.321    2.96 / 3.55  206.7            0.0614
-cold_headroom   0.825 / 0.749    3.633 / 3.282    2.92 / 3.44  92.5             0.0001
+cold_headroom   0.825 / 0.749    3.634 / 3.282    2.92 / 3.44  92.5             0.0001
 cold_linearity  0.973 / 0.874    4.269 / 3.829    2.95 / 3.54  95.7             0.0023
-hot_leakage     1.286 / 1.145    5.612 / 4.982    3.07 / 3.75  208.3            0.1668
+hot_leakage     1.286 / 1.145    5.612 / 4.982    3.08 / 3.75  208.3            0.1668
 sf_hot          0.808 / 0.732    3.567 / 3.227    2.94 / 3.49  137.2            0.0332
-fs_cold         1.354 / 1.205    5.923 / 5.260    2.96 / 3.61  150.3            0.0101
+fs_cold         1.354 / 1.205    5.923 / 5.260    2.97 / 3.61  150.3            0.0101
 ==============  ===============  ===============  ===========  ===============  ===========
 
 The worst figures are f0 at code 0 of 1.386 MHz at fast_rc (unloaded), f0 at
@@ -208,15 +208,15 @@ eleven periods of settling. Both run at the full port load.
 ==============  ==================  ======================
 corner          worst wake-up (us)  THD code 0 / 4 / 7 (%)
 ==============  ==================  ======================
-tt              3.73                0.26 / 0.26 / 0.31
-slow_rc         4.30                0.20 / 0.20 / 0.31
-fast_rc         1.93                0.34 / 0.33 / 0.41
-hot_current     3.27                0.18 / 0.19 / 0.23
+tt              3.71                0.26 / 0.26 / 0.31
+slow_rc         4.28                0.20 / 0.20 / 0.31
+fast_rc         1.96                0.34 / 0.33 / 0.41
+hot_current     3.28                0.18 / 0.19 / 0.23
 cold_headroom   4.53                0.28 / 0.40 / 0.44
 cold_linearity  4.00                0.41 / 0.38 / 0.46
-hot_leakage     2.09                0.20 / 0.25 / 0.32
-sf_hot          4.37                0.23 / 0.23 / 0.27
-fs_cold         2.08                0.29 / 0.38 / 0.46
+hot_leakage     2.11                0.20 / 0.25 / 0.32
+sf_hot          4.38                0.23 / 0.23 / 0.27
+fs_cold         2.10                0.29 / 0.38 / 0.46
 ==============  ==================  ======================
 
 The figures are those of `signoff run signoff/bpf_biquad.toml` on the

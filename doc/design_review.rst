@@ -3,7 +3,8 @@ Design review
 
 The table lists the cases found by the design review of the plan (R1 to R9),
 by the second review of the plan, filed as project issue 5 (S1 and S2), and
-by the sizing of the biquad from the kit's device data (P1 to P4).
+by the sizing of the biquad from the kit's device data (P1 to P4), and by
+the layout review of the first khotile cells (L1).
 Each row gives the fix now in the design and the testbench or run that covers
 it, and the severity is as the reviewers graded it.
 
@@ -72,7 +73,7 @@ it, and the severity is as the reviewers graded it.
        ratio of vcm, so the set rises to 0.6 vdd with the supply. The
        duty-cycle testbench starts from a supply ramp with pd high.
      - The first wake-up of the duty-cycle testbench, after a 20 us supply
-       ramp with pd high, at every corner at the full port load: 1.9 to
+       ramp with pd high, at every corner at the full port load: 2.0 to
        4.3 us, the longest at sf_hot, against the 5 us limit
        (wake_up/schematic of `signoff run signoff/bpf_biquad.toml`).
    * - **R6.** A testbench that printed 0 when it found no peak passed the
@@ -217,3 +218,23 @@ it, and the severity is as the reviewers graded it.
        testbench at the nine corners: 1.386 MHz at code 0 (fast_rc) and
        3.162 MHz at code 7 (slow_rc) on the schematic (f0_code0/schematic and
        f0_code7/schematic of `signoff run signoff/bpf_biquad.toml`).
+   * - **L1.** The first pair and mirror placed each end dummy on its own
+       diffusion island, 0.30 um from the row, so the end fingers saw a
+       diffusion edge and the inner ones did not. In the ABBA pair the end
+       fingers are all A, which makes the difference in length of diffusion
+       and trench stress a systematic offset, and in the 2:1:2:4 mirror a
+       ratio error.
+     - medium
+     - Each end dummy now abuts its row at the finger pitch and shares the
+       row's end diffusion, with its gate and outer diffusion tied to the
+       ring above and below the row. Segments of the pair meet on a shared A
+       drain, so they need no dummy between them. Dummies that LVS keeps are
+       in the schematics of the test cells and of the biquad.
+     - The tests ends-pair, ends-mirror-n, ends-mirror-p and
+       ends-moved-dummy of tests/khotile.test (the first and last instance
+       of every row a dummy, every instance abutting the next at the pitch,
+       and a dummy moved by one grid step caught). In the GDS of each test
+       cell every gate lies on one diffusion island, with a dummy at each end
+       (38, 20 and 10 gates), counted with KLayout in this issue but not by
+       a committed check. The layout check of the plan is not written yet
+       (listed in signoff/pending as layout_check:\*).

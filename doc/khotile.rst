@@ -25,8 +25,9 @@ fingers abut with shared diffusion. Each half has its own contact, because
 Magic cuts no contact from a contact area split across two cells. The pair
 finger is 0.15 um wide, so its diffusion widens to 0.30 um at the contacts and
 stays 0.07 um clear of the gate poly. The gate contact sits at the top of the
-poly. A dummy is the same finger with its gate and both diffusions on one
-metal1 strap.
+poly. A dummy is the same finger with a metal1 bar from its outer pad to its
+gate contact. Its inner pad is left free, so that it merges with the pad of
+the finger it abuts.
 
 =======================  ================  =====  =====  ==========
 leaf                     device            W um   L um   pitch um
@@ -37,14 +38,14 @@ hvn_finger_w0p50_l1p00   sg13_hv_nmos      0.50   1.00   1.72
 hvn_dummy_w0p50_l1p00    sg13_hv_nmos      0.50   1.00   1.72
 hvp_finger_w0p50_l1p00   sg13_hv_pmos      0.50   1.00   1.72
 hvp_dummy_w0p50_l1p00    sg13_hv_pmos      0.50   1.00   1.72
-ptap                     p+ substrate tap  1 x 1 um tile
-ntap                     n+ n-well tap     1 x 1 um tile
+ptap                     p+ substrate tap  1.00   1.00   1.00
+ntap                     n+ n-well tap     1.00   1.00   1.00
 =======================  ================  =====  =====  ==========
 
-A leaf name carries its W and L. The leaf table in khotile/khotile.tcl gives
-the pitch, bounding box and pad positions that the primitives rely on, and a
-test compares every box with the drawn .mag. To add a size, draw the leaf and
-add its row to that table.
+The tap tiles are 1 um squares. A leaf name carries its W and L. The leaf
+table in khotile/khotile.tcl gives the pitch, bounding box and pad positions
+that the primitives rely on, and a test compares every box with the drawn
+.mag. To add a size, draw the leaf and add its row to that table.
 
 Pair
 ----
@@ -57,19 +58,43 @@ fingers are mirrored top to bottom, so the A gate, drain and source straps
 lie above the row and the B ones are their mirror image below it. Each
 segment has its own source strap, drawn on both sides.
 
-=========  ============  ==========================================
-parameter  default       meaning
-=========  ============  ==========================================
-type       n             n or p
-w, l       0.15, 2.30    finger size in um, which selects the leaves
-fingers    2             fingers per side in each unit pair (2, 6, 10 ...)
-segments   {2 1 2 4}     unit pairs in each segment
-sources    {s0 s1 s2 s3} source net of each segment
-da, db     da, db        drain nets
-ga, gb     ga, gb        gate nets
-bulk       vss           ring net, which the dummies are tied to
-ring       p             p, n or none
-=========  ============  ==========================================
+=========  ==============  ==========================================
+parameter  default         meaning
+=========  ==============  ==========================================
+type       n               n or p
+w, l       0.15, 2.30      finger size in um, which selects the leaves
+fingers    2               fingers per side in each unit pair (2, 6, 10 ...)
+segments   {2 1 2 4}       unit pairs in each segment
+sources    {s0 s1 s2 s3}   source net of each segment
+da, db     da, db          drain nets
+ga, gb     ga, gb          gate nets
+bulk       vss             ring net, which the dummies are tied to
+ring       p               p, n or none
+=========  ==============  ==========================================
+
+End dummies
+-----------
+
+Every row of a pair or a mirror begins and ends in a dummy that abuts it at
+the finger pitch and shares the row's end diffusion, so every active finger
+has a gate at the finger pitch on both sides on one continuous diffusion. The
+right dummy is the left one mirrored. The dummy's gate and outer diffusion
+are tied to the ring, which is the off rail (vss for NMOS, the n-well supply
+for PMOS), and its inner diffusion is the row's end net. Its outer side goes
+to the rail rather than to the end net, so that no strap gets a contact that
+its partner lacks. Both dummies are tied to the ring above and below the
+row, so the straps on either side of the row see the same metal.
+
+A dummy whose inner diffusion is not on the rail is a device that LVS keeps.
+You write it into the cell's schematic as a transistor from the end net to
+the rail with its gate on the rail, labelled as an end dummy. In the pair
+the end net is the A drain, in a mirror the source.
+
+The segments of a pair meet on a shared A drain, never on a source, because
+each unit pair begins and ends with an A finger. Two segments with different
+source nets therefore abut on one diffusion with no dummy between them, and
+the end fingers of a segment see the same gate pitch and diffusion as the
+inner ones. A dummy gate between segments would only add length to the row.
 
 Mirror
 ------
@@ -83,26 +108,27 @@ so only one output may have one, and khotile refuses a ratio that gives two
 the source strap and one strap per output, each across the whole row, are
 below it.
 
-=========  ============  ==========================================
-parameter  default       meaning
-=========  ============  ==========================================
-type       n             n or p
-w, l       0.50, 1.00    finger size in um
-ratio      {2 1 2 4}     units of each output
-fingers    2             fingers per unit (even)
-gate       g             gate net
-source     s             source net
-drains     {d0 d1 d2 d3} drain net of each output
-bulk       vss           ring net, which the dummies are tied to
-ring       p             p, n or none
-=========  ============  ==========================================
+=========  ==============  ==========================================
+parameter  default         meaning
+=========  ==============  ==========================================
+type       n               n or p
+w, l       0.50, 1.00      finger size in um
+ratio      {2 1 2 4}       units of each output
+fingers    2               fingers per unit (even)
+gate       g               gate net
+source     s               source net
+drains     {d0 d1 d2 d3}   drain net of each output
+bulk       vss             ring net, which the dummies are tied to
+ring       p               p, n or none
+=========  ==============  ==========================================
 
 Ring
 ----
 
 A ring is a closed loop of ptap or ntap tiles on a 1 um pitch, at least
 1.0 um clear of the content it encloses. The pair and the mirror draw their
-own ring when ``ring`` is p or n and tie both end dummies to it. An n ring
+own ring when ``ring`` is p or n and tie both end dummies to it, above and
+below the row. An n ring
 also draws n-well 0.62 um beyond its outer edge. ``khotile::ring NAME kind p
 enclose CELL`` places a ring around a cell built earlier by khotile.
 
@@ -120,6 +146,7 @@ Manifest
 
 build/layout/manifest.json holds one entry per primitive: its kind, bounding
 box, leaves, finger pitch, the finger order of each row (A, B or an output
-letter, with ``*`` for a dummy), the x position and flip of every finger,
+letter, with ``*`` for a dummy), the x position of the left edge and the
+top-to-bottom flip of every finger and dummy,
 the nets, and the ring's inner and outer box. The layout check reads it to
 know where to look.

@@ -13,14 +13,15 @@ namespace eval khotile {
     #   width     abutment pitch along the row
     #   box       drawn bounding box {x1 y1 x2 y2}
     #   pad       metal1 source/drain pad width at each edge
-    #   gate      metal1 gate pad {x1 y1 x2 y2}, gate contact at the top
+    #   gate      metal1 gate pad {x1 y1 x2 y2}, gate contact at the top; for a
+    #             dummy the bar from its outer pad to its gate contact
     variable leaves {
         hvn_finger_w0p15_l2p30 {type n w 0.15 l 2.30 role finger width 3.08 box {0 -0.255 3.08 0.53} pad 0.30 gate {1.41 0.25 1.67 0.51}}
-        hvn_dummy_w0p15_l2p30  {type n w 0.15 l 2.30 role dummy  width 3.08 box {0 -0.255 3.08 0.53} pad 0.30 gate {0 0.25 3.08 0.51}}
+        hvn_dummy_w0p15_l2p30  {type n w 0.15 l 2.30 role dummy  width 3.08 box {0 -0.255 3.08 0.53} pad 0.30 gate {0 0.25 1.67 0.51}}
         hvn_finger_w0p50_l1p00 {type n w 0.50 l 1.00 role finger width 1.72 box {0 -0.43 1.72 0.63} pad 0.30 gate {0.73 0.35 0.99 0.61}}
-        hvn_dummy_w0p50_l1p00  {type n w 0.50 l 1.00 role dummy  width 1.72 box {0 -0.43 1.72 0.63} pad 0.30 gate {0 0.35 1.72 0.61}}
+        hvn_dummy_w0p50_l1p00  {type n w 0.50 l 1.00 role dummy  width 1.72 box {0 -0.43 1.72 0.63} pad 0.30 gate {0 0.35 0.99 0.61}}
         hvp_finger_w0p50_l1p00 {type p w 0.50 l 1.00 role finger width 1.72 box {0 -0.87 1.72 0.87} pad 0.30 gate {0.73 0.35 0.99 0.61}}
-        hvp_dummy_w0p50_l1p00  {type p w 0.50 l 1.00 role dummy  width 1.72 box {0 -0.87 1.72 0.87} pad 0.30 gate {0 0.35 1.72 0.61}}
+        hvp_dummy_w0p50_l1p00  {type p w 0.50 l 1.00 role dummy  width 1.72 box {0 -0.87 1.72 0.87} pad 0.30 gate {0 0.35 0.99 0.61}}
         ptap                   {type p role tap width 1.0 box {0 0 1.0 1.0}}
         ntap                   {type n role tap width 1.0 box {0 0 1.0 1.0}}
     }
@@ -30,9 +31,8 @@ namespace eval khotile {
     #   pitch      strap pitch, first strap one pitch past the gate pads
     #   stub       metal1 gate stub width
     #   via        via1 area in Magic, 5 nm around the 0.19 um cut
-    #   gap        diffusion gap between a row and its end dummy
     #   clearance  row content to the inner edge of a ring
-    variable strap {track 0.30 pitch 0.70 stub 0.31 via 0.20 gap 0.30 clearance 1.0 nwell 0.62}
+    variable strap {track 0.30 pitch 0.70 stub 0.31 via 0.20 clearance 1.0 nwell 0.62}
 }
 
 # Output folder
@@ -158,12 +158,14 @@ proc khotile::row {type w l} {
         pitch [dict get $info width] pad [dict get $info pad] \
         gate_bottom $gate_bottom gate_top $gate_top \
         dummy_width [dict get $dummy_info width] dummy_gate [dict get $dummy_info gate] \
-        gap [dict get $strap gap] half_stub [expr {[dict get $strap stub] / 2.0}] \
+        half_stub [expr {[dict get $strap stub] / 2.0}] \
         via_pad [khotile::via_pad] track_pitch [dict get $strap pitch] \
         half_track [expr {[dict get $strap track] / 2.0}]]
 }
 
-# Ring around a row, both end dummies tied to it; returns its manifest entry
+# Ring around a row; both end dummies are tied to it above and below the
+# row, so the straps on either side see the same metal. Returns the ring's
+# manifest entry.
 proc khotile::row_ring {cellvar row ring net end} {
     upvar 1 $cellvar cell
     variable strap
@@ -172,9 +174,14 @@ proc khotile::row_ring {cellvar row ring net end} {
     lassign [khotile::ring::tiles cell $ring $content $net [dict get $strap clearance]] inner outer entry
     lassign [dict get $row dummy_gate] -> tie_bottom -> tie_top
     set pad [dict get $row pad]
-    khotile::paint cell metal1 [lindex $inner 0] $tie_bottom $pad $tie_top
-    set far [expr {$end + [dict get $row gap] + [dict get $row dummy_width]}]
-    khotile::paint cell metal1 [expr {$far - $pad}] $tie_bottom [lindex $inner 2] $tie_top
+    set far [expr {$end + [dict get $row dummy_width]}]
+    foreach {x1 x2} [list [lindex $inner 0] $pad [expr {$far - $pad}] [lindex $inner 2]] {
+        khotile::paint cell metal1 $x1 $tie_bottom $x2 $tie_top
+        khotile::paint cell metal1 $x1 [expr {-$tie_top}] $x2 [expr {-$tie_bottom}]
+    }
+    foreach {x1 x2} [list 0 $pad [expr {$far - $pad}] $far] {
+        khotile::paint cell metal1 $x1 [expr {-$tie_top}] $x2 0
+    }
     return $entry
 }
 
@@ -192,12 +199,21 @@ proc khotile::paint {cellvar layer x1 y1 x2 y2} {
     }
 }
 
-# Place a leaf or a built cell, mirrored top to bottom when flip is 1
+# Place a leaf or a built cell: flip 1 mirrors it top to bottom, flip x
+# mirrors it left to right about its own box, so it still spans x to
+# x + width
 proc khotile::place {cellvar child instance x y {flip 0} {box {}} {stamp {}}} {
     upvar 1 $cellvar cell
     if {$box eq {}} {set box [dict get [khotile::leaf $child] box]}
     if {$stamp eq {}} {set stamp [khotile::leaf_timestamp $child]}
-    set transform [expr {$flip ? [list 1 0 $x 0 -1 $y] : [list 1 0 $x 0 1 $y]}]
+    if {$flip eq "x"} {
+        lassign $box x1 -> x2
+        set transform [list -1 0 [expr {$x + $x1 + $x2}] 0 1 $y]
+    } elseif {$flip} {
+        set transform [list 1 0 $x 0 -1 $y]
+    } else {
+        set transform [list 1 0 $x 0 1 $y]
+    }
     dict lappend cell uses [list $child $instance $transform $box $stamp]
 }
 

@@ -91,7 +91,7 @@ proc khotile::mirror::draw {name params} {
     set drain_tracks [lmap index [khotile::range [llength $ratio]] {expr {$source_track - ($index + 1) * $track_pitch}}]
 
     set cell [khotile::cell_new $name]
-    set start [expr {$dummy_width + $gap}]
+    set start $dummy_width
 
     # Fingers and gate stubs
     set gates {}
@@ -103,18 +103,18 @@ proc khotile::mirror::draw {name params} {
         khotile::paint cell metal1 [expr {$centre - $half_stub}] $gate_bottom [expr {$centre + $half_stub}] [expr {$gate_track + $via_pad}]
     }
 
-    # End dummies
+    # End dummies on the row's own end diffusion, the right one mirrored
     set end [expr {$start + $total * $pitch}]
     khotile::place cell $dummy dummy_left 0 0
-    khotile::place cell $dummy dummy_right [expr {$end + $gap}] 0
+    khotile::place cell $dummy dummy_right $end 0 x
 
     # Source and drain stubs, all downwards
     set source_points {}
     set drain_points [lrepeat [llength $ratio] {}]
     for {set index 0} {$index <= $total} {incr index} {
         set x [expr {$start + $index * $pitch}]
-        set left [expr {$index > 0 ? $x - $pad : $x}]
-        set right [expr {$index < $total ? $x + $pad : $x}]
+        set left [expr {$x - $pad}]
+        set right [expr {$x + $pad}]
         set centre [expr {($left + $right) / 2.0}]
         if {$index % 2 == 0} {
             khotile::paint cell metal1 $left [expr {$pad / 2.0}] $right [expr {$source_track - $via_pad}]
@@ -143,7 +143,7 @@ proc khotile::mirror::draw {name params} {
     khotile::write $cell
     set letters [lmap slot $slots {format %c [expr {65 + $slot}]}]
     set order [concat * [lmap letter $letters {list $letter $letter}] *]
-    set xs [concat 0 [lmap index [khotile::range $total] {expr {$start + $index * $pitch}}] [expr {$end + $gap}]]
+    set xs [concat 0 [lmap index [khotile::range $total] {expr {$start + $index * $pitch}}] $end]
     khotile::manifest_add $name [khotile::jobject \
         kind [khotile::js mirror] type [khotile::js $type] \
         bbox [khotile::jlist [lmap value [khotile::bbox $cell] {khotile::jn $value}]] \

@@ -79,7 +79,7 @@ proc khotile::pair::draw {name params} {
     set source_track [expr {$drain_track + $track_pitch}]
 
     set cell [khotile::cell_new $name]
-    set start [expr {$dummy_width + $gap}]
+    set start $dummy_width
 
     # Fingers, B mirrored so that its gate faces its own strap
     set gates_a {}
@@ -98,10 +98,10 @@ proc khotile::pair::draw {name params} {
         }
     }
 
-    # End dummies
+    # End dummies on the row's own end diffusion, the right one mirrored
     set end [expr {$start + $total * $pitch}]
     khotile::place cell $dummy dummy_left 0 0
-    khotile::place cell $dummy dummy_right [expr {$end + $gap}] 0
+    khotile::place cell $dummy dummy_right $end 0 x
 
     # Source and drain stubs
     set drains_a {}
@@ -109,8 +109,8 @@ proc khotile::pair::draw {name params} {
     set source_points [lrepeat [llength $segments] {}]
     foreach net $nodes index [khotile::range [expr {$total + 1}]] {
         set x [expr {$start + $index * $pitch}]
-        set left [expr {$index > 0 ? $x - $pad : $x}]
-        set right [expr {$index < $total ? $x + $pad : $x}]
+        set left [expr {$x - $pad}]
+        set right [expr {$x + $pad}]
         set centre [expr {($left + $right) / 2.0}]
         if {$net eq $da} {
             khotile::paint cell metal1 $left [expr {-$pad / 2.0}] $right [expr {$drain_track + $via_pad}]
@@ -140,7 +140,7 @@ proc khotile::pair::draw {name params} {
 
     khotile::write $cell
     set box [khotile::bbox $cell]
-    set xs [concat 0 [lmap index [khotile::range $total] {expr {$start + $index * $pitch}}] [expr {$end + $gap}]]
+    set xs [concat 0 [lmap index [khotile::range $total] {expr {$start + $index * $pitch}}] $end]
     set roles [concat * $order *]
     set flips [concat 0 [lmap side $order {expr {$side eq "B"}}] 0]
     set segment_list [concat -1 $segment_of -1]

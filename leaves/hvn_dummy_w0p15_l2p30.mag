@@ -14,8 +14,8 @@ rect 78 -51 538 -15
 rect 78 15 538 106
 << metal1 >>
 rect 0 -26 60 102
-rect 556 -26 616 102
-rect 0 50 616 102
+rect 0 50 334 102
+rect 556 -26 616 26
 << hvndiffc >>
 rect 18 -16 50 16
 rect 566 -16 598 16

@@ -14,8 +14,8 @@ rect 72 -86 272 -50
 rect 72 50 272 126
 << metal1 >>
 rect 0 -26 60 122
-rect 284 -26 344 122
-rect 0 70 344 122
+rect 0 70 198 122
+rect 284 -26 344 26
 << hvpdiffc >>
 rect 18 -16 50 16
 rect 294 -16 326 16

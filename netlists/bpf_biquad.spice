@@ -5,21 +5,18 @@
 * total width; the layout draws each finger as a leaf.
 
 * segmented ABBA input pair, 2, 1, 2 and 4 unit pairs of two fingers a side
-* Each segment ends in a dummy at each end, its gate off on vss and its
-* diffusion on the segment's own source.
+* The row ends in a dummy at each end, inner diffusion on the A drain, gate
+* and outer diffusion on vss.
 .subckt ota_pair ga gb da db s0 s1 s2 s3 vss
 XA0 da ga s0 vss sg13_hv_nmos w=0.6u l=5u ng=4
 XB0 db gb s0 vss sg13_hv_nmos w=0.6u l=5u ng=4
-XE0 s0 vss s0 vss sg13_hv_nmos w=0.3u l=5u ng=2
 XA1 da ga s1 vss sg13_hv_nmos w=0.3u l=5u ng=2
 XB1 db gb s1 vss sg13_hv_nmos w=0.3u l=5u ng=2
-XE1 s1 vss s1 vss sg13_hv_nmos w=0.3u l=5u ng=2
 XA2 da ga s2 vss sg13_hv_nmos w=0.6u l=5u ng=4
 XB2 db gb s2 vss sg13_hv_nmos w=0.6u l=5u ng=4
-XE2 s2 vss s2 vss sg13_hv_nmos w=0.3u l=5u ng=2
 XA3 da ga s3 vss sg13_hv_nmos w=1.2u l=5u ng=8
 XB3 db gb s3 vss sg13_hv_nmos w=1.2u l=5u ng=8
-XE3 s3 vss s3 vss sg13_hv_nmos w=0.3u l=5u ng=2
+XE da vss vss vss sg13_hv_nmos w=0.3u l=5u ng=2
 .ends ota_pair
 
 * 2:1:2:4 tail mirror, two fingers a unit, and its segment switches

@@ -28,4 +28,8 @@ XD15 d3 g s vss sg13_hv_nmos w=0.5u l=1u ng=1
 XD16 d3 g s vss sg13_hv_nmos w=0.5u l=1u ng=1
 XD17 d3 g s vss sg13_hv_nmos w=0.5u l=1u ng=1
 
+* end dummies: inner diffusion on the source, gate and outer side on vss
+XE0 s vss vss vss sg13_hv_nmos w=0.5u l=1u ng=1
+XE1 s vss vss vss sg13_hv_nmos w=0.5u l=1u ng=1
+
 .ends kt_mirror_n

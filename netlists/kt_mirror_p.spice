@@ -14,4 +14,8 @@ XD5 d1 g s vdd sg13_hv_pmos w=0.5u l=1u ng=1
 XD6 d1 g s vdd sg13_hv_pmos w=0.5u l=1u ng=1
 XD7 d1 g s vdd sg13_hv_pmos w=0.5u l=1u ng=1
 
+* end dummies: inner diffusion on the source, gate and outer side on vdd
+XE0 s vdd vdd vdd sg13_hv_pmos w=0.5u l=1u ng=1
+XE1 s vdd vdd vdd sg13_hv_pmos w=0.5u l=1u ng=1
+
 .ends kt_mirror_p

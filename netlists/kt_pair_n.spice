@@ -46,4 +46,8 @@ XB15 db gb s3 vss sg13_hv_nmos w=0.15u l=2.3u ng=1
 XB16 db gb s3 vss sg13_hv_nmos w=0.15u l=2.3u ng=1
 XB17 db gb s3 vss sg13_hv_nmos w=0.15u l=2.3u ng=1
 
+* end dummies: inner diffusion on the row's end drain, gate and outer side on vss
+XE0  da vss vss vss sg13_hv_nmos w=0.15u l=2.3u ng=1
+XE1  da vss vss vss sg13_hv_nmos w=0.15u l=2.3u ng=1
+
 .ends kt_pair_n
