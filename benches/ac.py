@@ -24,8 +24,8 @@ def read(path):
         raise BenchError(f"{path.name}: no such file")
     rows = []
     lines = path.read_text().splitlines()
-    if not lines or lines[0].split()[:1] != ["frequency"]:
-        raise BenchError(f"{path.name}: no frequency header")
+    if not lines or lines[0].split() != ["frequency", "hu", "hl"]:
+        raise BenchError(f"{path.name}: header is not 'frequency hu hl'")
     width = len(lines[0].split())
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split()

@@ -12,6 +12,7 @@ AMPLITUDE = 0.05
 WINDOW = 10e-6
 BAND_DB = 1.0
 POINTS_PER_PERIOD = 64
+EDGE = 1.06
 
 
 class BenchError(Exception):
@@ -24,8 +25,8 @@ def read_wave(path):
     if not path.is_file():
         raise BenchError(f"{path.name}: no such file")
     lines = path.read_text().splitlines()
-    if not lines or lines[0].split()[:1] != ["time"]:
-        raise BenchError(f"{path.name}: no time header")
+    if not lines or lines[0].split() != ["time", "x"]:
+        raise BenchError(f"{path.name}: header is not 'time x'")
     times, values = [], []
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split()
@@ -49,28 +50,35 @@ def read_wave(path):
 
 
 def read_tones(path):
-    """f0 and peak gain of each code, as the deck's AC found them."""
+    """f0 and peak gain of each code as the deck's AC found them, and
+    whether the coarse peak lay inside its sweep."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise BenchError(f"{path.name}: no such file")
     lines = path.read_text().split("\n")
-    if lines[0].split() != ["code", "f0", "gain"]:
-        raise BenchError(f"{path.name}: no header")
+    if lines[0].split() != ["code", "f0", "gain", "coarse", "fstart",
+                            "fstop"]:
+        raise BenchError(f"{path.name}: header is not 'code f0 gain coarse "
+                         f"fstart fstop'")
     tones = {}
     for line in lines[1:]:
         fields = line.split()
         if not fields:
             continue
         try:
-            code, frequency, gain = int(fields[0]), float(fields[1]), \
-                float(fields[2])
-        except (ValueError, IndexError):
+            code = int(fields[0])
+            frequency, gain, coarse, low, high = (float(f) for f in
+                                                  fields[1:6])
+            if len(fields) != 6:
+                raise ValueError
+        except ValueError:
             raise BenchError(f"{path.name}: line {line!r} is not a code, "
-                             f"f0 and gain")
+                             f"f0, gain and the sweep")
         if frequency <= 0 or gain <= 0:
             raise BenchError(f"{path.name}: code {code} has f0 {frequency} "
                              f"and gain {gain}")
-        tones[code] = (frequency, gain)
+        inside = low * EDGE <= coarse <= high / EDGE
+        tones[code] = (frequency, gain, inside)
     return tones
 
 
@@ -95,8 +103,9 @@ def window_samples(times, values, start, stop, step):
 def envelope(samples, frequency):
     """Half the peak-to-peak value over one period, every half period.
 
-    Each point stands at the middle of its period, so an offset of bp from
-    vcm does not count as amplitude.
+    Each point stands at the middle of its period. Because it is a
+    peak-to-peak value, an offset of bp from vcm does not count as
+    amplitude.
     """
     period = 1 / frequency
     start, stop = samples[0][0], samples[-1][0]
@@ -137,8 +146,8 @@ def wake_time(times, values, enable, frequency, settled, window=WINDOW):
         return peaks[0][0] - enable, ""
     last = outside[-1]
     if last == len(peaks) - 1:
-        return window, (f"envelope {20 * math.log10(max(peaks[-1][1], 1e-12) / settled):+.2f}"
-                        f" dB off at the end of the window")
+        off = 20 * math.log10(max(peaks[-1][1], 1e-12) / settled)
+        return window, f"envelope {off:+.2f} dB off at the end of the window"
     (ta, ea), (tb, eb) = peaks[last], peaks[last + 1]
     edge = low if ea < low else high
     da = 20 * math.log10(max(ea, 1e-12) / edge)
@@ -156,9 +165,12 @@ def figures(folder):
         for enable, code in schedule:
             if code not in tones:
                 raise BenchError(f"wake_tones: no code {code}")
-            frequency, gain = tones[code]
-            wake, why = wake_time(times, values, enable, frequency,
-                                  gain * AMPLITUDE)
+            frequency, gain, inside = tones[code]
+            if inside:
+                wake, why = wake_time(times, values, enable, frequency,
+                                      gain * AMPLITUDE)
+            else:
+                wake, why = WINDOW, "no peak inside the AC sweep"
             where = f"{name} at {enable * 1e3:.4g} ms, code {code}"
             if why:
                 log.append(f"dutycycle: {where}: {why}; wake_us is the "

@@ -61,7 +61,7 @@ set wr_vecnames
 save v(bp) v(vcm)
 
 * f0 and peak gain of codes 0, 7 and 4
-echo "code f0 gain" > wake_tones
+echo "code f0 gain coarse fstart fstop" > wake_tones
 foreach code 0 7 4
   let n = $code
   let bit0 = n - 2 * floor(n / 2)
@@ -76,9 +76,20 @@ foreach code 0 7 4
   let fstop = centre * 3.5
   ac dec 40 $&fstart $&fstop
   let h = mag(v(bp) - v(vcm))
+  meas ac fcoarse max_at h
+  set fc = "$&fcoarse"
+  set lo = "$&fstart"
+  set hi = "$&fstop"
+  destroy all
+
+  * finer sweep around the coarse peak
+  let flow = $fc / 1.06
+  let fhigh = $fc * 1.06
+  ac lin 41 $&flow $&fhigh
+  let h = mag(v(bp) - v(vcm))
   meas ac fpeak max_at h
   meas ac hpeak max h
-  echo "$code $&fpeak $&hpeak" >> wake_tones
+  echo "$code $&fpeak $&hpeak $fc $lo $hi" >> wake_tones
   set f$code = "$&fpeak"
   destroy all
 end

@@ -8,6 +8,9 @@ import sys
 CODES = (0, 4, 7)
 HARMONICS = range(2, 6)
 POINTS_PER_PERIOD = 64
+AMPLITUDE = 0.1
+LEAST_FUNDAMENTAL = 0.5
+EDGE = 1.06
 
 # value on the failing side of the row, for a run with no tone
 NO_THD = 100.0
@@ -23,8 +26,8 @@ def read_wave(path):
     if not path.is_file():
         raise BenchError(f"{path.name}: no such file")
     lines = path.read_text().splitlines()
-    if not lines or lines[0].split()[:1] != ["time"]:
-        raise BenchError(f"{path.name}: no time header")
+    if not lines or lines[0].split() != ["time", "x"]:
+        raise BenchError(f"{path.name}: header is not 'time x'")
     times, values = [], []
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split()
@@ -48,16 +51,20 @@ def read_wave(path):
 
 
 def read_tone(path):
-    """Tone frequency and the window that the deck read."""
+    """Tone frequency, the window read, the AC gain at f0 and the coarse
+    sweep that found it."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise BenchError(f"{path.name}: no such file")
     fields = path.read_text().split()
     try:
-        frequency, start, stop = (float(field) for field in fields)
+        frequency, start, stop, gain, coarse, low, high = (
+            float(field) for field in fields)
     except ValueError:
-        raise BenchError(f"{path.name}: expected frequency, start and stop")
-    return frequency, start, stop
+        raise BenchError(f"{path.name}: expected frequency, start, stop, "
+                         f"gain and the coarse sweep")
+    return {"frequency": frequency, "start": start, "stop": stop,
+            "gain": gain, "coarse": coarse, "low": low, "high": high}
 
 
 def resample(times, values, start, count, step):
@@ -84,7 +91,8 @@ def resample(times, values, start, count, step):
 
 
 def thd_percent(times, values, frequency, start, stop):
-    """THD from the second to the fifth harmonic over whole periods."""
+    """THD from the second to the fifth harmonic over whole periods, and
+    the amplitude of the fundamental."""
     if frequency <= 0:
         raise BenchError(f"tone frequency {frequency} is not positive")
     periods = (stop - start) * frequency
@@ -108,21 +116,31 @@ def thd_percent(times, values, frequency, start, stop):
 
     fundamental = amplitude(1)
     if fundamental <= 0:
-        return None
+        return None, 0.0
     distortion = math.sqrt(sum(amplitude(k) ** 2 for k in HARMONICS))
-    return 100 * distortion / fundamental
+    return 100 * distortion / fundamental, fundamental
 
 
 def figures(folder, codes=CODES):
     out, log = [], []
     for code in codes:
         times, values = read_wave(pathlib.Path(folder) / f"thd_code{code}")
-        frequency, start, stop = read_tone(
-            pathlib.Path(folder) / f"thd_tone{code}")
-        thd = thd_percent(times, values, frequency, start, stop)
+        tone = read_tone(pathlib.Path(folder) / f"thd_tone{code}")
+        frequency = tone["frequency"]
+        thd, why = None, ""
+        if not tone["low"] * EDGE <= tone["coarse"] <= tone["high"] / EDGE:
+            why = "no peak inside the AC sweep"
+        else:
+            thd, fundamental = thd_percent(times, values, frequency,
+                                           tone["start"], tone["stop"])
+            expected = tone["gain"] * AMPLITUDE
+            if fundamental < LEAST_FUNDAMENTAL * expected:
+                why = (f"fundamental {fundamental * 1e3:.3g} mV against "
+                       f"{expected * 1e3:.3g} mV from the AC gain")
+                thd = None
         if thd is None:
-            log.append(f"thd: code {code}: no fundamental at bp; thd_pct "
-                       f"takes its failing value")
+            log.append(f"thd: code {code}: {why}; thd_pct takes its failing "
+                       f"value")
             thd = NO_THD
         log.append(f"thd: code {code} at {frequency / 1e6:.4f} MHz")
         out.append(f"thd_pct = {thd:.4g}")

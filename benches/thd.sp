@@ -41,8 +41,21 @@ foreach code 0 4 7
   let fstop = centre * 3.5
   ac dec 40 $&fstart $&fstop
   let h = mag(v(bp) - v(vcm))
+  meas ac fcoarse max_at h
+  set fc = "$&fcoarse"
+  set lo = "$&fstart"
+  set hi = "$&fstop"
+  destroy all
+
+  * finer sweep around the coarse peak
+  let flow = $fc / 1.06
+  let fhigh = $fc * 1.06
+  ac lin 41 $&flow $&fhigh
+  let h = mag(v(bp) - v(vcm))
   meas ac fpeak max_at h
+  meas ac hpeak max h
   set fp = "$&fpeak"
+  set hp = "$&hpeak"
   destroy all
 
   * 100 mV peak at f0, 11 periods to settle and 6 to read
@@ -57,7 +70,7 @@ foreach code 0 4 7
   tran $&tmax $&tstop $&tsave $&tmax
   let x = v(bp) - v(vcm)
   wrdata thd_code$code x
-  echo "$fp $&tstart $&tstop" > thd_tone$code
+  echo "$fp $&tstart $&tstop $hp $fc $lo $hi" > thd_tone$code
   destroy all
 end
 .endc

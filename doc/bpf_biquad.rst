@@ -63,10 +63,14 @@ You assert pd to power the block down. The rules are:
   power-down switch.
 * bp and lp are parked on vcm.
 * Every capacitor of the parked set (C1, C2 and the vcm decoupling) is split
-  between vdd and vss three parts to two, so the set rises to about 0.6 vdd
-  with the supply.
-* vcm is held in power-down by a weak MOS divider of about 0.2 uA, so that a
-  wake-up after a long power-down starts within 0.1 V of the operating level.
+  between vdd and vss, as near three parts to two as whole units allow, and
+  the set as a whole is 37 units to vdd and 25 to vss, so it rises to about
+  0.6 vdd with the supply.
+* vcm is held in power-down by a weak divider of five long pmos diodes, so
+  that a wake-up after a long power-down starts near the operating level.
+  Its current runs in subthreshold and so depends strongly on the corner
+  (0.021 uA at tt and 0.167 uA at hot_leakage, both the whole idd_pd of
+  the supply testbench).
 
 The weak divider is needed because the parked set would otherwise float on
 about 10.4 pF and drift toward a rail with leakage over seconds at 85 C.
@@ -84,8 +88,8 @@ choices are:
   0.87 uA of tail current, for 0.30 V of 2 Id/gm at tt;
 * a constant-gm core of 8 and 32 pair fingers with an rppd resistor, and
   tail units of two fingers of 0.5 um by 1.0 um;
-* C1 of 15 and C2 of 20 cap_cmim units, each behind a short rppd lead
-  resistor that cancels the OTA excess phase, and 30 units of vcm
+* C1 of 16 and C2 of 18 cap_cmim units, each behind a short rppd lead
+  resistor that cancels the OTA excess phase, and 28 units of vcm
   decoupling.
 
 C1 is smaller than C2 so that Q at code 4 sits near 3 with the port loads on
@@ -101,8 +105,8 @@ sg13_hv_pmos, cap_cmim and rppd only.
 ===========  ================================================================
 subcircuit   contents
 ===========  ================================================================
-ota_pair     the four ABBA segments of the input pair, with an end dummy at
-             each end of every segment
+ota_pair     the four ABBA segments of the input pair in one row, with an
+             end dummy at each end of the row
 ota_tail     the 2:1:2:4 tail mirror with its end dummies and segment switches
 ota_unit     the symmetric OTA with low-voltage cascode mirrors
 bias         constant-gm core with its rppd resistor, start-up, tail
@@ -187,8 +191,9 @@ against 3.3 MHz, Q 3.75 at hot_leakage against 3.7, and idd at code 7
 wide to reach both f0 aims (design review P4), and the capacitor counts
 balance the three margins (5.4 % at code 7, 8.2 % at code 0 and 6.6 % on Q).
 
-The tt figures lie within 3 % of the sizing code's prediction at codes 0, 4
-and 7 (tests/benches/test_tuning.py).
+At tt, codes 0, 4 and 7, the schematic's f0 lies 2 to 3 % under the sizing
+code's prediction and its Q 2 to 3 % over it. tests/benches/test_tuning.py
+prints both and fails beyond 15 %.
 
 Wake-up and distortion
 ----------------------
@@ -208,25 +213,26 @@ eleven periods of settling. Both run at the full port load.
 ==============  ==================  ======================
 corner          worst wake-up (us)  THD code 0 / 4 / 7 (%)
 ==============  ==================  ======================
-tt              3.71                0.26 / 0.26 / 0.31
-slow_rc         4.28                0.20 / 0.20 / 0.31
-fast_rc         1.96                0.34 / 0.33 / 0.41
-hot_current     3.28                0.18 / 0.19 / 0.23
-cold_headroom   4.53                0.28 / 0.40 / 0.44
-cold_linearity  4.00                0.41 / 0.38 / 0.46
-hot_leakage     2.11                0.20 / 0.25 / 0.32
-sf_hot          4.38                0.23 / 0.23 / 0.27
-fs_cold         2.10                0.29 / 0.38 / 0.46
+tt              3.72                0.25 / 0.27 / 0.34
+slow_rc         4.35                0.21 / 0.23 / 0.28
+fast_rc         1.99                0.33 / 0.35 / 0.45
+hot_current     3.33                0.17 / 0.20 / 0.24
+cold_headroom   4.15                0.35 / 0.36 / 0.43
+cold_linearity  4.06                0.38 / 0.40 / 0.49
+hot_leakage     2.12                0.21 / 0.23 / 0.30
+sf_hot          4.38                0.21 / 0.24 / 0.29
+fs_cold         2.17                0.32 / 0.35 / 0.44
 ==============  ==================  ======================
 
 The figures are those of `signoff run signoff/bpf_biquad.toml` on the
-schematic. The longest wake-up is 4.53 us at cold_headroom, the wake from
-the long power-down at code 0, and the code 0 wake-ups at slow_rc,
-cold_headroom, sf_hot and cold_linearity take 3.2 to 4.5 us. That is close to what linear settling alone needs
+schematic. The longest wake-up is 4.38 us at sf_hot, the wake from the long
+power-down at code 0, and the code 0 wake-ups at slow_rc, cold_headroom,
+sf_hot and cold_linearity take 3.9 to 4.4 us. That is close to what linear settling alone needs
 (2.21 times 2Q/w0 is 3.4 us at slow_rc), so the 4 us aim of the duty-cycle
 issue is missed at cold_headroom, slow_rc, sf_hot and cold_linearity while
-the 5 us limit holds. THD is at most 0.46 % at cold_linearity, inside the
-0.5 % aim of design review R8, so the unit pair needs no linearising.
+the 5 us limit holds. THD is at most 0.49 % at cold_linearity (code 7),
+just inside the 0.5 % aim of design review R8, so the unit pair is not
+linearised.
 
 Faults
 ------

@@ -27,7 +27,7 @@ it, and the severity is as the reviewers graded it.
        decoupling, the highest at hot_leakage (q_mid/schematic of
        `signoff run signoff/bpf_biquad.toml`). The code 7 wake-up of the
        duty-cycle testbench, which cannot settle while the loop oscillates,
-       settles in 0.60 to 0.99 us at every corner.
+       settles in 0.67 to 0.96 us at every corner.
    * - **R2.** Power-down holds the bias core at zero, which is the very state
        in which the start-up device injects. At hot_leakage a weak start-up
        fed 3 to 64 uA into the power-down clamp, against the 2 uA limit.
@@ -43,8 +43,8 @@ it, and the severity is as the reviewers graded it.
        landing.
      - high
      - One buffered net (pd_on) drives every power-down switch, and the fault
-       ties the output of that buffer to its enabled level. About 125 uA then
-       flows in power-down.
+       ties the output of that buffer to its enabled level, so that the
+       whole block stays biased in power-down.
      - The [[fault]] pd_gate_tied_on of signoff/bpf_biquad.toml
        (tests/faults/pd_gate_tied_on.patch) against spec:idd_pd/schematic:
        with the fault, 208.3 uA flow in power-down at hot_leakage and every
@@ -58,12 +58,13 @@ it, and the severity is as the reviewers graded it.
      - The plan lists all nine corners, THD runs at codes 0, 4 and 7, each
        tone window ends 10 us after enable, and the stage budgets total
        53 minutes on two cores.
-     - The time of each stage, which .ci/run prints on every run. The
-       stage "biquad benches" runs the whole schematic sign-off: the ac,
-       supply, thd and duty-cycle testbenches at the nine corners and the
-       three netlist faults, and signoff prints the time of spec and of
-       faults apart. The layout stages are not built yet (listed in
-       signoff/pending as layout:bpf_biquad and faults:\*).
+     - The time of each stage, which .ci/run prints on every run. Nothing
+       fails when a stage runs over its budget, so the times are read from
+       the log. The stage "biquad benches" runs the whole schematic
+       sign-off: the ac, supply, thd and duty-cycle testbenches at the nine
+       corners and the three netlist faults, and signoff prints the time of
+       spec and of faults apart. The layout stages are not built yet
+       (listed in signoff/pending as layout:bpf_biquad and faults:\*).
    * - **R5.** With pd high from power-up, the parked bp, lp and vcm sit near
        0 V, which is 1.78 V under vcm at 2.97 V. At slow_rc and code 0 the
        first wake-up then took about 5.8 us (0.5 us of bias start, 0.9 us of
@@ -96,10 +97,11 @@ it, and the severity is as the reviewers graded it.
        With 1 degree more from the mirrors, Q at code 4 came to 3.94 at tt
        and 4.05 at the cap bcs corners.
      - high
-     - Pair and mirror lag together are kept to at most 1.5 degrees, pair
-       fingers are of minimum width and about 2.3 um long (0.33 degrees), and
-       the damping is sized on the simulated Q.
-     - The sizing code predicts the lag at code 4 (0.79 degrees at fast_rc,
+     - Pair and mirror lag together are kept to at most 1.5 degrees, with
+       pair fingers of minimum width and the shortest length that reaches
+       the overdrive (5.0 um, see P1), and the damping is sized on the
+       predicted Q.
+     - The sizing code predicts the lag at code 4 (0.80 degrees at fast_rc,
        doc/sizing.md from `make sizing`), sets the lead resistors of C1 and C2
        to cancel it and the C1 to C2 ratio for Q, and fails above 1.5
        degrees at the cap bcs corners (tests/sizing/test_design.py). On the
@@ -119,9 +121,10 @@ it, and the severity is as the reviewers graded it.
        0.22, so the margin depends on how far the real pairs depart from the
        square law.
      - The thd testbench at the nine corners, codes 0, 4 and 7, on the
-       schematic: 0.41, 0.38 and 0.46 % at cold_linearity, the highest
-       anywhere, so no linearised pair is needed (thd/schematic of
-       `signoff run signoff/bpf_biquad.toml`).
+       schematic: 0.38, 0.40 and 0.49 % at cold_linearity, the highest
+       anywhere, so no linearised pair is needed yet, with a margin of
+       0.01 % to the aim (thd/schematic of `signoff run
+       signoff/bpf_biquad.toml`).
    * - **R9.** The draft stretch bound of 100 uVrms lay under the physical
        floor. At code 4 (about 17 uS per OTA unit) the pair devices alone
        give about 217 uVrms from f0/2 to 2 f0 and the mirrors raise it to
@@ -158,12 +161,14 @@ it, and the severity is as the reviewers graded it.
        settling, against the 5 us limit. The duty-cycle testbench misses this
        because its off-times are under 1 ms.
      - high
-     - A weak MOS divider of about 0.2 uA holds vcm in power-down, within the
-       2 uA idd_pd limit. The duty-cycle testbench gains a wake-up from the
-       settled power-down operating point.
+     - A weak divider of five long pmos diodes holds vcm in power-down,
+       within the 2 uA idd_pd limit. Its current runs in subthreshold, from
+       0.021 uA at tt to 0.167 uA at hot_leakage, so it is far weaker than
+       the plan's 0.2 uA at the cold corners. The duty-cycle testbench gains
+       a wake-up from the settled power-down operating point.
      - The fifth wake-up of the duty-cycle testbench, at code 0 from the
-       operating point with pd high: 0.41 to 4.53 us over the nine corners,
-       the longest at cold_headroom, and idd_pd_ua of the supply testbench,
+       operating point with pd high: 0.48 to 4.38 us over the nine corners,
+       the longest at sf_hot, and idd_pd_ua of the supply testbench,
        0.167 uA at hot_leakage with the hold (`signoff run
        signoff/bpf_biquad.toml`).
    * - **P1.** In the kit's PSP model a pair finger of 0.15 um by 2.3 um
@@ -185,15 +190,16 @@ it, and the severity is as the reviewers graded it.
        about 0.4 degree at code 4.
      - medium
      - None yet. The sizing code includes that lag in its prediction of Q,
-       so the prediction of Q stands above the schematic's by about the
-       lag's share.
-     - tests/benches/test_tuning.py compares the sizing code's f0 and Q with
-       the tt schematic at codes 0, 4 and 7. The schematic's Q stands about
-       3 % above the prediction, so the lag missing from the model is smaller
-       than the other differences between the two.
+       which should put the prediction of Q above the schematic's.
+     - tests/benches/test_tuning.py prints the sizing code's f0 and Q beside
+       the tt schematic's at codes 0, 4 and 7, and fails beyond 15 %. The
+       schematic's Q came out 2 to 3 % above the prediction, the opposite
+       sign, so other differences between the model and the schematic (the
+       cascode nodes and junctions that the model leaves out) outweigh the
+       missing lag. The lag is not measured apart.
    * - **P3.** The port loads to vss (0.5 pF from bp and 1 pF from vcm) are
        outside the 3:2 split, so with the full load the parked set rises to
-       0.521 vdd, not 0.6 vdd. At 2.97 V that is 0.24 V under vcm at the
+       0.515 vdd, not 0.6 vdd. At 2.97 V that is 0.25 V under vcm at the
        first enable, more than the 0.1 V that R5 allows.
      - medium
      - None. The split stays as near 3:2 as whole units allow, which is
@@ -210,10 +216,11 @@ it, and the severity is as the reviewers graded it.
        (unloaded, fast_rc) and the worst code 7 (loaded, slow_rc) cannot both
        reach the design aims of 1.35 and 3.3 MHz.
      - medium
-     - The capacitor counts balance the two margins against the limits:
-       with a wiring allowance of 50 fF on bp and on lp, 1.383 MHz at code 0
-       and 3.219 MHz at code 7 are predicted, 7 % inside each limit. A core with less drift of gm R is the fix if the
-       schematic margins come out thinner.
+     - The capacitor counts balance the margins of the f0 and Q rows
+       against the limits. With a wiring allowance of 50 fF on bp and on lp,
+       1.388 MHz at code 0 and 3.218 MHz at code 7 are predicted, 7 % inside
+       each limit. A core with less drift of gm R is the fix if the margins
+       of the layout come out thinner.
      - The rows per corner in doc/sizing.md, and the f0 rows of the ac
        testbench at the nine corners: 1.386 MHz at code 0 (fast_rc) and
        3.162 MHz at code 7 (slow_rc) on the schematic (f0_code0/schematic and

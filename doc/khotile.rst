@@ -125,8 +125,8 @@ ring       p               p, n or none
 Ring
 ----
 
-A ring is a closed loop of ptap or ntap tiles on a 1 um pitch, at least
-1.0 um clear of the content it encloses. The pair and the mirror draw their
+A ring is a closed loop of ptap or ntap tiles on a 1 um pitch, 1.0 um clear
+of the content it encloses unless you give another clearance. The pair and the mirror draw their
 own ring when ``ring`` is p or n and tie both end dummies to it, above and
 below the row. An n ring
 also draws n-well 0.62 um beyond its outer edge. ``khotile::ring NAME kind p

@@ -135,7 +135,7 @@ Xe2 c2b pd_off en2 vdd vss nor2_hv
 .ends logic
 
 * vcm: rppd divider opened at both ends in power-down, weak hold, and
-* decoupling that brings the parked set to 0.6 vdd
+* decoupling that takes the rest of the parked set's split to vdd
 .subckt vcm_ref vcm pd_on pd_off vdd vss
 XST vt pd_off vdd vdd sg13_hv_pmos w=5u l=0.45u ng=1
 XSB vb pd_on vss vss sg13_hv_nmos w=2u l=0.45u ng=1

@@ -17,8 +17,8 @@ PASSIVES = ROOT / "sizing" / "data" / "passives.csv"
 
 # leaf fingers: name, type, w, l (um), source-to-body voltages (V)
 LEAVES = [
-    ("hvn_w0p15_l2p30", "n", 0.15, 2.30, (0.0, 0.3, 0.9)),
-    ("hvn_w0p15_l5p00", "n", 0.15, 5.00, (0.0, 0.3, 0.9)),
+    ("hvn_w0p15_l2p30", "n", 0.15, 2.30, (0.0, 0.3, 0.9, 1.3)),
+    ("hvn_w0p15_l5p00", "n", 0.15, 5.00, (0.0, 0.3, 0.9, 1.3)),
     ("hvn_w0p50_l0p50", "n", 0.50, 0.50, (0.0,)),
     ("hvn_w0p50_l1p00", "n", 0.50, 1.00, (0.0,)),
     ("hvp_w0p50_l0p50", "p", 0.50, 0.50, (0.0,)),
@@ -197,11 +197,14 @@ def main():
 
     chosen = corners()
     print(f"characterise: {len(chosen)} corners, {len(LEAVES)} leaves")
+    results = {}
     with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
-        results = list(pool.map(lambda c: run_corner(c, kit), chosen))
-    for corner in chosen:
-        print(f"characterise: {corner['name']} done")
-    write_tables(results)
+        futures = {pool.submit(run_corner, corner, kit): corner["name"]
+                   for corner in chosen}
+        for future in concurrent.futures.as_completed(futures):
+            results[futures[future]] = future.result()
+            print(f"characterise: {futures[future]} done")
+    write_tables([results[corner["name"]] for corner in chosen])
     print(f"characterise: wrote {TABLE.relative_to(ROOT)} and "
           f"{PASSIVES.relative_to(ROOT)}")
 

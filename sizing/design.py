@@ -146,10 +146,10 @@ def pair_point(table, corner, leaf, tail_ua, vdd, fraction):
     vsb = 0.9
     for _ in range(20):
         vds = clamp(vdd - PMOS_DIODE_V - vsb, 0.6, 2.4)
-        point = table.point(corner, leaf, density, clamp(vsb, 0.0, 0.9), vds)
+        point = table.point(corner, leaf, density, vsb, vds)
         vsb = fraction * vdd - point["vgs"]
     point = dict(point)
-    point["vsb"] = clamp(vsb, 0.0, 0.9)
+    point["vsb"] = vsb
     point["gm_us"] = point["gm_id"] * tail_ua / 2
     point["cgs_ff"] = point["cgs"] * width
     point["cgg_ff"] = point["cgg"] * width
@@ -341,7 +341,7 @@ def corner_bias(table, passives, corner, sizes):
 def filter_at(passives, corner, sizes, ota, loaded):
     """f0 and Q of the linear model at one corner, code and load."""
     unit_cap = passives.get(corner, "cmim_w10_l10")
-    lead = sizes["lead_ohm"]
+    lead = lead_at(passives, corner, sizes["lead_length_um"])
     circuit = model.Biquad(
         gm=ota["gm_us"] * 1e-6, tau=ota["tau_ns"] * 1e-9,
         gout=ota["gout_us"] * 1e-6, cout=ota["cout_ff"] * 1e-15,
@@ -472,7 +472,8 @@ def size(table=None, passives=None, targets=None, corner_list=None):
             for name in names for code in CODES}
 
     # code range against the corner spread
-    sizes.update(c1_units=20, c2_units=20, decap_units=35, lead_ohm=0.0)
+    sizes.update(c1_units=20, c2_units=20, decap_units=35, lead_ohm=0.0,
+                 lead_length_um=0.0)
     per_unit = {}
     for name in names:
         low = filter_at(passives, name, sizes, otas[(name, 0)], False)
@@ -501,7 +502,8 @@ def size(table=None, passives=None, targets=None, corner_list=None):
     check_overdrive(targets, otas, names)
     park = parked_level(targets, sizes, passives)
 
-    return Design(lags=lags, park=park, otas=otas, sizes=sizes, bias=bias, supply=supply, figures=figures,
+    return Design(lags=lags, park=park, otas=otas, sizes=sizes, bias=bias,
+                  supply=supply, figures=figures,
                   targets=targets, table=table, passives=passives,
                   names=names)
 
@@ -523,6 +525,15 @@ def check_supply(targets, supply):
                           f"over the limit of {targets.idd_code7_max_ua} uA")
 
 
+def lead_at(passives, corner, length):
+    """Resistance of the 2 um wide lead rppd at a corner, none for 0 um."""
+    if length <= 0:
+        return 0.0
+    short = passives.get(corner, "rppd_w2p00_l2p00")
+    long = passives.get(corner, "rppd_w2p00_l4p00")
+    return short + (long - short) / 2.0 * (length - 2.0)
+
+
 def lead_resistor(passives, ohms):
     """Length of a 2 um wide rppd with the given resistance at tt."""
     short = passives.get("tt", "rppd_w2p00_l2p00")
@@ -538,8 +549,8 @@ def choose_capacitors(passives, targets, sizes, otas, names):
 
     The pick balances the margins of the f0 and Q rows against their
     limits, among the counts whose Q at code 4 stays within the aims at
-    every corner and load. A coarse grid is searched first and then every count near its
-    best.
+    every corner and load. A coarse grid is searched first and then every
+    count near its best.
     """
     unit_tt = passives.get("tt", "cmim_w10_l10")
     ota4 = otas[("tt", 4)]

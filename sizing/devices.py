@@ -24,15 +24,18 @@ def _rows(path, columns):
     if not path.is_file():
         raise TableError(f"{path}: table not found; run make devices")
     with path.open(newline="") as handle:
-        lines = [line for line in handle if not line.startswith("#")]
-    reader = csv.reader(lines)
-    header = next(reader, None)
-    if header is None or tuple(header) != columns:
+        numbered = [(number, line) for number, line in
+                    enumerate(handle, start=1) if not line.startswith("#")]
+    if not numbered:
+        raise TableError(f"{path}: header {None} is not {list(columns)}")
+    header = next(csv.reader([numbered[0][1]]))
+    if tuple(header) != columns:
         raise TableError(f"{path}: header {header} is not {list(columns)}")
     rows = []
-    for number, fields in enumerate(reader, start=2):
+    for number, line in numbered[1:]:
+        fields = next(csv.reader([line]), [])
         if len(fields) != len(columns):
-            raise TableError(f"{path}: data line {number} has {len(fields)} "
+            raise TableError(f"{path}: line {number} has {len(fields)} "
                              f"fields, expected {len(columns)}")
         rows.append(dict(zip(columns, fields)))
     if not rows:

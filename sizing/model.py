@@ -37,7 +37,7 @@ class Biquad:
     units: tuple = (("G1", 1), ("G3", 1), ("G2", 3), ("G4", 3))
 
     def response(self, frequency):
-        """bp over the differential input at each frequency."""
+        """bp - vcm over the differential input at each frequency."""
         bp, lp, vcm = 0, 1, 2
         wiring = {"G3": (vcm, bp, bp), "G2": (vcm, lp, bp),
                   "G4": (bp, vcm, lp)}
@@ -86,7 +86,8 @@ class Biquad:
 
         source = numpy.zeros((s.size, 3, 1), dtype=complex)
         source[:, bp, 0] = count["G1"] * gain
-        return numpy.linalg.solve(matrix, source)[:, bp, 0]
+        nodes = numpy.linalg.solve(matrix, source)[:, :, 0]
+        return nodes[:, bp] - nodes[:, vcm]
 
     def estimate(self):
         """f0 of the ideal loop, the centre of the search."""

@@ -3,7 +3,7 @@
 import math
 import pathlib
 
-from sizing import design as des
+from sizing import design
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SIZES = ROOT / "netlists" / "sizes.spice"
@@ -28,27 +28,27 @@ def drawn(leaf):
     return (ROOT / "leaves" / f"{finger_leaf(leaf)}.mag").is_file()
 
 
-def effective_caps(d, corner, code, loaded):
+def effective_caps(sized, corner, code, loaded):
     """Capacitance on bp and lp, drawn and parasitic, in farads."""
-    circuit = d.figures[(corner, loaded, code)]["circuit"]
-    ota = d.figures[(corner, loaded, code)]["ota"]
+    circuit = sized.figures[(corner, loaded, code)]["circuit"]
+    ota = sized.figures[(corner, loaded, code)]["ota"]
     gate = (ota["gate_couple_ff"] + ota["gate_ground_ff"]) * 1e-15
     cout = ota["cout_ff"] * 1e-15
-    bp = (circuit.c1 + 5 * cout + 4 * gate + circuit.load_bp
-          + circuit.load_bp_vcm)
-    lp = circuit.c2 + 3 * cout + 3 * gate
+    bp = (circuit.c1 + 5 * cout + 4 * gate + circuit.wiring_bp
+          + circuit.load_bp + circuit.load_bp_vcm)
+    lp = circuit.c2 + 3 * cout + 3 * gate + circuit.wiring_lp
     return bp, lp
 
 
-def spice_lines(d):
-    s = d.sizes
-    table = d.table
-    _, pair_w, pair_l = leaf_geometry(table, s["pair_leaf"])
-    _, tail_w, tail_l = leaf_geometry(table, s["tail_leaf"])
-    _, mirp_w, mirp_l = leaf_geometry(table, s["mirror_p_leaf"])
-    _, mirn_w, mirn_l = leaf_geometry(table, s["mirror_n_leaf"])
-    _, corep_w, corep_l = leaf_geometry(table, s["core_mirror_leaf"])
-    seg = s["segments"]
+def spice_lines(sized):
+    sizes = sized.sizes
+    table = sized.table
+    _, pair_w, pair_l = leaf_geometry(table, sizes["pair_leaf"])
+    _, tail_w, tail_l = leaf_geometry(table, sizes["tail_leaf"])
+    _, mirp_w, mirp_l = leaf_geometry(table, sizes["mirror_p_leaf"])
+    _, mirn_w, mirn_l = leaf_geometry(table, sizes["mirror_n_leaf"])
+    _, corep_w, corep_l = leaf_geometry(table, sizes["core_mirror_leaf"])
+    seg = sizes["segments"]
     return [
         "* bpf_biquad sizes",
         f"* {STAMP}",
@@ -60,35 +60,35 @@ def spice_lines(d):
         "",
         "* tail mirror and its reference",
         f".param tail_w={tail_w:g}u tail_l={tail_l:g}u "
-        f"tail_fingers_unit={s['tail_fingers_per_unit']} "
-        f"ref_fingers={s['ref_fingers']}",
+        f"tail_fingers_unit={sizes['tail_fingers_per_unit']} "
+        f"ref_fingers={sizes['ref_fingers']}",
         "",
         "* load mirrors of the OTA unit",
         f".param mirp_w={mirp_w:g}u mirp_l={mirp_l:g}u "
-        f"mirp_fingers={s['mirror_p_fingers']}",
+        f"mirp_fingers={sizes['mirror_p_fingers']}",
         f".param mirn_w={mirn_w:g}u mirn_l={mirn_l:g}u "
-        f"mirn_fingers={s['mirror_n_fingers']}",
+        f"mirn_fingers={sizes['mirror_n_fingers']}",
         "",
         "* constant-gm core",
-        f".param core_m1_fingers={s['core_fingers1']} "
-        f"core_m2_fingers={s['core_fingers2']}",
+        f".param core_m1_fingers={sizes['core_fingers1']} "
+        f"core_m2_fingers={sizes['core_fingers2']}",
         f".param corep_w={corep_w:g}u corep_l={corep_l:g}u "
-        f"corep_fingers={s['core_mirror_fingers']}",
-        f".param rcore_w=0.5u rcore_l={s['core_r_length_um']:g}u "
-        f"rcore_units={s['core_r_units']}",
+        f"corep_fingers={sizes['core_mirror_fingers']}",
+        f".param rcore_w=0.5u rcore_l={sizes['core_r_length_um']:g}u "
+        f"rcore_units={sizes['core_r_units']}",
         "",
         "* vcm divider and decoupling",
         f".param rdiv_w=0.5u rdiv_l=40u rdiv_top_units="
-        f"{s['divider_top_units']} rdiv_bottom_units="
-        f"{s['divider_bottom_units']}",
-        f".param decap_units={s['decap_units']} "
-        f"decap_vdd_units={s['decap_vdd_units']}",
+        f"{sizes['divider_top_units']} rdiv_bottom_units="
+        f"{sizes['divider_bottom_units']}",
+        f".param decap_units={sizes['decap_units']} "
+        f"decap_vdd_units={sizes['decap_vdd_units']}",
         "",
         "* integrating capacitors and their lead resistors",
         ".param cunit_w=10u cunit_l=10u",
-        f".param c1_units={s['c1_units']} c1_vdd_units={s['c1_vdd_units']} "
-        f"c2_units={s['c2_units']} c2_vdd_units={s['c2_vdd_units']}",
-        f".param rlead_w=2u rlead_l={s['lead_length_um']:g}u",
+        f".param c1_units={sizes['c1_units']} c1_vdd_units={sizes['c1_vdd_units']} "
+        f"c2_units={sizes['c2_units']} c2_vdd_units={sizes['c2_vdd_units']}",
+        f".param rlead_w=2u rlead_l={sizes['lead_length_um']:g}u",
     ]
 
 
@@ -100,11 +100,11 @@ def table_lines(header, rows):
     return lines
 
 
-def report_lines(d):
-    s, t = d.sizes, d.targets
-    tt4 = d.figures[("tt", True, 4)]["ota"]
+def report_lines(sized):
+    sizes, targets = sized.sizes, sized.targets
+    tt4 = sized.figures[("tt", True, 4)]["ota"]
     pair = tt4["pair"]
-    unit_tt = d.passives.get("tt", "cmim_w10_l10")
+    unit_tt = sized.passives.get("tt", "cmim_w10_l10")
     out = ["# bpf_biquad sizing", "", f"<!-- {STAMP} -->", ""]
 
     out += [
@@ -128,44 +128,44 @@ def report_lines(d):
     out += ["## Device sizes", ""]
     rows = []
     for label, leaf, count in (
-            ("unit pair, each side", s["pair_leaf"], 2),
-            ("tail unit", s["tail_leaf"], s["tail_fingers_per_unit"]),
-            ("tail reference", s["tail_leaf"], s["ref_fingers"]),
-            ("pmos load mirror device", s["mirror_p_leaf"],
-             s["mirror_p_fingers"]),
-            ("nmos load mirror device", s["mirror_n_leaf"],
-             s["mirror_n_fingers"]),
-            ("core M1", s["pair_leaf"], s["core_fingers1"]),
-            ("core M2", s["pair_leaf"], s["core_fingers2"]),
-            ("core pmos mirror device", s["core_mirror_leaf"],
-             s["core_mirror_fingers"])):
-        kind, width, length = leaf_geometry(d.table, leaf)
+            ("unit pair, each side", sizes["pair_leaf"], 2),
+            ("tail unit", sizes["tail_leaf"], sizes["tail_fingers_per_unit"]),
+            ("tail reference", sizes["tail_leaf"], sizes["ref_fingers"]),
+            ("pmos load mirror device", sizes["mirror_p_leaf"],
+             sizes["mirror_p_fingers"]),
+            ("nmos load mirror device", sizes["mirror_n_leaf"],
+             sizes["mirror_n_fingers"]),
+            ("core M1", sizes["pair_leaf"], sizes["core_fingers1"]),
+            ("core M2", sizes["pair_leaf"], sizes["core_fingers2"]),
+            ("core pmos mirror device", sizes["core_mirror_leaf"],
+             sizes["core_mirror_fingers"])):
+        kind, width, length = leaf_geometry(sized.table, leaf)
         rows.append((label, finger_leaf(leaf), f"{width:g} x {length:g}",
                      count, "yes" if drawn(leaf) else "not yet"))
     out += table_lines(("device", "leaf", "W x L (um)", "fingers",
                         "leaf drawn"), rows)
     out += [
         "",
-        f"The segments hold {', '.join(str(n) for n in s['segments'])} unit "
+        f"The segments hold {', '.join(str(n) for n in sizes['segments'])} unit "
         f"pairs (fixed, bit 0, bit 1, bit 2), so the codes span f0 by "
-        f"{s['span']:.2f} against the {s['span_needed']:.2f} that the limits "
+        f"{sizes['span']:.2f} against the {sizes['span_needed']:.2f} that the limits "
         f"need over the predicted corner spread.",
         "",
         table_lines(("element", "value"), (
-            ("core resistor", f"{s['core_r_units']} rppd units of 0.5 x "
-             f"{s['core_r_length_um']:g} um, "
-             f"{d.bias['tt']['core_r_ohm'] / 1e3:.2f} kohm at tt"),
+            ("core resistor", f"{sizes['core_r_units']} rppd units of 0.5 x "
+             f"{sizes['core_r_length_um']:g} um, "
+             f"{sized.bias['tt']['core_r_ohm'] / 1e3:.2f} kohm at tt"),
             ("lead resistor of C1 and C2", f"rppd 2 x "
-             f"{s['lead_length_um']:g} um, {s['lead_ohm']:.0f} ohm at tt"),
-            ("C1", f"{s['c1_units']} cap_cmim units, {s['c1_vdd_units']} to "
-             f"vdd, {s['c1_units'] * unit_tt * 1e12:.3f} pF drawn at tt"),
-            ("C2", f"{s['c2_units']} cap_cmim units, {s['c2_vdd_units']} to "
-             f"vdd, {s['c2_units'] * unit_tt * 1e12:.3f} pF drawn at tt"),
-            ("vcm decoupling", f"{s['decap_units']} cap_cmim units, "
-             f"{s['decap_vdd_units']} to vdd, "
-             f"{s['decap_units'] * unit_tt * 1e12:.3f} pF at tt"),
-            ("vcm divider", f"rppd 0.5 x 40 um, {s['divider_top_units']} "
-             f"units to vdd and {s['divider_bottom_units']} to vss"))),
+             f"{sizes['lead_length_um']:g} um, {sizes['lead_ohm']:.0f} ohm at tt"),
+            ("C1", f"{sizes['c1_units']} cap_cmim units, {sizes['c1_vdd_units']} to "
+             f"vdd, {sizes['c1_units'] * unit_tt * 1e12:.3f} pF drawn at tt"),
+            ("C2", f"{sizes['c2_units']} cap_cmim units, {sizes['c2_vdd_units']} to "
+             f"vdd, {sizes['c2_units'] * unit_tt * 1e12:.3f} pF drawn at tt"),
+            ("vcm decoupling", f"{sizes['decap_units']} cap_cmim units, "
+             f"{sizes['decap_vdd_units']} to vdd, "
+             f"{sizes['decap_units'] * unit_tt * 1e12:.3f} pF at tt"),
+            ("vcm divider", f"rppd 0.5 x 40 um, {sizes['divider_top_units']} "
+             f"units to vdd and {sizes['divider_bottom_units']} to vss"))),
         ""]
     out = [line for item in out for line in
            (item if isinstance(item, list) else [item])]
@@ -176,15 +176,15 @@ def report_lines(d):
             "every branch of the eight OTA units, the five bias branches "
             "and the divider; the inverters draw no static current.", ""]
     rows = []
-    for name in d.names:
-        b = d.bias[name]
-        ota = d.otas[(name, 0)]
+    for name in sized.names:
+        b = sized.bias[name]
+        ota = sized.otas[(name, 0)]
         rows.append((name, f"{b['core_r_ohm'] / 1e3:.1f}",
                      f"{b['core_ua']:.3f}", f"{b['tail_ua']:.3f}",
                      f"{ota['pair']['veff']:.3f}",
                      f"{ota['pair']['vov']:.3f}",
                      f"{ota['pair']['gm_us']:.3f}",
-                     f"{d.supply[name]['idd_ua']:.1f}"))
+                     f"{sized.supply[name]['idd_ua']:.1f}"))
     out += table_lines(("corner", "core R (kohm)", "core (uA)",
                         "tail unit (uA)", "pair 2 Id/gm (V)",
                         "pair vgs - vth (V)", "unit pair gm (uS)",
@@ -193,19 +193,21 @@ def report_lines(d):
     # per code at tt
     out += ["", "## f0 and Q per code at tt", ""]
     out += ["The ideal loop is the symbolic transfer of sizing/relations.py "
-            "with the unit gm and the node capacitances, unloaded; the model "
-            "adds the excess phase, the lead resistors, the output "
-            "conductance and vcm.", ""]
+            "with the unit gm and the node capacitances, wiring allowance "
+            "included, unloaded. The model adds the excess phase, the lead "
+            "resistors, the output conductance and the vcm node.", ""]
     rows = []
-    for code in des.CODES:
-        u = d.figures[("tt", False, code)]
-        l = d.figures[("tt", True, code)]
-        bp, lp = effective_caps(d, "tt", code, False)
-        f0_ideal, q_ideal = des.ideal_loop(u["ota"]["gm_us"], bp, lp)
-        rows.append((code, u["ota"]["units"], f"{u['ota']['gm_us']:.2f}",
+    for code in design.CODES:
+        unloaded = sized.figures[("tt", False, code)]
+        loaded = sized.figures[("tt", True, code)]
+        bp, lp = effective_caps(sized, "tt", code, False)
+        f0_ideal, q_ideal = design.ideal_loop(unloaded["ota"]["gm_us"], bp,
+                                              lp)
+        rows.append((code, unloaded["ota"]["units"],
+                     f"{unloaded['ota']['gm_us']:.2f}",
                      f"{f0_ideal:.3f}", f"{q_ideal:.2f}",
-                     f"{u['f0_mhz']:.3f}", f"{u['q']:.2f}",
-                     f"{l['f0_mhz']:.3f}", f"{l['q']:.2f}"))
+                     f"{unloaded['f0_mhz']:.3f}", f"{unloaded['q']:.2f}",
+                     f"{loaded['f0_mhz']:.3f}", f"{loaded['q']:.2f}"))
     out += table_lines(("code", "unit pairs", "OTA unit gm (uS)",
                         "f0 ideal loop (MHz)", "Q ideal loop",
                         "f0 unloaded (MHz)", "Q unloaded", "f0 loaded (MHz)",
@@ -216,65 +218,67 @@ def report_lines(d):
             "Code 0 is shown unloaded and code 7 loaded, the sides that "
             "decide the f0 rows.", ""]
     rows = []
-    for name in d.names:
+    for name in sized.names:
         rows.append((name,
-                     f"{d.figures[(name, False, 0)]['f0_mhz']:.3f}",
-                     f"{d.figures[(name, True, 7)]['f0_mhz']:.3f}",
-                     f"{d.figures[(name, False, 4)]['q']:.2f}",
-                     f"{d.figures[(name, True, 4)]['q']:.2f}",
-                     f"{d.lags[name]['total_deg']:.2f}"))
+                     f"{sized.figures[(name, False, 0)]['f0_mhz']:.3f}",
+                     f"{sized.figures[(name, True, 7)]['f0_mhz']:.3f}",
+                     f"{sized.figures[(name, False, 4)]['q']:.2f}",
+                     f"{sized.figures[(name, True, 4)]['q']:.2f}",
+                     f"{sized.lags[name]['total_deg']:.2f}"))
     out += table_lines(("corner", "f0 code 0 (MHz)", "f0 code 7 (MHz)",
                         "Q code 4 unloaded", "Q code 4 loaded",
                         "OTA lag code 4 (deg)"), rows)
-    highest = max(d.figures[(n, False, 0)]["f0_mhz"] for n in d.names)
-    lowest = min(d.figures[(n, True, 7)]["f0_mhz"] for n in d.names)
+    highest = max(sized.figures[(n, False, 0)]["f0_mhz"] for n in sized.names)
+    lowest = min(sized.figures[(n, True, 7)]["f0_mhz"] for n in sized.names)
     out += ["",
             f"The C1 and C2 counts balance the margins of the f0 and Q rows "
             f"against their limits, with a wiring allowance of "
-            f"{s['wiring_ff']:g} fF on bp and on lp for the layout. The "
+            f"{sizes['wiring_ff']:g} fF on bp and on lp for the layout. The "
             f"worst code 0 is {highest:.3f} MHz against "
-            f"{t.f0_code0_max_mhz} MHz and the worst code 7 {lowest:.3f} "
-            f"MHz against {t.f0_code7_min_mhz} MHz, and the least margin "
-            f"of the three rows is {(s['f0_margin'] - 1) * 100:.1f} %. "
-            f"{aims_sentence(t, highest, lowest)}", ""]
+            f"{targets.f0_code0_max_mhz} MHz and the worst code 7 {lowest:.3f} "
+            f"MHz against {targets.f0_code7_min_mhz} MHz, and the least margin "
+            f"of the three rows is {(sizes['f0_margin'] - 1) * 100:.1f} %. "
+            f"{aims_sentence(targets, highest, lowest)}", ""]
 
     # budget table
     out += ["## Budgets of the plan, recomputed", ""]
-    out += table_lines(("budget", "plan", "sized"), budget_rows(d))
+    out += table_lines(("budget", "plan", "sized"), budget_rows(sized))
 
     # vcm
     out += ["", "## vcm, decoupling and the parked set", "",
-            f"The divider draws {d.supply['tt']['divider_ua']:.1f} uA at tt. "
+            f"The divider draws {sized.supply['tt']['divider_ua']:.1f} uA at tt. "
             f"The decoupling is the least unit count that keeps the Q rise "
             f"from vcm feedback at "
-            f"code 4 (loaded) within {t.vcm_q_rise_max:.0%}. Every capacitor "
+            f"code 4 (loaded) within {targets.vcm_q_rise_max:.0%}. Every capacitor "
             f"of the parked set is split as near three parts to vdd and two "
             f"to vss as whole units allow, and the decoupling takes the "
-            f"rest, so the set parks at {d.park['unloaded']:.3f} vdd "
+            f"rest, so the set parks at {sized.park['unloaded']:.3f} vdd "
             f"unloaded. "
             f"At the full port load (0.5 pF from bp and 1 pF from vcm to "
-            f"vss) it parks at {d.park['loaded']:.3f} vdd, "
-            f"{(t.vcm_fraction - d.park['loaded']) * 2.97:.2f} V below vcm "
+            f"vss) it parks at {sized.park['loaded']:.3f} vdd, "
+            f"{(targets.vcm_fraction - sized.park['loaded']) * 2.97:.2f} V below vcm "
             f"at 2.97 V.", ""]
 
     # hand check
     out += ["## Hand check", ""]
     out += HAND.read_text().rstrip().splitlines()
-    bp, lp = effective_caps(d, "tt", 7, False)
-    ota7 = d.otas[("tt", 7)]
-    decap = d.sizes["decap_units"] * unit_tt
+    bp, lp = effective_caps(sized, "tt", 7, False)
+    ota7 = sized.otas[("tt", 7)]
+    decap = sized.sizes["decap_units"] * unit_tt
     out += ["",
             f"The code's figures for this check: unit pair gm "
             f"{ota7['pair']['gm_us']:.4f} uS, bp {bp * 1e12:.4f} pF, lp "
             f"{lp * 1e12:.4f} pF, gate coupling of one OTA unit input "
             f"{ota7['gate_couple_ff']:.2f} fF, decoupling "
             f"{decap * 1e12:.3f} pF, and f0 at code 7 unloaded "
-            f"{d.figures[('tt', False, 7)]['f0_mhz']:.4f} MHz.", ""]
+            f"{sized.figures[('tt', False, 7)]['f0_mhz']:.4f} MHz.", ""]
 
     # omissions
     out += ["## What the model leaves out", "",
-            "The model takes no wiring capacitance, no cascode-node poles "
-            "and no junction capacitance of the pair's own drains. The pair "
+            "The model takes wiring as an allowance of "
+            f"{sized.sizes['wiring_ff']:g} fF on bp and on lp, and it has no "
+            "cascode-node poles and no junction capacitance of the pair's "
+            "own drains. The pair "
             "lag is the non-quasi-static one, 0.4 w Cgs/gm, which the kit's "
             "PSP model leaves out with rfmode = 0. The vcm hold, the "
             "power-down current and the area of the OTA units are not "
@@ -298,23 +302,23 @@ def aims_sentence(targets, highest, lowest):
               "wide for both.")
 
 
-def budget_rows(d):
-    s, t = d.sizes, d.targets
-    tt0 = d.otas[("tt", 0)]["pair"]
-    cold = d.otas[("cold_linearity", 0)]["pair"]
-    bp, lp = effective_caps(d, "tt", 7, False)
-    bcs = des.bcs_corners(d.passives, d.names)
-    lag_name, lag = des.worst({n: d.lags[n] for n in bcs}, "total_deg")
+def budget_rows(sized):
+    sizes, targets = sized.sizes, sized.targets
+    tt0 = sized.otas[("tt", 0)]["pair"]
+    cold = sized.otas[("cold_linearity", 0)]["pair"]
+    bp, lp = effective_caps(sized, "tt", 7, False)
+    bcs = design.bcs_corners(sized.passives, sized.names)
+    lag_name, lag = design.worst({n: sized.lags[n] for n in bcs}, "total_deg")
     hd3_tt = (0.1 / tt0["veff"]) ** 2 / 32 * 100
     hd3_cold = (0.1 / cold["veff"]) ** 2 / 32 * 100
-    supply_tt = d.supply["tt"]["idd_ua"]
-    hot = d.supply["hot_current"]["idd_ua"]
-    slow = d.figures[("slow_rc", True, 0)]
+    supply_tt = sized.supply["tt"]["idd_ua"]
+    hot = sized.supply["hot_current"]["idd_ua"]
+    slow = sized.figures[("slow_rc", True, 0)]
     wake = 0.5 + 2.2 * 2 * slow["q"] / (2 * math.pi * slow["f0_mhz"])
-    unit_tt = d.passives.get("tt", "cmim_w10_l10")
-    caps = s["c1_units"] + s["c2_units"] + s["decap_units"]
-    ota4 = d.otas[("tt", 4)]
-    band = 1.5 * d.figures[("tt", True, 4)]["f0_mhz"] * 1e6
+    unit_tt = sized.passives.get("tt", "cmim_w10_l10")
+    caps = sizes["c1_units"] + sizes["c2_units"] + sizes["decap_units"]
+    ota4 = sized.otas[("tt", 4)]
+    band = 1.5 * sized.figures[("tt", True, 4)]["f0_mhz"] * 1e6
     kt = 1.380649e-23 * 300.15
     noise = math.sqrt(8 * 8 * kt * (2 / 3) / (ota4["gm_us"] * 1e-6) * band)
     return [
@@ -323,18 +327,18 @@ def budget_rows(d):
         ("unit pair overdrive at cold_linearity", "at least 0.18 V",
          f"2 Id/gm {cold['veff']:.3f} V"),
         ("unit pair tail current", "about 0.85 uA",
-         f"{d.bias['tt']['tail_ua']:.3f} uA"),
+         f"{sized.bias['tt']['tail_ua']:.3f} uA"),
         ("unit pair gm", "about 2.8 uS", f"{tt0['gm_us']:.3f} uS"),
         ("C1, C2, drawn and parasitic", "about 2.7 pF each",
          f"{bp * 1e12:.2f} pF and {lp * 1e12:.2f} pF unloaded, drawn "
-         f"{s['c1_units'] * unit_tt * 1e12:.2f} and "
-         f"{s['c2_units'] * unit_tt * 1e12:.2f} pF"),
+         f"{sizes['c1_units'] * unit_tt * 1e12:.2f} and "
+         f"{sizes['c2_units'] * unit_tt * 1e12:.2f} pF"),
         ("OTA excess phase at code 4, cap bcs", "at most 1.5 degrees",
          f"{lag:.2f} degrees at {lag_name}, cancelled by the "
-         f"{s['lead_ohm']:.0f} ohm lead resistors"),
+         f"{sizes['lead_ohm']:.0f} ohm lead resistors"),
         ("nominal Q at code 4", "about 3",
-         f"{d.figures[('tt', False, 4)]['q']:.2f} unloaded, "
-         f"{d.figures[('tt', True, 4)]['q']:.2f} loaded"),
+         f"{sized.figures[('tt', False, 4)]['q']:.2f} unloaded, "
+         f"{sized.figures[('tt', True, 4)]['q']:.2f} loaded"),
         ("THD at cold_linearity, schematic", "at most 0.5 %",
          f"one pair's HD3 at 100 mV peak is {hd3_cold:.2f} % "
          f"({hd3_tt:.2f} % at tt); the four OTAs give 0.25 to 0.75 of it, "
@@ -343,8 +347,8 @@ def budget_rows(d):
          f"{supply_tt:.1f} uA, {hot:.1f} uA at hot_current "
          f"({hot / supply_tt:.2f} times)"),
         ("bias, vcm divider and inverters", "at most 25 uA",
-         f"{d.supply['tt']['bias_ua'] + d.supply['tt']['divider_ua']:.1f} "
-         f"uA, the divider {d.supply['tt']['divider_ua']:.1f} uA"),
+         f"{sized.supply['tt']['bias_ua'] + sized.supply['tt']['divider_ua']:.1f} "
+         f"uA, the divider {sized.supply['tt']['divider_ua']:.1f} uA"),
         ("power-down current, hot_leakage", "at most 0.8 uA",
          "not estimated; the supply bench measures it"),
         ("wake-up, code 0, slow corner", "about 3 us",
@@ -359,6 +363,6 @@ def budget_rows(d):
     ]
 
 
-def write(d):
-    SIZES.write_text("\n".join(spice_lines(d)) + "\n")
-    REPORT.write_text("\n".join(report_lines(d)).rstrip() + "\n")
+def write(sized):
+    SIZES.write_text("\n".join(spice_lines(sized)) + "\n")
+    REPORT.write_text("\n".join(report_lines(sized)).rstrip() + "\n")

@@ -111,7 +111,8 @@ def test_sentinels_fail_their_rows():
 
 @pytest.mark.parametrize("text, message", [
     (None, "no such file"),
-    ("1e6 0.5 0.5\n", "no frequency header"),
+    ("1e6 0.5 0.5\n", "header is not 'frequency hu hl'"),
+    (" frequency hl hu\n", "header is not 'frequency hu hl'"),
     (" frequency hu hl\n 1e6 0.5\n", "fields, expected 3"),
     (" frequency hu hl\n 1e6 0.5 x\n", "not numeric"),
     (" frequency hu hl\n 1e6 0.5 0.5\n", "1 points"),

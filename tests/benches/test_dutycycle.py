@@ -110,7 +110,8 @@ def wave_text(times, values):
 
 
 def test_five_wakes_in_order(tmp_path):
-    tones = "code f0 gain\n0 1e6 2\n7 1e6 2\n4 1e6 2\n"
+    tones = ("code f0 gain coarse fstart fstop\n0 1e6 2 1e6 2e5 5e6\n"
+             "7 1e6 2 1e6 2e5 5e6\n4 1e6 2 1e6 2e5 5e6\n")
     times, values = stepped(0.5, 3e-6, enable=0, stop=11e-6)
     shifted = []
     for enable, _ in dc.CYCLE:
@@ -125,20 +126,43 @@ def test_five_wakes_in_order(tmp_path):
     assert len(log) == 5
 
 
+HEADER = "code f0 gain coarse fstart fstop\n"
+GOOD = HEADER + "0 1e6 2 1e6 2e5 5e6\n"
+
+
 @pytest.mark.parametrize("tones, cycle, message", [
     (None, " time x\n", "wake_tones: no such file"),
-    ("f0 gain\n", " time x\n", "no header"),
-    ("code f0 gain\n0 x 2\n", " time x\n", "is not a code"),
-    ("code f0 gain\n0 1e6 0\n", " time x\n", "gain 0"),
-    ("code f0 gain\n0 1e6 2\n", None, "wake_cycle: no such file"),
-    ("code f0 gain\n0 1e6 2\n", "0 1\n", "no time header"),
-    ("code f0 gain\n0 1e6 2\n", " time x\n 0 1 2\n", "3 fields"),
-    ("code f0 gain\n0 1e6 2\n", " time x\n 1 0\n 0 0\n", "does not rise"),
+    ("code f0 gain\n", " time x\n", "header is not"),
+    (HEADER + "0 x 2 1e6 2e5 5e6\n", " time x\n", "is not a code"),
+    (HEADER + "0 1e6 2 1e6 2e5\n", " time x\n", "is not a code"),
+    (HEADER + "0 1e6 0 1e6 2e5 5e6\n", " time x\n", "gain 0"),
+    (GOOD, None, "wake_cycle: no such file"),
+    (GOOD, "0 1\n", "header is not 'time x'"),
+    (GOOD, " time v(bp)\n", "header is not 'time x'"),
+    (GOOD, " time x\n 0 1 2\n", "3 fields"),
+    (GOOD, " time x\n 1 0\n 0 0\n", "does not rise"),
 ])
 def test_broken_input_fails(tmp_path, tones, cycle, message):
     write(tmp_path, tones, cycle)
     with pytest.raises(dc.BenchError, match=message):
         dc.figures(tmp_path)
+
+
+def test_peak_at_the_sweep_edge_gives_the_window(tmp_path):
+    tones = (HEADER + "0 1e6 2 2.1e5 2e5 5e6\n7 1e6 2 1e6 2e5 5e6\n"
+             "4 1e6 2 1e6 2e5 5e6\n")
+    times, values = stepped(0.5, 3e-6, enable=0, stop=11e-6)
+    shifted = []
+    for enable, _ in dc.CYCLE:
+        shifted += [(enable + t, v) for t, v in zip(times, values)]
+    cycle = wave_text([t for t, _ in shifted], [v for _, v in shifted])
+    long_times, long_values = stepped(0.5, 2e-6, enable=2e-6, stop=13e-6)
+    write(tmp_path, tones, cycle, wave_text(long_times, long_values))
+    out, log = dc.figures(tmp_path)
+    values = [float(line.split(" = ")[1]) for line in out]
+    assert values[0] == values[3] == values[4] == 10.0
+    assert values[1] == pytest.approx(3.0, abs=0.5)
+    assert sum("no peak inside the AC sweep" in line for line in log) == 3
 
 
 def test_window_outside_the_wave_fails():

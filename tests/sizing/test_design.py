@@ -51,6 +51,25 @@ def test_hand_check_within_one_percent(sized):
     assert hand == pytest.approx(code, rel=0.01)
 
 
+def test_hand_check_uses_the_code_inputs(sized):
+    # a hand check left on old sizes fails here, not by chance above
+    text = report.HAND.read_text()
+    found = re.search(r"The hand figures above: unit pair gm ([0-9.]+) uS, "
+                      r"bp ([0-9.]+) pF, lp ([0-9.]+) pF,\s+coupling "
+                      r"([0-9.]+) fF, decoupling ([0-9.]+) pF", text)
+    assert found, "hand check has no line of its input figures"
+    gm, bp, lp, couple, decap = (float(v) for v in found.groups())
+    ota = sized.otas[("tt", 7)]
+    cbp, clp = report.effective_caps(sized, "tt", 7, False)
+    unit = sized.passives.get("tt", "cmim_w10_l10")
+    assert gm == pytest.approx(ota["pair"]["gm_us"], abs=5e-5)
+    assert bp == pytest.approx(cbp * 1e12, abs=5e-5)
+    assert lp == pytest.approx(clp * 1e12, abs=5e-5)
+    assert couple == pytest.approx(ota["gate_couple_ff"], abs=5e-3)
+    assert decap == pytest.approx(sized.sizes["decap_units"] * unit * 1e12,
+                                  abs=5e-4)
+
+
 def test_generated_files_are_current(sized):
     assert report.SIZES.read_text() == "\n".join(
         report.spice_lines(sized)) + "\n"

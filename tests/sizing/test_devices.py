@@ -65,7 +65,7 @@ def test_outside_the_sweeps_fails(table):
     with pytest.raises(dev.TableError, match="vds"):
         table.point("tt", "hvn_w0p50_l1p00", 1.0, 0.0, 3.0)
     with pytest.raises(dev.TableError, match="vsb"):
-        table.point("tt", "hvn_w0p15_l5p00", 1.0, 1.2)
+        table.point("tt", "hvn_w0p15_l5p00", 1.0, 1.4)
     with pytest.raises(dev.TableError, match="current density"):
         table.point("tt", "hvn_w0p50_l1p00", 1e6)
     with pytest.raises(dev.TableError, match="no sweep"):
@@ -80,7 +80,7 @@ def test_require_names_the_missing_leaf():
 
 @pytest.mark.parametrize("name, message", [
     ("devices_missing.csv", "not found"),
-    ("devices_short_row.csv", "fields, expected"),
+    ("devices_short_row.csv", "line 6 has 13 fields, expected 15"),
     ("devices_not_number.csv", "is not a number"),
     ("devices_bad_header.csv", "header"),
     ("devices_empty.csv", "no data rows"),

@@ -10,7 +10,8 @@ from sizing import relations as r
 
 def test_class1_forms_from_denominator():
     forms = r.forms_of(1 / (1 + r.a * r.s + r.b * r.s**2))
-    assert sympy.simplify(forms["f0"] - 1 / (2 * sympy.pi * sympy.sqrt(r.b))) == 0
+    expected = 1 / (2 * sympy.pi * sympy.sqrt(r.b))
+    assert sympy.simplify(forms["f0"] - expected) == 0
     assert sympy.simplify(forms["q"] - sympy.sqrt(r.b) / r.a) == 0
     assert sympy.simplify(forms["delta_f"] - r.a / (2 * sympy.pi * r.b)) == 0
 
@@ -56,7 +57,7 @@ def test_gmc_g2_and_g3_not_interchangeable():
     values = {r.G1: 1, r.G2: 3, r.G3: 1, r.G4: 3, r.C1: 1, r.C2: 1}
     swapped = {**values, r.G2: 1, r.G3: 3}
     assert r.evaluate(forms["q"], values) == pytest.approx(3.0)
-    assert r.evaluate(forms["q"], swapped) == pytest.approx(1 / 3 * math.sqrt(3))
+    assert r.evaluate(forms["q"], swapped) == pytest.approx(math.sqrt(3) / 3)
 
 
 def test_lowpass_forms_symbolic():

@@ -59,14 +59,15 @@ listed in signoff/pending, which is not a sign-off.
 | `make all` | the same as `make signoff` |
 
 .ci/run does the set-up, the tests, the sizing, the layout and the sign-off of
-the khotile cells and of the biquad in that order, prints signoff/pending and ends with the time of each stage. Its
-sizing stage fails if `make sizing` changes a committed file.
+the khotile cells and of the biquad in that order, prints signoff/pending and
+ends with the time of each stage. Its sizing stage fails if `make sizing`
+changes a committed file.
 
 ## Test cells
 
 | cell | contents | schematic |
 |---|---|---|
-| kt_pair_n | the OTA unit's NMOS input pair, segments of 2, 1, 2 and 4 unit pairs, in a p+ ring | netlists/kt_pair_n.spice |
+| kt_pair_n | an NMOS pair segmented as the OTA unit's (2, 1, 2 and 4 unit pairs), drawn with the 0.15 x 2.30 um finger, in a p+ ring | netlists/kt_pair_n.spice |
 | kt_mirror_n | the 2:1:2:4 NMOS tail mirror in a p+ ring | netlists/kt_mirror_n.spice |
 | kt_mirror_p | a 1:1 PMOS load mirror in an n-well ring | netlists/kt_mirror_p.spice |
 

@@ -19,7 +19,7 @@ The predictions come from a linear nodal model of the loop (sizing/model.py). It
 | core M2 | hvn_finger_w0p15_l5p00 | 0.15 x 5 | 32 | not yet |
 | core pmos mirror device | hvp_finger_w0p50_l1p00 | 0.5 x 1 | 4 | yes |
 
-The segments hold 2, 1, 2, 4 unit pairs (fixed, bit 0, bit 1, bit 2), so the codes span f0 by 4.50 against the 3.79 that the limits need over the predicted corner spread.
+The segments hold 2, 1, 2, 4 unit pairs (fixed, bit 0, bit 1, bit 2), so the codes span f0 by 4.50 against the 3.80 that the limits need over the predicted corner spread.
 
 | element | value |
 |---|---|
@@ -38,28 +38,28 @@ The core current is the M2 branch. Supply is at code 7 with every branch of the 
 |---|---|---|---|---|---|---|---|
 | tt | 84.0 | 1.650 | 0.869 | 0.299 | 0.267 | 2.910 | 148.1 |
 | slow_rc | 93.2 | 1.621 | 0.827 | 0.336 | 0.298 | 2.459 | 138.7 |
-| fast_rc | 75.1 | 1.547 | 0.871 | 0.250 | 0.220 | 3.488 | 151.8 |
-| hot_current | 76.5 | 2.387 | 1.265 | 0.408 | 0.372 | 3.100 | 211.4 |
+| fast_rc | 75.1 | 1.547 | 0.871 | 0.249 | 0.220 | 3.500 | 151.8 |
+| hot_current | 76.5 | 2.387 | 1.265 | 0.408 | 0.372 | 3.103 | 211.4 |
 | cold_headroom | 91.5 | 1.052 | 0.535 | 0.208 | 0.177 | 2.571 | 94.7 |
 | cold_linearity | 91.5 | 1.025 | 0.534 | 0.198 | 0.170 | 2.698 | 94.5 |
-| hot_leakage | 76.5 | 2.286 | 1.236 | 0.384 | 0.352 | 3.222 | 206.9 |
+| hot_leakage | 76.5 | 2.286 | 1.236 | 0.383 | 0.352 | 3.231 | 206.9 |
 | sf_hot | 93.2 | 1.626 | 0.834 | 0.333 | 0.296 | 2.500 | 139.7 |
-| fs_cold | 75.1 | 1.540 | 0.850 | 0.249 | 0.220 | 3.407 | 148.6 |
+| fs_cold | 75.1 | 1.540 | 0.850 | 0.249 | 0.220 | 3.414 | 148.6 |
 
 ## f0 and Q per code at tt
 
-The ideal loop is the symbolic transfer of sizing/relations.py with the unit gm and the node capacitances, unloaded; the model adds the excess phase, the lead resistors, the output conductance and vcm.
+The ideal loop is the symbolic transfer of sizing/relations.py with the unit gm and the node capacitances, wiring allowance included, unloaded. The model adds the excess phase, the lead resistors, the output conductance and the vcm node.
 
 | code | unit pairs | OTA unit gm (uS) | f0 ideal loop (MHz) | Q ideal loop | f0 unloaded (MHz) | Q unloaded | f0 loaded (MHz) | Q loaded |
 |---|---|---|---|---|---|---|---|---|
-| 0 | 2 | 5.82 | 1.065 | 2.84 | 1.044 | 2.85 | 0.937 | 3.44 |
-| 1 | 3 | 8.73 | 1.595 | 2.84 | 1.562 | 2.87 | 1.399 | 3.46 |
-| 2 | 4 | 11.64 | 2.124 | 2.84 | 2.077 | 2.87 | 1.859 | 3.46 |
-| 3 | 5 | 14.55 | 2.651 | 2.84 | 2.589 | 2.87 | 2.316 | 3.46 |
-| 4 | 6 | 17.46 | 3.177 | 2.84 | 3.099 | 2.87 | 2.772 | 3.45 |
-| 5 | 7 | 20.37 | 3.702 | 2.84 | 3.606 | 2.87 | 3.226 | 3.45 |
-| 6 | 8 | 23.28 | 4.226 | 2.84 | 4.110 | 2.87 | 3.679 | 3.44 |
-| 7 | 9 | 26.19 | 4.748 | 2.84 | 4.613 | 2.87 | 4.129 | 3.44 |
+| 0 | 2 | 5.82 | 1.045 | 2.84 | 1.044 | 2.85 | 0.937 | 3.44 |
+| 1 | 3 | 8.73 | 1.565 | 2.84 | 1.562 | 2.87 | 1.399 | 3.46 |
+| 2 | 4 | 11.64 | 2.084 | 2.84 | 2.077 | 2.87 | 1.858 | 3.46 |
+| 3 | 5 | 14.55 | 2.602 | 2.84 | 2.589 | 2.87 | 2.316 | 3.46 |
+| 4 | 6 | 17.46 | 3.118 | 2.84 | 3.099 | 2.87 | 2.772 | 3.45 |
+| 5 | 7 | 20.37 | 3.633 | 2.84 | 3.606 | 2.87 | 3.226 | 3.45 |
+| 6 | 8 | 23.28 | 4.147 | 2.84 | 4.111 | 2.87 | 3.679 | 3.44 |
+| 7 | 9 | 26.19 | 4.659 | 2.84 | 4.613 | 2.87 | 4.129 | 3.44 |
 
 ## Rows per corner
 
@@ -68,16 +68,16 @@ Code 0 is shown unloaded and code 7 loaded, the sides that decide the f0 rows.
 | corner | f0 code 0 (MHz) | f0 code 7 (MHz) | Q code 4 unloaded | Q code 4 loaded | OTA lag code 4 (deg) |
 |---|---|---|---|---|---|
 | tt | 1.044 | 4.129 | 2.87 | 3.45 | 0.69 |
-| slow_rc | 0.805 | 3.219 | 2.87 | 3.40 | 0.61 |
-| fast_rc | 1.383 | 5.401 | 2.88 | 3.52 | 0.80 |
-| hot_current | 1.111 | 4.398 | 2.85 | 3.42 | 0.68 |
-| cold_headroom | 0.842 | 3.367 | 2.86 | 3.40 | 0.61 |
-| cold_linearity | 0.968 | 3.828 | 2.90 | 3.48 | 0.71 |
-| hot_leakage | 1.277 | 4.988 | 2.89 | 3.54 | 0.79 |
-| sf_hot | 0.818 | 3.272 | 2.87 | 3.40 | 0.62 |
-| fs_cold | 1.351 | 5.278 | 2.88 | 3.52 | 0.78 |
+| slow_rc | 0.805 | 3.218 | 2.85 | 3.38 | 0.61 |
+| fast_rc | 1.388 | 5.421 | 2.90 | 3.54 | 0.80 |
+| hot_current | 1.113 | 4.403 | 2.87 | 3.45 | 0.68 |
+| cold_headroom | 0.842 | 3.367 | 2.85 | 3.38 | 0.61 |
+| cold_linearity | 0.968 | 3.828 | 2.88 | 3.46 | 0.71 |
+| hot_leakage | 1.281 | 5.002 | 2.91 | 3.56 | 0.79 |
+| sf_hot | 0.818 | 3.271 | 2.85 | 3.38 | 0.62 |
+| fs_cold | 1.354 | 5.291 | 2.90 | 3.54 | 0.78 |
 
-The C1 and C2 counts balance the margins of the f0 and Q rows against their limits, with a wiring allowance of 50 fF on bp and on lp for the layout. The worst code 0 is 1.383 MHz against 1.5 MHz and the worst code 7 3.219 MHz against 3.0 MHz, and the least margin of the three rows is 7.3 %. The design aims of code 0 at most 1.35 MHz and code 7 at least 3.3 MHz are not reached: the predicted corner spread of f0 is too wide for both.
+The C1 and C2 counts balance the margins of the f0 and Q rows against their limits, with a wiring allowance of 50 fF on bp and on lp for the layout. The worst code 0 is 1.388 MHz against 1.5 MHz and the worst code 7 3.218 MHz against 3.0 MHz, and the least margin of the three rows is 7.3 %. The design aims of code 0 at most 1.35 MHz and code 7 at least 3.3 MHz are not reached: the predicted corner spread of f0 is too wide for both.
 
 ## Budgets of the plan, recomputed
 
@@ -87,14 +87,14 @@ The C1 and C2 counts balance the margins of the f0 and Q rows against their limi
 | unit pair overdrive at cold_linearity | at least 0.18 V | 2 Id/gm 0.198 V |
 | unit pair tail current | about 0.85 uA | 0.869 uA |
 | unit pair gm | about 2.8 uS | 2.910 uS |
-| C1, C2, drawn and parasitic | about 2.7 pF each | 2.50 pF and 2.78 pF unloaded, drawn 2.43 and 2.73 pF |
+| C1, C2, drawn and parasitic | about 2.7 pF each | 2.55 pF and 2.83 pF unloaded, drawn 2.43 and 2.73 pF |
 | OTA excess phase at code 4, cap bcs | at most 1.5 degrees | 0.80 degrees at fast_rc, cancelled by the 268 ohm lead resistors |
 | nominal Q at code 4 | about 3 | 2.87 unloaded, 3.45 loaded |
 | THD at cold_linearity, schematic | at most 0.5 % | one pair's HD3 at 100 mV peak is 0.80 % (0.35 % at tt); the four OTAs give 0.25 to 0.75 of it, 0.20 to 0.60 % |
 | supply current, code 7, tt | at most 150 uA | 148.1 uA, 211.4 uA at hot_current (1.43 times) |
 | bias, vcm divider and inverters | at most 25 uA | 22.9 uA, the divider 16.1 uA |
 | power-down current, hot_leakage | at most 0.8 uA | not estimated; the supply bench measures it |
-| wake-up, code 0, slow corner | about 3 us | 3.75 us at slow_rc (0.5 us bias start and 2.2 times 2Q/w0) |
+| wake-up, code 0, slow corner | about 3 us | 3.74 us at slow_rc (0.5 us bias start and 2.2 times 2Q/w0) |
 | area | 0.04 mm2 stretch | 62 cap_cmim units of 100 um2, 0.0062 mm2 before spacing and dummies; the OTA units need the layout |
 | input-referred noise, code 4 | 250 uVrms stretch | 205 uVrms from the pair devices alone, f0/2 to 2 f0 |
 
@@ -105,30 +105,34 @@ The divider draws 16.1 uA at tt. The decoupling is the least unit count that kee
 ## Hand check
 
 f0 at code 7 and tt, unloaded, worked by hand from the unit pair gm and the
-node capacitances that the code reports below. At code 7 all 9 unit pairs
-of each OTA unit conduct, and G2 and G4 are 3 units each:
+node capacitances that the code reports below, the wiring allowance
+included. At code 7 all 9 unit pairs of each OTA unit conduct, and G2 and
+G4 are 3 units each:
 
     G2 = G4 = 3 x 9 x 2.9105 uS = 78.58 uS
-    f0 = G / (2 pi sqrt(Cbp Clp)) = 78.58 uS / (2 pi x sqrt(2.3439 pF x 3.0838 pF))
-       = 78.58 uS / (2 pi x 2.6885 pF) = 4.652 MHz
+    f0 = G / (2 pi sqrt(Cbp Clp)) = 78.58 uS / (2 pi x sqrt(2.5455 pF x 2.8306 pF))
+       = 78.58 uS / (2 pi x 2.6843 pF) = 4.659 MHz
 
 vcm is not a perfect AC ground. The gates of G3 and G4 couple bp onto vcm
 and those of G2 couple lp onto it, each by one unit input's 13.44 fF, against
-the 4.548 pF of decoupling:
+the 4.245 pF of decoupling:
 
-    k_bp = 4 x 13.44 fF / 4548 fF = 0.01182
-    k_lp = 3 x 13.44 fF / 4548 fF = 0.00887
+    k_bp = 4 x 13.44 fF / 4245 fF = 0.01266
+    k_lp = 3 x 13.44 fF / 4245 fF = 0.00950
 
-G4 sees bp - vcm, so its gain falls by (1 - k_bp). G2 sees vcm - lp, and G3
-adds G3 k_lp of lp into bp, so the loop feedback falls by
-(1 - k_lp (1 + 1/3)) = 0.98818:
+G4 sees bp - vcm, so its gain falls by (1 - k_bp) = 0.98734. G2 sees
+vcm - lp, and G3 adds G3 k_lp of lp into bp, so the loop feedback falls by
+(1 - k_lp (1 + 1/3)) = 0.98734:
 
-    f0 = 4.652 MHz x sqrt(0.98818 x 0.98818) = 4.597 MHz
+    f0 = 4.659 MHz x sqrt(0.98734 x 0.98734) = 4.600 MHz
 
-f0 at code 7, tt, by hand: 4.597 MHz
+f0 at code 7, tt, by hand: 4.600 MHz
 
-The code's figures for this check: unit pair gm 2.9105 uS, bp 2.4955 pF, lp 2.7806 pF, gate coupling of one OTA unit input 13.44 fF, decoupling 4.245 pF, and f0 at code 7 unloaded 4.6126 MHz.
+The hand figures above: unit pair gm 2.9105 uS, bp 2.5455 pF, lp 2.8306 pF,
+coupling 13.44 fF, decoupling 4.245 pF.
+
+The code's figures for this check: unit pair gm 2.9105 uS, bp 2.5455 pF, lp 2.8306 pF, gate coupling of one OTA unit input 13.44 fF, decoupling 4.245 pF, and f0 at code 7 unloaded 4.6130 MHz.
 
 ## What the model leaves out
 
-The model takes no wiring capacitance, no cascode-node poles and no junction capacitance of the pair's own drains. The pair lag is the non-quasi-static one, 0.4 w Cgs/gm, which the kit's PSP model leaves out with rfmode = 0. The vcm hold, the power-down current and the area of the OTA units are not estimated here; the supply bench and the layout give them.
+The model takes wiring as an allowance of 50 fF on bp and on lp, and it has no cascode-node poles and no junction capacitance of the pair's own drains. The pair lag is the non-quasi-static one, 0.4 w Cgs/gm, which the kit's PSP model leaves out with rfmode = 0. The vcm hold, the power-down current and the area of the OTA units are not estimated here; the supply bench and the layout give them.

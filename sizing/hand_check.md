@@ -1,22 +1,26 @@
 f0 at code 7 and tt, unloaded, worked by hand from the unit pair gm and the
-node capacitances that the code reports below. At code 7 all 9 unit pairs
-of each OTA unit conduct, and G2 and G4 are 3 units each:
+node capacitances that the code reports below, the wiring allowance
+included. At code 7 all 9 unit pairs of each OTA unit conduct, and G2 and
+G4 are 3 units each:
 
     G2 = G4 = 3 x 9 x 2.9105 uS = 78.58 uS
-    f0 = G / (2 pi sqrt(Cbp Clp)) = 78.58 uS / (2 pi x sqrt(2.3439 pF x 3.0838 pF))
-       = 78.58 uS / (2 pi x 2.6885 pF) = 4.652 MHz
+    f0 = G / (2 pi sqrt(Cbp Clp)) = 78.58 uS / (2 pi x sqrt(2.5455 pF x 2.8306 pF))
+       = 78.58 uS / (2 pi x 2.6843 pF) = 4.659 MHz
 
 vcm is not a perfect AC ground. The gates of G3 and G4 couple bp onto vcm
 and those of G2 couple lp onto it, each by one unit input's 13.44 fF, against
-the 4.548 pF of decoupling:
+the 4.245 pF of decoupling:
 
-    k_bp = 4 x 13.44 fF / 4548 fF = 0.01182
-    k_lp = 3 x 13.44 fF / 4548 fF = 0.00887
+    k_bp = 4 x 13.44 fF / 4245 fF = 0.01266
+    k_lp = 3 x 13.44 fF / 4245 fF = 0.00950
 
-G4 sees bp - vcm, so its gain falls by (1 - k_bp). G2 sees vcm - lp, and G3
-adds G3 k_lp of lp into bp, so the loop feedback falls by
-(1 - k_lp (1 + 1/3)) = 0.98818:
+G4 sees bp - vcm, so its gain falls by (1 - k_bp) = 0.98734. G2 sees
+vcm - lp, and G3 adds G3 k_lp of lp into bp, so the loop feedback falls by
+(1 - k_lp (1 + 1/3)) = 0.98734:
 
-    f0 = 4.652 MHz x sqrt(0.98818 x 0.98818) = 4.597 MHz
+    f0 = 4.659 MHz x sqrt(0.98734 x 0.98734) = 4.600 MHz
 
-f0 at code 7, tt, by hand: 4.597 MHz
+f0 at code 7, tt, by hand: 4.600 MHz
+
+The hand figures above: unit pair gm 2.9105 uS, bp 2.5455 pF, lp 2.8306 pF,
+coupling 13.44 fF, decoupling 4.245 pF.
