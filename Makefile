@@ -3,12 +3,13 @@
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC ?= magic
 PYTHON ?= /usr/bin/python3
-CELLS = kt_pair_n kt_mirror_n kt_mirror_p
+KLAYOUT_PYTHON ?= python3
+CELLS = kt_pair_n kt_mirror_n kt_mirror_p kt_pair_iso
 CONFIGS = signoff/khotile.toml signoff/bpf_biquad.toml
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all layout test sizing devices signoff clean
+.PHONY: all layout check test sizing devices signoff clean
 
 all: layout signoff
 
@@ -19,9 +20,15 @@ layout:
 	@grep -E "^layout:" build/layout/magic.log
 	@for cell in $(CELLS); do test -s build/layout/$$cell.gds || { echo "layout: no GDS for $$cell"; exit 1; }; done
 
+check: layout
+	@status=0; for cell in $(CELLS); do \
+		$(KLAYOUT_PYTHON) checks/layout_check.py build/layout/$$cell.gds build/layout/manifest.json --only $$cell || status=1; \
+	done; exit $$status
+
 test:
 	tclsh tests/all.tcl
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests/sizing tests/benches
+	$(KLAYOUT_PYTHON) -m pytest -q -p no:cacheprovider tests/checks
 
 sizing:
 	$(PYTHON) -m sizing

@@ -240,8 +240,8 @@ it, and the severity is as the reviewers graded it.
      - The tests ends-pair, ends-mirror-n, ends-mirror-p and
        ends-moved-dummy of tests/khotile.test (the first and last instance
        of every row a dummy, every instance abutting the next at the pitch,
-       and a dummy moved by one grid step caught). In the GDS of each test
-       cell every gate lies on one diffusion island, with a dummy at each end
-       (38, 20 and 10 gates), counted with KLayout in this issue but not by
-       a committed check. The layout check of the plan is not written yet
-       (listed in signoff/pending as layout_check:\*).
+       and a dummy moved by one grid step caught), and the layout check
+       (`make check`, checks/layout_check.py) on the GDS of every test cell:
+       every gate of a row on one diffusion at the finger pitch, a dummy
+       tied to the ring at each end. The cells built before this fix fail
+       that check with three diffusion islands to a row.

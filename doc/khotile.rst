@@ -69,7 +69,8 @@ sources    {s0 s1 s2 s3}   source net of each segment
 da, db     da, db          drain nets
 ga, gb     ga, gb          gate nets
 bulk       vss             ring net, which the dummies are tied to
-ring       p               p, n or none
+ring       p               p, n, iso or none
+well       vdd             n-well ring net of an iso ring
 =========  ==============  ==========================================
 
 End dummies
@@ -119,27 +120,81 @@ gate       g               gate net
 source     s               source net
 drains     {d0 d1 d2 d3}   drain net of each output
 bulk       vss             ring net, which the dummies are tied to
-ring       p               p, n or none
+ring       p               p, n, iso (n-well ring on vdd) or none
 =========  ==============  ==========================================
 
 Ring
 ----
 
 A ring is a closed loop of ptap or ntap tiles on a 1 um pitch, 1.0 um clear
-of the content it encloses unless you give another clearance. The pair and the mirror draw their
-own ring when ``ring`` is p or n and tie both end dummies to it, above and
-below the row. An n ring
-also draws n-well 0.62 um beyond its outer edge. ``khotile::ring NAME kind p
-enclose CELL`` places a ring around a cell built earlier by khotile.
+of the content it encloses unless you give another clearance. The pair and
+the mirror draw their own ring when ``ring`` is p, n or iso and tie both end
+dummies to it, above and below the row. An n ring also draws n-well 0.62 um
+beyond its outer edge. ``khotile::ring NAME kind p enclose CELL`` places a
+ring around a cell built earlier by khotile.
 
 =========  =======  ==========================================
 parameter  default  meaning
 =========  =======  ==========================================
-kind       p        p or n (iso is not drawn yet)
-net        vss      ring net
+kind       p        p, n or iso
+net        vss      ring net; for iso the isolated p-well's net
+well       vdd      n-well ring net of an iso ring
 clearance  1.0      content to the inner ring edge in um, at least 0.5
 enclose             the khotile cell to enclose
 =========  =======  ==========================================
+
+Isolated ring
+-------------
+
+Kind iso puts NMOS devices in an isolated p-well. It draws three things:
+
+* a closed p+ ring at the clearance, which is the body contact of the
+  isolated p-well and carries ``net``;
+* a closed ring of ntap tiles 1.5 um outside the p+ ring, on an n-well band
+  0.62 um wider than the tiles on each side, which carries ``well``;
+* nBuLay under everything inside, out to the middle of the ntap ring, so the
+  n-well band and the nBuLay enclose the p-well on every side.
+
+Magic extracts the devices inside with their body on ``net`` and keeps the
+p-well apart from the substrate outside the ring. Write the body terminal of
+every device as ``net`` in the schematic, and give ``well`` a port of its
+own. The pair takes the n-well net from its ``well`` parameter (default
+vdd), and refuses iso for PMOS. The test cell kt_pair_iso is the OTA unit's
+segmented pair in an iso ring, with its body on pw and the n-well ring on
+vdd.
+
+Layout check
+------------
+
+checks/layout_check.py reads a GDS and the manifest and proves three
+properties of every pair and mirror from the geometry:
+
+* end dummies: every row of gates lies on one diffusion, every gate stands
+  one finger pitch (within 5 nm) from the next, the first and last gates
+  are dummies of the manifest, and the poly of each dummy reaches the
+  ring's metal through a contact;
+* ring: for each ring (both of an iso ring), the diffusion and the metal1
+  inside the ring's band each merge into one shape with exactly one hole,
+  and the gates of the group lie inside that hole;
+* centroids: in every ABBA segment of a pair, the area centroid of the A
+  gates equals that of the B gates within 5 nm in x and y.
+
+Run it with the Python that has KLayout's module:
+
+.. code-block:: shell
+
+   python3 checks/layout_check.py build/layout/kt_pair_iso.gds \
+       build/layout/manifest.json --only kt_pair_iso
+
+It prints one line per primitive and property, with the place of every
+failure in um, and exits with 1 if any property fails and with 2 if the GDS
+or the manifest can't be read. A primitive of the manifest that is missing
+from the GDS is a failure. Without ``--only`` it checks every primitive of
+the manifest. ``make check`` runs it on every test cell.
+
+Two faults in signoff/khotile.toml prove that it bites: one cuts a tile out
+of the p+ ring of kt_pair_iso and one moves an A finger of its first segment
+by 40 nm (tests/faults). Each must make the check print a failure.
 
 Manifest
 --------
@@ -147,6 +202,6 @@ Manifest
 build/layout/manifest.json holds one entry per primitive: its kind, bounding
 box, leaves, finger pitch, the finger order of each row (A, B or an output
 letter, with ``*`` for a dummy), the x position of the left edge and the
-top-to-bottom flip of every finger and dummy,
-the nets, and the ring's inner and outer box. The layout check reads it to
-know where to look.
+top-to-bottom flip of every finger and dummy, the nets, and the ring's inner
+and outer box (for iso, the boxes of both rings and of the nBuLay). The
+layout check reads it to know where to look.

@@ -32,7 +32,8 @@ namespace eval khotile {
     #   stub       metal1 gate stub width
     #   via        via1 area in Magic, 5 nm around the 0.19 um cut
     #   clearance  row content to the inner edge of a ring
-    variable strap {track 0.30 pitch 0.70 stub 0.31 via 0.20 clearance 1.0 nwell 0.62}
+    #   iso_gap    p+ ring of an iso ring to the inner edge of its ntap ring
+    variable strap {track 0.30 pitch 0.70 stub 0.31 via 0.20 clearance 1.0 nwell 0.62 iso_gap 1.5}
 }
 
 # Output folder
@@ -132,11 +133,11 @@ proc khotile::check_nets {primitive nets} {
 proc khotile::check_row {primitive params} {
     set type [dict get $params type]
     set ring [dict get $params ring]
-    if {$ring ni {p n none}} {
-        khotile::fail $primitive ring "must be p, n or none, not '$ring'"
+    if {$ring ni {p n iso none}} {
+        khotile::fail $primitive ring "must be p, n, iso or none, not '$ring'"
     }
-    if {($ring eq "p" && $type eq "p") || ($ring eq "n" && $type eq "n")} {
-        khotile::fail $primitive ring "[expr {$ring eq "n" ? "an" : "a"}] $ring ring cannot hold $type-type devices"
+    if {($ring in {p iso} && $type eq "p") || ($ring eq "n" && $type eq "n")} {
+        khotile::fail $primitive ring "[expr {$ring in {n iso} ? "an" : "a"}] $ring ring cannot hold $type-type devices"
     }
     foreach role {finger dummy} {
         set problem [khotile::leaf_problem [khotile::leafname $type $role [dict get $params w] [dict get $params l]]]
@@ -166,12 +167,16 @@ proc khotile::row {type w l} {
 # Ring around a row; both end dummies are tied to it above and below the
 # row, so the straps on either side see the same metal. Returns the ring's
 # manifest entry.
-proc khotile::row_ring {cellvar row ring net end} {
+proc khotile::row_ring {cellvar row ring net end {well vdd}} {
     upvar 1 $cellvar cell
     variable strap
     if {$ring eq "none"} {return null}
     set content [khotile::bbox $cell]
-    lassign [khotile::ring::tiles cell $ring $content $net [dict get $strap clearance]] inner outer entry
+    if {$ring eq "iso"} {
+        lassign [khotile::ring::iso_tiles cell $content $net $well [dict get $strap clearance]] inner outer entry
+    } else {
+        lassign [khotile::ring::tiles cell $ring $content $net [dict get $strap clearance]] inner outer entry
+    }
     lassign [dict get $row dummy_gate] -> tie_bottom -> tie_top
     set pad [dict get $row pad]
     set far [expr {$end + [dict get $row dummy_width]}]
@@ -301,7 +306,7 @@ proc khotile::write {cell {stamp 1797984000}} {
     set lines [list magic "tech ihp-sg13g2" "magscale 1 2" "timestamp $stamp"]
 
     # Paint sections, contacts last so that they cut through their metals
-    set order {nwell hvndiff hvpdiff poly metal1 metal2 via1}
+    set order {dnwell nwell hvndiff hvpdiff poly metal1 metal2 via1}
     set layers [dict keys [dict get $cell rects]]
     foreach layer [concat [lmap one $order {expr {$one in $layers ? $one : [continue]}}] \
                           [lmap one $layers {expr {$one in $order ? [continue] : $one}}]] {

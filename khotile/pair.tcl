@@ -5,7 +5,7 @@ namespace eval khotile::pair {}
 proc khotile::pair::defaults {} {
     return {
         type n w 0.15 l 2.30 fingers 2 segments {2 1 2 4}
-        da da db db ga ga gb gb sources {s0 s1 s2 s3} bulk vss ring p
+        da da db db ga ga gb gb sources {s0 s1 s2 s3} bulk vss ring p well vdd
     }
 }
 
@@ -36,7 +36,8 @@ proc khotile::pair::check {name params} {
     if {[llength $sources] != [llength $segments]} {
         khotile::fail pair sources "needs one source net per segment ([llength $segments]), not [llength $sources]"
     }
-    set nets [concat [lmap key {da db ga gb bulk} {dict get $params $key}] $sources]
+    set keys [expr {[dict get $params ring] eq "iso" ? {da db ga gb bulk well} : {da db ga gb bulk}}]
+    set nets [concat [lmap key $keys {dict get $params $key}] $sources]
     khotile::check_nets pair $nets
     khotile::check_row pair $params
 }
@@ -136,7 +137,7 @@ proc khotile::pair::draw {name params} {
     }
 
     # Ring, with both dummies tied to it
-    set ring_entry [khotile::row_ring cell $row $ring $bulk $end]
+    set ring_entry [khotile::row_ring cell $row $ring $bulk $end $well]
 
     khotile::write $cell
     set box [khotile::bbox $cell]

@@ -3,7 +3,7 @@ set top [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $top khotile]
 package require khotile
 
-set cells {kt_pair_n kt_mirror_n kt_mirror_p}
+set cells {kt_pair_n kt_mirror_n kt_mirror_p kt_pair_iso}
 if {[info exists ::env(CELLS)] && $::env(CELLS) ne ""} {set cells $::env(CELLS)}
 
 drc off

@@ -21,6 +21,18 @@ else
     echo "install: apt packages ${packages[*]} are installed"
 fi
 
+# pytest beside KLayout's Python module, for the layout check
+if python3 -c "import klayout.db" 2> /dev/null; then
+    echo "install: found the klayout module of python3"
+    if ! python3 -c "import pytest" 2> /dev/null; then
+        echo "install: pytest for python3 from PyPI"
+        python3 -m pip install --quiet --disable-pip-version-check pytest
+    fi
+else
+    echo "install: python3 has no klayout module; the layout check needs it" >&2
+    exit 1
+fi
+
 # Check the EDA tools and the kit
 missing=0
 for tool in "${tools[@]}"; do

@@ -53,7 +53,7 @@ test pair-sources-count {one source net per segment} -setup fresh -body {
 test pair-ring-kind {an unknown ring kind stops the pair} -setup fresh -body {
     catch {khotile::pair bad ring x} message
     list $message [files_written]
-} -result {{khotile pair: ring: must be p, n or none, not 'x'} {}}
+} -result {{khotile pair: ring: must be p, n, iso or none, not 'x'} {}}
 
 test pair-ring-type {an n ring around NMOS is refused} -setup fresh -body {
     catch {khotile::pair bad ring n} message
@@ -104,12 +104,25 @@ test mirror-shared-net {two drains on one net stop the mirror} -setup fresh -bod
 test ring-unknown-kind {an unknown ring kind stops the ring} -setup fresh -body {
     catch {khotile::ring bad kind q enclose kt} message
     list $message [files_written]
-} -result {{khotile ring: kind: must be p or n, not 'q'} {}}
+} -result {{khotile ring: kind: must be p, n or iso, not 'q'} {}}
 
-test ring-iso-not-drawn {the iso ring is refused until it is drawn} -setup fresh -body {
-    catch {khotile::ring bad kind iso enclose kt} message
-    list [string match "khotile ring: kind: the iso ring*" $message] [files_written]
-} -result {1 {}}
+test ring-iso-same-net {an iso ring whose n-well ring shares the body net is refused} -setup fresh -body {
+    catch {khotile::ring bad kind iso net vdd well vdd enclose kt} message
+    list $message [files_written]
+} -result {{khotile ring: well: the n-well ring of an iso ring needs a net of its own, not 'vdd'} {}}
+
+test pair-iso-pmos {an iso ring cannot hold a pmos pair} -setup fresh -body {
+    catch {khotile::pair bad type p ring iso} message
+    list $message [files_written]
+} -result {{khotile pair: ring: an iso ring cannot hold p-type devices} {}}
+
+test pair-iso-build {the iso pair has nBuLay under a closed p+ ring inside an n-well ring} -setup fresh -body {
+    khotile::pair kt_iso ring iso bulk pw well vdd
+    set text [read_text [file join [khotile::outdir] kt_iso.mag]]
+    set manifest [read_text [file join [khotile::outdir] manifest.json]]
+    list [regexp -line {^<< dnwell >>$} $text] [expr {[regexp -all -line {^use ptap } $text] > 0}] \
+        [expr {[regexp -all -line {^use ntap } $text] > 0}] [regexp {"kind": "iso"} $manifest]
+} -result {1 1 1 1}
 
 test ring-clearance-limit {a clearance just under 0.5 um is refused} -setup fresh -body {
     catch {khotile::ring bad clearance 0.495 enclose kt} message

@@ -1,0 +1,301 @@
+"""Layout check of khotile primitives: end dummies, closed rings, centroids."""
+
+import argparse
+import json
+import pathlib
+import sys
+
+import klayout.db as db
+
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+CENTROID_NM = 5
+PITCH_NM = 5
+
+
+class CheckError(Exception):
+    """An input that can't be read."""
+
+
+def load_gds(path):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise CheckError(f"{path}: no such GDS")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise CheckError(f"{path}: not a readable GDS ({error})")
+    if layout.cells() == 0:
+        raise CheckError(f"{path}: GDS holds no cell")
+    return layout
+
+
+def load_manifest(path):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise CheckError(f"{path}: no such manifest")
+    try:
+        data = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise CheckError(f"{path}: not valid JSON ({error})")
+    if not isinstance(data, dict) or not data:
+        raise CheckError(f"{path}: expected an object of primitives")
+    return data
+
+
+def region(layout, cell, layer):
+    index = layout.find_layer(*layer)
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def um(value_nm):
+    return f"{value_nm / 1000:.3f}"
+
+
+def box_nm(values):
+    x1, y1, x2, y2 = (round(v * 1000) for v in values)
+    return db.Box(x1, y1, x2, y2)
+
+
+class Primitive:
+    """One primitive of the manifest and its shapes in the GDS."""
+
+    def __init__(self, layout, name, entry):
+        self.name = name
+        self.entry = entry
+        self.cell = layout.cell(name)
+        if self.cell is None:
+            raise KeyError(name)
+        self.activ = region(layout, self.cell, ACTIV)
+        self.poly = region(layout, self.cell, GATPOLY)
+        self.cont = region(layout, self.cell, CONT)
+        self.metal1 = region(layout, self.cell, METAL1)
+        self.gates = self.activ & self.poly
+
+    def rows(self):
+        try:
+            return self.entry["rows"], round(self.entry["pitch"] * 1000)
+        except (KeyError, TypeError):
+            raise CheckError(f"{self.name}: manifest entry has no rows or "
+                             f"pitch")
+
+    def gates_on(self, island):
+        """Gate shapes on one diffusion island, sorted by x centre."""
+        shapes = self.gates.interacting(db.Region(island))
+        return sorted((g.bbox().center().x, g) for g in shapes.each())
+
+    def row_island(self, row, pitch):
+        """The diffusion island under the row's first manifest slot."""
+        x0 = round(row["x"][0] * 1000) + pitch // 2
+        y0 = round(row.get("y", 0) * 1000)
+        probe = db.Region(db.Box(x0 - 1, y0 - 1, x0 + 1, y0 + 1))
+        islands = [p for p in self.activ.each()
+                   if not (db.Region(p) & probe).is_empty()]
+        return islands[0] if islands else None
+
+
+def check_ends(prim):
+    """An end dummy at each end of every row, at the pitch, tied off."""
+    problems = []
+    rows, pitch = prim.rows()
+    ring = prim.entry.get("ring")
+    for number, row in enumerate(rows):
+        order = row.get("order", "")
+        xs = [round(x * 1000) + pitch // 2 for x in row.get("x", [])]
+        if len(order) != len(xs) or len(order) < 3:
+            raise CheckError(f"{prim.name}: row {number} order and x differ "
+                             f"in length")
+        island = prim.row_island(row, pitch)
+        if island is None:
+            problems.append(f"row {number}: no diffusion at x "
+                            f"{um(xs[0])} um")
+            continue
+        gates = prim.gates_on(island)
+        centres = [x for x, _ in gates]
+        if len(gates) != len(xs):
+            problems.append(f"row {number}: {len(gates)} gates on the "
+                            f"diffusion at x {um(centres[0])} um, the "
+                            f"manifest has {len(xs)}")
+        for (xa, _), (xb, _) in zip(gates, gates[1:]):
+            if abs(xb - xa - pitch) > PITCH_NM:
+                problems.append(f"row {number}: gates at x {um(xa)} and "
+                                f"{um(xb)} um are {um(xb - xa)} um apart, "
+                                f"not {um(pitch)}")
+        for end, slot in ((gates[0], 0), (gates[-1], len(xs) - 1)):
+            x, shape = end
+            if abs(x - xs[slot]) > PITCH_NM or order[slot] != "*":
+                problems.append(f"row {number}: end gate at x {um(x)} um is "
+                                f"no dummy of the manifest")
+                continue
+            if ring and not tied_to_ring(prim, shape):
+                problems.append(f"row {number}: dummy gate at x {um(x)} um "
+                                f"is not tied to the ring")
+    return problems
+
+
+def tied_to_ring(prim, gate):
+    """The gate's poly reaches, through a contact, the ring's metal1."""
+    poly = prim.poly.interacting(db.Region(gate))
+    contacts = prim.cont & poly
+    ring_metal = prim.metal1.interacting(ring_band(prim, prim.entry["ring"]))
+    return not (contacts & ring_metal).is_empty()
+
+
+def ring_band(prim, ring):
+    inner = box_nm(ring["inner"])
+    outer = box_nm(ring["outer"])
+    return db.Region(outer) - db.Region(inner)
+
+
+def rings_of(entry):
+    ring = entry.get("ring")
+    if not ring:
+        return []
+    if ring.get("kind") == "iso":
+        return [("body", ring["body"]), ("well", ring["well_ring"])]
+    return [(ring.get("kind", "ring"), ring)]
+
+
+def check_rings(prim):
+    """Each ring merges into one shape with one hole around the group."""
+    problems = []
+    rings = rings_of(prim.entry)
+    if not rings:
+        return ["no ring in the manifest"]
+    group = prim.gates.bbox()
+    for label, ring in rings:
+        try:
+            band = ring_band(prim, ring)
+        except (KeyError, TypeError):
+            raise CheckError(f"{prim.name}: {label} ring has no inner and "
+                             f"outer box")
+        for layer_name, shapes in (("diffusion", prim.activ),
+                                   ("metal1", prim.metal1)):
+            merged = (shapes & band).merged()
+            polygons = list(merged.each())
+            if len(polygons) != 1:
+                where = polygons[0].bbox() if polygons else band.bbox()
+                problems.append(f"{label} ring {layer_name}: {len(polygons)} "
+                                f"pieces, the first at x {um(where.left)} y "
+                                f"{um(where.bottom)} um")
+                continue
+            polygon = polygons[0]
+            if polygon.holes() != 1:
+                problems.append(f"{label} ring {layer_name}: {polygon.holes()}"
+                                f" holes, open near x "
+                                f"{um(polygon.bbox().left)} um")
+                continue
+            hole = db.Region(db.Polygon(list(polygon.each_point_hole(0))))
+            if not (db.Region(group) - hole).is_empty():
+                problems.append(f"{label} ring {layer_name}: the group is "
+                                f"not inside its hole")
+    return problems
+
+
+def centroid(shapes):
+    area = sum(s.area() for s in shapes)
+    x = sum(s.area() * s.bbox().center().x for s in shapes) / area
+    y = sum(s.area() * s.bbox().center().y for s in shapes) / area
+    return x, y
+
+
+def check_centroids(prim):
+    """A and B gates of every ABBA segment share their centroid."""
+    problems = []
+    figures = {}
+    rows, pitch = prim.rows()
+    for row in rows:
+        segments = row.get("segment", [])
+        order = row.get("order", "")
+        xs = [round(x * 1000) + pitch // 2 for x in row.get("x", [])]
+        if not xs:
+            raise CheckError(f"{prim.name}: a row has no x positions")
+
+        # every gate along the row, on one diffusion or not
+        y = round(row.get("y", 0) * 1000)
+        band = db.Box(xs[0] - pitch, y - 1000, xs[-1] + pitch, y + 1000)
+        gates = sorted((g.bbox().center().x, g) for g in
+                       (prim.gates & db.Region(band)).each())
+        groups = {}
+        for x, shape in gates:
+            slot = min(range(len(xs)), key=lambda i: abs(xs[i] - x))
+            if abs(xs[slot] - x) > pitch // 2 or order[slot] not in "AB":
+                continue
+            groups.setdefault((segments[slot], order[slot]), []).append(shape)
+        for segment in sorted({key[0] for key in groups}):
+            a = groups.get((segment, "A"), [])
+            b = groups.get((segment, "B"), [])
+            if not a or not b:
+                problems.append(f"segment {segment}: no A or no B gate")
+                continue
+            (ax, ay), (bx, by) = centroid(a), centroid(b)
+            figures[segment] = ((ax, ay), (bx, by))
+            if abs(ax - bx) > CENTROID_NM or abs(ay - by) > CENTROID_NM:
+                problems.append(f"segment {segment}: A centroid at x "
+                                f"{ax / 1000:.4f} y {ay / 1000:.4f} um, B at "
+                                f"x {bx / 1000:.4f} y {by / 1000:.4f} um")
+    return problems, figures
+
+
+def check(gds, manifest, only=None):
+    """Lines of the report and the count of failures."""
+    layout = load_gds(gds)
+    entries = load_manifest(manifest)
+    names = only or sorted(entries)
+    lines, failures = [], 0
+    for name in names:
+        entry = entries.get(name)
+        if entry is None:
+            lines.append(f"{name}: FAIL not in the manifest")
+            failures += 1
+            continue
+        if entry.get("kind") not in ("pair", "mirror"):
+            continue
+        try:
+            prim = Primitive(layout, name, entry)
+        except KeyError:
+            lines.append(f"{name}: FAIL not found in {gds}")
+            failures += 1
+            continue
+        properties = [("end dummies", check_ends(prim)),
+                      ("ring", check_rings(prim))]
+        if entry["kind"] == "pair":
+            properties.append(("centroids", check_centroids(prim)[0]))
+        for label, problems in properties:
+            if problems:
+                failures += 1
+                for problem in problems:
+                    lines.append(f"{name} {label}: FAIL {problem}")
+            else:
+                lines.append(f"{name} {label}: pass")
+    return lines, failures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("gds")
+    parser.add_argument("manifest")
+    parser.add_argument("--only", action="append",
+                        help="check this primitive alone (repeatable)")
+    args = parser.parse_args(argv)
+    try:
+        lines, failures = check(args.gds, args.manifest, args.only)
+    except CheckError as error:
+        print(f"layout check: {error}", file=sys.stderr)
+        return 2
+    for line in lines:
+        print(line)
+    if failures:
+        print(f"layout check: {failures} failed")
+        return 1
+    print("layout check: every property holds")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

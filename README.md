@@ -52,14 +52,15 @@ listed in signoff/pending, which is not a sign-off.
 | target | what it does |
 |---|---|
 | `make layout` | draws every test cell from layout/*.tcl into build/layout (.mag, .gds, manifest) |
-| `make test` | runs the khotile tests in tests/ with tcltest, and the sizing and bench tests in tests/sizing and tests/benches with pytest |
+| `make check` | `make layout`, then the layout check (end dummies, closed rings, ABBA centroids) on every test cell |
+| `make test` | runs the khotile tests in tests/ with tcltest, and the sizing, bench and layout-check tests in tests/sizing, tests/benches and tests/checks with pytest |
 | `make sizing` | writes netlists/sizes.spice and doc/sizing.md from the committed device tables |
 | `make devices` | rebuilds the device tables in sizing/data with ngspice (one thread per run) |
 | `make signoff` | `make layout`, then `signoff run` on signoff/khotile.toml and signoff/bpf_biquad.toml |
 | `make all` | the same as `make signoff` |
 
-.ci/run does the set-up, the tests, the sizing, the layout and the sign-off of
-the khotile cells and of the biquad in that order, prints signoff/pending and
+.ci/run does the set-up, the tests, the sizing, the layout, the layout check
+and the sign-off of the khotile cells and of the biquad in that order, prints signoff/pending and
 ends with the time of each stage. Its sizing stage fails if `make sizing`
 changes a committed file.
 
@@ -70,13 +71,17 @@ changes a committed file.
 | kt_pair_n | an NMOS pair segmented as the OTA unit's (2, 1, 2 and 4 unit pairs), drawn with the 0.15 x 2.30 um finger, in a p+ ring | netlists/kt_pair_n.spice |
 | kt_mirror_n | the 2:1:2:4 NMOS tail mirror in a p+ ring | netlists/kt_mirror_n.spice |
 | kt_mirror_p | a 1:1 PMOS load mirror in an n-well ring | netlists/kt_mirror_p.spice |
+| kt_pair_iso | the same pair in an iso ring (p+ body ring on pw inside an n-well ring on vdd over nBuLay) | netlists/kt_pair_iso.spice |
 
-signoff/khotile.toml lists them. DRC, LVS and extraction pass on all three, and
+signoff/khotile.toml lists them, with two layout faults that the layout check
+must catch. DRC, LVS and extraction pass on all four, and
 the benches of the khotile rows (mirror ratio, pair offset, capacitor ratio)
 are not written yet, so that run ends in SIGNOFF OPEN. The areas that it
-reports are 1291.6 um2 for kt_pair_n, 416.75 um2 for kt_mirror_n and
-237.98 um2 for kt_mirror_p (`signoff run signoff/khotile.toml`, the stage
-"khotile cells" of .ci/run).
+reports are 1291.6 um2 for kt_pair_n, 416.75 um2 for kt_mirror_n,
+237.98 um2 for kt_mirror_p and 2082.6 um2 for kt_pair_iso (`signoff run
+signoff/khotile.toml`, the stage "khotile cells" of .ci/run). The first three
+did not change when their end dummies moved onto the row's diffusion,
+because each ring is snapped to whole 1 um tiles.
 
 ## bpf_biquad
 
