@@ -5,6 +5,8 @@ import os
 import pathlib
 import sys
 
+from wrdata import BenchError, read_columns
+
 CODES = range(8)
 CASES = (("unloaded", 1), ("loaded", 2))
 
@@ -13,36 +15,9 @@ NO_F0 = {0: 1000.0, 7: 0.0}
 NO_Q = 0.0
 
 
-class BenchError(Exception):
-    """A waveform file that can't be read."""
-
-
 def read(path):
     """Frequencies and the columns of one wrdata file."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path.name}: no such file")
-    rows = []
-    lines = path.read_text().splitlines()
-    if not lines or lines[0].split() != ["frequency", "hu", "hl"]:
-        raise BenchError(f"{path.name}: header is not 'frequency hu hl'")
-    width = len(lines[0].split())
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != width:
-            raise BenchError(f"{path.name}: line {number} has {len(fields)} "
-                             f"fields, expected {width}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise BenchError(f"{path.name}: line {number} is not numeric")
-    if len(rows) < 5:
-        raise BenchError(f"{path.name}: {len(rows)} points")
-    if any(b[0] <= a[0] for a, b in zip(rows, rows[1:])):
-        raise BenchError(f"{path.name}: frequency does not rise")
-    return rows
+    return read_columns(path, ["frequency", "hu", "hl"], 5)
 
 
 def peak_and_q(frequency, magnitude):

@@ -5,6 +5,8 @@ import os
 import pathlib
 import sys
 
+from wrdata import BenchError, read_wave
+
 # enables of the duty cycle and of the long power-down run, with their codes
 CYCLE = ((0.5e-3, 0), (1.5e-3, 7), (2.5e-3, 4), (3.5e-3, 0))
 LONG = ((2e-6, 0),)
@@ -13,40 +15,6 @@ WINDOW = 10e-6
 BAND_DB = 1.0
 POINTS_PER_PERIOD = 64
 EDGE = 1.06
-
-
-class BenchError(Exception):
-    """A waveform or tone file that can't be read."""
-
-
-def read_wave(path):
-    """Times and values of a wrdata file of one vector."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path.name}: no such file")
-    lines = path.read_text().splitlines()
-    if not lines or lines[0].split() != ["time", "x"]:
-        raise BenchError(f"{path.name}: header is not 'time x'")
-    times, values = [], []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 2:
-            raise BenchError(f"{path.name}: line {number} has {len(fields)} "
-                             f"fields, expected 2")
-        try:
-            time, value = float(fields[0]), float(fields[1])
-        except ValueError:
-            raise BenchError(f"{path.name}: line {number} is not numeric")
-        if times and time <= times[-1]:
-            raise BenchError(f"{path.name}: time does not rise at line "
-                             f"{number}")
-        times.append(time)
-        values.append(value)
-    if len(times) < 10:
-        raise BenchError(f"{path.name}: {len(times)} points")
-    return times, values
 
 
 def read_tones(path):

@@ -109,16 +109,21 @@ def wave_text(times, values):
                                  for t, v in zip(times, values))
 
 
-def test_five_wakes_in_order(tmp_path):
-    tones = ("code f0 gain coarse fstart fstop\n0 1e6 2 1e6 2e5 5e6\n"
-             "7 1e6 2 1e6 2e5 5e6\n4 1e6 2 1e6 2e5 5e6\n")
+def five_wakes(folder, tones):
+    """Every wake of the cycle settling at 3 us, the long one at 2 us."""
     times, values = stepped(0.5, 3e-6, enable=0, stop=11e-6)
     shifted = []
     for enable, _ in dc.CYCLE:
         shifted += [(enable + t, v) for t, v in zip(times, values)]
     cycle = wave_text([t for t, _ in shifted], [v for _, v in shifted])
     long_times, long_values = stepped(0.5, 2e-6, enable=2e-6, stop=13e-6)
-    write(tmp_path, tones, cycle, wave_text(long_times, long_values))
+    write(folder, tones, cycle, wave_text(long_times, long_values))
+
+
+def test_five_wakes_in_order(tmp_path):
+    tones = ("code f0 gain coarse fstart fstop\n0 1e6 2 1e6 2e5 5e6\n"
+             "7 1e6 2 1e6 2e5 5e6\n4 1e6 2 1e6 2e5 5e6\n")
+    five_wakes(tmp_path, tones)
     out, log = dc.figures(tmp_path)
     values = [float(line.split(" = ")[1]) for line in out]
     assert values[:4] == pytest.approx([3.0] * 4, abs=0.5)
@@ -151,13 +156,7 @@ def test_broken_input_fails(tmp_path, tones, cycle, message):
 def test_peak_at_the_sweep_edge_gives_the_window(tmp_path):
     tones = (HEADER + "0 1e6 2 2.1e5 2e5 5e6\n7 1e6 2 1e6 2e5 5e6\n"
              "4 1e6 2 1e6 2e5 5e6\n")
-    times, values = stepped(0.5, 3e-6, enable=0, stop=11e-6)
-    shifted = []
-    for enable, _ in dc.CYCLE:
-        shifted += [(enable + t, v) for t, v in zip(times, values)]
-    cycle = wave_text([t for t, _ in shifted], [v for _, v in shifted])
-    long_times, long_values = stepped(0.5, 2e-6, enable=2e-6, stop=13e-6)
-    write(tmp_path, tones, cycle, wave_text(long_times, long_values))
+    five_wakes(tmp_path, tones)
     out, log = dc.figures(tmp_path)
     values = [float(line.split(" = ")[1]) for line in out]
     assert values[0] == values[3] == values[4] == 10.0
