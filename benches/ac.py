@@ -1,11 +1,10 @@
 """f0 and Q of the ac bench from its wrdata files."""
 
 import math
-import os
 import pathlib
 import sys
 
-from wrdata import BenchError, read_columns
+from wrdata import BenchError, run_post, read_columns
 
 CODES = range(8)
 CASES = (("unloaded", 1), ("loaded", 2))
@@ -88,19 +87,5 @@ def figures(folder, codes=CODES):
     return out, log
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        out, log = figures(folder)
-    except BenchError as error:
-        print(f"ac: {error}", file=sys.stderr)
-        return 1
-    for line in log:
-        print(line)
-    for line in out:
-        print(line)
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(run_post("ac", figures))

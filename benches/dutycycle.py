@@ -1,11 +1,10 @@
 """Wake-up times of the duty-cycle bench from its wrdata files."""
 
 import math
-import os
 import pathlib
 import sys
 
-from wrdata import BenchError, read_wave
+from wrdata import BenchError, run_post, read_wave
 
 # enables of the duty cycle and of the long power-down run, with their codes
 CYCLE = ((0.5e-3, 0), (1.5e-3, 7), (2.5e-3, 4), (3.5e-3, 0))
@@ -149,17 +148,5 @@ def figures(folder):
     return out, log
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        out, log = figures(folder)
-    except BenchError as error:
-        print(f"dutycycle: {error}", file=sys.stderr)
-        return 1
-    for line in log + out:
-        print(line)
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(run_post("dutycycle", figures))

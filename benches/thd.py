@@ -1,11 +1,10 @@
 """THD of bp from the thd bench's wrdata files."""
 
 import math
-import os
 import pathlib
 import sys
 
-from wrdata import BenchError, read_wave
+from wrdata import BenchError, run_post, read_wave
 
 CODES = (0, 4, 7)
 HARMONICS = range(2, 6)
@@ -115,17 +114,5 @@ def figures(folder, codes=CODES):
     return out, log
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        out, log = figures(folder)
-    except BenchError as error:
-        print(f"thd: {error}", file=sys.stderr)
-        return 1
-    for line in log + out:
-        print(line)
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(run_post("thd", figures))

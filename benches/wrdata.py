@@ -1,6 +1,8 @@
 """ngspice wrdata files for the bench scripts."""
 
+import os
 import pathlib
+import sys
 
 
 class BenchError(Exception):
@@ -40,3 +42,16 @@ def read_wave(path):
     """Times and values of a wrdata file of one vector named x."""
     rows = read_columns(path, ["time", "x"], 10)
     return [row[0] for row in rows], [row[1] for row in rows]
+
+
+def run_post(name, figures):
+    """Print the figures of the run in SIGNOFF_DIR; 1 on a broken file."""
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        out, log = figures(folder)
+    except BenchError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    for line in log + out:
+        print(line)
+    return 0
