@@ -142,11 +142,11 @@ def tied_to_ring(prim, gate):
     """The gate's poly reaches, through a contact, the ring's metal1."""
     poly = prim.poly.interacting(db.Region(gate))
     contacts = prim.cont & poly
-    ring_metal = prim.metal1.interacting(ring_band(prim, prim.entry["ring"]))
+    ring_metal = prim.metal1.interacting(ring_band(prim.entry["ring"]))
     return not (contacts & ring_metal).is_empty()
 
 
-def ring_band(prim, ring):
+def ring_band(ring):
     inner = box_nm(ring["inner"])
     outer = box_nm(ring["outer"])
     return db.Region(outer) - db.Region(inner)
@@ -170,7 +170,7 @@ def check_rings(prim):
     group = prim.gates.bbox()
     for label, ring in rings:
         try:
-            band = ring_band(prim, ring)
+            band = ring_band(ring)
         except (KeyError, TypeError):
             raise CheckError(f"{prim.name}: {label} ring has no inner and "
                              f"outer box")

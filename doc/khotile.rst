@@ -120,7 +120,8 @@ gate       g               gate net
 source     s               source net
 drains     {d0 d1 d2 d3}   drain net of each output
 bulk       vss             ring net, which the dummies are tied to
-ring       p               p, n, iso (n-well ring on vdd) or none
+ring       p               p, n, iso or none
+well       vdd             n-well ring net of an iso ring
 =========  ==============  ==========================================
 
 Ring
@@ -158,10 +159,10 @@ Kind iso puts NMOS devices in an isolated p-well. It draws three things:
 Magic extracts the devices inside with their body on ``net`` and keeps the
 p-well apart from the substrate outside the ring. Write the body terminal of
 every device as ``net`` in the schematic, and give ``well`` a port of its
-own. The pair takes the n-well net from its ``well`` parameter (default
-vdd), and refuses iso for PMOS. The test cell kt_pair_iso is the OTA unit's
-segmented pair in an iso ring, with its body on pw and the n-well ring on
-vdd.
+own. The pair and the mirror take the n-well net from their ``well``
+parameter (default vdd), and refuse iso for PMOS. The test cell kt_pair_iso
+is a pair segmented as the OTA unit's (2, 1, 2 and 4 unit pairs) in an iso
+ring, with its body on pw and the n-well ring on vdd.
 
 Layout check
 ------------

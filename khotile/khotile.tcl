@@ -167,7 +167,7 @@ proc khotile::row {type w l} {
 # Ring around a row; both end dummies are tied to it above and below the
 # row, so the straps on either side see the same metal. Returns the ring's
 # manifest entry.
-proc khotile::row_ring {cellvar row ring net end {well vdd}} {
+proc khotile::row_ring {cellvar row ring net end well} {
     upvar 1 $cellvar cell
     variable strap
     if {$ring eq "none"} {return null}

@@ -5,7 +5,7 @@ namespace eval khotile::mirror {}
 proc khotile::mirror::defaults {} {
     return {
         type n w 0.50 l 1.00 ratio {2 1 2 4} fingers 2
-        gate g source s drains {d0 d1 d2 d3} bulk vss ring p
+        gate g source s drains {d0 d1 d2 d3} bulk vss ring p well vdd
     }
 }
 
@@ -43,7 +43,8 @@ proc khotile::mirror::check {name params} {
     if {[llength $drains] != [llength $ratio]} {
         khotile::fail mirror drains "needs one drain net per ratio step ([llength $ratio]), not [llength $drains]"
     }
-    set nets [concat [lmap key {gate source bulk} {dict get $params $key}] $drains]
+    set keys [expr {[dict get $params ring] eq "iso" ? {gate source bulk well} : {gate source bulk}}]
+    set nets [concat [lmap key $keys {dict get $params $key}] $drains]
     khotile::check_nets mirror $nets
     khotile::check_row mirror $params
 }
@@ -138,7 +139,7 @@ proc khotile::mirror::draw {name params} {
     }
 
     # Ring, with both dummies tied to it
-    set ring_entry [khotile::row_ring cell $row $ring $bulk $end]
+    set ring_entry [khotile::row_ring cell $row $ring $bulk $end $well]
 
     khotile::write $cell
     set letters [lmap slot $slots {format %c [expr {65 + $slot}]}]

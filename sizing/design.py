@@ -212,15 +212,20 @@ def core_point(table, corner, sizes, resistance, vdd):
         for _ in range(4):
             vgs_p = table.point(corner, pleaf, current2 / pwidth, 0.0,
                                 clamp(vgs_p, 0.6, 2.4))["vgs"]
-        drop = current2 * 1e-6 * resistance
-        vds2 = clamp(vdd - vgs_p - drop, 0.6, 2.4)
-        vgs2 = table.point(corner, leaf, current2 / (fingers2 * width),
-                           clamp(drop, 0.0, 0.9), vds2)["vgs"]
         vgs1 = 0.9
         for _ in range(4):
             current1 = copy(vgs_p, vgs1)
             vgs1 = table.point(corner, leaf, current1 / (fingers1 * width),
                                0.0, clamp(vgs1, 0.6, 2.4))["vgs"]
+
+        # a drop over vgs1 leaves M2 no gate drive, so excess is negative
+        drop = current2 * 1e-6 * resistance
+        if drop > vgs1:
+            vgs2 = 0.0
+        else:
+            vds2 = clamp(vdd - vgs_p - drop, 0.6, 2.4)
+            vgs2 = table.point(corner, leaf, current2 / (fingers2 * width),
+                               drop, vds2)["vgs"]
         vref = 0.7
         for _ in range(4):
             reference = copy(vgs_p, vref)
@@ -252,12 +257,30 @@ def tail_current(table, corner, sizes, core, vdd):
     return table.density_at_vgs(corner, rleaf, core["vref"], 0.0, vds) * width
 
 
+# rppd units in the passive table: width to (element, length) twice
+RPPD = {0.5: (("rppd_w0p50_l20p0", 20.0), ("rppd_w0p50_l40p0", 40.0)),
+        2.0: (("rppd_w2p00_l2p00", 2.0), ("rppd_w2p00_l4p00", 4.0))}
+
+
+def rppd(passives, corner, width, length):
+    """One rppd unit, linear in length between the two table units."""
+    (short_name, short_l), (long_name, long_l) = RPPD[width]
+    short = passives.get(corner, short_name)
+    slope = (passives.get(corner, long_name) - short) / (long_l - short_l)
+    return short + slope * (length - short_l)
+
+
+def rppd_length(passives, width, ohms):
+    """Length, to 0.1 um, of one unit with the given resistance at tt."""
+    short_l = RPPD[width][0][1]
+    short = rppd(passives, "tt", width, short_l)
+    slope = rppd(passives, "tt", width, short_l + 1.0) - short
+    return round((short_l + (ohms - short) / slope) * 10) / 10
+
+
 def resistor(passives, corner, units, length):
     """Series rppd units of 0.5 um width and the given length."""
-    short = passives.get(corner, "rppd_w0p50_l20p0")
-    long = passives.get(corner, "rppd_w0p50_l40p0")
-    slope = (long - short) / 20.0
-    return units * (short + slope * (length - 20.0))
+    return units * rppd(passives, corner, 0.5, length)
 
 
 def core_resistance(table, passives, sizes, tail_ua, vdd):
@@ -271,12 +294,8 @@ def core_resistance(table, passives, sizes, tail_ua, vdd):
         else:
             high = middle
     wanted = math.sqrt(low * high)
-    unit = resistor(passives, "tt", 1, 20.0)
-    units = max(1, math.ceil(wanted / unit))
-    short = passives.get("tt", "rppd_w0p50_l20p0")
-    slope = (passives.get("tt", "rppd_w0p50_l40p0") - short) / 20.0
-    length = round((20.0 + (wanted / units - short) / slope) * 10) / 10
-    return wanted, units, length
+    units = max(1, math.ceil(wanted / resistor(passives, "tt", 1, 20.0)))
+    return wanted, units, rppd_length(passives, 0.5, wanted / units)
 
 
 # lag and output conductance of one OTA unit
@@ -527,21 +546,13 @@ def check_supply(targets, supply):
 
 def lead_at(passives, corner, length):
     """Resistance of the 2 um wide lead rppd at a corner, none for 0 um."""
-    if length <= 0:
-        return 0.0
-    short = passives.get(corner, "rppd_w2p00_l2p00")
-    long = passives.get(corner, "rppd_w2p00_l4p00")
-    return short + (long - short) / 2.0 * (length - 2.0)
+    return rppd(passives, corner, 2.0, length) if length > 0 else 0.0
 
 
 def lead_resistor(passives, ohms):
     """Length of a 2 um wide rppd with the given resistance at tt."""
-    short = passives.get("tt", "rppd_w2p00_l2p00")
-    long = passives.get("tt", "rppd_w2p00_l4p00")
-    slope = (long - short) / 2.0
-    length = 2.0 + (ohms - short) / slope
-    length = max(0.5, round(length * 10) / 10)
-    return length, short + slope * (length - 2.0)
+    length = max(0.5, rppd_length(passives, 2.0, ohms))
+    return length, rppd(passives, "tt", 2.0, length)
 
 
 def choose_capacitors(passives, targets, sizes, otas, names):

@@ -34,9 +34,13 @@ def effective_caps(sized, corner, code, loaded):
     ota = sized.figures[(corner, loaded, code)]["ota"]
     gate = (ota["gate_couple_ff"] + ota["gate_ground_ff"]) * 1e-15
     cout = ota["cout_ff"] * 1e-15
-    bp = (circuit.c1 + 5 * cout + 4 * gate + circuit.wiring_bp
-          + circuit.load_bp + circuit.load_bp_vcm)
-    lp = circuit.c2 + 3 * cout + 3 * gate + circuit.wiring_lp
+    units = design.OTA_UNITS
+    outputs_bp = units["G1"] + units["G3"] + units["G2"]
+    inputs_bp = units["G3"] + units["G4"]
+    bp = (circuit.c1 + outputs_bp * cout + inputs_bp * gate
+          + circuit.wiring_bp + circuit.load_bp + circuit.load_bp_vcm)
+    lp = (circuit.c2 + units["G4"] * cout + units["G2"] * gate
+          + circuit.wiring_lp)
     return bp, lp
 
 
@@ -120,8 +124,8 @@ def report_lines(sized):
         "output conductance and junction capacitance, the pair's gate "
         "capacitance on and off, an excess-phase pole per OTA, the lead "
         "resistors, the vcm node with its decoupling and divider, and the "
-        "port loads. f0 is the peak of |bp / (inp - inn)| and Q is f0 over "
-        "the -3 dB bandwidth, as the ac bench reads them.",
+        "port loads. f0 is the peak of |bp - vcm| over inp - inn and Q is "
+        "f0 over the -3 dB bandwidth, as the ac bench reads them.",
         ""]
 
     # sizes

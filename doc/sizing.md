@@ -4,7 +4,7 @@
 
 This report gives the device sizes of bpf_biquad and the figures that the sizing code predicts for them. `make sizing` writes it, together with the SPICE parameters in netlists/sizes.spice, from the device tables in sizing/data. `make devices` rebuilds those tables from ngspice sweeps of the kit's models at the nine corners of the specification.
 
-The predictions come from a linear nodal model of the loop (sizing/model.py). It holds the unit OTA's transconductance, its output conductance and junction capacitance, the pair's gate capacitance on and off, an excess-phase pole per OTA, the lead resistors, the vcm node with its decoupling and divider, and the port loads. f0 is the peak of |bp / (inp - inn)| and Q is f0 over the -3 dB bandwidth, as the ac bench reads them.
+The predictions come from a linear nodal model of the loop (sizing/model.py). It holds the unit OTA's transconductance, its output conductance and junction capacitance, the pair's gate capacitance on and off, an excess-phase pole per OTA, the lead resistors, the vcm node with its decoupling and divider, and the port loads. f0 is the peak of |bp - vcm| over inp - inn and Q is f0 over the -3 dB bandwidth, as the ac bench reads them.
 
 ## Device sizes
 
