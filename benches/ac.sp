@@ -1,12 +1,17 @@
 * ac: f0 and Q of bpf_biquad at every code, unloaded and at full port load
 
-.param b0=0 b1=0 b2=0
+* The first iteration of every operating point finds a singular matrix.
+* At the cold corners the solver then kept a pivot order with ten times
+* the fill-in, and each operating point took 13 s instead of 3 s. A
+* 10 Tohm shunt on every node prevents both and adds 1e-13 S. KLU, tried
+* in its place, failed to converge at cold_headroom.
+.option rshunt=1e13
 
 * supply, code and power-down
 Vdd vdd 0 dc {vdd}
-Vc0 c0 0 dc {b0*vdd}
-Vc1 c1 0 dc {b1*vdd}
-Vc2 c2 0 dc {b2*vdd}
+Vc0 c0 0 dc 0
+Vc1 c1 0 dc 0
+Vc2 c2 0 dc 0
 Vpd pd 0 dc 0
 
 * differential drive around each copy's own vcm
@@ -29,15 +34,16 @@ Cvc vcm_l 0 1p
 set wr_singlescale
 set wr_vecnames
 save v(bp_u) v(vcm_u) v(bp_l) v(vcm_l)
+let supply = @vdd[dc]
 foreach code 0 1 2 3 4 5 6 7
+  * code bits on the sources, which needs no reset
   let n = $code
-  let bit0 = n - 2 * floor(n / 2)
-  let bit1 = floor(n / 2) - 2 * floor(n / 4)
-  let bit2 = floor(n / 4)
-  alterparam b0 = $&bit0
-  alterparam b1 = $&bit1
-  alterparam b2 = $&bit2
-  reset
+  let level0 = supply * (n - 2 * floor(n / 2))
+  let level1 = supply * (floor(n / 2) - 2 * floor(n / 4))
+  let level2 = supply * floor(n / 4)
+  alter vc0 dc = $&level0
+  alter vc1 dc = $&level1
+  alter vc2 dc = $&level2
 
   * window around the nominal f0 of the code
   let centre = (2 + n) * 0.5e6

@@ -7,7 +7,7 @@
 .option method=gear reltol=1e-5 rshunt=1e13
 
 * run selection: AC (both 0), the duty cycle (first 1) or the long power-down (second 1)
-.param first=0 second=0 b0=0 b1=0 b2=0 amp=0
+.param first=0 second=0 amp=0
 .param fa=1e6 fb=1e6 fc=1e6
 .param ta=0.5m tb=1.5m tc=2.5m td=3.5m te=2u
 
@@ -23,11 +23,11 @@ Vpd1 pd pdx dc 0 pwl(0 0 20u {first*vdd} {ta} {first*vdd} {ta+200n} 0
 Vpd2 pdx 0 dc {second*vdd} pwl(0 {second*vdd} {te} {second*vdd} {te+200n} 0)
 
 * code: 0, 7, 4 and 0, each set 250 us before its enable
-Vc0 c0 0 dc {b0*vdd} pwl(0 0 {tb-250u} 0 {tb-250u+200n} {first*vdd}
+Vc0 c0 0 dc 0 pwl(0 0 {tb-250u} 0 {tb-250u+200n} {first*vdd}
 + {tc-250u} {first*vdd} {tc-250u+200n} 0)
-Vc1 c1 0 dc {b1*vdd} pwl(0 0 {tb-250u} 0 {tb-250u+200n} {first*vdd}
+Vc1 c1 0 dc 0 pwl(0 0 {tb-250u} 0 {tb-250u+200n} {first*vdd}
 + {tc-250u} {first*vdd} {tc-250u+200n} 0)
-Vc2 c2 0 dc {b2*vdd} pwl(0 0 {tb-250u} 0 {tb-250u+200n} {first*vdd}
+Vc2 c2 0 dc 0 pwl(0 0 {tb-250u} 0 {tb-250u+200n} {first*vdd}
 + {td-250u} {first*vdd} {td-250u+200n} 0)
 
 * tone at the f0 of each wake's code, from 1 us before enable to 10 us after,
@@ -62,15 +62,16 @@ save v(bp) v(vcm)
 
 * f0 and peak gain of codes 0, 7 and 4
 echo "code f0 gain coarse fstart fstop" > wake_tones
+let supply = @vdd[dc]
 foreach code 0 7 4
+  * code bits on the dc values, which needs no reset
   let n = $code
-  let bit0 = n - 2 * floor(n / 2)
-  let bit1 = floor(n / 2) - 2 * floor(n / 4)
-  let bit2 = floor(n / 4)
-  alterparam b0 = $&bit0
-  alterparam b1 = $&bit1
-  alterparam b2 = $&bit2
-  reset
+  let level0 = supply * (n - 2 * floor(n / 2))
+  let level1 = supply * (floor(n / 2) - 2 * floor(n / 4))
+  let level2 = supply * floor(n / 4)
+  alter vc0 dc = $&level0
+  alter vc1 dc = $&level1
+  alter vc2 dc = $&level2
   let centre = (2 + n) * 0.5e6
   let fstart = centre / 3.5
   let fstop = centre * 3.5
@@ -94,10 +95,8 @@ foreach code 0 7 4
   destroy all
 end
 
-* duty cycle from power-up, 50 mV peak differential tone
-alterparam b0 = 0
-alterparam b1 = 0
-alterparam b2 = 0
+* duty cycle from power-up, 50 mV peak differential tone; the reset
+* also puts the code sources back on their waveforms
 alterparam fa = $f0
 alterparam fb = $f7
 alterparam fc = $f4

@@ -1,16 +1,19 @@
 * thd: distortion of bp for 200 mVpp differential at f0, codes 0, 4 and 7
 
-.param b0=0 b1=0 b2=0 ftone=1e6 amp=0
+* 10 Tohm on every node, as in the ac bench, for the cold corners, whose
+* operating points took five times as long without it
+.option rshunt=1e13
 
 * supply, code and power-down
 Vdd vdd 0 dc {vdd}
-Vc0 c0 0 dc {b0*vdd}
-Vc1 c1 0 dc {b1*vdd}
-Vc2 c2 0 dc {b2*vdd}
+Vc0 c0 0 dc 0
+Vc1 c1 0 dc 0
+Vc2 c2 0 dc 0
 Vpd pd 0 dc 0
 
-* differential tone around vcm
-Vt t 0 dc 0 ac 1 sin(0 {amp} {ftone})
+* differential tone around vcm, 100 mV peak; AC and the operating point
+* see only its ac and dc values
+Vt t 0 dc 0 ac 1 sin(0 0.1 1e6)
 Ep inp vcm t 0 0.5
 En inn vcm t 0 -0.5
 
@@ -24,16 +27,16 @@ Cvc vcm 0 1p
 set wr_singlescale
 set wr_vecnames
 save v(bp) v(vcm)
+let supply = @vdd[dc]
 foreach code 0 4 7
+  * code bits on the sources, which needs no reset
   let n = $code
-  let bit0 = n - 2 * floor(n / 2)
-  let bit1 = floor(n / 2) - 2 * floor(n / 4)
-  let bit2 = floor(n / 4)
-  alterparam b0 = $&bit0
-  alterparam b1 = $&bit1
-  alterparam b2 = $&bit2
-  alterparam amp = 0
-  reset
+  let level0 = supply * (n - 2 * floor(n / 2))
+  let level1 = supply * (floor(n / 2) - 2 * floor(n / 4))
+  let level2 = supply * floor(n / 4)
+  alter vc0 dc = $&level0
+  alter vc1 dc = $&level1
+  alter vc2 dc = $&level2
 
   * f0 of the code from a sweep around its nominal value
   let centre = (2 + n) * 0.5e6
@@ -58,10 +61,8 @@ foreach code 0 4 7
   set hp = "$&hpeak"
   destroy all
 
-  * 100 mV peak at f0, 11 periods to settle and 6 to read
-  alterparam ftone = $fp
-  alterparam amp = 0.1
-  reset
+  * tone at f0, 11 periods to settle and 6 to read
+  alter @vt[sin] = [ 0 0.1 $fp ]
   let period = 1 / $fp
   let tstop = 17 * period
   let tstart = 11 * period

@@ -2,6 +2,7 @@
 
 import math
 import os
+import pathlib
 import re
 import shutil
 import subprocess
@@ -161,3 +162,12 @@ wrdata wave x
     print(f"ngspice fourier THD {spice:.4f} %, thd.py {ours:.4f} %")
     assert ours == pytest.approx(spice, rel=0.01)
     assert ours == pytest.approx(100 * math.hypot(0.008, 0.012), rel=0.01)
+
+
+def test_amplitude_matches_the_deck():
+    deck = (pathlib.Path(__file__).resolve().parents[2] / "benches"
+            / "thd.sp").read_text()
+    amplitudes = re.findall(r"\bsin\(0 ([0-9.]+) ", deck)
+    amplitudes += re.findall(r"\[ 0 ([0-9.]+) \$fp \]", deck)
+    assert len(amplitudes) == 2
+    assert [float(a) for a in amplitudes] == [thd.AMPLITUDE] * 2

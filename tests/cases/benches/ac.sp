@@ -1,0 +1,53 @@
+* ac reference: the deck before the cost cuts of doc/ci.md
+
+.param b0=0 b1=0 b2=0
+
+* supply, code and power-down
+Vdd vdd 0 dc {vdd}
+Vc0 c0 0 dc {b0*vdd}
+Vc1 c1 0 dc {b1*vdd}
+Vc2 c2 0 dc {b2*vdd}
+Vpd pd 0 dc 0
+
+* differential drive around each copy's own vcm
+Vd d 0 dc 0 ac 1
+Eup inp_u vcm_u d 0 0.5
+Eun inn_u vcm_u d 0 -0.5
+Elp inp_l vcm_l d 0 0.5
+Eln inn_l vcm_l d 0 -0.5
+
+* unloaded copy
+Xu vdd 0 inp_u inn_u bp_u vcm_u c0 c1 c2 pd bpf_biquad
+
+* copy at the largest load of the port table
+Xl vdd 0 inp_l inn_l bp_l vcm_l c0 c1 c2 pd bpf_biquad
+Cbp bp_l 0 0.5p
+Cbv bp_l vcm_l 0.1p
+Cvc vcm_l 0 1p
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(bp_u) v(vcm_u) v(bp_l) v(vcm_l)
+foreach code 0 1 2 3 4 5 6 7
+  let n = $code
+  let bit0 = n - 2 * floor(n / 2)
+  let bit1 = floor(n / 2) - 2 * floor(n / 4)
+  let bit2 = floor(n / 4)
+  alterparam b0 = $&bit0
+  alterparam b1 = $&bit1
+  alterparam b2 = $&bit2
+  reset
+
+  * window around the nominal f0 of the code
+  let centre = (2 + n) * 0.5e6
+  let fstart = centre / 3.5
+  let fstop = centre * 3.5
+  ac dec 40 $&fstart $&fstop
+  let hu = mag(v(bp_u) - v(vcm_u))
+  let hl = mag(v(bp_l) - v(vcm_l))
+  wrdata ac_code$code hu hl
+  destroy all
+end
+.endc
+.end
