@@ -27,7 +27,7 @@ check: layout
 
 test:
 	tclsh tests/all.tcl
-	$(PYTHON) -m pytest -q -p no:cacheprovider tests/sizing tests/benches
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests/sizing tests/benches tests/scripts
 	$(KLAYOUT_PYTHON) -m pytest -q -p no:cacheprovider tests/checks
 
 sizing:
