@@ -234,6 +234,12 @@ the 5 us limit holds. THD is at most 0.49 % at cold_linearity (code 7),
 just inside the 0.5 % aim of design review R8, so the unit pair is not
 linearised.
 
+Note that the wake-up figures depend on the testbench's time step by a few
+percent. The integration damps the tone, so in the transient the settled
+envelope lies about 0.15 dB under the AC level that the 1 dB band is drawn
+around. At tt the four wake-ups of the cycle read 3 to 7 % longer than with
+a time-step tolerance seven times tighter (design review B1, doc/ci.md).
+
 Faults
 ------
 

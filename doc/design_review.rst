@@ -3,10 +3,11 @@ Design review
 
 The table lists the cases found by the design review of the plan (R1 to R9),
 by the second review of the plan, filed as project issue 5 (S1 and S2), and
-by the sizing of the biquad from the kit's device data (P1 to P4), and by
-the layout review of the first khotile cells (L1).
+by the sizing of the biquad from the kit's device data (P1 to P4), by
+the layout review of the first khotile cells (L1), and by the study of the
+testbenches' cost in CI (B1).
 Each row gives the fix now in the design and the testbench or run that covers
-it, and the severity is as the reviewers graded it.
+it, and the severity is as the reviewers graded it. B1 was graded here.
 
 .. list-table::
    :header-rows: 1
@@ -245,3 +246,21 @@ it, and the severity is as the reviewers graded it.
        every gate of a row on one diffusion at the finger pitch, a dummy
        tied to the ring at each end. The cells built before this fix fail
        that check with three diffusion islands to a row.
+   * - **B1.** The wake-up figure depends on the time step of the
+       duty-cycle testbench. Gear integration at trtol 7 and reltol 1e-5
+       damps the tone, so the settled envelope in the transient sits
+       0.15 dB under the AC gain times the tone, which is the level the
+       1 dB band is drawn around. The first wake-up at tt reads 3.54 us,
+       3.42 us at trtol 3 and 3.32 us at trtol 1, and a maximum step of
+       5 us in place of 2 us moves it by 0.5 %. The four wake-ups of the
+       cycle at tt all read 3 to 7 % longer than at trtol 1, and an
+       envelope that falls into the band from above would read short.
+     - medium
+     - None yet, because the cost study had to keep every figure within
+       0.2 % of the testbench as it was. A settled level taken from the
+       transient itself is the likely fix and was not tried. A tighter
+       trtol only shrinks the error (0.05 dB left at trtol 1, for 1.5
+       times the time of the transient).
+     - The time-step experiments on the tt duty-cycle run in doc/ci.md
+       (section "The wake-up figure and the time step"). No test covers
+       it.

@@ -53,16 +53,20 @@ listed in signoff/pending, which is not a sign-off.
 |---|---|
 | `make layout` | draws every test cell from layout/*.tcl into build/layout (.mag, .gds, manifest) |
 | `make check` | `make layout`, then the layout check (end dummies, closed rings, ABBA centroids) on every test cell |
-| `make test` | runs the khotile tests in tests/ with tcltest, and the sizing, bench and layout-check tests in tests/sizing, tests/benches and tests/checks with pytest |
+| `make test` | runs the khotile tests in tests/ with tcltest, and the sizing, bench, script and layout-check tests in tests/sizing, tests/benches, tests/scripts and tests/checks with pytest |
 | `make sizing` | writes netlists/sizes.spice and doc/sizing.md from the committed device tables |
 | `make devices` | rebuilds the device tables in sizing/data with ngspice (one thread per run) |
 | `make signoff` | `make layout`, then `signoff run` on signoff/khotile.toml and signoff/bpf_biquad.toml |
 | `make all` | the same as `make signoff` |
 
 .ci/run does the set-up, the tests, the sizing, the layout, the layout check
-and the sign-off of the khotile cells and of the biquad in that order, prints signoff/pending and
-ends with the time of each stage. Its sizing stage fails if `make sizing`
-changes a committed file.
+and the sign-off of the khotile cells and of the biquad in that order, prints
+signoff/pending and ends with the time of each stage and of each group of the
+plan's CI budget on two cores. The biquad's sign-off counts toward the groups
+"biquad benches" and "signoff faults" with the times that signoff prints for
+spec and faults. Its sizing stage fails if `make sizing` changes a committed
+file. doc/ci.md gives the time of every bench and fault and what was done to
+cut it.
 
 ## Test cells
 
@@ -107,6 +111,12 @@ enabled level the power-down current.
 You can run one bench at one corner while you design, for example
 `signoff sim signoff/bpf_biquad.toml ac --corner slow_rc --schematic`. The
 results of the last full run are in doc/bpf_biquad.rst.
+
+To time every simulator run of a sign-off, start it under the sampler and
+tabulate the file that it writes:
+
+    taskset -c 0,1 python3 scripts/runtimes.py --out runs.csv -- signoff run signoff/bpf_biquad.toml
+    python3 scripts/runtime_tables.py "two cores=runs.csv"
 
 ## Open work
 

@@ -1,0 +1,232 @@
+# CI time of the biquad benches
+
+The stage "biquad" of .ci/run is one `signoff run signoff/bpf_biquad.toml`.
+Until the block is laid out, it runs the ac, supply, thd and duty-cycle
+testbenches on the schematic at the nine locked corners (spec) and then
+each of the three netlist faults, whose row's testbench runs again at the
+nine corners (faults). The op testbench is not run, because no row reads
+it. On two pinned cores the stage took 1139 s before the changes below and
+724 s after them.
+
+| run | spec | faults | whole run |
+|---|---|---|---|
+| before, 2 cores | 723 s | 415 s | 1139 s |
+| after, 2 cores | 442 s | 282 s | 724 s |
+| before, 1 core | 1402 s | 910 s | 2312 s |
+| after, 1 core | 893 s | 493 s | 1387 s |
+
+Spec and faults are the times that signoff prints for those checks, and the
+whole run is the time of the command. The plan gives the benches 16 minutes
+and the faults 14 minutes on two cores.
+
+## How the times were measured
+
+Each of the four runs is `signoff run signoff/bpf_biquad.toml` in a fresh
+clone, under `taskset -c 6,7` for two cores or `taskset -c 5` for one, started
+by scripts/runtimes.py. The sampler reads /proc every 0.2 s and keeps, for
+every ngspice and python3 process whose working folder lies under
+build/signoff, its start time and its user and system CPU time. A run's wall
+time is from its start to the last sample that saw it, so both figures may
+read up to 0.2 s short. The files in doc/ci hold every run:
+
+| file | run |
+|---|---|
+| before_two_cores.csv | commit 0c8aba6, two cores |
+| before_one_core.csv | commit 0c8aba6, one core |
+| after_two_cores.csv | the decks of commit c3ebae4, two cores |
+| after_one_core.csv | the decks of commit c3ebae4, one core |
+
+The two runs of each pair ran at the same time on the 8-core machine, on
+cores of their own, while single-deck experiments used two to three of the
+other cores. One of those experiments shared core 5 with the before run on
+one core for about a minute, which shows as wall time over CPU time in that
+run's removed_startup rows. The post-scripts and signoff itself are not in
+the tables. A post-script takes well under a second.
+
+The tables below were written by
+
+    python3 scripts/runtime_tables.py "before, 2 cores=doc/ci/before_two_cores.csv" \
+        "after, 2 cores=doc/ci/after_two_cores.csv" \
+        "before, 1 core=doc/ci/before_one_core.csv" \
+        "after, 1 core=doc/ci/after_one_core.csv"
+
+## Runs at once
+
+Under taskset, signoff started as many simulator runs at once as it was
+given cores. Under `taskset -c 6,7` two ngspice processes ran in 86.7 % of
+the samples before and 90.3 % after, and under `taskset -c 5` never more
+than one. Each run's CPU time lies within a few percent of its wall time in
+the tables below, so the runs did not slow each other down here. The
+measurement on four cores that started this study (2694 s for the stage,
+and 200 to 330 s for single ac, thd and duty-cycle runs) was not
+reproduced on this machine.
+
+## Time per testbench and fault
+
+Each row sums the nine corners.
+
+| run | bench | CPU s, before, 2 cores | wall s, before, 2 cores | CPU s, after, 2 cores | wall s, after, 2 cores | CPU s, before, 1 core | wall s, before, 1 core | CPU s, after, 1 core | wall s, after, 1 core |
+|---|---|---|---|---|---|---|---|---|---|
+| spec | ac | 433 | 438 | 163 | 166 | 434 | 446 | 172 | 178 |
+| spec | dutycycle | 454 | 460 | 453 | 459 | 465 | 479 | 457 | 471 |
+| spec | supply | 75 | 77 | 83 | 84 | 74 | 77 | 76 | 78 |
+| spec | thd | 389 | 395 | 159 | 162 | 382 | 393 | 155 | 159 |
+| doubled_bias_mirror | ac | 405 | 413 | 159 | 162 | 411 | 443 | 156 | 160 |
+| pd_gate_tied_on | supply | 52 | 53 | 56 | 58 | 52 | 54 | 52 | 54 |
+| removed_startup | dutycycle | 283 | 285 | 276 | 279 | 306 | 405 | 264 | 271 |
+
+## Where the time went
+
+Profiles of single tt runs on one idle core, with ngspice's `rusage` after
+each analysis, gave these costs:
+
+| part | cost at tt |
+|---|---|
+| loading the deck and the kit's models | 1.0 s |
+| `reset` after `alterparam` | 0.9 s each, nearly all of it subcircuit and parameter expansion |
+| operating point of two copies of the block | 1.7 to 1.9 s, about 620 Newton iterations, most of them in dynamic gmin stepping |
+| operating point of one copy | about 0.8 s |
+| AC points | about 0.7 ms each for two copies, so a sweep of 44 points adds 30 ms |
+| duty-cycle transient over 3.5 ms | 37.6 s, 9356 time points (2117 rejected), 27548 iterations |
+| wake from the long power-down | 4.1 s |
+
+So the ac testbench spent its 24 s on eight resets and eight operating
+points, and a denser or thinner frequency grid changes little. Every
+operating point starts from scratch: the first Newton iteration finds the
+matrix singular, and ngspice falls back on gmin stepping.
+
+At the cold corners (cold_headroom, fs_cold, cold_linearity, fast_rc) the
+same operating point took up to 13.2 s for 1020 iterations at
+cold_headroom. The solver kept the pivot order that it chose on the
+singular first matrix, with 40772 fill-ins against 4231 otherwise, and
+spent 9.4 s of the 13.2 s factoring. That made the ac, thd and supply
+runs at those corners two to six times as long as at tt.
+
+## What changed
+
+| testbench | change | saving |
+|---|---|---|
+| ac | the code is set with `alter` on the dc value of Vc0 to Vc2, so the eight codes need no reset | 8 s a run (tt 23.7 s down to 15.7 s) |
+| ac | `.option rshunt=1e13`, 10 Tohm from every node to ground, as the duty-cycle testbench already had | cold_headroom 95.7 s and fs_cold 99.0 s down to 21.3 s and 26.6 s |
+| thd | the code by `alter`, and the tone's frequency by `alter @vt[sin]`, so the six resets go | about 3 s a run (tt 18.2 s down to 15.6 s) |
+| thd | the same shunt | cold_headroom 101.2 s down to 19.0 s |
+| dutycycle | the three codes of its AC part by `alter` | about 3 s a run, lost in the spread between runs |
+
+The shunt draws at most 0.36 pA from a node at 3.63 V, and it moved no AC
+or THD figure by more than 0.05 % (below). KLU (`.option klu`) was tried
+in its place: it cut the cold operating point to 2.3 s, but failed to
+converge at code 2 at cold_headroom and took 181 s at fs_cold.
+
+tests/benches/test_figures_kept.py runs the decks as they were before
+(tests/cases/benches) and as they are now on the tt schematic and fails if
+any figure differs by more than 0.2 %. At tt every figure of the three
+testbenches came out equal to the last printed digit. Over the nine
+corners of the two runs on two cores, the largest difference was 0.017 %
+in the ac testbench (cold_headroom), 0.048 % in thd (slow_rc) and none in
+the duty-cycle and supply testbenches, faults included.
+
+## What was left as it was
+
+| part | reason |
+|---|---|
+| the duty-cycle transient, half of all CPU time after the change | its wake-up figure moves with any change of the time step (see below), so no change keeps it within 0.2 % |
+| the supply testbench | the shunt raises idd_pd by 0.85 % at tt and doubles it at cold_headroom (0.13 to 0.28 nA), because the leakage figure is of the same order as the shunt's current. KLU gave the same figures and cut cold_headroom from 17.7 to 4.6 s, but it is not used after its failure in the ac testbench, and pivrel or pivtol did not help. The supply runs take about 10 % of the CPU time. |
+| the coarse and fine AC sweeps of the thd and duty-cycle testbenches | one sweep fine enough for both would save one operating point a code, but moves each tone by up to 0.15 %, and the wake-up figure then by an unknown amount |
+| AC points | they cost almost nothing against the operating point |
+| the runs of a fault | signoff runs the testbench of the fault's row at all nine corners, and gives a deck no way to know it runs under a fault. The doubled-mirror fault reads only f0 at code 0, yet its ac run sweeps every code |
+
+## The wake-up figure and the time step
+
+Experiments on the tt duty-cycle deck, with its AC part replaced by the
+tones of the tt run, gave these wake-ups (in us, the four of the cycle at
+codes 0, 7, 4 and 0) and the settled envelope at the end of each tone
+window against the AC gain at f0 times the tone:
+
+| transient settings | wake-ups (us) | settled envelope against AC | transient time |
+|---|---|---|---|
+| trtol 7, maximum step 2 us (the testbench) | 3.539, 0.864, 0.944, 3.722 | -0.15 to -0.16 dB | 37.8 s |
+| trtol 7, maximum step 5 us | 3.523, 0.864, 0.944, 3.727 | not read | 34.1 s |
+| trtol 3 | 3.417, 0.846, 0.917, 3.601 | -0.07 to -0.10 dB | 44.4 s |
+| trtol 1 | 3.323, 0.837, 0.919, 3.539 | -0.03 to -0.06 dB | 55.8 s |
+| trtol 15 | 3.704, 0.903, 0.973, 3.930 | -0.26 to -0.28 dB | 30.7 s |
+| trtol 30 | 4.179, 0.983, 1.043, 4.315 | -0.45 to -0.51 dB | 26.0 s |
+| trtol 60, or a maximum step of 10 or 25 us | time step too small where pd rises after the first wake-up | | |
+
+Gear integration damps the tone by a fraction of a dB at the step sizes
+that trtol 7 allows, and because the 1 dB band is drawn around the AC
+level, a wake-up settles into it later than the circuit does. A looser
+step makes the testbench cheaper and its figure longer, a tighter one the
+reverse, so the time of the duty-cycle testbench was not cut. The error is
+design review finding B1.
+
+## Stage times of .ci/run
+
+STAGE_TIMES
+
+## Time per run
+
+| run | bench | corner | CPU s, before, 2 cores | wall s, before, 2 cores | CPU s, after, 2 cores | wall s, after, 2 cores | CPU s, before, 1 core | wall s, before, 1 core | CPU s, after, 1 core | wall s, after, 1 core |
+|---|---|---|---|---|---|---|---|---|---|---|
+| spec | ac | cold_headroom | 95.7 | 98.3 | 21.3 | 21.3 | 99.9 | 102.9 | 23.4 | 24.2 |
+| spec | ac | cold_linearity | 64.3 | 64.4 | 19.2 | 19.8 | 65.5 | 67.5 | 28.6 | 30.0 |
+| spec | ac | fast_rc | 51.6 | 51.6 | 14.9 | 14.9 | 50.4 | 51.8 | 14.8 | 15.2 |
+| spec | ac | fs_cold | 99.0 | 99.0 | 26.6 | 26.6 | 97.2 | 100.0 | 22.7 | 23.6 |
+| spec | ac | hot_current | 24.3 | 25.0 | 17.9 | 18.4 | 27.1 | 27.9 | 16.9 | 17.4 |
+| spec | ac | hot_leakage | 25.4 | 25.5 | 14.8 | 14.8 | 22.5 | 23.1 | 15.6 | 16.1 |
+| spec | ac | sf_hot | 25.3 | 26.1 | 17.0 | 17.5 | 23.0 | 23.7 | 18.2 | 18.9 |
+| spec | ac | slow_rc | 23.5 | 23.5 | 16.1 | 16.5 | 23.7 | 24.4 | 15.9 | 16.3 |
+| spec | ac | tt | 23.7 | 24.4 | 15.7 | 15.7 | 24.2 | 25.0 | 16.2 | 16.7 |
+| spec | dutycycle | cold_headroom | 47.6 | 47.7 | 45.3 | 45.3 | 47.1 | 48.4 | 50.4 | 52.0 |
+| spec | dutycycle | cold_linearity | 49.9 | 51.3 | 48.5 | 49.7 | 50.1 | 51.6 | 50.0 | 51.5 |
+| spec | dutycycle | fast_rc | 56.6 | 58.1 | 58.8 | 60.6 | 57.8 | 59.4 | 57.7 | 59.5 |
+| spec | dutycycle | fs_cold | 58.0 | 58.1 | 54.6 | 54.6 | 55.6 | 57.1 | 58.3 | 60.1 |
+| spec | dutycycle | hot_current | 50.7 | 50.8 | 51.9 | 52.0 | 50.0 | 51.4 | 52.3 | 54.0 |
+| spec | dutycycle | hot_leakage | 52.7 | 52.8 | 52.7 | 54.2 | 58.5 | 60.4 | 56.0 | 57.7 |
+| spec | dutycycle | sf_hot | 43.0 | 44.2 | 42.1 | 42.1 | 46.1 | 47.5 | 42.1 | 43.3 |
+| spec | dutycycle | slow_rc | 44.5 | 44.6 | 46.5 | 46.6 | 47.1 | 48.6 | 42.5 | 43.7 |
+| spec | dutycycle | tt | 50.8 | 52.2 | 52.2 | 53.9 | 53.0 | 54.5 | 47.5 | 48.9 |
+| spec | supply | cold_headroom | 19.5 | 20.1 | 19.6 | 19.7 | 17.5 | 18.0 | 17.9 | 18.4 |
+| spec | supply | cold_linearity | 10.3 | 10.7 | 12.0 | 12.4 | 11.3 | 11.7 | 11.3 | 11.7 |
+| spec | supply | fast_rc | 9.7 | 9.9 | 11.9 | 12.3 | 9.7 | 9.9 | 11.2 | 11.6 |
+| spec | supply | fs_cold | 16.7 | 17.2 | 17.3 | 17.4 | 17.5 | 18.1 | 16.1 | 16.5 |
+| spec | supply | hot_current | 3.8 | 3.9 | 4.8 | 5.0 | 3.7 | 3.8 | 3.6 | 3.8 |
+| spec | supply | hot_leakage | 3.6 | 3.7 | 3.9 | 4.1 | 3.5 | 3.6 | 3.6 | 3.8 |
+| spec | supply | sf_hot | 3.8 | 3.9 | 4.5 | 4.5 | 4.1 | 4.3 | 3.9 | 4.0 |
+| spec | supply | slow_rc | 3.6 | 3.7 | 4.2 | 4.4 | 3.5 | 3.6 | 3.9 | 4.0 |
+| spec | supply | tt | 3.6 | 3.8 | 4.4 | 4.6 | 3.6 | 3.7 | 4.0 | 4.2 |
+| spec | thd | cold_headroom | 101.2 | 101.2 | 19.0 | 19.6 | 96.4 | 99.0 | 19.7 | 20.3 |
+| spec | thd | cold_linearity | 56.5 | 58.2 | 19.9 | 19.9 | 58.4 | 60.1 | 19.6 | 20.2 |
+| spec | thd | fast_rc | 52.0 | 53.6 | 15.7 | 16.2 | 46.7 | 48.0 | 15.7 | 16.1 |
+| spec | thd | fs_cold | 82.3 | 82.3 | 19.3 | 19.8 | 85.2 | 87.7 | 18.5 | 19.0 |
+| spec | thd | hot_current | 20.8 | 20.9 | 16.3 | 16.3 | 20.2 | 20.8 | 16.3 | 16.7 |
+| spec | thd | hot_leakage | 18.5 | 19.1 | 17.2 | 17.8 | 18.3 | 18.8 | 16.2 | 16.8 |
+| spec | thd | sf_hot | 19.6 | 20.1 | 19.0 | 19.1 | 19.2 | 19.8 | 16.5 | 17.0 |
+| spec | thd | slow_rc | 19.7 | 20.3 | 16.8 | 17.4 | 19.6 | 20.1 | 16.5 | 17.0 |
+| spec | thd | tt | 18.2 | 18.8 | 15.6 | 16.1 | 18.1 | 18.7 | 15.4 | 15.9 |
+| doubled_bias_mirror | ac | cold_headroom | 89.7 | 92.2 | 22.2 | 22.9 | 90.4 | 93.0 | 23.6 | 24.3 |
+| doubled_bias_mirror | ac | cold_linearity | 70.3 | 72.6 | 22.9 | 23.8 | 66.5 | 87.4 | 20.4 | 21.0 |
+| doubled_bias_mirror | ac | fast_rc | 47.2 | 48.5 | 15.1 | 15.6 | 51.7 | 53.3 | 13.6 | 14.0 |
+| doubled_bias_mirror | ac | fs_cold | 85.8 | 86.1 | 18.1 | 18.2 | 88.0 | 90.5 | 17.8 | 18.3 |
+| doubled_bias_mirror | ac | hot_current | 24.1 | 24.9 | 18.3 | 18.6 | 24.9 | 26.6 | 17.6 | 18.2 |
+| doubled_bias_mirror | ac | hot_leakage | 21.1 | 21.3 | 14.7 | 15.2 | 21.4 | 22.0 | 15.5 | 16.0 |
+| doubled_bias_mirror | ac | sf_hot | 22.9 | 22.9 | 15.5 | 15.6 | 22.6 | 23.3 | 16.7 | 17.2 |
+| doubled_bias_mirror | ac | slow_rc | 21.3 | 21.3 | 14.8 | 14.9 | 22.3 | 22.9 | 14.8 | 15.2 |
+| doubled_bias_mirror | ac | tt | 22.6 | 22.8 | 17.2 | 17.3 | 23.4 | 24.1 | 15.7 | 16.2 |
+| pd_gate_tied_on | supply | cold_headroom | 12.4 | 12.4 | 13.8 | 14.3 | 12.6 | 12.9 | 13.0 | 13.3 |
+| pd_gate_tied_on | supply | cold_linearity | 7.4 | 7.7 | 8.1 | 8.4 | 7.6 | 7.9 | 7.5 | 7.7 |
+| pd_gate_tied_on | supply | fast_rc | 6.9 | 7.1 | 7.4 | 7.7 | 6.8 | 7.0 | 6.6 | 6.8 |
+| pd_gate_tied_on | supply | fs_cold | 11.3 | 11.7 | 12.2 | 12.6 | 11.8 | 12.1 | 11.7 | 12.0 |
+| pd_gate_tied_on | supply | hot_current | 2.6 | 2.7 | 2.8 | 2.9 | 2.7 | 2.8 | 2.7 | 2.8 |
+| pd_gate_tied_on | supply | hot_leakage | 2.6 | 2.7 | 2.9 | 3.0 | 2.6 | 2.7 | 2.7 | 2.8 |
+| pd_gate_tied_on | supply | sf_hot | 3.1 | 3.1 | 3.1 | 3.2 | 3.0 | 3.1 | 3.0 | 3.1 |
+| pd_gate_tied_on | supply | slow_rc | 2.8 | 2.9 | 2.9 | 3.0 | 2.7 | 2.8 | 2.8 | 2.9 |
+| pd_gate_tied_on | supply | tt | 2.7 | 2.8 | 2.7 | 2.8 | 2.5 | 2.6 | 2.5 | 2.6 |
+| removed_startup | dutycycle | cold_headroom | 36.0 | 36.1 | 29.1 | 29.9 | 36.3 | 74.8 | 28.9 | 29.6 |
+| removed_startup | dutycycle | cold_linearity | 33.7 | 33.9 | 31.3 | 31.5 | 34.6 | 71.2 | 29.8 | 30.6 |
+| removed_startup | dutycycle | fast_rc | 32.0 | 32.1 | 40.9 | 41.2 | 35.8 | 36.9 | 31.5 | 32.4 |
+| removed_startup | dutycycle | fs_cold | 32.7 | 32.8 | 31.5 | 31.5 | 34.3 | 35.2 | 31.3 | 32.2 |
+| removed_startup | dutycycle | hot_current | 30.7 | 30.8 | 28.9 | 29.0 | 33.9 | 52.1 | 28.0 | 28.8 |
+| removed_startup | dutycycle | hot_leakage | 32.7 | 32.8 | 29.3 | 29.3 | 32.4 | 33.3 | 29.8 | 30.6 |
+| removed_startup | dutycycle | sf_hot | 27.8 | 27.8 | 28.4 | 28.4 | 32.2 | 33.2 | 26.3 | 27.0 |
+| removed_startup | dutycycle | slow_rc | 27.9 | 28.3 | 28.3 | 29.2 | 29.7 | 30.6 | 28.7 | 29.5 |
+| removed_startup | dutycycle | tt | 29.6 | 30.6 | 28.7 | 28.8 | 36.6 | 37.9 | 29.6 | 30.5 |
