@@ -40,10 +40,10 @@ def prepare(deck, folder, replace=None):
 def start(folder):
     """Start ngspice on the folder's run.sp."""
     print(f"ngspice: starting {folder}")
-    log = open(pathlib.Path(folder) / "run.log", "w")
-    return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder,
-                            stdout=log, stderr=subprocess.STDOUT,
-                            env=dict(os.environ, PDK="ihp-sg13g2"))
+    with open(pathlib.Path(folder) / "run.log", "w") as log:
+        return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder,
+                                stdout=log, stderr=subprocess.STDOUT,
+                                env=dict(os.environ, PDK="ihp-sg13g2"))
 
 
 def finish(process, folder):
