@@ -59,12 +59,15 @@ it, and the severity is as the reviewers graded it. B1 was graded here.
      - The plan lists all nine corners, THD runs at codes 0, 4 and 7, each
        tone window ends 10 us after enable, and the stage budgets total
        53 minutes on two cores.
-     - The time of each stage, which .ci/run prints on every run. Nothing
-       fails when a stage runs over its budget, so the times are read from
-       the log. The stage "biquad benches" runs the whole schematic
-       sign-off: the ac, supply, thd and duty-cycle testbenches at the nine
-       corners and the three netlist faults, and signoff prints the time of
-       spec and of faults apart. The layout stages are not built yet
+     - The time of each stage and of each group of the plan's budget,
+       which .ci/run prints on every run. Nothing fails when a group runs
+       over its budget, so the times are read from the log. The stage
+       "biquad" runs the whole schematic sign-off (the ac, supply, thd and
+       duty-cycle testbenches at the nine corners and the three netlist
+       faults), and the times that signoff prints for spec and faults
+       count toward the groups "biquad benches" and "signoff faults". On a
+       clean clone on two pinned cores they took 432 s and 295 s against
+       960 s and 840 s (doc/ci.md). The layout stages are not built yet
        (listed in signoff/pending as layout:bpf_biquad and faults:\*).
    * - **R5.** With pd high from power-up, the parked bp, lp and vcm sit near
        0 V, which is 1.78 V under vcm at 2.97 V. At slow_rc and code 0 the

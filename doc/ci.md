@@ -38,10 +38,11 @@ read up to 0.2 s short. The files in doc/ci hold every run:
 
 The two runs of each pair ran at the same time on the 8-core machine, on
 cores of their own, while single-deck experiments used two to three of the
-other cores. One of those experiments shared core 5 with the before run on
-one core for about a minute, which shows as wall time over CPU time in that
-run's removed_startup rows. The post-scripts and signoff itself are not in
-the tables. A post-script takes well under a second.
+other cores. Some of those experiments landed on core 5 beside the before
+run on one core, which shows as wall time over CPU time in that run's rows,
+most of it (about 100 s) in removed_startup. The sampler caught none of the post-scripts,
+so they and signoff itself are not in the files. Each post-script took
+0.2 s when run alone on the slow_rc folders of the run after, on two cores.
 
 The tables below were written by
 
@@ -161,7 +162,29 @@ design review finding B1.
 
 ## Stage times of .ci/run
 
-STAGE_TIMES
+`.ci/run` on a clean clone of commit 096f557, with an empty HOME and
+`taskset -c 0,1`, gave these times against the plan's budget on two cores.
+It passed.
+
+| stage | time | plan group | group's budget |
+|---|---|---|---|
+| install and tests | 121 s | pytest, layout check and its two faults | 240 s |
+| sizing | 14 s | install and build | 300 s |
+| layout | 1 s | install and build | |
+| layout check | 1 s | pytest, layout check and its two faults | |
+| khotile cells | 12 s | khotile cells | 360 s |
+| biquad, spec | 432 s | biquad benches | 960 s |
+| biquad, faults | 295 s | signoff faults | 840 s |
+| biquad, whole run | 728 s | | |
+| total | 876 s | | 3480 s |
+
+The tests take 121 s of the first stage because
+tests/benches/test_figures_kept.py runs six decks at tt (about 100 s on
+two cores). The plan's groups "biquad DRC, LVS, extraction" and "mismatch
+and noise" have nothing to run yet.
+
+What was not measured: a run on four cores, the khotile configuration's
+runs, and the post-scripts within a sign-off.
 
 ## Time per run
 
