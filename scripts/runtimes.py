@@ -99,10 +99,14 @@ def main():
     runs, counts = {}, {}
     begin = uptime_now()
     child = subprocess.Popen(command)
-    while child.poll() is None:
-        running = sample(root, runs, uptime_now())
-        counts[running] = counts.get(running, 0) + 1
-        time.sleep(args.every)
+    try:
+        while child.poll() is None:
+            running = sample(root, runs, uptime_now())
+            counts[running] = counts.get(running, 0) + 1
+            time.sleep(args.every)
+    except BaseException:
+        child.terminate()
+        raise
     took = uptime_now() - begin
 
     # write runs and concurrency
