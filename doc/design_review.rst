@@ -66,8 +66,9 @@ it, and the severity is as the reviewers graded it. B1 was graded here.
        duty-cycle testbenches at the nine corners and the three netlist
        faults), and the times that signoff prints for spec and faults
        count toward the groups "biquad benches" and "signoff faults". In
-       two runs on a clean clone on two pinned cores, spec took 432 s and
-       610 s against 960 s, and faults 295 s against 840 s (doc/ci.md). The layout stages are not built yet
+       three runs on a clean clone on two pinned cores, spec took 432 to
+       631 s against 960 s, and faults 295 to 397 s against 840 s
+       (doc/ci.md). The layout stages are not built yet
        (listed in signoff/pending as layout:bpf_biquad and faults:\*).
    * - **R5.** With pd high from power-up, the parked bp, lp and vcm sit near
        0 V, which is 1.78 V under vcm at 2.97 V. At slow_rc and code 0 the

@@ -163,25 +163,25 @@ design review finding B1.
 ## Stage times of .ci/run
 
 `.ci/run` on a clean clone, with an empty HOME and `taskset -c 0,1`, gave
-these times against the plan's budget on two cores, once on commit 096f557
-and once on commit 827030b, which have the same decks and netlists. Both
+these times against the plan's budget on two cores, on commits 096f557,
+827030b and 9608fab, which have the same decks and netlists. All three
 passed.
 
-| stage | 096f557 | 827030b | plan group | group's budget |
-|---|---|---|---|---|
-| install and tests | 121 s | 173 s | pytest, layout check and its two faults | 240 s |
-| sizing | 14 s | 17 s | install and build | 300 s |
-| layout | 1 s | 1 s | install and build | |
-| layout check | 1 s | 3 s | pytest, layout check and its two faults | |
-| khotile cells | 12 s | 17 s | khotile cells | 360 s |
-| biquad, spec | 432 s | 610 s | biquad benches | 960 s |
-| biquad, faults | 295 s | 295 s | signoff faults | 840 s |
-| biquad, whole run | 728 s | 905 s | | |
-| total | 876 s | 1116 s | | 3480 s |
+| stage | 096f557 | 827030b | 9608fab | plan group | group's budget |
+|---|---|---|---|---|---|
+| install and tests | 121 s | 173 s | 140 s | pytest, layout check and its two faults | 240 s |
+| sizing | 14 s | 17 s | 15 s | install and build | 300 s |
+| layout | 1 s | 1 s | 1 s | install and build | |
+| layout check | 1 s | 3 s | 2 s | pytest, layout check and its two faults | |
+| khotile cells | 12 s | 17 s | 14 s | khotile cells | 360 s |
+| biquad, spec | 432 s | 610 s | 631 s | biquad benches | 960 s |
+| biquad, faults | 295 s | 295 s | 397 s | signoff faults | 840 s |
+| biquad, whole run | 728 s | 905 s | 1028 s | | |
+| total | 876 s | 1116 s | 1200 s | | 3480 s |
 
 The same decks took 442 s for spec in the measured run on cores 6 and 7,
-and 432 s and 610 s in the two CI runs on cores 0 and 1, so you should
-allow about 40 % of spread between runs on this machine. Its cause was not
+and 432 s to 631 s in the three CI runs on cores 0 and 1, so you should
+allow about 45 % of spread between runs on this machine. Its cause was not
 found.
 
 The tests take most of the first stage because
