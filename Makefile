@@ -9,7 +9,7 @@ CONFIGS = signoff/khotile.toml signoff/bpf_biquad.toml
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all layout check test sizing devices signoff clean
+.PHONY: all layout check test sizing devices mismatch signoff clean
 
 all: layout signoff
 
@@ -35,6 +35,9 @@ sizing:
 
 devices:
 	$(PYTHON) sizing/characterise.py
+
+mismatch:
+	$(PYTHON) sizing/characterise.py --mismatch-only
 
 signoff: layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status

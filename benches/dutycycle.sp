@@ -3,8 +3,11 @@
 * Many nodes float in power-down, held only by fA of leakage. The power-down
 * operating point and the edges into and out of power-down failed to
 * converge at the cold and fast corners until every node got a 10 Tohm shunt
-* and reltol was tightened. The shunt draws under 1 pA a node.
-.option method=gear reltol=1e-5 rshunt=1e13
+* and reltol was tightened. The shunt draws under 1 pA a node. With the
+* long-channel bias and tail mirrors, the code edges in power-down at
+* fast_rc and fs_cold then stopped on a time step too small until abstol
+* went from 1 pA to 0.01 pA.
+.option method=gear reltol=1e-5 rshunt=1e13 abstol=1e-14
 
 * run selection: AC (both 0), the duty cycle (first 1) or the long power-down (second 1)
 .param first=0 second=0 amp=0

@@ -52,6 +52,11 @@ wake_up   dutycycle.wake_us    at most 5 us
 thd       thd.thd_pct          at most 1 % (200 mVpp)
 ========  ===================  =======================
 
+Two stretch rows are printed as well and gate nothing. f0_spread
+(mismatch.f0_mhz) is sigma(f0)/f0 at code 4 over 40 seeded mismatch runs at
+tt, at most 2 %, and noise_in (noise.vn_in_uvrms) is the input-referred
+noise from f0/2 to 2 f0 at code 4, at most 250 uVrms.
+
 Power-down
 ----------
 
@@ -86,11 +91,20 @@ choices are:
 
 * a unit pair of two fingers of 0.15 um by 5.0 um per side at about
   0.87 uA of tail current, for 0.30 V of 2 Id/gm at tt;
-* a constant-gm core of 8 and 32 pair fingers with an rppd resistor, and
-  tail units of two fingers of 0.5 um by 1.0 um;
-* C1 of 16 and C2 of 18 cap_cmim units, each behind a short rppd lead
+* a constant-gm core of 8 and 32 fingers of 0.15 um by 10 um with an rppd
+  resistor, and a core pmos mirror of 14 fingers of 1 um by 8 um;
+* tail units of two fingers of 1 um by 8 um, and a tail reference of eight
+  such fingers that runs at twice the core current;
+* load mirrors of six pmos fingers of 0.5 um by 0.7 um and four nmos
+  fingers of 0.5 um by 1.5 um;
+* C1 of 14 and C2 of 20 cap_cmim units, each behind a short rppd lead
   resistor that cancels the OTA excess phase, and 28 units of vcm
   decoupling.
+
+The bias and mirror lengths are chosen for matching. The sizing code
+predicts each device group's part of the spread of f0 under mismatch from
+the kit's coefficients, and takes for each group the shortest leaf whose
+part is within its share (see Mismatch below).
 
 C1 is smaller than C2 so that Q at code 4 sits near 3 with the port loads on
 bp and without them.
@@ -136,23 +150,23 @@ and the full port load (`signoff sim signoff/bpf_biquad.toml op --corner tt
 ==============================  ==========
 quantity                        value
 ==============================  ==========
-supply current, code 4          104.3 uA
-core current (M2)               1.597 uA
-tail reference (two units)      1.635 uA
-pair side current               0.425 uA
-pair side gm                    2.891 uS
+supply current, code 4          105.9 uA
+core current (M2)               1.690 uA
+tail reference (four units)     3.389 uA
+pair side current               0.424 uA
+pair side gm                    2.886 uS
 pair 2 Id/gm                    0.294 V
-pair vgs - vth                  0.259 V
-pmos mirror vgs - vth           0.154 V
-nmos mirror vgs - vth           0.106 V
+pair vgs - vth                  0.258 V
+pmos mirror vgs - vth           0.141 V
+nmos mirror vgs - vth           0.159 V
 tail drain, fixed segment       0.892 V
 vcm                             1.975 V
-bp                              1.977 V
-lp                              1.971 V
-vbn                             0.700 V
-vbcp                            1.756 V
-vbcn                            1.145 V
-pair drain                      2.526 V
+bp                              1.975 V
+lp                              1.974 V
+vbn                             0.866 V
+vbcp                            1.813 V
+vbcn                            1.156 V
+pair drain                      2.515 V
 pair source                     0.899 V
 ==============================  ==========
 
@@ -167,32 +181,33 @@ prints both under one name, so both are judged.
 ==============  ===============  ===============  ===========  ===============  ===========
 corner          f0 code 0 (MHz)  f0 code 7 (MHz)  Q code 4     idd code 7 (uA)  idd pd (uA)
 ==============  ===============  ===============  ===========  ===============  ===========
-tt              1.025 / 0.921    4.517 / 4.053    2.94 / 3.53  145.1            0.0210
-slow_rc         0.791 / 0.718    3.497 / 3.162    2.91 / 3.44  136.0            0.0103
-fast_rc         1.386 / 1.233    6.074 / 5.396    2.98 / 3.62  152.7            0.0527
-hot_current     1.091 / 0.980    4.817 / 4.321    2.96 / 3.55  206.7            0.0614
-cold_headroom   0.825 / 0.749    3.634 / 3.282    2.92 / 3.44  92.5             0.0001
-cold_linearity  0.973 / 0.874    4.269 / 3.829    2.95 / 3.54  95.7             0.0023
-hot_leakage     1.286 / 1.145    5.612 / 4.982    3.08 / 3.75  208.3            0.1668
-sf_hot          0.808 / 0.732    3.567 / 3.227    2.94 / 3.49  137.2            0.0332
-fs_cold         1.354 / 1.205    5.923 / 5.260    2.97 / 3.61  150.3            0.0101
+tt              1.032 / 0.916    4.550 / 4.030    2.72 / 3.31  146.6            0.0210
+slow_rc         0.822 / 0.737    3.634 / 3.248    2.67 / 3.22  144.6            0.0104
+fast_rc         1.329 / 1.167    5.837 / 5.120    2.77 / 3.45  143.0            0.0529
+hot_current     1.107 / 0.983    4.892 / 4.334    2.74 / 3.35  211.9            0.0615
+cold_headroom   0.865 / 0.775    3.809 / 3.406    2.65 / 3.19  100.0            0.0002
+cold_linearity  0.977 / 0.868    4.300 / 3.810    2.71 / 3.31  96.8             0.0024
+hot_leakage     1.260 / 1.106    5.544 / 4.863    2.92 / 3.65  202.8            0.1673
+sf_hot          0.829 / 0.743    3.668 / 3.278    2.69 / 3.24  143.4            0.0334
+fs_cold         1.314 / 1.155    5.774 / 5.059    2.76 / 3.43  143.8            0.0102
 ==============  ===============  ===============  ===========  ===============  ===========
 
-The worst figures are f0 at code 0 of 1.386 MHz at fast_rc (unloaded), f0 at
-code 7 of 3.162 MHz at slow_rc (loaded), Q at code 4 of 3.75 at hot_leakage
-(loaded), 208.3 uA at code 7 at hot_leakage and 0.167 uA in power-down at
-hot_leakage. Every row holds at every corner.
+The worst figures are f0 at code 0 of 1.329 MHz at fast_rc (unloaded), f0 at
+code 7 of 3.248 MHz at slow_rc (loaded), Q at code 4 of 3.65 at hot_leakage
+(loaded), 211.9 uA at code 7 at hot_current and 0.167 uA in power-down at
+hot_leakage. Every row holds at every corner, with margins of 11.4 % at
+code 0, 8.3 % at code 7 and 8.8 % on Q.
 
-The design aims of the schematic issue are met for idd_pd (under 1 uA) and
-for Q at code 4 at eight corners, and missed by a little for the rest: f0 at
-code 0 is 1.386 MHz against an aim of 1.35 MHz, f0 at code 7 3.162 MHz
-against 3.3 MHz, Q 3.75 at hot_leakage against 3.7, and idd at code 7
-208 uA at hot_leakage against 200 uA. The f0 spread over the corners is too
-wide to reach both f0 aims (design review P4), and the capacitor counts
-balance the three margins (5.4 % at code 7, 8.2 % at code 0 and 6.6 % on Q).
+The aims of the matching re-size were to keep each binding row at least as
+far inside its limit as before it. They hold for f0 at code 0 (1.329 MHz
+against 1.386 MHz before), f0 at code 7 (3.248 against 3.162 MHz), Q
+(3.65 against 3.75), the wake-up (3.49 against 4.38 us) and THD (0.31
+against 0.49 %). The supply aim of 210 uA at code 7 is missed by 1.9 uA,
+because the tail reference now runs at twice the core current (design
+review W1). The limit is 300 uA.
 
 At tt, codes 0, 4 and 7, the schematic's f0 lies 2 to 3 % under the sizing
-code's prediction and its Q 2 to 3 % over it. tests/benches/test_tuning.py
+code's prediction and its Q 4 to 5 % over it. tests/benches/test_tuning.py
 prints both and fails beyond 15 %.
 
 Wake-up and distortion
@@ -213,32 +228,123 @@ eleven periods of settling. Both run at the full port load.
 ==============  ==================  ======================
 corner          worst wake-up (us)  THD code 0 / 4 / 7 (%)
 ==============  ==================  ======================
-tt              3.72                0.25 / 0.27 / 0.34
-slow_rc         4.35                0.21 / 0.23 / 0.28
-fast_rc         1.99                0.33 / 0.35 / 0.45
-hot_current     3.33                0.17 / 0.20 / 0.24
-cold_headroom   4.15                0.35 / 0.36 / 0.43
-cold_linearity  4.06                0.38 / 0.40 / 0.49
-hot_leakage     2.12                0.21 / 0.23 / 0.30
-sf_hot          4.38                0.21 / 0.24 / 0.29
-fs_cold         2.17                0.32 / 0.35 / 0.44
+tt              2.90                0.12 / 0.17 / 0.22
+slow_rc         3.43                0.09 / 0.13 / 0.17
+fast_rc         3.49                0.16 / 0.23 / 0.30
+hot_current     3.16                0.08 / 0.11 / 0.15
+cold_headroom   2.83                0.16 / 0.20 / 0.24
+cold_linearity  3.45                0.19 / 0.25 / 0.31
+hot_leakage     2.73                0.11 / 0.16 / 0.21
+sf_hot          3.32                0.10 / 0.13 / 0.18
+fs_cold         3.35                0.16 / 0.22 / 0.28
 ==============  ==================  ======================
 
 The figures are those of `signoff run signoff/bpf_biquad.toml` on the
-schematic. The longest wake-up is 4.38 us at sf_hot, the wake from the long
-power-down at code 0, and the code 0 wake-ups at slow_rc, cold_headroom,
-sf_hot and cold_linearity take 3.9 to 4.4 us. That is close to what linear settling alone needs
-(2.21 times 2Q/w0 is 3.4 us at slow_rc), so the 4 us aim of the duty-cycle
-issue is missed at cold_headroom, slow_rc, sf_hot and cold_linearity while
-the 5 us limit holds. THD is at most 0.49 % at cold_linearity (code 7),
-just inside the 0.5 % aim of design review R8, so the unit pair is not
+schematic. The longest wake-up is 3.49 us at fast_rc, the wake from the long
+power-down at code 0, and the code 0 wake-ups at slow_rc, cold_linearity
+and sf_hot take 3.0 to 3.5 us. Each holds the 5 us limit and the 4.4 us aim
+of the matching re-size. THD is at most 0.31 % at cold_linearity (code 7),
+inside the 0.5 % aim of design review R8, so the unit pair is not
 linearised.
 
 Note that the wake-up figures depend on the testbench's time step by a few
 percent. The integration damps the tone, so in the transient the settled
 envelope lies about 0.15 dB under the AC level that the 1 dB band is drawn
-around. At tt the four wake-ups of the cycle read 3 to 7 % longer than with
-a time-step tolerance seven times tighter (design review B1, doc/ci.md).
+around. With the sizes before the matching re-size, the four wake-ups of
+the cycle at tt read 3 to 7 % longer than with a time-step tolerance seven
+times tighter (design review B1, doc/ci.md). The testbench runs with an
+abstol of 0.01 pA, because the code edges in power-down stopped on a time
+step too small at fast_rc and fs_cold with the default (design review B2).
+
+Mismatch
+--------
+
+The mismatch testbench (benches/mismatch.sp) runs AC at codes 4, 0 and 7 at
+the full port load, with the kit's mismatch models, and prints f0_mhz and
+q_code4 at code 4 and f0_code0_mhz and f0_code7_mhz. signoff runs it with
+40 fixed seeds at tt for the row f0_spread. You run the same seeds at
+another corner with `signoff sim signoff/bpf_biquad.toml mismatch
+--samples 40 --corner CORNER --schematic`. The table gives, for each row
+that a corner bounds, the mean and 3 sigma over the 40 seeds, the seed
+furthest toward the limit and the limit.
+
+==============  ==================  ========  =========  ===============  =============  ======
+corner          figure              mean      sigma      mean +- 3 sigma  extreme seed   limit
+==============  ==================  ========  =========  ===============  =============  ======
+tt              f0 code 4 (MHz)     2.690     1.66 %     2.557 to 2.824                  
+tt              Q code 4            3.33      0.087      3.07 to 3.59     3.53           2 to 4
+fast_rc         f0 code 0 (MHz)     1.158     2.58 %     up to 1.247      1.255          1.5
+slow_rc         f0 code 7 (MHz)     3.235     1.33 %     down to 3.105    3.124          3.0
+hot_leakage     Q code 4            3.66      0.077      up to 3.89       3.82           4
+==============  ==================  ========  =========  ===============  =============  ======
+
+The tt row is that of `signoff run signoff/bpf_biquad.toml`, and the others
+come from the command above. No seed leaves a limit. The testbench runs
+loaded, and the unloaded code 0 at fast_rc sits 14 % higher (1.329 MHz),
+so with the same 2.58 % of sigma it reaches 1.432 MHz at 3 sigma, inside
+1.5 MHz. sigma(f0)/f0 at code 4 is 1.99 % at fast_rc, 1.45 % at slow_rc and
+1.31 % at hot_leakage. Before the matching re-size the 40 seeds at tt gave
+6.14 % and Q from 3.09 to 4.25.
+
+The sizing code predicts 1.45 % at tt (doc/sizing.md), and
+tests/benches/test_spread_second_opinion.py runs the 40 seeds and fails
+if the two differ by more than a factor of 1.5. The largest parts are the
+core devices, the pmos and nmos load mirrors and the core pmos mirror.
+
+Noise
+-----
+
+The noise testbench (benches/noise.sp) finds f0 at code 4 at the full port
+load and integrates ngspice's input-referred density of bp - vcm over
+inp - inn from f0/2 to 2 f0 (vn_in_uvrms, the row noise_in). It prints the
+output noise over the same band apart (vn_out_uvrms), and the share of the
+noise power of each device group.
+
+==============  ===========  ============  ====  ===========  ===========
+corner          vn_in        vn_out        pair  pmos mirror  nmos mirror
+                (uVrms)      (uVrms)       (%)   (%)          (%)
+==============  ===========  ============  ====  ===========  ===========
+tt              549          330           18    55           27
+slow_rc         577          345           18    55           26
+fast_rc         505          307           18    53           28
+hot_current     613          371           17    56           26
+cold_headroom   462          274           18    52           28
+cold_linearity  472          284           19    53           28
+hot_leakage     629          395           17    56           26
+sf_hot          576          346           18    55           26
+fs_cold         506          307           18    53           28
+==============  ===========  ============  ====  ===========  ===========
+
+The figures are those of `signoff run signoff/bpf_biquad.toml`. The row
+noise_in is missed at every corner. The pair devices alone give 231 uVrms
+at tt, so the six load-mirror devices of every OTA unit may add only 0.17
+of the pair's noise power, and even at a sixth of the pair's gm each they
+would add 0.5. The sizing code's thermal estimate is 469 uVrms
+(doc/sizing.md), under the testbench because it leaves out flicker noise
+and the excess noise of the kit's model. Three attempts were made, each a
+patch of the schematic in doc/attempts, run with `signoff sim
+signoff/bpf_biquad.toml noise --corner CORNER --schematic` (and ac at
+hot_leakage for Q):
+
+==============================  ==============  ==============  ===============
+attempt                         vn_in at tt     at hot_leakage  Q code 4 at
+                                (uVrms)         (uVrms)         hot_leakage
+==============================  ==============  ==============  ===============
+before the matching re-size     642                             3.75
+matching re-size, kept          549             629             3.65
+noise_nmos_degeneration.patch   505             581             3.90
+noise_pmos_fingers.patch        516             589             3.55
+noise_both.patch                469             537             3.77
+==============================  ==============  ==============  ===============
+
+A 60 kohm rppd under each nmos load-mirror device cuts that mirror's share
+from 27 % to 4 %, but its own noise and the pmos mirror remain, and Q at
+hot_leakage rises to 3.90, which leaves no room for 3 sigma of mismatch.
+Half the pmos load-mirror fingers raise their 2 Id/gm and cut their gm to
+about 0.7 of its value. Both together leave 469 uVrms, so the row stays
+unmet and is listed in signoff/pending. Reaching it needs more pair gm, which the supply
+budget cannot pay, or load mirrors degenerated by about 0.5 V at code 7,
+which the pair's drain headroom at 2.97 V does not allow.
 
 Faults
 ------
@@ -249,14 +355,15 @@ each a patch in tests/faults. In the last run each failed its row:
 ====================  ==================  ============================================
 fault                 row                 figure with the fault
 ====================  ==================  ============================================
-doubled_bias_mirror   f0_code0/schematic  1.922 MHz at fast_rc, 7 of 18 values over 1.5
+doubled_bias_mirror   f0_code0/schematic  1.881 MHz at fast_rc, 7 of 18 values over 1.5
 removed_startup       wake_up/schematic   10 us (no wake-up) at every corner
-pd_gate_tied_on       idd_pd/schematic    208.3 uA at hot_leakage, every corner over 2
+pd_gate_tied_on       idd_pd/schematic    211.9 uA at hot_current, every corner over 2
 ====================  ==================  ============================================
 
 Status
 ------
 
 The schematic meets every binding row at the nine corners, and the three
-netlist faults are caught. The layout comes in later issues, and
+netlist faults are caught. The stretch row f0_spread is met (1.66 %) and
+noise_in is missed (549 uVrms at tt, 629 uVrms at hot_leakage). The layout comes in later issues, and
 signoff/pending lists every open row.

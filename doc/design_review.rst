@@ -4,10 +4,15 @@ Design review
 The table lists the cases found by the design review of the plan (R1 to R9),
 by the second review of the plan, filed as project issue 5 (S1 and S2), and
 by the sizing of the biquad from the kit's device data (P1 to P4), by
-the layout review of the first khotile cells (L1), and by the study of the
-testbenches' cost in CI (B1).
+the layout review of the first khotile cells (L1), by the study of the
+testbenches' cost in CI (B1), by the probes of the landed schematic for
+mismatch and noise (M1, N1, T2 and T4), and by the re-size for matching
+(W1 and B2).
 Each row gives the fix now in the design and the testbench or run that covers
-it, and the severity is as the reviewers graded it. B1 was graded here.
+it, and the severity is as the reviewers graded it. B1, W1 and B2 were graded
+here. Unless a row says otherwise, its figures come from one
+`signoff run signoff/bpf_biquad.toml` on the schematic with the sizes of
+the matching re-size (M1).
 
 .. list-table::
    :header-rows: 1
@@ -24,11 +29,11 @@ it, and the severity is as the reviewers graded it. B1 was graded here.
      - high
      - About 5 pF of decoupling on vcm and a divider of about 15 uA.
      - q_code4 of the ac testbench at all nine corners, both unloaded and
-       with 0.1 pF from bp to vcm: 2.91 to 3.75 with 28 units of
+       with 0.1 pF from bp to vcm: 2.65 to 3.65 with 28 units of
        decoupling, the highest at hot_leakage (q_mid/schematic of
        `signoff run signoff/bpf_biquad.toml`). The code 7 wake-up of the
        duty-cycle testbench, which cannot settle while the loop oscillates,
-       settles in 0.67 to 0.96 us at every corner.
+       settles in 1.45 to 1.78 us at every corner, bias start included.
    * - **R2.** Power-down holds the bias core at zero, which is the very state
        in which the start-up device injects. At hot_leakage a weak start-up
        fed 3 to 64 uA into the power-down clamp, against the 2 uA limit.
@@ -48,7 +53,7 @@ it, and the severity is as the reviewers graded it. B1 was graded here.
        whole block stays biased in power-down.
      - The [[fault]] pd_gate_tied_on of signoff/bpf_biquad.toml
        (tests/faults/pd_gate_tied_on.patch) against spec:idd_pd/schematic:
-       with the fault, 208.3 uA flow in power-down at hot_leakage and every
+       with the fault, 211.9 uA flow in power-down at hot_current and every
        corner fails, against 0.167 uA without it (`signoff run
        signoff/bpf_biquad.toml`).
    * - **R4.** The CI budget counted seven corners, but nine are locked
@@ -79,8 +84,8 @@ it, and the severity is as the reviewers graded it. B1 was graded here.
        ratio of vcm, so the set rises to 0.6 vdd with the supply. The
        duty-cycle testbench starts from a supply ramp with pd high.
      - The first wake-up of the duty-cycle testbench, after a 20 us supply
-       ramp with pd high, at every corner at the full port load: 2.0 to
-       4.3 us, the longest at sf_hot, against the 5 us limit
+       ramp with pd high, at every corner at the full port load: 1.6 to
+       3.5 us, the longest at cold_linearity, against the 5 us limit
        (wake_up/schematic of `signoff run signoff/bpf_biquad.toml`).
    * - **R6.** A testbench that printed 0 when it found no peak passed the
        maximum-only rows f0_code0 (1.5 MHz) and thd (1 %), for example with
@@ -96,7 +101,7 @@ it, and the severity is as the reviewers graded it. B1 was graded here.
        the flat-output case of the thd measurement (100 %) and the
        unsettled case of the wake-up measurement (the 10 us window). The
        [[fault]] doubled_bias_mirror (tests/faults/doubled_bias_mirror.patch)
-       raises f0 at code 0 to 1.922 MHz at fast_rc and fails
+       raises f0 at code 0 to 1.881 MHz at fast_rc and fails
        spec:f0_code0/schematic (`signoff run signoff/bpf_biquad.toml`).
    * - **R7.** A pair finger of 0.6 um by 4.5 um lags 1.3 degrees at 3 MHz.
        With 1 degree more from the mirrors, Q at code 4 came to 3.94 at tt
@@ -106,12 +111,13 @@ it, and the severity is as the reviewers graded it. B1 was graded here.
        pair fingers of minimum width and the shortest length that reaches
        the overdrive (5.0 um, see P1), and the damping is sized on the
        predicted Q.
-     - The sizing code predicts the lag at code 4 (0.80 degrees at fast_rc,
-       doc/sizing.md from `make sizing`), sets the lead resistors of C1 and C2
+     - The sizing code predicts the lag at code 4 (1.41 degrees at
+       hot_leakage with the longer load mirrors of M1, doc/sizing.md from
+       `make sizing`), sets the lead resistors of C1 and C2
        to cancel it and the C1 to C2 ratio for Q, and fails above 1.5
        degrees at the cap bcs corners (tests/sizing/test_design.py). On the
-       schematic, q_code4 of the ac testbench is 3.62 at fast_rc, 3.75 at
-       hot_leakage and 3.61 at fs_cold, loaded (q_mid/schematic of
+       schematic, q_code4 of the ac testbench is 3.45 at fast_rc, 3.65 at
+       hot_leakage and 3.43 at fs_cold, loaded (q_mid/schematic of
        `signoff run signoff/bpf_biquad.toml`). The schematic leaves out the
        pair's non-quasi-static lag (P2).
    * - **R8.** The THD budget left out G2, which is three units driven by lp
@@ -126,9 +132,9 @@ it, and the severity is as the reviewers graded it. B1 was graded here.
        0.22, so the margin depends on how far the real pairs depart from the
        square law.
      - The thd testbench at the nine corners, codes 0, 4 and 7, on the
-       schematic: 0.38, 0.40 and 0.49 % at cold_linearity, the highest
-       anywhere, so no linearised pair is needed yet, with a margin of
-       0.01 % to the aim (thd/schematic of `signoff run
+       schematic: 0.19, 0.25 and 0.31 % at cold_linearity, the highest
+       anywhere, so no linearised pair is needed, with a margin of
+       0.19 % to the aim (thd/schematic of `signoff run
        signoff/bpf_biquad.toml`).
    * - **R9.** The draft stretch bound of 100 uVrms lay under the physical
        floor. At code 4 (about 17 uS per OTA unit) the pair devices alone
@@ -139,8 +145,10 @@ it, and the severity is as the reviewers graded it. B1 was graded here.
      - The specification gives this stretch row no number, so its bound is
        locked at 250 uVrms, near the pair floor. No current or THD is traded
        for it.
-     - vn_in_uvrms of the noise testbench, printed as a stretch row (not
-       built yet, listed in signoff/pending as stretch:noise_in).
+     - vn_in_uvrms of the noise testbench (benches/noise.sp), printed as
+       the stretch row noise_in: 462 to 629 uVrms over the nine corners and
+       549 uVrms at tt. The row is unmet and stays in signoff/pending as
+       stretch:noise_in (see N1).
    * - **S1.** bp is an unbuffered integrating node, and no load on bp or vcm
        was stated or simulated. A load of 1.5 pF from bp to vss at slow_rc
        scales f0 by sqrt(3/4.5) = 0.82 and takes the worst code 7 from 3.5 to
@@ -154,8 +162,8 @@ it, and the severity is as the reviewers graded it. B1 was graded here.
        load. Every biquad testbench runs at full load, and the ac testbench
        unloaded as well.
      - The ac testbench at both loads at the nine corners: f0 at code 7 is
-       3.162 MHz at slow_rc loaded and 3.497 MHz unloaded, and Q at code 4
-       3.75 at hot_leakage loaded (`signoff run signoff/bpf_biquad.toml`).
+       3.248 MHz at slow_rc loaded and 3.634 MHz unloaded, and Q at code 4
+       3.65 at hot_leakage loaded (`signoff run signoff/bpf_biquad.toml`).
        The thd and duty-cycle testbenches run at full load at the nine
        corners as well.
    * - **S2.** In power-down the divider is open at both ends, so bp, lp and
@@ -172,8 +180,8 @@ it, and the severity is as the reviewers graded it. B1 was graded here.
        the plan's 0.2 uA at the cold corners. The duty-cycle testbench gains
        a wake-up from the settled power-down operating point.
      - The fifth wake-up of the duty-cycle testbench, at code 0 from the
-       operating point with pd high: 0.48 to 4.38 us over the nine corners,
-       the longest at sf_hot, and idd_pd_ua of the supply testbench,
+       operating point with pd high: 1.33 to 3.49 us over the nine corners,
+       the longest at fast_rc, and idd_pd_ua of the supply testbench,
        0.167 uA at hot_leakage with the hold (`signoff run
        signoff/bpf_biquad.toml`).
    * - **P1.** In the kit's PSP model a pair finger of 0.15 um by 2.3 um
@@ -184,8 +192,8 @@ it, and the severity is as the reviewers graded it. B1 was graded here.
      - high
      - The sizing code takes the shortest pair leaf whose 2 Id/gm reaches
        0.30 V within the supply budget, which is 0.15 um by 5.0 um. Its lag
-       at code 4 is 0.41 degrees at tt, and with the mirrors 0.69 degrees,
-       inside the R7 budget. The leaf is not drawn yet.
+       at code 4 is 0.41 degrees at tt, and with the mirrors of M1 1.22
+       degrees, inside the R7 budget. The leaf is not drawn yet.
      - test_short_pair_leaf_refused_for_its_overdrive and
        test_no_pair_within_a_small_budget in tests/sizing/test_design.py;
        the leaf is listed in signoff/pending as layout:leaf_pair_l5p00.
@@ -209,7 +217,7 @@ it, and the severity is as the reviewers graded it. B1 was graded here.
      - medium
      - None. The split stays as near 3:2 as whole units allow, which is
        right unloaded. At full load the first wake-up after power-up still
-       holds the limit with room (at most 4.3 us), so the decoupling is not
+       holds the limit with room (at most 3.5 us), so the decoupling is not
        moved toward vdd.
      - The parked levels in doc/sizing.md, and the first wake-up of the
        duty-cycle testbench at full load at the nine corners
@@ -223,12 +231,12 @@ it, and the severity is as the reviewers graded it. B1 was graded here.
      - medium
      - The capacitor counts balance the margins of the f0 and Q rows
        against the limits. With a wiring allowance of 50 fF on bp and on lp,
-       1.388 MHz at code 0 and 3.218 MHz at code 7 are predicted, 7 % inside
-       each limit. A core with less drift of gm R is the fix if the margins
+       1.352 MHz at code 0 and 3.305 MHz at code 7 are predicted, 10 %
+       inside each limit. A core with less drift of gm R is the fix if the margins
        of the layout come out thinner.
      - The rows per corner in doc/sizing.md, and the f0 rows of the ac
-       testbench at the nine corners: 1.386 MHz at code 0 (fast_rc) and
-       3.162 MHz at code 7 (slow_rc) on the schematic (f0_code0/schematic and
+       testbench at the nine corners: 1.329 MHz at code 0 (fast_rc) and
+       3.248 MHz at code 7 (slow_rc) on the schematic (f0_code0/schematic and
        f0_code7/schematic of `signoff run signoff/bpf_biquad.toml`).
    * - **L1.** The first pair and mirror placed each end dummy on its own
        diffusion island, 0.30 um from the row, so the end fingers saw a
@@ -254,7 +262,8 @@ it, and the severity is as the reviewers graded it. B1 was graded here.
        duty-cycle testbench. Gear integration at trtol 7 and reltol 1e-5
        damps the tone, so the settled envelope in the transient sits
        0.15 dB under the AC gain times the tone, which is the level the
-       1 dB band is drawn around. The first wake-up at tt reads 3.54 us,
+       1 dB band is drawn around. With the sizes before M1, the first
+       wake-up at tt reads 3.54 us,
        3.42 us at trtol 3 and 3.32 us at trtol 1, and a maximum step of
        5 us in place of 2 us moves it by 0.5 %. The four wake-ups of the
        cycle at tt all read 3 to 7 % longer than at trtol 1, and an
@@ -268,3 +277,93 @@ it, and the severity is as the reviewers graded it. B1 was graded here.
      - The time-step experiments on the tt duty-cycle run in doc/ci.md
        (section "The wake-up figure and the time step"). No test covers
        it.
+   * - **M1.** With the kit's mismatch libraries, 20 seeds gave
+       sigma(f0)/f0 = 7.4 % at code 4 (tt, full load) and Q from 3.13 to
+       3.85, against the 2 % stretch row. The bias and tail mirrors of
+       0.5 x 1 um fingers and the load mirrors of 0.5 x 0.5 um ran small
+       at high gm/Id. A probe of 20 seeds that switched the mismatch of
+       one group on at a time (run by hand with mm_ok = 0 on the others,
+       and not kept in the project) put 3.6 % on the core pmos mirror,
+       1.4 % on the core devices and 1.7 and 1.1 % on the nmos and pmos
+       load mirrors, and about 3.2 % on the tail reference and 2.3 % on the
+       tail segments.
+     - high
+     - The sizing code reads the kit's coefficients into
+       sizing/data/mismatch.csv (`make mismatch`), predicts each group's
+       part of sigma(f0)/f0 and takes for each group the shortest leaf
+       whose part is within its share (sizing/leaves.py). The core moves
+       to fingers of 0.15 x 10 um, the core pmos mirror and the tail and
+       reference to fingers of 1 x 8 um, the pmos load mirror to 0.5 x
+       0.7 um and the nmos load mirror to 0.5 x 1.5 um. The predicted
+       sigma(f0)/f0 is 1.45 % and sigma(Q)/Q 2.7 % (doc/sizing.md).
+     - f0_spread of the mismatch testbench over 40 seeds at tt: 1.66 %,
+       with Q from 3.11 to 3.53. tests/benches/test_spread_second_opinion.py
+       runs the same 40 seeds and holds the prediction within a factor of
+       1.5 of them, and tests/sizing/test_matching.py checks one mirror
+       against Pelgrom's law by hand. Outside CI, the same 40 seeds give
+       1.99 % at fast_rc, 1.45 % at slow_rc and 1.31 % at hot_leakage
+       (`signoff sim signoff/bpf_biquad.toml mismatch --samples 40
+       --corner CORNER --schematic`).
+   * - **N1.** The input-referred noise from f0/2 to 2 f0 at code 4 was
+       642 uVrms against 250 uVrms, and the load mirrors gave 85 % of its
+       power.
+     - medium
+     - Partly. The longer load mirrors of M1 bring it to 549 uVrms at tt.
+       The pair devices alone give 231 uVrms at tt, so the load mirrors may
+       add only 0.17 of the pair's noise power, against 0.5 even at a sixth
+       of the pair's gm each. Three attempts were made and none is kept:
+       the M1 sizes (549 uVrms), a 60 kohm rppd under each nmos load-mirror
+       device (505 uVrms, with Q at hot_leakage up to 3.90), and half the
+       pmos load-mirror fingers (516 uVrms); the last two together give
+       469 uVrms. The row stays unmet.
+     - vn_in_uvrms of the noise testbench at the nine corners: 462 to
+       629 uVrms, the highest at hot_leakage. The attempts are the patches
+       in doc/attempts, each run with `signoff sim signoff/bpf_biquad.toml
+       noise --corner tt --schematic` (doc/bpf_biquad.rst, Noise).
+       tests/benches/test_noise_bench.py holds the pair's part within 25 %
+       of 4 k T gamma / gm by hand.
+   * - **T2.** With 5.1 % of margin at code 7 (slow_rc) and 0.25 in Q
+       (hot_leakage), a sigma of 7.4 % left about one part in four under
+       3.0 MHz.
+     - high
+     - The sizing code moves each f0 and Q row at its worst corner by
+       3 sigma of mismatch and fails if a limit is crossed
+       (sizing/leaves.py). The mismatch testbench runs outside CI at the
+       corners that set each margin.
+     - The 40-seed runs of M1: at slow_rc f0 at code 7 has a mean of
+       3.235 MHz and a mean less 3 sigma of 3.105 MHz, the lowest seed
+       3.124 MHz; at fast_rc f0 at code 0 a mean of 1.158 MHz and a mean
+       plus 3 sigma of 1.247 MHz (loaded); at hot_leakage Q at code 4 a
+       mean of 3.66 and a mean plus 3 sigma of 3.89, the highest seed
+       3.82. No seed leaves a limit. The shift from extraction is not known
+       until the layout exists.
+   * - **T4.** Output noise over the band divided by the peak gain sees only
+       the filter's noise bandwidth, so 250 uVrms of it would pass about
+       490 uVrms of input-referred noise.
+     - medium
+     - vn_in_uvrms integrates ngspice's input-referred density, and the
+       output noise is printed apart as vn_out_uvrms, which judges nothing.
+     - The noise testbench at tt: vn_in_uvrms 549 and vn_out_uvrms 330.
+       tests/benches/test_noise_bench.py checks the post-script on a
+       noise file with known entries.
+   * - **W1.** The long-channel bias of M1 slowed the start of the bias. With
+       the tail reference at the core current and a start-up injector of
+       0.5 um, the wake-up from the long power-down took 7.1 us at
+       cold_headroom and 6.2 us at cold_linearity, over the 5 us limit.
+     - high
+     - The tail reference runs at twice the core current, so it charges
+       the tail gates twice as fast, and the injector is 2 um wide, so the
+       gates of the core pmos mirror are pulled down sooner. The bias
+       current stays within its 25 uA budget (24.8 uA at tt).
+     - wake_up/schematic of the duty-cycle testbench at the nine corners:
+       at most 3.49 us, at fast_rc, and removed_startup still fails it.
+   * - **B2.** With the M1 sizes the duty-cycle testbench stopped on a time
+       step too small at the code edges in power-down, first at fast_rc
+       and, once the injector grew, at fs_cold.
+     - medium
+     - abstol of the testbench went from 1 pA to 0.01 pA. At tt the five
+       wake-ups move by at most 1.0 % against 1 pA (2.804 us against
+       2.777 us for the first).
+     - wake_up/schematic at all nine corners. test_figures_kept.py gives
+       the old testbench the same abstol, so that it compares only the cost
+       cuts.

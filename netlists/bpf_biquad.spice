@@ -22,11 +22,11 @@ XE da vss vss vss sg13_hv_nmos w=0.3u l=5u ng=2
 * 2:1:2:4 tail mirror, two fingers a unit, and its segment switches
 * The two end dummies have every terminal on vss.
 .subckt ota_tail vbn s0 s1 s2 s3 en0 en1 en2 en3 vss
-XT0 t0 vbn vss vss sg13_hv_nmos w=2u l=1u ng=4
-XT1 t1 vbn vss vss sg13_hv_nmos w=1u l=1u ng=2
-XT2 t2 vbn vss vss sg13_hv_nmos w=2u l=1u ng=4
-XT3 t3 vbn vss vss sg13_hv_nmos w=4u l=1u ng=8
-XTE vss vss vss vss sg13_hv_nmos w=1u l=1u ng=2
+XT0 t0 vbn vss vss sg13_hv_nmos w=4u l=8u ng=4
+XT1 t1 vbn vss vss sg13_hv_nmos w=2u l=8u ng=2
+XT2 t2 vbn vss vss sg13_hv_nmos w=4u l=8u ng=4
+XT3 t3 vbn vss vss sg13_hv_nmos w=8u l=8u ng=8
+XTE vss vss vss vss sg13_hv_nmos w=2u l=8u ng=2
 XS0 s0 en0 t0 vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 XS1 s1 en1 t1 vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 XS2 s2 en2 t2 vss sg13_hv_nmos w=0.5u l=0.45u ng=1
@@ -42,55 +42,60 @@ Xpair inp inn dp dm s0 s1 s2 s3 vss ota_pair
 Xtail vbn s0 s1 s2 s3 pd_on en0 en1 en2 vss ota_tail
 
 * pmos mirror, dp to out
-XPD dp1 dp vdd vdd sg13_hv_pmos w=2u l=0.5u ng=4
-XPC dp vbcp dp1 vdd sg13_hv_pmos w=2u l=0.5u ng=4
-XPO op1 dp vdd vdd sg13_hv_pmos w=2u l=0.5u ng=4
-XPQ out vbcp op1 vdd sg13_hv_pmos w=2u l=0.5u ng=4
+XPD dp1 dp vdd vdd sg13_hv_pmos w=3u l=0.7u ng=6
+XPC dp vbcp dp1 vdd sg13_hv_pmos w=3u l=0.7u ng=6
+XPO op1 dp vdd vdd sg13_hv_pmos w=3u l=0.7u ng=6
+XPQ out vbcp op1 vdd sg13_hv_pmos w=3u l=0.7u ng=6
 
 * pmos mirror, dm to x
-XPE dm1 dm vdd vdd sg13_hv_pmos w=2u l=0.5u ng=4
-XPF dm vbcp dm1 vdd sg13_hv_pmos w=2u l=0.5u ng=4
-XPG xm1 dm vdd vdd sg13_hv_pmos w=2u l=0.5u ng=4
-XPH x vbcp xm1 vdd sg13_hv_pmos w=2u l=0.5u ng=4
+XPE dm1 dm vdd vdd sg13_hv_pmos w=3u l=0.7u ng=6
+XPF dm vbcp dm1 vdd sg13_hv_pmos w=3u l=0.7u ng=6
+XPG xm1 dm vdd vdd sg13_hv_pmos w=3u l=0.7u ng=6
+XPH x vbcp xm1 vdd sg13_hv_pmos w=3u l=0.7u ng=6
 
 * nmos mirror, x to out
-XND x1 x vss vss sg13_hv_nmos w=1u l=0.5u ng=2
-XNC x vbcn x1 vss sg13_hv_nmos w=1u l=0.5u ng=2
-XNO on1 x vss vss sg13_hv_nmos w=1u l=0.5u ng=2
-XNQ out vbcn on1 vss sg13_hv_nmos w=1u l=0.5u ng=2
+XND x1 x vss vss sg13_hv_nmos w=2u l=1.5u ng=4
+XNC x vbcn x1 vss sg13_hv_nmos w=2u l=1.5u ng=4
+XNO on1 x vss vss sg13_hv_nmos w=2u l=1.5u ng=4
+XNQ out vbcn on1 vss sg13_hv_nmos w=2u l=1.5u ng=4
 .ends ota_unit
 
 * constant-gm bias with start-up, cascode bias and power-down clamps
 .subckt bias vbn vbcp vbcn pd_on pd_off vdd vss
-* core: M1 of 8 and M2 of 32 pair fingers, so gm tracks 1/R
-XM1 ng ng vss vss sg13_hv_nmos w=1.2u l=5u ng=8
-XM2 pg ng rs vss sg13_hv_nmos w=4.8u l=5u ng=32
-XR1 rs r1 vss rppd w=0.5u l=18.1u
-XR2 r1 r2 vss rppd w=0.5u l=18.1u
-XR3 r2 r3 vss rppd w=0.5u l=18.1u
-XR4 r3 r4 vss rppd w=0.5u l=18.1u
-XR5 r4 r5 vss rppd w=0.5u l=18.1u
-XR6 r5 r6 vss rppd w=0.5u l=18.1u
-XR7 r6 r7 vss rppd w=0.5u l=18.1u
-XR8 r7 r8 vss rppd w=0.5u l=18.1u
-XR9 r8 vss vss rppd w=0.5u l=18.1u
-XP1 ng pg vdd vdd sg13_hv_pmos w=2u l=1u ng=4
-XP2 pg pg vdd vdd sg13_hv_pmos w=2u l=1u ng=4
+* core: M1 of 8 and M2 of 32 fingers of 0.15 x 10 um, so gm tracks 1/R
+XM1 ng ng vss vss sg13_hv_nmos w=1.2u l=10u ng=8
+XM2 pg ng rs vss sg13_hv_nmos w=4.8u l=10u ng=32
+XR1 rs r1 vss rppd w=0.5u l=18.7u
+XR2 r1 r2 vss rppd w=0.5u l=18.7u
+XR3 r2 r3 vss rppd w=0.5u l=18.7u
+XR4 r3 r4 vss rppd w=0.5u l=18.7u
+XR5 r4 r5 vss rppd w=0.5u l=18.7u
+XR6 r5 r6 vss rppd w=0.5u l=18.7u
+XR7 r6 r7 vss rppd w=0.5u l=18.7u
+XR8 r7 r8 vss rppd w=0.5u l=18.7u
+XR9 r8 r9 vss rppd w=0.5u l=18.7u
+XR10 r9 r10 vss rppd w=0.5u l=18.7u
+XR11 r10 vss vss rppd w=0.5u l=18.7u
+XP1 ng pg vdd vdd sg13_hv_pmos w=14u l=8u ng=14
+XP2 pg pg vdd vdd sg13_hv_pmos w=14u l=8u ng=14
 
-* tail reference: the core current into two tail units
-XP3 vbn pg vdd vdd sg13_hv_pmos w=2u l=1u ng=4
-XREF vbn vbn vss vss sg13_hv_nmos w=2u l=1u ng=4
+* tail reference: twice the core current into four tail units, which
+* also charges the tail gates twice as fast at every wake-up
+XP3 vbn pg vdd vdd sg13_hv_pmos w=28u l=8u ng=28
+XREF vbn vbn vss vss sg13_hv_nmos w=8u l=8u ng=8
 
 * cascode bias; the pmos diode is opened in power-down
-XP4 vbcn pg vdd vdd sg13_hv_pmos w=1u l=1u ng=2
+XP4 vbcn pg vdd vdd sg13_hv_pmos w=7u l=8u ng=7
 XBN vbcn vbcn vss vss sg13_hv_nmos w=0.5u l=8u ng=1
-XN5 vbcp vbn vss vss sg13_hv_nmos w=1u l=1u ng=2
+XN5 vbcp vbn vss vss sg13_hv_nmos w=2u l=8u ng=2
 XBP vbcp vbcp pbp vdd sg13_hv_pmos w=0.5u l=6u ng=1
 XSP pbp pd_off vdd vdd sg13_hv_pmos w=0.5u l=0.45u ng=1
 
 * start-up: st is precharged in power-down, and the injector pulls pg
-* down until ng rises and XS3 discharges st
-XS1 pg st sx vss sg13_hv_nmos w=0.5u l=1u ng=1
+* down until ng rises and XS3 discharges st. The injector is 2 um wide,
+* because the gates of the long core mirror on pg took over 1 us to pull
+* down through a 0.5 um one.
+XS1 pg st sx vss sg13_hv_nmos w=2u l=1u ng=1
 XS2 sx pd_on vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 XS3 st ng vss vss sg13_hv_nmos w=0.5u l=1u ng=1
 XS4 st pd_on vdd vdd sg13_hv_pmos w=0.5u l=0.45u ng=1
@@ -158,7 +163,7 @@ XH3 h3 h3 vcm vcm sg13_hv_pmos w=0.5u l=2u ng=1
 XH4 h4 h4 h3 h3 sg13_hv_pmos w=0.5u l=2u ng=1
 XH5 vss vss h4 h4 sg13_hv_pmos w=0.5u l=2u ng=1
 
-* decoupling, 16 units to vdd and 12 to vss
+* decoupling, 17 units to vdd and 11 to vss
 XD1 vcm vdd cap_cmim w=10u l=10u
 XD2 vcm vdd cap_cmim w=10u l=10u
 XD3 vcm vdd cap_cmim w=10u l=10u
@@ -175,7 +180,7 @@ XD13 vcm vdd cap_cmim w=10u l=10u
 XD14 vcm vdd cap_cmim w=10u l=10u
 XD15 vcm vdd cap_cmim w=10u l=10u
 XD16 vcm vdd cap_cmim w=10u l=10u
-XD17 vcm vss cap_cmim w=10u l=10u
+XD17 vcm vdd cap_cmim w=10u l=10u
 XD18 vcm vss cap_cmim w=10u l=10u
 XD19 vcm vss cap_cmim w=10u l=10u
 XD20 vcm vss cap_cmim w=10u l=10u
@@ -197,9 +202,9 @@ XN2 lp pd_off vcm vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 XP2 lp pd_on vcm vdd sg13_hv_pmos w=0.5u l=0.45u ng=1
 .ends park
 
-* C1 on bp: 16 units, 10 to vdd and 6 to vss, behind the lead resistor
+* C1 on bp: 14 units, 8 to vdd and 6 to vss, behind the lead resistor
 .subckt cap_c1 node vdd vss
-XL node top vss rppd w=2u l=1.8u
+XL node top vss rppd w=2u l=3.4u
 XC1 top vdd cap_cmim w=10u l=10u
 XC2 top vdd cap_cmim w=10u l=10u
 XC3 top vdd cap_cmim w=10u l=10u
@@ -208,19 +213,17 @@ XC5 top vdd cap_cmim w=10u l=10u
 XC6 top vdd cap_cmim w=10u l=10u
 XC7 top vdd cap_cmim w=10u l=10u
 XC8 top vdd cap_cmim w=10u l=10u
-XC9 top vdd cap_cmim w=10u l=10u
-XC10 top vdd cap_cmim w=10u l=10u
+XC9 top vss cap_cmim w=10u l=10u
+XC10 top vss cap_cmim w=10u l=10u
 XC11 top vss cap_cmim w=10u l=10u
 XC12 top vss cap_cmim w=10u l=10u
 XC13 top vss cap_cmim w=10u l=10u
 XC14 top vss cap_cmim w=10u l=10u
-XC15 top vss cap_cmim w=10u l=10u
-XC16 top vss cap_cmim w=10u l=10u
 .ends cap_c1
 
-* C2 on lp: 18 units, 11 to vdd and 7 to vss, behind the lead resistor
+* C2 on lp: 20 units, 12 to vdd and 8 to vss, behind the lead resistor
 .subckt cap_c2 node vdd vss
-XL node top vss rppd w=2u l=1.8u
+XL node top vss rppd w=2u l=3.4u
 XC1 top vdd cap_cmim w=10u l=10u
 XC2 top vdd cap_cmim w=10u l=10u
 XC3 top vdd cap_cmim w=10u l=10u
@@ -232,13 +235,15 @@ XC8 top vdd cap_cmim w=10u l=10u
 XC9 top vdd cap_cmim w=10u l=10u
 XC10 top vdd cap_cmim w=10u l=10u
 XC11 top vdd cap_cmim w=10u l=10u
-XC12 top vss cap_cmim w=10u l=10u
+XC12 top vdd cap_cmim w=10u l=10u
 XC13 top vss cap_cmim w=10u l=10u
 XC14 top vss cap_cmim w=10u l=10u
 XC15 top vss cap_cmim w=10u l=10u
 XC16 top vss cap_cmim w=10u l=10u
 XC17 top vss cap_cmim w=10u l=10u
 XC18 top vss cap_cmim w=10u l=10u
+XC19 top vss cap_cmim w=10u l=10u
+XC20 top vss cap_cmim w=10u l=10u
 .ends cap_c2
 
 * top: G1 input, G3 damping, G2 feedback and G4 forward, three units each

@@ -1,4 +1,4 @@
-"""Device and passive tables written by sizing/characterise.py."""
+"""Device, passive and mismatch tables written by sizing/characterise.py."""
 
 import csv
 import math
@@ -12,11 +12,13 @@ DEVICE_COLUMNS = ("corner", "leaf", "type", "w_um", "l_um", "vsb_v", "vds_v",
                   "gds_us_per_um", "cgs_ff_per_um", "cgg_ff_per_um",
                   "cjd_ff_per_um")
 PASSIVE_COLUMNS = ("corner", "element", "value")
+MISMATCH_COLUMNS = ("device", "term", "sigma", "scaling")
+SCALINGS = ("area", "absolute", "per_root_length", "per_root_width")
 NUMERIC = DEVICE_COLUMNS[3:]
 
 
 class TableError(Exception):
-    """A device or passive table that can't be used."""
+    """A device, passive or mismatch table that can't be used."""
 
 
 def _rows(path, columns):
@@ -245,3 +247,74 @@ class PassiveTable:
             return self.values[(corner, element)]
         except KeyError:
             raise TableError(f"{self.path}: no {element} at {corner}")
+
+
+class MismatchTable:
+    """One-sigma mismatch terms of the kit's hv MOS and cap_cmim models.
+
+    An area term is the coefficient in um (V um for vth), so one device has
+    sigma / sqrt(W L) with W and L in um. An absolute term applies to every
+    instance as it stands, in m.
+    """
+
+    def __init__(self, path=DATA / "mismatch.csv"):
+        self.path = pathlib.Path(path)
+        self.terms = {}
+        for row in _rows(self.path, MISMATCH_COLUMNS):
+            key = (row["device"], row["term"])
+            where = f"{self.path}: {key[0]} {key[1]}"
+            sigma = _number(self.path, row, "sigma")
+            if sigma <= 0:
+                raise TableError(f"{where}: sigma {sigma} is not positive")
+            if row["scaling"] not in SCALINGS:
+                raise TableError(f"{where}: scaling {row['scaling']!r} is "
+                                 f"not one of {', '.join(SCALINGS)}")
+            if key in self.terms:
+                raise TableError(f"{where}: listed twice")
+            self.terms[key] = (sigma, row["scaling"])
+
+    def _term(self, device, term):
+        try:
+            return self.terms[(device, term)]
+        except KeyError:
+            raise TableError(f"{self.path}: no {term} term for {device}")
+
+    def has(self, device, term):
+        return (device, term) in self.terms
+
+    def sigma(self, device, term):
+        return self._term(device, term)[0]
+
+    def scaling(self, device, term):
+        return self._term(device, term)[1]
+
+    def _area_sigma(self, device, term, w_um, l_um):
+        sigma, scaling = self._term(device, term)
+        if scaling != "area":
+            raise TableError(f"{self.path}: {device} {term} is not scaled "
+                             f"by area")
+        if not (w_um > 0 and l_um > 0):
+            raise TableError(f"{device}: gate of {w_um} um by {l_um} um "
+                             f"has no area")
+        return sigma / math.sqrt(w_um * l_um)
+
+    def vth_sigma(self, device, w_um, l_um):
+        """Threshold sigma in V of one device of total gate width w_um."""
+        return self._area_sigma(device, "vth", w_um, l_um)
+
+    def beta_sigma(self, device, w_um, l_um):
+        """Relative current-factor sigma of one device."""
+        return self._area_sigma(device, "beta", w_um, l_um)
+
+    def resistor_sigma(self, device, w_um, l_um):
+        """Relative sigma of one resistor strip, as the r3_cmc model
+        scales its sheet, width and length terms."""
+        sheet = self._area_sigma(device, "rsh", w_um, l_um)
+        width, scaling = self._term(device, "width")
+        length, other = self._term(device, "length")
+        if (scaling, other) != ("per_root_length", "per_root_width"):
+            raise TableError(f"{self.path}: {device} width and length are "
+                             f"not per root length and width")
+        return math.sqrt(sheet ** 2
+                         + (width * 1e6 / w_um) ** 2 / l_um
+                         + (length * 1e6 / l_um) ** 2 / w_um)

@@ -15,6 +15,12 @@ BENCHES = {"ac": ac.figures, "thd": thd.figures,
            "dutycycle": dutycycle.figures}
 SECTION = re.compile(r"^\w+: \w+$")
 
+# options that the decks gained after the cost cuts, given to the old ones
+# so that only the cuts are compared
+OPTIONS = {"dutycycle": {".option method=gear reltol=1e-5 rshunt=1e13":
+                         ".option method=gear reltol=1e-5 rshunt=1e13 "
+                         "abstol=1e-14"}}
+
 
 def parse(lines):
     """Figures of a bench script's output as (name, value), in order;
@@ -64,7 +70,8 @@ def runs(tmp_path_factory):
                            ("after", spice_run.ROOT / "benches"
                             / f"{bench}.sp")):
             folder = tmp_path_factory.mktemp(f"{bench}_{kind}")
-            spice_run.prepare(deck, folder)
+            spice_run.prepare(deck, folder,
+                              OPTIONS.get(bench) if kind == "before" else None)
             started[(bench, kind)] = (folder, spice_run.start(folder))
 
     # wait, then read the figures

@@ -12,8 +12,10 @@ from sizing import design as des
 KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 
 
-def core_deck(sizes, corner, process, res, vdd, temp):
-    width = 0.15
+def core_deck(sizes, geometry, corner, process, res, vdd, temp):
+    _, width, length = geometry[sizes["core_leaf"]]
+    _, pwidth, plength = geometry[sizes["core_mirror_leaf"]]
+    _, rwidth, rlength = geometry[sizes["tail_leaf"]]
     lines = [
         f"* constant-gm core at {corner}",
         f".lib cornerMOShv.lib mos_{process}",
@@ -21,9 +23,9 @@ def core_deck(sizes, corner, process, res, vdd, temp):
         f".temp {temp}",
         ".option num_threads=1",
         f"XM1 ng ng 0 0 sg13_hv_nmos w={sizes['core_fingers1'] * width:g}u "
-        f"l=5u ng={sizes['core_fingers1']}",
+        f"l={length:g}u ng={sizes['core_fingers1']}",
         f"XM2 pg ng r0 0 sg13_hv_nmos w={sizes['core_fingers2'] * width:g}u "
-        f"l=5u ng={sizes['core_fingers2']}",
+        f"l={length:g}u ng={sizes['core_fingers2']}",
     ]
     units = sizes["core_r_units"]
     for index in range(units):
@@ -31,15 +33,17 @@ def core_deck(sizes, corner, process, res, vdd, temp):
         lines.append(f"XR{index} r{index} {end} 0 rppd w=0.5u "
                      f"l={sizes['core_r_length_um']:g}u")
     fingers = sizes["core_mirror_fingers"]
+    copy = fingers * sizes["ref_ratio"]
     ref = sizes["ref_fingers"]
     lines += [
-        f"XP1 ng pg vdd vdd sg13_hv_pmos w={fingers * 0.5:g}u l=1u "
-        f"ng={fingers}",
-        f"XP2 pg pg vdd vdd sg13_hv_pmos w={fingers * 0.5:g}u l=1u "
-        f"ng={fingers}",
-        f"XP3 vbn pg vdd vdd sg13_hv_pmos w={fingers * 0.5:g}u l=1u "
-        f"ng={fingers}",
-        f"XREF vbn vbn 0 0 sg13_hv_nmos w={ref * 0.5:g}u l=1u ng={ref}",
+        f"XP1 ng pg vdd vdd sg13_hv_pmos w={fingers * pwidth:g}u "
+        f"l={plength:g}u ng={fingers}",
+        f"XP2 pg pg vdd vdd sg13_hv_pmos w={fingers * pwidth:g}u "
+        f"l={plength:g}u ng={fingers}",
+        f"XP3 vbn pg vdd vdd sg13_hv_pmos w={copy * pwidth:g}u "
+        f"l={plength:g}u ng={copy}",
+        f"XREF vbn vbn 0 0 sg13_hv_nmos w={ref * rwidth:g}u l={rlength:g}u "
+        f"ng={ref}",
         f"Vdd vdd 0 {vdd}",
         ".nodeset v(ng)=1.0 v(pg)=2.2",
         ".control",
@@ -62,7 +66,8 @@ def test_core_current_against_ngspice(sized, tmp_path, corner, process, res,
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", tmp_path)
     (tmp_path / "core.sp").write_text(
-        core_deck(sized.sizes, corner, process, res, vdd, temp))
+        core_deck(sized.sizes, sized.table.geometry, corner, process, res,
+                  vdd, temp))
     env = dict(os.environ, PDK="ihp-sg13g2")
     done = subprocess.run(["ngspice", "-b", "core.sp"], cwd=tmp_path,
                           env=env, capture_output=True, text=True,

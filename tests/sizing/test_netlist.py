@@ -102,13 +102,13 @@ def test_core(p, cells):
     for name, key in (("XM1", "core_m1_fingers"), ("XM2", "core_m2_fingers")):
         d = device(cells, "bias", name)
         assert d["params"]["ng"] == p[key]
-        assert d["params"]["w"] == pytest.approx(p[key] * p["pair_w"])
-        assert d["params"]["l"] == p["pair_l"]
-    for name in ("XP1", "XP2", "XP3"):
+        assert d["params"]["w"] == pytest.approx(p[key] * p["core_w"])
+        assert d["params"]["l"] == p["core_l"]
+    for name, key in (("XP1", "corep_fingers"), ("XP2", "corep_fingers"),
+                      ("XP3", "corep_ref_fingers")):
         d = device(cells, "bias", name)
-        assert d["params"]["ng"] == p["corep_fingers"]
-        assert d["params"]["w"] == pytest.approx(p["corep_fingers"]
-                                                 * p["corep_w"])
+        assert d["params"]["ng"] == p[key]
+        assert d["params"]["w"] == pytest.approx(p[key] * p["corep_w"])
         assert d["params"]["l"] == p["corep_l"]
     resistors = [d for d in cells["bias"] if d["model"] == "rppd"]
     assert len(resistors) == p["rcore_units"]

@@ -18,7 +18,10 @@ hv devices, rppd and cap_cmim at the nine corners of the specification
 (sizing/data, written by ngspice sweeps of the kit's models), chooses the
 leaves and finger counts, the core resistor, the capacitor counts and the vcm
 divider, and predicts f0 and Q at every code and corner with a linear model of
-the loop. It writes the SPICE parameters of the netlists (netlists/sizes.spice)
+the loop. The leaves of the bias and mirrors are chosen for matching: a table
+of the kit's mismatch coefficients (sizing/data/mismatch.csv) gives the
+predicted spread of f0 and Q under mismatch, and the code also estimates the
+input-referred noise. It writes the SPICE parameters of the netlists (netlists/sizes.spice)
 and a report with the plan's budget table (doc/sizing.md).
 
 ## Set-up on a fresh machine
@@ -55,7 +58,8 @@ listed in signoff/pending, which is not a sign-off.
 | `make check` | `make layout`, then the layout check (end dummies, closed rings, ABBA centroids) on every test cell |
 | `make test` | runs the khotile tests in tests/ with tcltest, and the sizing, bench, script and layout-check tests in tests/sizing, tests/benches, tests/scripts and tests/checks with pytest |
 | `make sizing` | writes netlists/sizes.spice and doc/sizing.md from the committed device tables |
-| `make devices` | rebuilds the device tables in sizing/data with ngspice (one thread per run) |
+| `make devices` | rebuilds the device tables in sizing/data with ngspice (one thread per run), and the mismatch table |
+| `make mismatch` | rebuilds only the mismatch table (sizing/data/mismatch.csv) from the kit's mismatch libraries |
 | `make signoff` | `make layout`, then `signoff run` on signoff/khotile.toml and signoff/bpf_biquad.toml |
 | `make all` | the same as `make signoff` |
 
@@ -63,8 +67,10 @@ listed in signoff/pending, which is not a sign-off.
 and the sign-off of the khotile cells and of the biquad in that order, prints
 signoff/pending and ends with the time of each stage and of each group of the
 plan's CI budget on two cores. The biquad's sign-off counts toward the groups
-"biquad benches" and "signoff faults" with the times that signoff prints for
-spec and faults. Its sizing stage fails if `make sizing` changes a committed
+"biquad benches", "mismatch (40 seeds) and noise" and "signoff faults" with
+the times that signoff prints for spec and faults. The mismatch and noise
+share of the spec time is estimated from the file times of their run folders
+(scripts/bench_time.py). Its sizing stage fails if `make sizing` changes a committed
 file. doc/ci.md gives the time of every bench and fault and what was done to
 cut it.
 
@@ -102,6 +108,8 @@ ngspice decks in benches/:
 | thd | thd_pct, once for each of codes 0, 4 and 7 | 200 mVpp differential at f0, the second to fifth harmonic of bp - vcm over six whole periods after eleven to settle; benches/thd.py |
 | dutycycle | wake_us, once for each of five wake-ups | supply ramp with pd high, four enables at 1 kHz at codes 0, 7, 4 and 0, and one enable at code 0 from the power-down operating point, each with a tone at its code's f0; benches/dutycycle.py reads the envelope |
 | op | node voltages and bias currents | operating point at code 4, for the block description |
+| mismatch | f0_mhz, q_code4, f0_code0_mhz, f0_code7_mhz | AC at codes 4, 0 and 7 at the full port load, run by signoff with 40 mismatch seeds at tt for the stretch row f0_spread; benches/mismatch.py |
+| noise | vn_in_uvrms, vn_out_uvrms and the share of each device group | input-referred noise of bp - vcm from f0/2 to 2 f0 at code 4, at the full port load; benches/noise.py |
 
 The configuration also plants three faults in copies of the netlist
 (tests/faults): a doubled core-to-tail mirror ratio must fail f0 at code 0,
