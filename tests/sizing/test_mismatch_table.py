@@ -13,8 +13,6 @@ from sizing import devices as dev
 CASES = pathlib.Path(__file__).resolve().parents[1] / "cases" / "sizing"
 MODELS = (pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
           / "libs.tech" / "ngspice" / "models")
-needs_kit = pytest.mark.skipif(not (MODELS / ch.MOS_TERMS).is_file(),
-                               reason=f"no kit models in {MODELS}")
 
 SWITCH = "(mm_ok != 1 ? 0 : 1)"
 FAKE_VALUES = {
@@ -210,7 +208,6 @@ def test_missing_library_fails(tmp_path):
 
 # committed table against the kit
 
-@needs_kit
 def test_committed_table_matches_the_kit():
     committed = (dev.DATA / "mismatch.csv").read_text()
     assert committed == ch.mismatch_text(ch.kit_mismatch(MODELS))
@@ -223,7 +220,6 @@ def test_committed_table_says_it_is_generated():
     assert first.endswith("do not edit")
 
 
-@needs_kit
 def test_vth_sigma_scales_with_the_square_root_of_area():
     table = dev.MismatchTable()
     coefficient = kit_delvto("sg13g2_hv_nmos")
