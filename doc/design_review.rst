@@ -73,7 +73,9 @@ the matching re-size (M1).
        count toward the groups "biquad benches" and "signoff faults". In
        three runs on a clean clone on two pinned cores, spec took 432 to
        631 s against 960 s, and faults 295 to 397 s against 840 s
-       (doc/ci.md). The layout stages are not built yet
+       (doc/ci.md). With the mismatch and noise testbenches (commit
+       fea1535), the other benches took 589 s, mismatch and noise about
+       117 s against 300 s, and faults 376 s. The layout stages are not built yet
        (listed in signoff/pending as layout:bpf_biquad and faults:\*).
    * - **R5.** With pd high from power-up, the parked bp, lp and vcm sit near
        0 V, which is 1.78 V under vcm at 2.97 V. At slow_rc and code 0 the

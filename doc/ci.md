@@ -186,8 +186,38 @@ found.
 
 The tests take most of the first stage because
 tests/benches/test_figures_kept.py runs six decks at tt (about 100 s on
-two cores). The plan's groups "biquad DRC, LVS, extraction" and "mismatch
-and noise" have nothing to run yet.
+two cores). The plan's group "biquad DRC, LVS, extraction" has nothing to
+run yet.
+
+## Stage times with the mismatch and noise benches
+
+The matching re-size added the mismatch testbench (40 seeds at tt) and the
+noise testbench (nine corners) to the spec check, and the tests that run 40
+seeds of the mismatch testbench at code 4 and 100 seeds of three rppd
+strips. `.ci/run` on a clean clone of fea1535, with an empty HOME and
+`taskset -c 0,1`, passed with these times:
+
+| stage | fea1535 | plan group | group's budget |
+|---|---|---|---|
+| install and tests | 205 s | pytest, layout check and its two faults | 240 s |
+| sizing | 23 s | install and build | 300 s |
+| layout | 1 s | install and build | |
+| layout check | 1 s | pytest, layout check and its two faults | |
+| khotile cells | 13 s | khotile cells | 360 s |
+| biquad, spec | 706 s | | |
+| of it the other benches | 589 s | biquad benches | 960 s |
+| of it mismatch and noise | 117 s | mismatch (40 seeds) and noise | 300 s |
+| biquad, faults | 376 s | signoff faults | 840 s |
+| biquad, whole run | 1081 s | | |
+| total | 1325 s | | 3480 s |
+
+signoff reports one time for the whole spec check, so .ci/run estimates the
+share of the mismatch and noise runs with scripts/bench_time.py. It adds
+the time from each run's deck to its last log, over the 49 run folders of
+the two testbenches, and divides by the two cores that signoff ran at once.
+The estimate is 117 s, against the 5 minutes that the issue allowed. The
+sizing stage grew from about 15 s to 23 s, because the sizing code now
+tries each group's leaves in turn.
 
 What was not measured: a run on four cores, the khotile configuration's
 runs, and the post-scripts within a sign-off.
