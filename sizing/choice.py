@@ -122,7 +122,7 @@ def core_point(table, corner, sizes, resistance, vdd, offset=0.0, ratio=1.0):
     the threshold of M1 against M2, and ratio scales the copy into M1;
     both are for the mismatch estimate.
     """
-    leaf = sizes.get("core_leaf", sizes["pair_leaf"])
+    leaf = sizes["core_leaf"]
     width = table.geometry[leaf][1]
     pleaf = sizes["core_mirror_leaf"]
     pwidth = table.geometry[pleaf][1] * sizes["core_mirror_fingers"]
@@ -157,7 +157,7 @@ def core_point(table, corner, sizes, resistance, vdd, offset=0.0, ratio=1.0):
                                drop, vds2)["vgs"]
         vref = 0.7
         for _ in range(4):
-            reference = copy(vgs_p, vref) * sizes.get("ref_ratio", 1)
+            reference = copy(vgs_p, vref) * sizes["ref_ratio"]
             vref = table.point(corner, rleaf, reference / rwidth, 0.0,
                                clamp(vref, 0.6, 2.4))["vgs"]
         return {"core_ua": current2, "m1_ua": current1, "ref_ua": reference,

@@ -115,8 +115,8 @@ def size(table=None, passives=None, targets=None, corner_list=None,
     sizes["tail_budget_ua"] = budget
 
     # leaves for matching, then the bias and load mirrors they give
-    choose_leaves(table, passives, mismatch, targets, sizes, names, tail)
-    bias = sizes.pop("bias")
+    bias = choose_leaves(table, passives, mismatch, targets, sizes, names,
+                         tail)
     # vcm divider
     unit_div = passives.get("tt", "rppd_w0p50_l40p0")
     step = 5

@@ -71,7 +71,8 @@ def over_share(targets, spread):
 
 def choose_leaves(table, passives, mismatch, targets, sizes, names, tail):
     """Shortest leaf of each group whose part of the f0 spread is within
-    its share; a group with no such leaf keeps its longest."""
+    its share; a group with no such leaf keeps its longest. Returns the
+    bias per corner of the leaves chosen."""
     pick = {group: 0 for group in CANDIDATES}
     sizes.setdefault("c1_units", 20)
     sizes.setdefault("c2_units", 20)
@@ -89,8 +90,7 @@ def choose_leaves(table, passives, mismatch, targets, sizes, names, tail):
                 moved = True
         if not moved:
             break
-    sizes["bias"] = bias
-    sizes["leaf_spread"] = spread
+    return bias
 
 
 def check_spread(targets, spread):

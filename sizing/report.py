@@ -330,11 +330,8 @@ def budget_rows(sized):
     wake = 0.5 + 2.2 * 2 * slow["q"] / (2 * math.pi * slow["f0_mhz"])
     unit_tt = sized.passives.get("tt", "cmim_w10_l10")
     caps = sizes["c1_units"] + sizes["c2_units"] + sizes["decap_units"]
-    ota4 = sized.otas[("tt", 4)]
-    band = 1.5 * sized.figures[("tt", True, 4)]["f0_mhz"] * 1e6
-    kt = 1.380649e-23 * 300.15
-    noise = math.sqrt(8 * 8 * kt * (2 / 3) / (ota4["gm_us"] * 1e-6) * band)
     total = sized.noise["vn_in_uvrms"]
+    pair_noise = total * math.sqrt(sized.noise["shares"]["pair"])
     return [
         ("unit pair overdrive", "0.3 V",
          f"2 Id/gm {tt0['veff']:.3f} V, vgs - vth {tt0['vov']:.3f} V"),
@@ -372,7 +369,7 @@ def budget_rows(sized):
          f"{caps} cap_cmim units of 100 um2, {caps * 100 / 1e6:.4f} mm2 "
          f"before spacing and dummies; the OTA units need the layout"),
         ("input-referred noise, code 4", "250 uVrms stretch",
-         f"{noise * 1e6:.0f} uVrms from the pair devices alone and "
+         f"{pair_noise:.0f} uVrms from the pair devices alone and "
          f"{total:.0f} uVrms with the load mirrors, f0/2 to 2 f0"),
     ]
 
