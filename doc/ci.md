@@ -194,32 +194,40 @@ run yet.
 The matching re-size added the mismatch testbench (40 seeds at tt) and the
 noise testbench (nine corners) to the spec check, and the tests that run 40
 seeds of the mismatch testbench at code 4 and 100 seeds of three rppd
-strips. `.ci/run` on clean clones of fea1535 and 705f866 (the same decks
-and netlists), with an empty HOME and `taskset -c 0,1`, passed with these
+strips. `.ci/run` on clean clones of fea1535, 705f866 and e9306e2 (the same
+decks and netlists), with an empty HOME and `taskset -c 0,1`, passed with these
 times:
 
-| stage | fea1535 | 705f866 | plan group | group's budget |
-|---|---|---|---|---|
-| install and tests | 205 s | 226 s | pytest, layout check and its two faults | 240 s |
-| sizing | 23 s | 21 s | install and build | 300 s |
-| layout | 1 s | 0 s | install and build | |
-| layout check | 1 s | 2 s | pytest, layout check and its two faults | |
-| khotile cells | 13 s | 13 s | khotile cells | 360 s |
-| biquad, spec | 706 s | 729 s | | |
-| of it the other benches | 589 s | 612 s | biquad benches | 960 s |
-| of it mismatch and noise | 117 s | 117 s | mismatch (40 seeds) and noise | 300 s |
-| biquad, faults | 376 s | 453 s | signoff faults | 840 s |
-| biquad, whole run | 1081 s | 1183 s | | |
-| total | 1325 s | 1444 s | | 3480 s |
+| stage | fea1535 | 705f866 | e9306e2 | plan group | group's budget |
+|---|---|---|---|---|---|
+| install and tests | 205 s | 226 s | 288 s | pytest, layout check and its two faults | 240 s |
+| sizing | 23 s | 21 s | 23 s | install and build | 300 s |
+| layout | 1 s | 0 s | 1 s | install and build | |
+| layout check | 1 s | 2 s | 2 s | pytest, layout check and its two faults | |
+| khotile cells | 13 s | 13 s | 15 s | khotile cells | 360 s |
+| biquad, spec | 706 s | 729 s | 740 s | | |
+| of it the other benches | 589 s | 612 s | 630 s | biquad benches | 960 s |
+| of it mismatch and noise | 117 s | 117 s | 110 s | mismatch (40 seeds) and noise | 300 s |
+| biquad, faults | 376 s | 453 s | 419 s | signoff faults | 840 s |
+| biquad, whole run | 1081 s | 1183 s | 1160 s | | |
+| total | 1325 s | 1444 s | 1488 s | | 3480 s |
 
 signoff reports one time for the whole spec check, so .ci/run estimates the
 share of the mismatch and noise runs with scripts/bench_time.py. It adds
 the time from each run's deck to its last log, over the 49 run folders of
 the two testbenches, and divides by the two cores that signoff ran at once.
-The estimate is 117 s in both runs, against the 5 minutes that the issue
-allowed. The first stage, at 226 s, is close to its 240 s group budget. The
-sizing stage grew from about 15 s to 23 s, because the sizing code now
-tries each group's leaves in turn.
+The estimate is 110 to 117 s, against the 5 minutes that the issue
+allowed.
+
+The first stage took 205 s, 226 s and 288 s, so it ran over its 240 s group
+budget in the third run. Pinned to cores 2 and 3 after that run, the
+Python tests took 209 s (`pytest --durations`). The slowest are tests/benches/test_figures_kept.py
+(137 s, the old and new decks at tt, of which the duty-cycle decks are the
+longest), tests/benches/test_spread_second_opinion.py (35 s, the 40 seeds)
+and the sizing run that the tests share (20 s), which sizes the bias again
+for every leaf it tries. Making that search cheaper is the first place to
+win the stage back, and it was not done here. The same search is why the
+sizing stage grew from about 15 s to 23 s.
 
 What was not measured: a run on four cores, the khotile configuration's
 runs, and the post-scripts within a sign-off.
