@@ -58,6 +58,8 @@ def _number(path, row, key):
 class Curve:
     """One leaf at one corner and one source-to-body voltage, against vgs."""
 
+    COLUMNS = ("vgs", "vth", "gm_id", "gds", "cgs", "cgg", "cjd")
+
     def __init__(self, rows, width, length):
         self.width = width
         self.length = length
@@ -71,6 +73,8 @@ class Curve:
         self.cgg = column("cgg_ff_per_um")
         self.cjd = column("cjd_ff_per_um")
         self.log_density = numpy.log(self.density)
+        self.columns = numpy.array([getattr(self, key)
+                                    for key in self.COLUMNS])
         if numpy.any(numpy.diff(self.vgs) <= 0):
             raise TableError("vgs is not increasing")
         if numpy.any(numpy.diff(self.density) <= 0):
@@ -82,11 +86,15 @@ class Curve:
         if not low <= density <= high:
             raise TableError(f"current density {density:.4g} uA/um outside "
                              f"the table ({low:.3g} to {high:.3g})")
+
+        # every column at once, linear in log density
         x = self.log_density
         point = math.log(density)
-        result = {key: float(numpy.interp(point, x, getattr(self, key)))
-                  for key in ("vgs", "vth", "gm_id", "gds", "cgs", "cgg",
-                              "cjd")}
+        index = min(max(int(numpy.searchsorted(x, point)) - 1, 0), len(x) - 2)
+        fraction = (point - x[index]) / (x[index + 1] - x[index])
+        pair = self.columns[:, index:index + 2]
+        values = pair[:, 0] + fraction * (pair[:, 1] - pair[:, 0])
+        result = dict(zip(self.COLUMNS, values.tolist()))
         result["vov"] = result["vgs"] - result["vth"]
         result["veff"] = 2 / result["gm_id"]
         result["density"] = density
@@ -199,23 +207,20 @@ class DeviceTable:
     def density_at_vgs(self, corner, leaf, vgs, vsb=0.0, vds=1.2):
         """Current density at which the leaf has the given vgs."""
         parts = self._weights(corner, leaf, vsb, vds)
-        low = max(numpy.log(c.density[0]) for c, _ in parts)
-        high = min(numpy.log(c.density[-1]) for c, _ in parts)
+        low = max(c.log_density[0] for c, _ in parts)
+        high = min(c.log_density[-1] for c, _ in parts)
 
-        def gate(log_density):
-            return sum(w * numpy.interp(log_density, c.log_density, c.vgs)
-                       for c, w in parts)
-
-        if not gate(low) <= vgs <= gate(high):
+        # the weighted vgs is linear between the sweeps' own points, so it
+        # is inverted exactly on their union
+        grid = numpy.unique(numpy.concatenate(
+            [c.log_density for c, _ in parts] + [[low, high]]))
+        grid = grid[(grid >= low) & (grid <= high)]
+        gate = sum(w * numpy.interp(grid, c.log_density, c.vgs)
+                   for c, w in parts)
+        if not gate[0] <= vgs <= gate[-1]:
             raise TableError(f"{leaf} at {corner}: vgs {vgs:.3f} V outside "
                              f"the table")
-        for _ in range(40):
-            middle = (low + high) / 2
-            if gate(middle) < vgs:
-                low = middle
-            else:
-                high = middle
-        return float(math.exp((low + high) / 2))
+        return float(math.exp(numpy.interp(vgs, gate, grid)))
 
     def curve(self, corner, leaf, vsb=0.0, vds=None):
         """One swept curve; vds defaults to the lowest swept."""

@@ -45,49 +45,65 @@ class Biquad:
         s = 2j * math.pi * numpy.atleast_1d(
             numpy.asarray(frequency, dtype=float))
         gain = self.gm / (1 + s * self.tau)
-        matrix = numpy.zeros((s.size, 3, 3), dtype=complex)
 
-        def admit(a, b, y):
-            matrix[:, a, a] += y
+        # conductances, capacitances and OTA gains apart, so that the
+        # matrix at every frequency is one sum
+        conductance = numpy.zeros((3, 3))
+        capacitance = numpy.zeros((3, 3))
+        transfer = numpy.zeros((3, 3))
+
+        def admit(table, a, b, y):
+            table[a, a] += y
             if b is not None:
-                matrix[:, b, b] += y
-                matrix[:, a, b] -= y
-                matrix[:, b, a] -= y
-
-        # integrating capacitors behind their lead resistors
-        admit(bp, None, s * self.c1 / (1 + s * self.lead1 * self.c1))
-        admit(lp, None, s * self.c2 / (1 + s * self.lead2 * self.c2))
+                table[b, b] += y
+                table[a, b] -= y
+                table[b, a] -= y
 
         # vcm decoupling and divider
         if math.isinf(self.cdecap):
-            admit(vcm, None, 1e6)
+            admit(conductance, vcm, None, 1e6)
         else:
-            admit(vcm, None, s * self.cdecap + 1 / self.rvcm)
+            admit(capacitance, vcm, None, self.cdecap)
+            admit(conductance, vcm, None, 1 / self.rvcm)
 
         # wiring allowance and loads
-        admit(bp, None, s * self.wiring_bp)
-        admit(lp, None, s * self.wiring_lp)
-        admit(bp, None, s * self.load_bp)
-        admit(bp, vcm, s * self.load_bp_vcm)
-        admit(vcm, None, s * self.load_vcm)
+        admit(capacitance, bp, None, self.wiring_bp + self.load_bp)
+        admit(capacitance, lp, None, self.wiring_lp)
+        admit(capacitance, bp, vcm, self.load_bp_vcm)
+        admit(capacitance, vcm, None, self.load_vcm)
 
         # G1 output on bp
-        admit(bp, None, count["G1"] * (self.gout + s * self.cout))
+        admit(conductance, bp, None, count["G1"] * self.gout)
+        admit(capacitance, bp, None, count["G1"] * self.cout)
 
         # G3, G2 and G4 with their inputs
         for name, (plus, minus, out) in wiring.items():
             n = count[name]
-            admit(out, None, n * (self.gout + s * self.cout))
-            admit(plus, minus, n * s * self.gate_couple)
-            admit(plus, None, n * s * self.gate_ground)
-            admit(minus, None, n * s * self.gate_ground)
-            matrix[:, out, plus] -= n * gain
-            matrix[:, out, minus] += n * gain
+            admit(conductance, out, None, n * self.gout)
+            admit(capacitance, out, None, n * self.cout)
+            admit(capacitance, plus, minus, n * self.gate_couple)
+            admit(capacitance, plus, None, n * self.gate_ground)
+            admit(capacitance, minus, None, n * self.gate_ground)
+            transfer[out, plus] -= n
+            transfer[out, minus] += n
 
-        source = numpy.zeros((s.size, 3, 1), dtype=complex)
-        source[:, bp, 0] = count["G1"] * gain
-        nodes = numpy.linalg.solve(matrix, source)[:, :, 0]
-        return nodes[:, bp] - nodes[:, vcm]
+        matrix = (conductance + s[:, None, None] * capacitance
+                  + gain[:, None, None] * transfer)
+
+        # integrating capacitors behind their lead resistors
+        matrix[:, bp, bp] += s * self.c1 / (1 + s * self.lead1 * self.c1)
+        matrix[:, lp, lp] += s * self.c2 / (1 + s * self.lead2 * self.c2)
+
+        # G1 drives bp alone, so bp and vcm are its cofactors over the
+        # determinant
+        m = matrix
+        bp_cofactor = m[:, 1, 1] * m[:, 2, 2] - m[:, 1, 2] * m[:, 2, 1]
+        lp_cofactor = m[:, 1, 2] * m[:, 2, 0] - m[:, 1, 0] * m[:, 2, 2]
+        vcm_cofactor = m[:, 1, 0] * m[:, 2, 1] - m[:, 1, 1] * m[:, 2, 0]
+        determinant = (m[:, 0, 0] * bp_cofactor + m[:, 0, 1] * lp_cofactor
+                       + m[:, 0, 2] * vcm_cofactor)
+        return (count["G1"] * gain * (bp_cofactor - vcm_cofactor)
+                / determinant)
 
     def estimate(self):
         """f0 of the ideal loop, the centre of the search."""
