@@ -9,7 +9,7 @@ CONFIGS = signoff/khotile.toml signoff/bpf_biquad.toml
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all layout check test sizing devices mismatch signoff clean
+.PHONY: all layout check test figures-before sizing devices mismatch signoff clean
 
 all: layout signoff
 
@@ -27,8 +27,11 @@ check: layout
 
 test:
 	tclsh tests/all.tcl
-	$(PYTHON) -m pytest -q -p no:cacheprovider tests/sizing tests/benches tests/scripts
+	$(PYTHON) -m pytest -q -p no:cacheprovider $(PYTEST_FLAGS) tests/sizing tests/benches tests/scripts
 	$(KLAYOUT_PYTHON) -m pytest -q -p no:cacheprovider tests/checks
+
+figures-before:
+	$(PYTHON) tests/benches/figures_before.py
 
 sizing:
 	$(PYTHON) -m sizing

@@ -10,10 +10,19 @@ from wrdata import BenchError, run_post, read_wave
 CYCLE = ((0.5e-3, 0), (1.5e-3, 7), (2.5e-3, 4), (3.5e-3, 0))
 LONG = ((2e-6, 0),)
 AMPLITUDE = 0.05
-WINDOW = 10e-6
 BAND_DB = 1.0
 POINTS_PER_PERIOD = 64
 EDGE = 1.06
+
+# The wake-up must settle within WINDOW of the enable, and the tone runs
+# on to TONE. The settled level is the envelope over the last
+# SETTLE_PERIODS periods of the tone, all after WINDOW, so it starts at
+# least 5 us after a wake-up at the row's limit. The AC gain times the
+# tone must agree with it within AC_CHECK_DB.
+WINDOW = 10e-6
+TONE = 15e-6
+SETTLE_PERIODS = 3
+AC_CHECK_DB = 0.5
 
 
 def read_tones(path):
@@ -93,34 +102,69 @@ def envelope(samples, frequency):
     return points
 
 
-def wake_time(times, values, enable, frequency, settled, window=WINDOW):
-    """Time from enable until the envelope stays within 1 dB of settled.
+def band(settled):
+    """Lower and upper edge of the band around the settled level."""
+    return (settled * 10 ** (-BAND_DB / 20), settled * 10 ** (BAND_DB / 20))
+
+
+def settled_level(times, values, enable, frequency, tone=TONE,
+                  window=WINDOW, periods=SETTLE_PERIODS):
+    """Mean envelope over the last whole periods of the tone."""
+    start = enable + tone - periods / frequency
+    if start < enable + window - 1e-12:
+        raise BenchError(f"{periods} periods of {frequency / 1e6:.4g} MHz do "
+                         f"not fit between {window * 1e6:.4g} and "
+                         f"{tone * 1e6:.4g} us after the enable")
+    step = 1 / (frequency * POINTS_PER_PERIOD)
+    samples = window_samples(times, values, start, enable + tone, step)
+    levels = [level for _, level in envelope(samples, frequency)]
+    return sum(levels) / len(levels)
+
+
+def wake_time(times, values, enable, frequency, settled, window=WINDOW,
+              tone=TONE):
+    """Time from enable until the envelope enters the band around the
+    settled level for the last time, up to the end of the tone.
 
     Returns the time in seconds and a reason, which is empty when the
-    envelope settles. The crossing is interpolated in dB between the last
-    peak outside the band and the first one inside it.
+    envelope settles within the window. The entry is interpolated in dB
+    between the last half period outside the band and the next one.
     """
     step = 1 / (frequency * POINTS_PER_PERIOD)
-    samples = window_samples(times, values, enable, enable + window, step)
+    samples = window_samples(times, values, enable, enable + tone, step)
     peaks = envelope(samples, frequency)
     if not peaks:
-        return window, "no half period in the window"
-    low = settled * 10 ** (-BAND_DB / 20)
-    high = settled * 10 ** (BAND_DB / 20)
+        return window, "no half period in the tone"
+    low, high = band(settled)
     outside = [i for i, (_, level) in enumerate(peaks)
                if not low <= level <= high]
     if not outside:
         return peaks[0][0] - enable, ""
     last = outside[-1]
-    if last == len(peaks) - 1:
-        off = 20 * math.log10(max(peaks[-1][1], 1e-12) / settled)
-        return window, f"envelope {off:+.2f} dB off at the end of the window"
+    if last == len(peaks) - 1 or peaks[last + 1][0] - enable > window:
+        when, level = peaks[last]
+        off = 20 * math.log10(max(level, 1e-12) / settled)
+        return window, (f"envelope {off:+.2f} dB off the settled level at "
+                        f"{(when - enable) * 1e6:.3g} us, after the "
+                        f"{window * 1e6:.3g} us window")
     (ta, ea), (tb, eb) = peaks[last], peaks[last + 1]
     edge = low if ea < low else high
     da = 20 * math.log10(max(ea, 1e-12) / edge)
     db = 20 * math.log10(eb / edge)
     crossing = ta + (tb - ta) * da / (da - db) if da != db else tb
     return crossing - enable, ""
+
+
+def wake(times, values, enable, frequency, gain):
+    """Wake-up of one enable, its settled level against the AC gain times
+    the tone in dB, and a reason that is empty when it settles."""
+    settled = settled_level(times, values, enable, frequency)
+    off = 20 * math.log10(max(settled, 1e-12) / (gain * AMPLITUDE))
+    if abs(off) > AC_CHECK_DB:
+        return WINDOW, off, (f"settled envelope {off:+.2f} dB off the AC "
+                             f"gain times the tone, past {AC_CHECK_DB} dB")
+    time, why = wake_time(times, values, enable, frequency, settled)
+    return time, off, why
 
 
 def figures(folder):
@@ -133,18 +177,18 @@ def figures(folder):
             if code not in tones:
                 raise BenchError(f"wake_tones: no code {code}")
             frequency, gain, inside = tones[code]
-            if inside:
-                wake, why = wake_time(times, values, enable, frequency,
-                                      gain * AMPLITUDE)
-            else:
-                wake, why = WINDOW, "no peak inside the AC sweep"
             where = f"{name} at {enable * 1e3:.4g} ms, code {code}"
+            if inside:
+                time, off, why = wake(times, values, enable, frequency, gain)
+            else:
+                time, off, why = WINDOW, None, "no peak inside the AC sweep"
             if why:
                 log.append(f"dutycycle: {where}: {why}; wake_us is the "
                            f"window length")
             else:
-                log.append(f"dutycycle: {where}: settled")
-            out.append(f"wake_us = {wake * 1e6:.4g}")
+                log.append(f"dutycycle: {where}: settled, level {off:+.3f} "
+                           f"dB from the AC level")
+            out.append(f"wake_us = {time * 1e6:.4g}")
     return out, log
 
 

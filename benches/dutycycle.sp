@@ -7,12 +7,16 @@
 * long-channel bias and tail mirrors, the code edges in power-down at
 * fast_rc and fs_cold then stopped on a time step too small until abstol
 * went from 1 pA to 0.01 pA.
-.option method=gear reltol=1e-5 rshunt=1e13 abstol=1e-14
+* Gear integration damped the tone and moved the wake-ups with the time
+* step, by up to 7 % at tt between trtol 7 and 2.333. The trapezoidal
+* rule at trtol 2.333 holds every wake-up within 2 % of the same run at a
+* third of that tolerance.
+.option method=trap trtol=2.333 reltol=1e-5 rshunt=1e13 abstol=1e-14
 
 * run selection: AC (both 0), the duty cycle (first 1) or the long power-down (second 1)
 .param first=0 second=0 amp=0
 .param fa=1e6 fb=1e6 fc=1e6
-.param ta=0.5m tb=1.5m tc=2.5m td=3.5m te=2u
+.param ta=0.5m tb=1.5m tc=2.5m td=3.5m te=2u tone=15u
 
 * supply: ramp over 20 us in the duty cycle, steady otherwise
 Vdd vdd 0 dc {(1-first)*vdd} pwl(0 {(1-first)*vdd} 20u {vdd})
@@ -33,14 +37,15 @@ Vc1 c1 0 dc 0 pwl(0 0 {tb-250u} 0 {tb-250u+200n} {first*vdd}
 Vc2 c2 0 dc 0 pwl(0 0 {tb-250u} 0 {tb-250u+200n} {first*vdd}
 + {td-250u} {first*vdd} {td-250u+200n} 0)
 
-* tone at the f0 of each wake's code, from 1 us before enable to 10 us after,
-* fed to the inputs through 1 kohm so the sources see no bare gate
+* tone at the f0 of each wake's code, from 1 us before enable to 15 us after,
+* fed to the inputs through 1 kohm so the sources see no bare gate; the
+* last 5 us give the settled envelope that the wake-up is judged against
 Btone t 0 v = {amp} * (
-+ {first} * (time > {ta-1u} && time < {ta+10u} ? sin(6.283185307 * {fa} * (time - {ta-1u})) : 0)
-+ + {first} * (time > {tb-1u} && time < {tb+10u} ? sin(6.283185307 * {fb} * (time - {tb-1u})) : 0)
-+ + {first} * (time > {tc-1u} && time < {tc+10u} ? sin(6.283185307 * {fc} * (time - {tc-1u})) : 0)
-+ + {first} * (time > {td-1u} && time < {td+10u} ? sin(6.283185307 * {fa} * (time - {td-1u})) : 0)
-+ + {second} * (time > {te-1u} && time < {te+10u} ? sin(6.283185307 * {fa} * (time - {te-1u})) : 0))
++ {first} * (time > {ta-1u} && time < {ta+tone} ? sin(6.283185307 * {fa} * (time - {ta-1u})) : 0)
++ + {first} * (time > {tb-1u} && time < {tb+tone} ? sin(6.283185307 * {fb} * (time - {tb-1u})) : 0)
++ + {first} * (time > {tc-1u} && time < {tc+tone} ? sin(6.283185307 * {fc} * (time - {tc-1u})) : 0)
++ + {first} * (time > {td-1u} && time < {td+tone} ? sin(6.283185307 * {fa} * (time - {td-1u})) : 0)
++ + {second} * (time > {te-1u} && time < {te+tone} ? sin(6.283185307 * {fa} * (time - {te-1u})) : 0))
 Vac t2 t dc 0 ac 1
 Ep inpe vcm t2 0 0.5
 En inne vcm t2 0 -0.5
@@ -48,8 +53,8 @@ Rp inpe inp 1k
 Rn inne inn 1k
 
 * breakpoints at the tone edges
-Vmark mark 0 pwl(0 0 {ta-1u} 0 {ta+10u} 0 {tb-1u} 0 {tb+10u} 0 {tc-1u} 0
-+ {tc+10u} 0 {td-1u} 0 {td+10u} 0)
+Vmark mark 0 pwl(0 0 {ta-1u} 0 {ta+tone} 0 {tb-1u} 0 {tb+tone} 0 {tc-1u} 0
++ {tc+tone} 0 {td-1u} 0 {td+tone} 0)
 Rmark mark 0 1k
 
 * block at the full port load
@@ -106,7 +111,7 @@ alterparam fc = $f4
 alterparam amp = 0.05
 alterparam first = 1
 reset
-tran 5n 3.5105m 0 2u
+tran 5n 3.5155m 0 2u
 let x = v(bp) - v(vcm)
 wrdata wake_cycle x
 destroy all
@@ -115,7 +120,7 @@ destroy all
 alterparam first = 0
 alterparam second = 1
 reset
-tran 5n 12.5u 0 200n
+tran 5n 17.5u 0 200n
 let x = v(bp) - v(vcm)
 wrdata wake_long x
 .endc

@@ -201,8 +201,8 @@ code 0, 8.3 % at code 7 and 8.8 % on Q.
 The aims of the matching re-size were to keep each binding row at least as
 far inside its limit as before it. They hold for f0 at code 0 (1.329 MHz
 against 1.386 MHz before), f0 at code 7 (3.248 against 3.162 MHz), Q
-(3.65 against 3.75), the wake-up (3.49 against 4.38 us) and THD (0.31
-against 0.49 %). The supply aim of 210 uA at code 7 is missed by 1.9 uA,
+(3.65 against 3.75), the wake-up (3.49 against 4.38 us, both with the
+band around the AC level of that time) and THD (0.31 against 0.49 %). The supply aim of 210 uA at code 7 is missed by 1.9 uA,
 because the tail reference now runs at twice the core current (design
 review W1). The limit is 300 uA.
 
@@ -218,9 +218,14 @@ enables the block four times at 1 kHz (0.5 ms on, 0.5 ms off) at codes 0,
 7, 4 and 0, and once more at code 0 from the operating point with pd high,
 which is the state after an arbitrarily long power-down. Each wake-up gets
 a 100 mVpp differential tone at its code's f0 from 1 us before the enable
-to 10 us after it. wake_us is the time from the start of the enable edge
-until the envelope of bp - vcm, taken as half its peak-to-peak value over
-one period, stays within 1 dB of the AC gain at f0 times the tone. The thd
+to 15 us after it. The envelope of bp - vcm is taken as half its
+peak-to-peak value over one period, every half period, and its settled
+level is the mean over the last three periods of the tone. wake_us is the
+time from the start of the enable edge until the envelope enters the 1 dB
+band around that level for the last time. An envelope that is outside the
+band later than 10 us after the enable reads 10 us, and so does a settled
+level more than 0.5 dB from the AC gain at f0 times the tone, which would
+mean that the block never woke or that the transient is wrong. The thd
 testbench drives 200 mVpp differential at f0 of codes 0, 4 and 7 and takes
 the second to fifth harmonic of bp - vcm over six whole periods after
 eleven periods of settling. Both run at the full port load.
@@ -228,33 +233,39 @@ eleven periods of settling. Both run at the full port load.
 ==============  ==================  ======================
 corner          worst wake-up (us)  THD code 0 / 4 / 7 (%)
 ==============  ==================  ======================
-tt              2.90                0.12 / 0.17 / 0.22
-slow_rc         3.43                0.09 / 0.13 / 0.17
-fast_rc         3.49                0.16 / 0.23 / 0.30
-hot_current     3.16                0.08 / 0.11 / 0.15
-cold_headroom   2.83                0.16 / 0.20 / 0.24
-cold_linearity  3.45                0.19 / 0.25 / 0.31
-hot_leakage     2.73                0.11 / 0.16 / 0.21
-sf_hot          3.32                0.10 / 0.13 / 0.18
-fs_cold         3.35                0.16 / 0.22 / 0.28
+tt              2.84                0.12 / 0.17 / 0.22
+slow_rc         3.29                0.09 / 0.13 / 0.17
+fast_rc         3.40                0.16 / 0.23 / 0.30
+hot_current     3.13                0.08 / 0.11 / 0.15
+cold_headroom   2.73                0.16 / 0.20 / 0.24
+cold_linearity  3.46                0.19 / 0.25 / 0.31
+hot_leakage     2.86                0.11 / 0.16 / 0.21
+sf_hot          3.18                0.10 / 0.13 / 0.18
+fs_cold         3.32                0.16 / 0.22 / 0.28
 ==============  ==================  ======================
 
 The figures are those of `signoff run signoff/bpf_biquad.toml` on the
-schematic. The longest wake-up is 3.49 us at fast_rc, the wake from the long
-power-down at code 0, and the code 0 wake-ups at slow_rc, cold_linearity
-and sf_hot take 3.0 to 3.5 us. Each holds the 5 us limit and the 4.4 us aim
-of the matching re-size. THD is at most 0.31 % at cold_linearity (code 7),
-inside the 0.5 % aim of design review R8, so the unit pair is not
-linearised.
+schematic. The longest wake-up is 3.46 us at cold_linearity, the first
+wake-up after power-up at code 0. The wake from the long power-down at
+code 0 takes up to 3.40 us (fast_rc), and the code 0 wake-ups of the cycle
+at slow_rc and sf_hot take 3.2 to 3.3 us. Each holds the 5 us limit and
+the 4.4 us aim of the matching re-size. THD is at most 0.31 % at
+cold_linearity (code 7), inside the 0.5 % aim of design review R8, so the
+unit pair is not linearised.
 
-Note that the wake-up figures depend on the testbench's time step by a few
-percent. The integration damps the tone, so in the transient the settled
-envelope lies about 0.15 dB under the AC level that the 1 dB band is drawn
-around. With the sizes before the matching re-size, the four wake-ups of
-the cycle at tt read 3 to 7 % longer than with a time-step tolerance seven
-times tighter (design review B1, doc/ci.md). The testbench runs with an
-abstol of 0.01 pA, because the code edges in power-down stopped on a time
-step too small at fast_rc and fs_cold with the default (design review B2).
+The settled level that the band is drawn around comes from the transient
+itself, and the testbench integrates with the trapezoidal rule at a
+time-step tolerance (trtol) of 2.333. At tt and at cold_linearity every
+wake-up lies within 1.7 % of the same run at a third of that tolerance,
+and over the nine corners the settled level lies 0.004 to 0.045 dB under
+the AC level. Before
+this, the band was drawn around the AC level and Gear integration damped
+the tone by about 0.15 dB, so the wake-ups moved with the time step by up
+to 7 % and an envelope that came from above read short (design review B1,
+doc/ci.md). The longest wake-up was then 3.49 us at fast_rc. The
+testbench runs with an abstol of 0.01 pA, because the code edges in
+power-down stopped on a time step too small at fast_rc and fs_cold with
+the default (design review B2).
 
 Mismatch
 --------
@@ -356,7 +367,8 @@ each a patch in tests/faults. In the last run each failed its row:
 fault                 row                 figure with the fault
 ====================  ==================  ============================================
 doubled_bias_mirror   f0_code0/schematic  1.881 MHz at fast_rc, 7 of 18 values over 1.5
-removed_startup       wake_up/schematic   10 us (no wake-up) at every corner
+removed_startup       wake_up/schematic   10 us at every corner, the settled envelope
+                                          83 to 114 dB under the AC level
 pd_gate_tied_on       idd_pd/schematic    211.9 uA at hot_current, every corner over 2
 ====================  ==================  ============================================
 

@@ -12,7 +12,7 @@ Each row gives the fix now in the design and the testbench or run that covers
 it, and the severity is as the reviewers graded it. B1, W1 and B2 were graded
 here. Unless a row says otherwise, its figures come from one
 `signoff run signoff/bpf_biquad.toml` on the schematic with the sizes of
-the matching re-size (M1).
+the matching re-size (M1) and the wake-up measurement of the fix of B1.
 
 .. list-table::
    :header-rows: 1
@@ -33,7 +33,7 @@ the matching re-size (M1).
        decoupling, the highest at hot_leakage (q_mid/schematic of
        `signoff run signoff/bpf_biquad.toml`). The code 7 wake-up of the
        duty-cycle testbench, which cannot settle while the loop oscillates,
-       settles in 1.45 to 1.78 us at every corner, bias start included.
+       settles in 1.46 to 1.79 us at every corner, bias start included.
    * - **R2.** Power-down holds the bias core at zero, which is the very state
        in which the start-up device injects. At hot_leakage a weak start-up
        fed 3 to 64 uA into the power-down clamp, against the 2 uA limit.
@@ -86,8 +86,8 @@ the matching re-size (M1).
        ratio of vcm, so the set rises to 0.6 vdd with the supply. The
        duty-cycle testbench starts from a supply ramp with pd high.
      - The first wake-up of the duty-cycle testbench, after a 20 us supply
-       ramp with pd high, at every corner at the full port load: 1.6 to
-       3.5 us, the longest at cold_linearity, against the 5 us limit
+       ramp with pd high, at every corner at the full port load: 1.64 to
+       3.46 us, the longest at cold_linearity, against the 5 us limit
        (wake_up/schematic of `signoff run signoff/bpf_biquad.toml`).
    * - **R6.** A testbench that printed 0 when it found no peak passed the
        maximum-only rows f0_code0 (1.5 MHz) and thd (1 %), for example with
@@ -182,7 +182,7 @@ the matching re-size (M1).
        the plan's 0.2 uA at the cold corners. The duty-cycle testbench gains
        a wake-up from the settled power-down operating point.
      - The fifth wake-up of the duty-cycle testbench, at code 0 from the
-       operating point with pd high: 1.33 to 3.49 us over the nine corners,
+       operating point with pd high: 1.34 to 3.40 us over the nine corners,
        the longest at fast_rc, and idd_pd_ua of the supply testbench,
        0.167 uA at hot_leakage with the hold (`signoff run
        signoff/bpf_biquad.toml`).
@@ -271,14 +271,29 @@ the matching re-size (M1).
        cycle at tt all read 3 to 7 % longer than at trtol 1, and an
        envelope that falls into the band from above would read short.
      - medium
-     - None yet, because the cost study had to keep every figure within
-       0.2 % of the testbench as it was. A settled level taken from the
-       transient itself is the likely fix and was not tried. A tighter
-       trtol only shrinks the error (0.05 dB left at trtol 1, for 1.5
-       times the time of the transient).
-     - The time-step experiments on the tt duty-cycle run in doc/ci.md
-       (section "The wake-up figure and the time step"). No test covers
-       it.
+     - The settled level is now taken from the same transient: the tone
+       runs 15 us after each enable, and the level is the mean envelope
+       over its last three periods, all after the 10 us window of the
+       wake-up. The wake-up is the last entry of the envelope into the
+       1 dB band around that level, and it reads the window length if the
+       envelope is outside the band after 10 us. The AC gain times the
+       tone stays as a cross-check, and a settled level more than 0.5 dB
+       from it also reads the window length, with the reason in the log.
+       With Gear integration the wake-ups still moved by up to 5 % at tt
+       between trtol 7 and 2.333 (the wake from the long power-down came
+       from above, 3.055 against 2.907 us), so the testbench now uses the
+       trapezoidal rule at trtol 2.333, which damps no tone. The longest
+       wake-up over the nine corners went from 3.49 us at fast_rc to
+       3.46 us at cold_linearity.
+     - The hand-worked cases of tests/cases/benches/wake_cases.toml, run
+       by tests/benches/test_dutycycle.py: an envelope rising into the
+       band, one that overshoots and enters from above, one that leaves
+       the band again, one that enters after the window, one still
+       growing at the end, a tone too slow for three periods in the
+       settling window, a wave cut short, and a missing and a garbled wave
+       file. The step check in doc/ci.md (section "The wake-up figure and
+       the time step"): at tt and at cold_linearity every wake-up at
+       trtol 2.333 lies within 1.7 % of the same run at 0.7778.
    * - **M1.** With the kit's mismatch libraries, 20 seeds gave
        sigma(f0)/f0 = 7.4 % at code 4 (tt, full load) and Q from 3.13 to
        3.85, against the 2 % stretch row. The bias and tail mirrors of
@@ -358,7 +373,8 @@ the matching re-size (M1).
        gates of the core pmos mirror are pulled down sooner. The bias
        current stays within its 25 uA budget (24.8 uA at tt).
      - wake_up/schematic of the duty-cycle testbench at the nine corners:
-       at most 3.49 us, at fast_rc, and removed_startup still fails it.
+       at most 3.46 us, at cold_linearity, and removed_startup still fails
+       it.
    * - **B2.** With the M1 sizes the duty-cycle testbench stopped on a time
        step too small at the code edges in power-down, first at fast_rc
        and, once the injector grew, at fs_cold.
@@ -366,6 +382,8 @@ the matching re-size (M1).
      - abstol of the testbench went from 1 pA to 0.01 pA. At tt the five
        wake-ups move by at most 1.0 % against 1 pA (2.804 us against
        2.777 us for the first).
-     - wake_up/schematic at all nine corners. test_figures_kept.py gives
-       the old testbench the same abstol, so that it compares only the cost
-       cuts.
+     - wake_up/schematic at all nine corners, which also converges with
+       the trapezoidal rule of the fix of B1. tests/benches/figures_before.py
+       gives the old testbench the same abstol when it writes the figures
+       that test_figures_kept.py compares, so that only the cost cuts are
+       compared.

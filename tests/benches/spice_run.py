@@ -62,3 +62,17 @@ def run(deck, folder, replace=None):
     """Prepare, run and wait for one deck."""
     prepare(deck, folder, replace)
     finish(start(folder), folder)
+
+
+def run_folders(folders, workers=None):
+    """Run prepared folders, by default as many at once as there are
+    cores, and wait for all of them."""
+    if workers is None:
+        workers = max(1, len(os.sched_getaffinity(0)))
+    running = []
+    for folder in folders:
+        if len(running) >= workers:
+            finish(*running.pop(0))
+        running.append((start(folder), folder))
+    for process, folder in running:
+        finish(process, folder)

@@ -1,43 +1,14 @@
 """Bench decks after the cost cuts against the decks before them, at tt."""
 
-import re
+import json
 
 import pytest
 
-import ac
-import dutycycle
-import spice_run
-import thd
+import figures_before
+from figures_before import BENCHES, parse
 
-CASES = spice_run.ROOT / "tests" / "cases" / "benches"
 LIMIT = 0.002
-BENCHES = {"ac": ac.figures, "thd": thd.figures,
-           "dutycycle": dutycycle.figures}
-SECTION = re.compile(r"^\w+: \w+$")
-
-# options that the decks gained after the cost cuts, given to the old ones
-# so that only the cuts are compared
-OPTIONS = {"dutycycle": {".option method=gear reltol=1e-5 rshunt=1e13":
-                         ".option method=gear reltol=1e-5 rshunt=1e13 "
-                         "abstol=1e-14"}}
-
-
-def parse(lines):
-    """Figures of a bench script's output as (name, value), in order;
-    section lines such as 'ac: loaded' stay in as (line, None)."""
-    figures = []
-    for line in lines:
-        if " = " in line:
-            name, text = line.split(" = ", 1)
-            try:
-                figures.append((name.strip(), float(text)))
-            except ValueError:
-                raise ValueError(f"figure line {line!r} has no number")
-        elif SECTION.match(line):
-            figures.append((line, None))
-        else:
-            raise ValueError(f"unparsed line {line!r}")
-    return figures
+REGENERATE = "make figures-before"
 
 
 def differences(reference, current, limit=LIMIT):
@@ -61,39 +32,45 @@ def differences(reference, current, limit=LIMIT):
     return found
 
 
-@pytest.fixture(scope="module")
-def runs(tmp_path_factory):
-    # start every deck at once, each in its own folder
-    started = {}
-    for bench in BENCHES:
-        for kind, deck in (("before", CASES / f"{bench}.sp"),
-                           ("after", spice_run.ROOT / "benches"
-                            / f"{bench}.sp")):
-            folder = tmp_path_factory.mktemp(f"{bench}_{kind}")
-            spice_run.prepare(deck, folder,
-                              OPTIONS.get(bench) if kind == "before" else None)
-            started[(bench, kind)] = (folder, spice_run.start(folder))
+def stale(recorded, current):
+    """Files whose hash differs from the one the fixture recorded."""
+    return sorted(name for name in set(recorded) | set(current)
+                  if recorded.get(name) != current.get(name))
 
-    # wait, then read the figures
-    figures = {}
-    for (bench, kind), (folder, process) in started.items():
-        spice_run.finish(process, folder)
-        out, log = BENCHES[bench](folder)
-        figures[(bench, kind)] = (parse(out), log)
-    return figures
+
+@pytest.fixture(scope="module")
+def before():
+    data = json.loads(figures_before.FIXTURE.read_text())
+    changed = stale(data["hashes"], figures_before.hashes())
+    assert not changed, (f"{figures_before.FIXTURE.name} is stale for "
+                         f"{', '.join(changed)}; run {REGENERATE}")
+    return {bench: [(name, value) for name, value in figures]
+            for bench, figures in data["figures"].items()}
+
+
+def test_fixture_holds_every_bench(before):
+    assert sorted(before) == sorted(BENCHES)
 
 
 @pytest.mark.parametrize("bench", list(BENCHES))
-def test_figures_within_a_fifth_of_a_percent(runs, bench):
-    before, before_log = runs[(bench, "before")]
-    after, after_log = runs[(bench, "after")]
-    for (name, old), (_, new) in zip(before, after):
+def test_figures_within_a_fifth_of_a_percent(before, tt_runs, bench):
+    out, log = BENCHES[bench](tt_runs[bench])
+    after = parse(out)
+    for (name, old), (_, new) in zip(before[bench], after):
         if old is not None:
             print(f"{bench}: {name} {old:.6g} before, {new:.6g} after")
-    for line in before_log + after_log:
+    for line in log:
         assert "failing" not in line and "window length" not in line, line
-    assert any(value is not None for _, value in before)
-    assert differences(before, after) == []
+    assert any(value is not None for _, value in before[bench])
+    assert differences(before[bench], after) == []
+
+
+def test_a_changed_file_makes_the_fixture_stale():
+    recorded = {"a": "1", "b": "2"}
+    assert stale(recorded, {"a": "1", "b": "2"}) == []
+    assert stale(recorded, {"a": "1", "b": "3"}) == ["b"]
+    assert stale(recorded, {"a": "1"}) == ["b"]
+    assert stale(recorded, {"a": "1", "b": "2", "c": "4"}) == ["c"]
 
 
 # the comparison itself

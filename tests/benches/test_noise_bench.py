@@ -223,13 +223,8 @@ def within(simulated, hand, limit=LIMIT):
 
 
 @pytest.fixture(scope="module")
-def schematic(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("noise")
-    probes = "".join(f"\nlet gm_a{segment} = "
-                     f"@n.xl.xg1.xpair.xa{segment}.nsg13_hv_nmos[gm]"
-                     f"\nprint gm_a{segment}" for segment in range(4))
-    spice_run.run(DECK, folder, {"write noise2.raw all":
-                                 "write noise2.raw all" + probes})
+def schematic(tt_runs):
+    folder = tt_runs["noise"]
     out, log = noise.figures(folder)
     print("\n".join(log + out))
     text = (folder / "run.log").read_text()

@@ -1,6 +1,5 @@
 """Predicted f0 spread of the sizing against 40 seeded mismatch runs."""
 
-import os
 import pathlib
 import statistics
 
@@ -26,37 +25,56 @@ def agrees(predicted, measured, factor=FACTOR):
     return 1 / factor <= predicted / measured <= factor
 
 
-def prepare(folder, seed):
-    """Mismatch deck at code 4 only, one seed, in its own folder."""
+def prepare(folder, seed=None, nodeset=None):
+    """Mismatch deck at code 4 only, one seed, in its own folder; with no
+    seed, the operating point without mismatch, written for the seeds."""
+    replace = {"foreach code 4 0 7": "foreach code 4"}
+    if seed is None:
+        replace["  ac dec 100"] = "  op\n  wrnodev nominal.ic\n  ac dec 100"
     spice_run.prepare(spice_run.ROOT / "benches" / "mismatch.sp", folder,
-                      {"foreach code 4 0 7": "foreach code 4"})
+                      replace)
+    if seed is None:
+        return
     deck = folder / "run.sp"
     text = deck.read_text()
     models = "".join(line + "\n" for line in spice_run.HEADER.splitlines()
                      if line.startswith(".lib"))
     assert models in text, "the runner's model lines moved"
-    deck.write_text(text.replace(models, MODELS.format(seed=seed)))
+    text = text.replace(models, MODELS.format(seed=seed))
+    deck.write_text(text.replace(".control\n", f".include {nodeset}\n"
+                                 ".control\n", 1))
+
+
+def nodeset_lines(path):
+    """The .ic lines that wrnodev wrote, as .nodeset lines."""
+    lines = [line for line in pathlib.Path(path).read_text().splitlines()
+             if line.startswith(".ic ")]
+    assert len(lines) > 100, f"{path}: {len(lines)} node voltages"
+    return "".join(".nodeset " + line[4:] + "\n" for line in lines)
 
 
 @pytest.fixture(scope="module")
 def measured(tmp_path_factory):
-    root = tmp_path_factory.mktemp("spread")
-    workers = max(1, len(os.sched_getaffinity(0)))
+    root = pathlib.Path(tmp_path_factory.mktemp("spread"))
+
+    # Every seed starts its operating point from the one without mismatch.
+    # It converges in a few iterations instead of gmin stepping, which
+    # takes a seed from about 3 s to 1 s. Over the 40 seeds it moved f0
+    # by at most 0.05 % and sigma(f0)/f0 from 1.6574 % to 1.6578 %.
+    nominal = root / "nominal"
+    nominal.mkdir()
+    prepare(nominal)
+    spice_run.run_folders([nominal])
+    nodeset = root / "nominal.nodeset"
+    nodeset.write_text(nodeset_lines(nominal / "nominal.ic"))
+
     folders = []
     for seed in SEEDS:
-        folder = pathlib.Path(root) / f"seed{seed}"
+        folder = root / f"seed{seed}"
         folder.mkdir()
-        prepare(folder, seed)
+        prepare(folder, seed, nodeset)
         folders.append(folder)
-
-    # run the seeds, as many at once as there are cores
-    running = []
-    for folder in folders:
-        if len(running) >= workers:
-            spice_run.finish(*running.pop(0))
-        running.append((spice_run.start(folder), folder))
-    for process, folder in running:
-        spice_run.finish(process, folder)
+    spice_run.run_folders(folders)
 
     f0 = []
     for folder in folders:

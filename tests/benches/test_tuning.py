@@ -3,17 +3,13 @@
 import pytest
 
 import ac
-import spice_run
 
 CODES = (0, 4, 7)
 
 
 @pytest.fixture(scope="module")
-def schematic(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("tuning")
-    spice_run.run(spice_run.ROOT / "benches" / "ac.sp", folder,
-                  {"foreach code 0 1 2 3 4 5 6 7": "foreach code 0 4 7"})
-    out, log = ac.figures(folder, CODES)
+def schematic(tt_runs):
+    out, log = ac.figures(tt_runs["ac"], CODES)
     assert log == []
     values = {}
     for line in out:

@@ -57,6 +57,7 @@ listed in signoff/pending, which is not a sign-off.
 | `make layout` | draws every test cell from layout/*.tcl into build/layout (.mag, .gds, manifest) |
 | `make check` | `make layout`, then the layout check (end dummies, closed rings, ABBA centroids) on every test cell |
 | `make test` | runs the khotile tests in tests/ with tcltest, and the sizing, bench, script and layout-check tests in tests/sizing, tests/benches, tests/scripts and tests/checks with pytest |
+| `make figures-before` | reruns the decks of before the cost cuts (tests/cases/benches) and writes the figures that the tests hold the testbenches to (tests/cases/benches/figures_before.json); the tests ask for it when the netlist or a testbench script changes |
 | `make sizing` | writes netlists/sizes.spice and doc/sizing.md from the committed device tables |
 | `make devices` | rebuilds the device tables in sizing/data with ngspice (one thread per run), and the mismatch table |
 | `make mismatch` | rebuilds only the mismatch table (sizing/data/mismatch.csv) from the kit's mismatch libraries |
@@ -106,7 +107,7 @@ ngspice decks in benches/:
 | ac | f0_code0_mhz to f0_code7_mhz, q_code0 to q_code7 | AC at every code, unloaded and at the full port load; benches/ac.py reads f0 at the peak and Q from the -3 dB points |
 | supply | idd_code7_ua, idd_pd_ua | supply current at code 7, and after a transient from code 7 into power-down |
 | thd | thd_pct, once for each of codes 0, 4 and 7 | 200 mVpp differential at f0, the second to fifth harmonic of bp - vcm over six whole periods after eleven to settle; benches/thd.py |
-| dutycycle | wake_us, once for each of five wake-ups | supply ramp with pd high, four enables at 1 kHz at codes 0, 7, 4 and 0, and one enable at code 0 from the power-down operating point, each with a tone at its code's f0; benches/dutycycle.py reads the envelope |
+| dutycycle | wake_us, once for each of five wake-ups | supply ramp with pd high, four enables at 1 kHz at codes 0, 7, 4 and 0, and one enable at code 0 from the power-down operating point, each with a tone at its code's f0 for 15 us; benches/dutycycle.py finds when the envelope last enters 1 dB of its own settled level |
 | op | node voltages and bias currents | operating point at code 4, for the block description |
 | mismatch | f0_mhz, q_code4, f0_code0_mhz, f0_code7_mhz | AC at codes 4, 0 and 7 at the full port load, run by signoff with 40 mismatch seeds at tt for the stretch row f0_spread; benches/mismatch.py |
 | noise | vn_in_uvrms, vn_out_uvrms and the share of each device group | input-referred noise of bp - vcm from f0/2 to 2 f0 at code 4, at the full port load; benches/noise.py |

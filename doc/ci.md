@@ -158,7 +158,47 @@ that trtol 7 allows, and because the 1 dB band is drawn around the AC
 level, a wake-up settles into it later than the circuit does. A looser
 step makes the testbench cheaper and its figure longer, a tighter one the
 reverse, so the time of the duty-cycle testbench was not cut. The error is
-design review finding B1.
+design review finding B1. The table above used the sizes before the
+matching re-size.
+
+### The settled level from the transient
+
+The testbench now draws the band around the envelope's own settled level,
+the mean over the last three periods of a tone that runs 15 us after each
+enable, and the wake-up is the last entry into that band (design review
+B1). The settled level takes out the damping of the steady tone, but not
+its effect on the envelope on the way there, so with Gear the figure still
+moved with the step. Each row below is one `signoff sim
+signoff/bpf_biquad.toml dutycycle --corner CORNER --schematic` on a copy of
+the project whose testbench has the integration and trtol of the row, all
+with the sizes of the matching re-size. The wake-ups are in the deck's
+order: codes 0, 7, 4 and 0 of the cycle, then code 0 from the long
+power-down.
+
+| corner | band around | integration, trtol | wake-ups (us) | settled level against AC |
+|---|---|---|---|---|
+| tt | AC level | Gear, 7 (the testbench before) | 2.804, 1.624, 1.815, 0.941, 2.900 | |
+| tt | settled level | Gear, 7 | 2.659, 1.578, 1.768, 0.961, 3.055 | -0.13 dB |
+| tt | settled level | Gear, 2.333 | 2.772, 1.611, 1.796, 0.945, 2.907 | -0.05 to -0.06 dB |
+| tt | settled level | Gear, 1 | 2.820, 1.623, 1.811, 0.940, 2.850 | -0.02 to -0.03 dB |
+| tt | settled level | Gear, 0.3333 | 2.845, 1.637, 1.818, 0.937, 2.791 | -0.01 to -0.02 dB |
+| tt | settled level | trapezoidal, 7 | 2.810, 1.618, 1.804, 0.943, 2.886 | -0.04 to -0.05 dB |
+| tt | settled level | trapezoidal, 2.333 (the testbench) | 2.839, 1.620, 1.820, 0.936, 2.828 | -0.02 to -0.05 dB |
+| tt | settled level | trapezoidal, 0.7778 | 2.859, 1.638, 1.821, 0.937, 2.780 | -0.02 dB |
+| cold_linearity | settled level | trapezoidal, 2.333 (the testbench) | 3.460, 1.768, 2.022, 3.156, 2.116 | -0.01 to -0.03 dB |
+| cold_linearity | settled level | trapezoidal, 0.7778 | 3.507, 1.766, 2.028, 3.191, 2.096 | |
+
+A third of the tolerance is the test: every wake-up must agree within 2 %.
+With Gear it moved the wake from the long power-down by 5.1 % from trtol 7
+and by 2.1 % from trtol 1, and the first wake-up by 4.1 % from trtol 7.
+That envelope comes down from 10 dB above the settled level and crosses
+the upper edge of the band on a slope of about 1.5 dB per us, so a shape
+error of 0.2 dB moves it by 0.15 us. The trapezoidal rule does not damp a
+tone. At trtol 7 it still moved the same wake-up by 2.05 %, and at trtol
+2.333 every wake-up lies within 1.7 % of the run at 0.7778, at tt and at
+cold_linearity, the corner with the longest wake-up (3.46 us). The run at
+0.7778 is doc/ci/trtol_third.patch applied to a scratch copy. The other
+rows changed the testbench's option line in the same way.
 
 ## Stage times of .ci/run
 
@@ -231,6 +271,48 @@ sizing stage grew from about 15 s to 23 s.
 
 What was not measured: a run on four cores, the khotile configuration's
 runs, and the post-scripts within a sign-off.
+
+## The test stage and the settled wake-up level
+
+The clean-clone run of e9306e2 spent 288 s in the stage "install and
+tests" against the 240 s of its group. Three parts of the Python tests took
+most of it: test_figures_kept.py ran the decks of before and after the
+cost cuts at tt, the 40-seed second opinion started every seed's operating
+point from scratch, and the sizing run that the tests share sized the bias
+again for every leaf that it tried. The times below are from one machine
+whose cores are slower than those of the runs above: there `python3 -m
+sizing` at c4d82b0 took 46.6 s, against the 20 s that the runs above give
+for the same code, and the pytest part of the stage took 442 s on cores 2
+and 3 (`pytest --durations`).
+
+| part | change | time at c4d82b0 | time now |
+|---|---|---|---|
+| test_figures_kept.py | the figures of the decks before the cost cuts are a fixture, tests/cases/benches/figures_before.json, which `make figures-before` writes with the hashes of the netlist, the old decks and the bench scripts; only the current decks run, and a changed file fails the test until the fixture is written again | 276 s | 60 s, shared |
+| test_tuning.py, test_noise_bench.py | read the shared runs of the ac and noise testbenches at tt instead of running their own | in the line below | shared |
+| shared runs at tt | ac, thd, noise and the AC part of the duty-cycle testbench, all started at once | | 60 s |
+| test_spread_second_opinion.py | every seed starts its operating point from the one without mismatch, written by one run before the seeds | 80 s | 42 s |
+| the shared sizing run | the current density at a gate voltage is found on the table's own points in place of a 40-step bisection, a table row is interpolated in every column at once, and the loop model solves its matrix by cofactors; `make sizing` writes the same files | 44 s (46.6 s alone) | 30 s (23.3 s alone) |
+
+The times are pytest's setup times on two pinned cores, the rest of the
+machine running simulations, except the sizing alone, which ran on a core
+of its own. The whole `make test` took 148 s.
+
+The duty-cycle case of test_figures_kept.py now compares the tones of the
+AC part (f0 and peak gain at codes 0, 7 and 4), which is all that the cost
+cut of that testbench changed. Its wake-ups are no longer compared with
+those of the deck before the cuts, because that deck's tone ends 10 us
+after each enable and the wake-up measurement now needs 15 us.
+
+The settled level costs the duty-cycle testbench 11 % more CPU time at tt,
+nearly all of it for the longer tone. Each deck below ran at tt on a core
+of its own, at the same time as the others:
+
+| deck | CPU time at tt |
+|---|---|
+| before (Gear, trtol 7, tone to 10 us) | 131.0 s |
+| tone to 15 us, Gear, trtol 7 | 144.7 s |
+| tone to 15 us, trapezoidal, trtol 2.333 (the testbench) | 145.4 s |
+| tone to 15 us, trapezoidal, trtol 0.7778 | not run beside these; in the step check above its runs took 223 s against 171 s at tt and 228 s against 160 s at cold_linearity (wall time, each on a core of its own) |
 
 ## Time per run
 
