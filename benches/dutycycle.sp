@@ -8,7 +8,7 @@
 * fast_rc and fs_cold then stopped on a time step too small until abstol
 * went from 1 pA to 0.01 pA.
 * Gear integration damped the tone and moved the wake-ups with the time
-* step, by up to 7 % at tt between trtol 7 and 2.333. The trapezoidal
+* step, by up to 5 % at tt between trtol 7 and 2.333. The trapezoidal
 * rule at trtol 2.333 holds every wake-up within 2 % of the same run at a
 * third of that tolerance.
 .option method=trap trtol=2.333 reltol=1e-5 rshunt=1e13 abstol=1e-14

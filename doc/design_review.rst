@@ -63,7 +63,9 @@ the matching re-size (M1) and the wake-up measurement of the fix of B1.
      - high
      - The plan lists all nine corners, THD runs at codes 0, 4 and 7, each
        tone window ends 10 us after enable, and the stage budgets total
-       53 minutes on two cores.
+       53 minutes on two cores. The tone window now ends 15 us after
+       enable, because the fix of B1 takes the settled level after the
+       10 us of the wake-up.
      - The time of each stage and of each group of the plan's budget,
        which .ci/run prints on every run. Nothing fails when a group runs
        over its budget, so the times are read from the log. The stage
@@ -75,8 +77,13 @@ the matching re-size (M1) and the wake-up measurement of the fix of B1.
        631 s against 960 s, and faults 295 to 397 s against 840 s
        (doc/ci.md). With the mismatch and noise testbenches (commit
        fea1535), the other benches took 589 s, mismatch and noise about
-       117 s against 300 s, and faults 376 s. The layout stages are not built yet
-       (listed in signoff/pending as layout:bpf_biquad and faults:\*).
+       117 s against 300 s, and faults 376 s. On a machine with cores of
+       about half the speed, the clean-clone run of 1989ce7 (the fix of
+       B1) took 113 s for the tests against 240 s, 1137 s for the other
+       benches against 960 s, 219 s for mismatch and noise, 824 s for the
+       faults against 840 s, and 2335 s in all against 3480 s. The layout
+       stages are not built yet (listed in signoff/pending as
+       layout:bpf_biquad and faults:\*).
    * - **R5.** With pd high from power-up, the parked bp, lp and vcm sit near
        0 V, which is 1.78 V under vcm at 2.97 V. At slow_rc and code 0 the
        first wake-up then took about 5.8 us (0.5 us of bias start, 0.9 us of

@@ -171,9 +171,10 @@ its effect on the envelope on the way there, so with Gear the figure still
 moved with the step. Each row below is one `signoff sim
 signoff/bpf_biquad.toml dutycycle --corner CORNER --schematic` on a copy of
 the project whose testbench has the integration and trtol of the row, all
-with the sizes of the matching re-size. The wake-ups are in the deck's
-order: codes 0, 7, 4 and 0 of the cycle, then code 0 from the long
-power-down.
+with the sizes of the matching re-size. The first row is the testbench of
+c4d82b0, run at tt by ngspice in a folder that tests/benches/spice_run.py
+prepared. The wake-ups are in the deck's order: codes 0, 7, 4 and 0 of the
+cycle, then code 0 from the long power-down.
 
 | corner | band around | integration, trtol | wake-ups (us) | settled level against AC |
 |---|---|---|---|---|
@@ -186,7 +187,7 @@ power-down.
 | tt | settled level | trapezoidal, 2.333 (the testbench) | 2.839, 1.620, 1.820, 0.936, 2.828 | -0.02 to -0.05 dB |
 | tt | settled level | trapezoidal, 0.7778 | 2.859, 1.638, 1.821, 0.937, 2.780 | -0.02 dB |
 | cold_linearity | settled level | trapezoidal, 2.333 (the testbench) | 3.460, 1.768, 2.022, 3.156, 2.116 | -0.01 to -0.03 dB |
-| cold_linearity | settled level | trapezoidal, 0.7778 | 3.507, 1.766, 2.028, 3.191, 2.096 | |
+| cold_linearity | settled level | trapezoidal, 0.7778 | 3.507, 1.766, 2.028, 3.191, 2.096 | -0.01 to +0.01 dB |
 
 A third of the tolerance is the test: every wake-up must agree within 2 %.
 With Gear it moved the wake from the long power-down by 5.1 % from trtol 7
@@ -313,6 +314,37 @@ of its own, at the same time as the others:
 | tone to 15 us, Gear, trtol 7 | 144.7 s |
 | tone to 15 us, trapezoidal, trtol 2.333 (the testbench) | 145.4 s |
 | tone to 15 us, trapezoidal, trtol 0.7778 | not run beside these; in the step check above its runs took 223 s against 171 s at tt and 228 s against 160 s at cold_linearity (wall time, each on a core of its own) |
+
+## Stage times with the settled wake-up level
+
+`.ci/run` on a clean clone of 1989ce7, with an empty HOME, CI=true, no
+stdin and `taskset -c 0,1`, passed on the slower machine of the section
+above with these times:
+
+| stage | 1989ce7 | plan group | group's budget |
+|---|---|---|---|
+| install and tests | 110 s | pytest, layout check and its two faults | 240 s |
+| sizing | 21 s | install and build | 300 s |
+| layout | 1 s | install and build | |
+| layout check | 3 s | pytest, layout check and its two faults | |
+| khotile cells | 20 s | khotile cells | 360 s |
+| biquad, spec | 1356 s | | |
+| of it the other benches | 1137 s | biquad benches | 960 s |
+| of it mismatch and noise | 219 s | mismatch (40 seeds) and noise | 300 s |
+| biquad, faults | 824 s | signoff faults | 840 s |
+| biquad, whole run | 2181 s | | |
+| total | 2335 s | | 3480 s |
+
+The test stage is back within its group, at 113 s of 240 s with the layout
+check. The group "biquad benches" ran 177 s over its 960 s. The longer tone
+of the duty-cycle testbench adds about 14 s of CPU time to each of its
+nine runs, about 63 s on two cores. The rest is the machine: the same
+Python tests took 442 s here at c4d82b0 against 209 s on the machine of the
+runs above, and the same sizing code 46.6 s against 20 s, so its cores ran
+these jobs at about half the speed, and the benches took 589 to 630 s
+there. The faults ran within their group, with the removed_startup runs
+longer by the same 11 %. Nothing was cut to win the benches back in this
+change.
 
 ## Time per run
 
