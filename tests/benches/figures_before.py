@@ -90,6 +90,12 @@ def main():
             out, log = BENCHES[bench](folder)
             for line in log:
                 print(f"{bench}: {line}")
+            failing = [line for line in log if "failing" in line
+                       or "window length" in line]
+            if failing:
+                sys.exit(f"figures_before: {bench} of the old decks has a "
+                         f"figure on its failing side ({failing[0]}); "
+                         f"nothing written")
             figures[bench] = parse(out)
     text = json.dumps({
         "generated": "by make figures-before (tests/benches/figures_before"
