@@ -7,6 +7,8 @@ import sys
 
 import klayout.db as db
 
+from array_check import ArrayError, check_array
+
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
 CONT = (6, 0)
@@ -254,18 +256,24 @@ def check(gds, manifest, only=None):
             lines.append(f"{name}: FAIL not in the manifest")
             failures += 1
             continue
-        if entry.get("kind") not in ("pair", "mirror"):
+        if entry.get("kind") not in ("pair", "mirror", "caparray"):
             continue
         try:
-            prim = Primitive(layout, name, entry)
+            if entry["kind"] == "caparray":
+                properties = check_array(layout, name, entry)
+            else:
+                prim = Primitive(layout, name, entry)
+                properties = [("end dummies", check_ends(prim)),
+                              ("ring", check_rings(prim))]
+                if entry["kind"] == "pair":
+                    properties.append(("centroids",
+                                       check_centroids(prim)[0]))
         except KeyError:
             lines.append(f"{name}: FAIL not found in {gds}")
             failures += 1
             continue
-        properties = [("end dummies", check_ends(prim)),
-                      ("ring", check_rings(prim))]
-        if entry["kind"] == "pair":
-            properties.append(("centroids", check_centroids(prim)[0]))
+        except ArrayError as error:
+            raise CheckError(str(error))
         for label, problems in properties:
             if problems:
                 failures += 1

@@ -22,8 +22,21 @@ namespace eval khotile {
         hvn_dummy_w0p50_l1p00  {type n w 0.50 l 1.00 role dummy  width 1.72 box {0 -0.43 1.72 0.63} pad 0.30 gate {0 0.35 0.99 0.61}}
         hvp_finger_w0p50_l1p00 {type p w 0.50 l 1.00 role finger width 1.72 box {0 -0.87 1.72 0.87} pad 0.30 gate {0.73 0.35 0.99 0.61}}
         hvp_dummy_w0p50_l1p00  {type p w 0.50 l 1.00 role dummy  width 1.72 box {0 -0.87 1.72 0.87} pad 0.30 gate {0 0.35 0.99 0.61}}
+        hvn_finger_w0p15_l5p00 {type n w 0.15 l 5.00 role finger width 5.78 box {0 -0.255 5.78 0.53} pad 0.30 gate {2.76 0.25 3.02 0.51}}
+        hvn_dummy_w0p15_l5p00  {type n w 0.15 l 5.00 role dummy  width 5.78 box {0 -0.255 5.78 0.53} pad 0.30 gate {0 0.25 3.02 0.51}}
+        hvn_finger_w0p15_l10p0 {type n w 0.15 l 10.0 role finger width 10.78 box {0 -0.255 10.78 0.53} pad 0.30 gate {5.26 0.25 5.52 0.51}}
+        hvn_dummy_w0p15_l10p0  {type n w 0.15 l 10.0 role dummy  width 10.78 box {0 -0.255 10.78 0.53} pad 0.30 gate {0 0.25 5.52 0.51}}
+        hvn_finger_w0p50_l1p50 {type n w 0.50 l 1.50 role finger width 2.22 box {0 -0.43 2.22 0.63} pad 0.30 gate {0.98 0.35 1.24 0.61}}
+        hvn_dummy_w0p50_l1p50  {type n w 0.50 l 1.50 role dummy  width 2.22 box {0 -0.43 2.22 0.63} pad 0.30 gate {0 0.35 1.24 0.61}}
+        hvn_finger_w1p00_l8p00 {type n w 1.00 l 8.00 role finger width 8.72 box {0 -0.68 8.72 0.88} pad 0.30 gate {4.23 0.60 4.49 0.86}}
+        hvn_dummy_w1p00_l8p00  {type n w 1.00 l 8.00 role dummy  width 8.72 box {0 -0.68 8.72 0.88} pad 0.30 gate {0 0.60 4.49 0.86}}
+        hvp_finger_w0p50_l0p70 {type p w 0.50 l 0.70 role finger width 1.42 box {0 -0.87 1.42 0.87} pad 0.30 gate {0.58 0.35 0.84 0.61}}
+        hvp_dummy_w0p50_l0p70  {type p w 0.50 l 0.70 role dummy  width 1.42 box {0 -0.87 1.42 0.87} pad 0.30 gate {0 0.35 0.84 0.61}}
+        hvp_finger_w1p00_l8p00 {type p w 1.00 l 8.00 role finger width 8.72 box {0 -1.12 8.72 1.12} pad 0.30 gate {4.23 0.60 4.49 0.86}}
+        hvp_dummy_w1p00_l8p00  {type p w 1.00 l 8.00 role dummy  width 8.72 box {0 -1.12 8.72 1.12} pad 0.30 gate {0 0.60 4.49 0.86}}
         ptap                   {type p role tap width 1.0 box {0 0 1.0 1.0}}
         ntap                   {type n role tap width 1.0 box {0 0 1.0 1.0}}
+        cmim_unit              {role cap width 11.8 box {0.3 0 11.5 13.1}}
     }
 
     # Straps
@@ -33,7 +46,8 @@ namespace eval khotile {
     #   via        via1 area in Magic, 5 nm around the 0.19 um cut
     #   clearance  row content to the inner edge of a ring
     #   iso_gap    p+ ring of an iso ring to the inner edge of its ntap ring
-    variable strap {track 0.30 pitch 0.70 stub 0.31 via 0.20 clearance 1.0 nwell 0.62 iso_gap 1.5}
+    #   least      shortest metal2 strap, for the 0.144 um2 least area (M2.d)
+    variable strap {track 0.30 pitch 0.70 stub 0.31 via 0.20 clearance 1.0 nwell 0.62 iso_gap 1.5 least 0.50}
 }
 
 # Output folder
@@ -72,13 +86,16 @@ proc khotile::leaf {name} {
 }
 
 proc khotile::leafname {type role w l} {
-    set tag [format "w%sp%02d_l%sp%02d" {*}[khotile::split_um $w] {*}[khotile::split_um $l]]
-    return hv${type}_${role}_$tag
+    return hv${type}_${role}_w[khotile::size_tag $w]_l[khotile::size_tag $l]
 }
 
-proc khotile::split_um {value} {
+# Size in a leaf name: three digits, p for the point (0p15, 5p00, 10p0)
+proc khotile::size_tag {value} {
     set hundredths [expr {round($value * 100)}]
-    return [list [expr {$hundredths / 100}] [expr {$hundredths % 100}]]
+    if {$hundredths >= 1000} {
+        return [format %dp%d [expr {$hundredths / 100}] [expr {($hundredths % 100) / 10}]]
+    }
+    return [format %dp%02d [expr {$hundredths / 100}] [expr {$hundredths % 100}]]
 }
 
 proc khotile::leaf_timestamp {name} {
@@ -250,9 +267,18 @@ proc khotile::strap {cellvar y xs} {
     variable strap
     set half [expr {[dict get $strap track] / 2.0}]
     set xs [lsort -real $xs]
-    khotile::paint cell metal2 [expr {[lindex $xs 0] - $half}] [expr {$y - $half}] [expr {[lindex $xs end] + $half}] [expr {$y + $half}]
+    set x1 [expr {[lindex $xs 0] - $half}]
+    set x2 [expr {[lindex $xs end] + $half}]
+
+    # Short strap grown to the least metal2 area
+    set short [expr {[dict get $strap least] - ($x2 - $x1)}]
+    if {$short > 0} {
+        set x1 [khotile::on_grid [expr {$x1 - $short / 2.0}]]
+        set x2 [khotile::on_grid [expr {$x2 + $short / 2.0}]]
+    }
+    khotile::paint cell metal2 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
     foreach x $xs {khotile::via1 cell $x $y}
-    return [list [expr {[lindex $xs 0] - $half}] [expr {$y - $half}] [expr {[lindex $xs end] + $half}] [expr {$y + $half}]]
+    return [list $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]]
 }
 
 # Bounding box of everything drawn
@@ -306,7 +332,7 @@ proc khotile::write {cell {stamp 1797984000}} {
     set lines [list magic "tech ihp-sg13g2" "magscale 1 2" "timestamp $stamp"]
 
     # Paint sections, contacts last so that they cut through their metals
-    set order {dnwell nwell hvndiff hvpdiff poly metal1 metal2 via1}
+    set order {dnwell nwell hvndiff hvpdiff poly metal1 metal2 metal3 metal4 metal5 mimcap metal6 metal7 via1 via2 via3 via4 via5 mimcc via6}
     set layers [dict keys [dict get $cell rects]]
     foreach layer [concat [lmap one $order {expr {$one in $layers ? $one : [continue]}}] \
                           [lmap one $layers {expr {$one in $order ? [continue] : $one}}]] {

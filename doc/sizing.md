@@ -10,14 +10,14 @@ The predictions come from a linear nodal model of the loop (sizing/model.py). It
 
 | device | leaf | W x L (um) | fingers | leaf drawn |
 |---|---|---|---|---|
-| unit pair, each side | hvn_finger_w0p15_l5p00 | 0.15 x 5 | 2 | not yet |
-| tail unit | hvn_finger_w1p00_l8p00 | 1 x 8 | 2 | not yet |
-| tail reference | hvn_finger_w1p00_l8p00 | 1 x 8 | 8 | not yet |
-| pmos load mirror device | hvp_finger_w0p50_l0p70 | 0.5 x 0.7 | 6 | not yet |
-| nmos load mirror device | hvn_finger_w0p50_l1p50 | 0.5 x 1.5 | 4 | not yet |
-| core M1 | hvn_finger_w0p15_l10p0 | 0.15 x 10 | 8 | not yet |
-| core M2 | hvn_finger_w0p15_l10p0 | 0.15 x 10 | 32 | not yet |
-| core pmos mirror device | hvp_finger_w1p00_l8p00 | 1 x 8 | 14 | not yet |
+| unit pair, each side | hvn_finger_w0p15_l5p00 | 0.15 x 5 | 2 | yes |
+| tail unit | hvn_finger_w1p00_l8p00 | 1 x 8 | 2 | yes |
+| tail reference | hvn_finger_w1p00_l8p00 | 1 x 8 | 8 | yes |
+| pmos load mirror device | hvp_finger_w0p50_l0p70 | 0.5 x 0.7 | 6 | yes |
+| nmos load mirror device | hvn_finger_w0p50_l1p50 | 0.5 x 1.5 | 4 | yes |
+| core M1 | hvn_finger_w0p15_l10p0 | 0.15 x 10 | 8 | yes |
+| core M2 | hvn_finger_w0p15_l10p0 | 0.15 x 10 | 32 | yes |
+| core pmos mirror device | hvp_finger_w1p00_l8p00 | 1 x 8 | 14 | yes |
 
 The segments hold 2, 1, 2, 4 unit pairs (fixed, bit 0, bit 1, bit 2), so the codes span f0 by 4.50 against the 3.56 that the limits need over the predicted corner spread.
 
