@@ -4,7 +4,7 @@ MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC ?= magic
 PYTHON ?= /usr/bin/python3
 KLAYOUT_PYTHON ?= python3
-CELLS = kt_pair_n kt_mirror_n kt_mirror_p kt_pair_iso kt_leaf_pair kt_leaf_core kt_leaf_tail kt_leaf_corep kt_leaf_mirp kt_leaf_mirn kt_caparray
+CELLS = kt_pair_n kt_mirror_n kt_mirror_p kt_pair_iso kt_leaf_pair kt_leaf_core kt_leaf_tail kt_leaf_corep kt_leaf_mirp kt_leaf_mirn kt_caparray kt_rstring_core kt_rstring_div kt_rstring_lead
 CONFIGS = signoff/khotile.toml signoff/bpf_biquad.toml
 
 export PDK_ROOT ?= /opt/pdk
@@ -19,6 +19,7 @@ layout:
 	CELLS="$(CELLS)" $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	@grep -E "^layout:" build/layout/magic.log
 	@for cell in $(CELLS); do test -s build/layout/$$cell.gds || { echo "layout: no GDS for $$cell"; exit 1; }; done
+	@$(KLAYOUT_PYTHON) layout/extblock.py $(foreach cell,$(CELLS),build/layout/$(cell).gds) | grep -v ": 0 top cell"
 
 check: layout
 	@status=0; for cell in $(CELLS); do \

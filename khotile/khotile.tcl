@@ -15,6 +15,8 @@ namespace eval khotile {
     #   pad       metal1 source/drain pad width at each edge
     #   gate      metal1 gate pad {x1 y1 x2 y2}, gate contact at the top; for a
     #             dummy the bar from its outer pad to its gate contact
+    #   pad       for a resistor, the x span of the metal1 pad at each end,
+    #             pad_height high, at the bottom and at the top of the strip
     variable leaves {
         hvn_finger_w0p15_l2p30 {type n w 0.15 l 2.30 role finger width 3.08 box {0 -0.255 3.08 0.53} pad 0.30 gate {1.41 0.25 1.67 0.51}}
         hvn_dummy_w0p15_l2p30  {type n w 0.15 l 2.30 role dummy  width 3.08 box {0 -0.255 3.08 0.53} pad 0.30 gate {0 0.25 1.67 0.51}}
@@ -37,6 +39,9 @@ namespace eval khotile {
         ptap                   {type p role tap width 1.0 box {0 0 1.0 1.0}}
         ntap                   {type n role tap width 1.0 box {0 0 1.0 1.0}}
         cmim_unit              {role cap width 11.8 box {0.3 0 11.5 13.1}}
+        rppd_w0p50_l18p7       {role res w 0.50 l 18.7 width 0.50 box {0 0 0.50 19.56} pad {0.10 0.40} pad_height 0.30}
+        rppd_w0p50_l40p0       {role res w 0.50 l 40.0 width 0.50 box {0 0 0.50 40.86} pad {0.10 0.40} pad_height 0.30}
+        rppd_w2p00_l3p40       {role res w 2.00 l 3.40 width 2.00 box {0 0 2.00 4.26} pad {0.02 1.98} pad_height 0.30}
     }
 
     # Straps

@@ -471,4 +471,77 @@ test leaf-ports-cmim_unit {the unit's top-plate strap reaches the channel over i
     set problems
 } -result {}
 
+# Resistor leaves: body of the named size, a pad over contacts at each end
+proc rppd_ports {name} {
+    set info [dict get $khotile::leaves $name]
+    lassign [dict get $info box] -> -> width height
+    lassign [dict get $info pad] p1 p2
+    set pad_h [dict get $info pad_height]
+    set problems {}
+    lassign [lindex [leaf_rects $name pres] 0] b1 b2 b3 b4
+    if {abs($b3 - $b1 - [dict get $info w]) > 1e-9 || abs($b4 - $b2 - [dict get $info l]) > 1e-9} {
+        lappend problems "body [expr {$b3 - $b1}] x [expr {$b4 - $b2}] um"
+    }
+    foreach level [list 0 [expr {$height - $pad_h}]] {
+        if {![covers [leaf_rects $name metal1] $p1 $level $p2 [expr {$level + $pad_h}]]} {lappend problems "no pad at y $level"}
+        set cuts 0
+        foreach rect [leaf_rects $name polycont] {
+            lassign $rect c1 c2 c3 c4
+            if {$c1 >= $p1 && $c3 <= $p2 && $c2 >= $level && $c4 <= $level + $pad_h} {incr cuts}
+            # SalBlock is the body, and Rppd.c wants its contacts 0.2 um away
+            set gap [expr {$c2 >= $b4 ? $c2 - $b4 : $b2 - $c4}]
+            if {abs($gap - 0.2) > 1e-9} {lappend problems "contact $gap um from the body"}
+        }
+        if {!$cuts} {lappend problems "no contact under the pad at y $level"}
+    }
+    return [lsort -unique $problems]
+}
+
+dict for {name info} $khotile::leaves {
+    if {[dict get $info role] ne "res"} continue
+    test leaf-ports-$name "the $name leaf has its body and both pads where the table says" -body [list rppd_ports $name] -result {}
+}
+
+# Resistor strings: bad parameters stop them and write nothing
+foreach {label args expected} {
+    zero-count {count 0} {khotile rstring: count: must be a whole number of at least 1, not '0'}
+    mode {mode ladder} {khotile rstring: mode: must be series or parallel, not 'ladder'}
+    no-end {count 3 taps {0 a}} {khotile rstring: taps: end node 3 needs a net}
+    past-end {count 2 taps {0 a 2 b 3 c}} {khotile rstring: taps: node '3' is not one of 0 to 2}
+    net-twice {count 2 taps {0 a 1 a 2 b}} {khotile rstring: taps: net a is on two nodes}
+    bad-net {taps {0 a 2 2b}} {khotile rstring: taps: '2b' is no valid cell or net name}
+    not-res {leaf cmim_unit} {khotile rstring: leaf: cmim_unit is no resistor leaf}
+    no-leaf {leaf rppd_w0p50_l9p00} {khotile rstring: leaf: no leaf rppd_w0p50_l9p00 is drawn*}
+    close {spacing 0.47} {khotile rstring: spacing: must be at least 0.48 um between strips, not '0.47'}
+    parallel-node {mode parallel count 3 taps {0 a 2 b}} {khotile rstring: taps: node '2' is not one of 0 to 1}
+} {
+    test rstring-$label "rstring refuses $label" -setup fresh -body {
+        catch {khotile::rstring bad {*}$args} message
+        list [string match $expected $message] [files_written]
+    } -result {1 {}}
+}
+
+# Labels of a built string, and the node of each strip end
+proc mag_labels {path} {
+    set found {}
+    foreach {-> text} [regexp -all -inline -line {^flabel \S+ \S+ (?:-?\d+ ){4}0 FreeSans 80 0 0 0 (\S+)$} [read_text $path]] {
+        lappend found $text
+    }
+    return $found
+}
+
+test rstring-series-build {the core string labels its taps and ties its last node to the rail} -setup fresh -body {
+    set path [file join [khotile::outdir] [khotile::rstring s leaf rppd_w0p50_l18p7 count 11 taps {0 rs 11 vss} rail vss].mag]
+    list [mag_labels $path] [regexp -all {use rppd_w0p50_l18p7 } [read_text $path]]
+} -result {{rs vss} 13}
+
+test rstring-ends {strip ends alternate so that each link joins two neighbours} -body {
+    lmap strip {1 2 3 4} {khotile::rstring::ends series $strip}
+} -result {{0 1} {2 1} {2 3} {4 3}}
+
+test rstring-parallel-build {a parallel string labels both of its nodes} -setup fresh -body {
+    set path [file join [khotile::outdir] [khotile::rstring p mode parallel count 3 taps {0 a 1 b} ring none].mag]
+    mag_labels $path
+} -result {a b vss}
+
 cleanupTests
