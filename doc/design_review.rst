@@ -6,11 +6,12 @@ by the second review of the plan, filed as project issue 5 (S1 and S2), and
 by the sizing of the biquad from the kit's device data (P1 to P4), by
 the layout review of the first khotile cells (L1), by the study of the
 testbenches' cost in CI (B1), by the probes of the landed schematic for
-mismatch and noise (M1, N1, T2 and T4), and by the re-size for matching
-(W1 and B2).
+mismatch and noise (M1, N1, T1 to T5), by the re-size for matching
+(W1 and B2), and by drawing the leaves, the capacitor array and the
+resistor strings (K1 to K3).
 Each row gives the fix now in the design and the testbench or run that covers
 it, and the severity is as the reviewers graded it. B1, W1 and B2 were graded
-here. Unless a row says otherwise, its figures come from one
+here, and so were K1 to K3. Unless a row says otherwise, its figures come from one
 `signoff run signoff/bpf_biquad.toml` on the schematic with the sizes of
 the matching re-size (M1) and the wake-up measurement of the fix of B1.
 
@@ -394,3 +395,69 @@ the matching re-size (M1) and the wake-up measurement of the fix of B1.
        gives the old testbench the same abstol when it writes the figures
        that test_figures_kept.py compares, so that only the cost cuts are
        compared.
+   * - **T1.** A dummy with gate, source and drain on one strap, abutted to
+       an ABBA row that ends on the A drain, shorts that drain to the off
+       rail.
+     - high
+     - Every dummy leaf has its gate and outer half-diffusion on the off
+       rail and its inner half-diffusion as the row's end terminal; a
+       dummy that LVS keeps is in the schematic. The six dummy leaves of
+       the sized biquad are drawn the same way.
+     - LVS of every test cell in `signoff run signoff/khotile.toml`,
+       among them kt_leaf_pair, whose ABBA row ends on the A drain, and
+       the leaf-ports tests of tests/khotile.test, which find each dummy's
+       gate pad tied to its outer pad.
+   * - **T3.** Once the block is extracted, every spec fault becomes a
+       rebuild, LVS, extraction and its bench at nine corners, on slower
+       extracted netlists.
+     - high
+     - None yet: the biquad is not laid out. The OTA unit's extracted
+       bench is to be timed first, in the issue that lays it out, and the
+       block's benches and faults planned from that figure.
+     - Pending (layout:bpf_biquad in signoff/pending).
+   * - **T5.** The area budget added to more than the row.
+     - medium
+     - The plan budgets the pair at its real pitch, one iso ring for the
+       eight pairs and the vcm decoupling over the active cells. The
+       capacitor array now puts the decoupling in its ring: kt_caparray,
+       with C1, C2 and the 28 decoupling units, is 10,289 um2 against the
+       plan's 6,000 um2 for C1 and C2 with a dummy ring, so either the
+       block takes the array as drawn or the ring goes back to dummies and
+       the decoupling over the OTA units. The row stays printed as unmet if
+       it misses.
+     - stretch:area in signoff/pending until the block is laid out; the
+       area of kt_caparray from `signoff run signoff/khotile.toml`.
+   * - **K1.** A strap through a single via, such as the B drain of a pair
+       of one unit pair, was a metal2 square of 0.09 um2, under the kit's
+       least Metal2 area of 0.144 um2 (M2.d).
+     - medium
+     - khotile::strap grows a strap shorter than 0.5 um to 0.5 um about
+       its vias.
+     - DRC of kt_leaf_pair in `signoff run signoff/khotile.toml`, and the
+       test strap-least-area of tests/khotile.test.
+   * - **K2.** Magic writes rppd without EXTBlock, so the kit's LVS sees no
+       resistor, and the kit's own generator puts the end contacts 0.28 um
+       from the body, where the rule Rppd.c wants them 0.20 um from the
+       salicide block that Magic draws over the body.
+     - high
+     - The rppd leaves hold their contacts 0.20 um from the body.
+       layout/extblock.py adds EXTBlock over every rppd of the GDS, grown
+       by 0.18 um with gaps under 0.31 um filled, and signoff judges the
+       resistor strings from that GDS.
+     - DRC and LVS of kt_rstring_core, kt_rstring_div and kt_rstring_lead
+       in `signoff run signoff/khotile.toml`, and the leaf-ports tests of
+       the rppd leaves, which hold each contact at 0.20 um from the body.
+   * - **K3.** With others at AC ground, every capacitor of the array sees
+       its wiring and its coupling to the others. Full-width buses for
+       each net would add the same wire to C1 (14 units) as to C2 (20
+       units): worked from Magic's coefficients for five channels of TopMetal2,
+       about 0.6 % of ratio error.
+     - high
+     - Each unit reaches its net through its own strap and one tile of
+       track, and the few risers add 3.9 to 5.8 um a unit; the pads cover
+       only the middle of each MIM, so neighbouring top plates barely
+       couple.
+     - cap_ratio at tt, slow and fast in `signoff run
+       signoff/khotile.toml`: at worst 0.115 % (C2 at fast) against 0.5 %.
+       tests/benches/test_caparray.py: a planted strap of 9.0 fF by hand
+       on C1 moves its deviation by 0.30 %, against 0.32 % by hand.

@@ -2,16 +2,20 @@
 
 khotile is a Tcl library for Magic that tiles a few hand-drawn leaf cells into
 analog primitives on IHP SG13G2: a segmented common-centroid ABBA pair, an
-interdigitated ratioed mirror with end dummies, and closed p+ and n-well tap
-rings. Its first block will be bpf_biquad, the tunable gm-C bandpass biquad of
-a class-1 agile filter at 3.3 V (see doc/bpf_biquad.rst).
+interdigitated ratioed mirror with end dummies, closed p+ and n-well tap
+rings, a common-centroid capacitor array of cap_cmim units with a ring of
+units around it, and strings of rppd strips with a dummy at each end. Its
+first block will be bpf_biquad, the tunable gm-C bandpass biquad of a class-1
+agile filter at 3.3 V (see doc/bpf_biquad.rst).
 
-The leaves are .mag files in leaves/, drawn by hand. The primitives place
-instances of them, add the metal straps and write one .mag per primitive into
-build/layout, together with a manifest (build/layout/manifest.json) that
-records each primitive's kind, bounding box, finger order and nets. Three test
-cells are built from them and judged by `signoff`. The library is described in
-doc/khotile.rst.
+The leaves are .mag files in leaves/, drawn by hand: a finger and its dummy
+for every transistor size that the biquad's sizing picks, the tap tiles, the
+unit capacitor and one rppd strip for each resistor size of the netlists.
+The primitives place instances of them, add the metal straps and write one
+.mag per primitive into build/layout, together with a manifest
+(build/layout/manifest.json) that records each primitive's kind, bounding
+box, finger or unit order and nets. The test cells below are built from them
+and judged by `signoff`. The library is described in doc/khotile.rst.
 
 The biquad is sized by the Python package in sizing/. It reads a table of the
 hv devices, rppd and cap_cmim at the nine corners of the specification
@@ -54,8 +58,8 @@ listed in signoff/pending, which is not a sign-off.
 
 | target | what it does |
 |---|---|
-| `make layout` | draws every test cell from layout/*.tcl into build/layout (.mag, .gds, manifest) |
-| `make check` | `make layout`, then the layout check (end dummies, closed rings, ABBA centroids) on every test cell |
+| `make layout` | draws every test cell from layout/*.tcl into build/layout (.mag, .gds, manifest), and adds EXTBlock over every rppd of the GDS |
+| `make check` | `make layout`, then the layout check (end dummies, closed rings, ABBA centroids, and the capacitor array's centroids and ring) on every test cell |
 | `make test` | runs the khotile tests in tests/ with tcltest, and the sizing, bench, script and layout-check tests in tests/sizing, tests/benches, tests/scripts and tests/checks with pytest |
 | `make figures-before` | reruns the decks of before the cost cuts (tests/cases/benches) and writes the figures that the tests hold the testbenches to (tests/cases/benches/figures_before.json); the tests ask for it when the netlist or a testbench script changes |
 | `make sizing` | writes netlists/sizes.spice and doc/sizing.md from the committed device tables |
@@ -83,16 +87,27 @@ cut it.
 | kt_mirror_n | the 2:1:2:4 NMOS tail mirror in a p+ ring | netlists/kt_mirror_n.spice |
 | kt_mirror_p | a 1:1 PMOS load mirror in an n-well ring | netlists/kt_mirror_p.spice |
 | kt_pair_iso | the same pair in an iso ring (p+ body ring on pw inside an n-well ring on vdd over nBuLay) | netlists/kt_pair_iso.spice |
+| kt_leaf_pair, kt_leaf_core, kt_leaf_tail, kt_leaf_corep, kt_leaf_mirp, kt_leaf_mirn | one cell for each finger size that the sizing picks: two fingers with both end dummies in a ring | netlists/kt_leaf_*.spice |
+| kt_caparray | C1 (14 units on bp), C2 (20 units on lp) and the vcm decoupling (28 units, as the ring) in one common-centroid array, each split between vdd and vss as the sizing says | netlists/kt_caparray.spice |
+| kt_rstring_core, kt_rstring_div, kt_rstring_lead | the core resistor, the vcm divider and a lead resistor as rppd strings | netlists/kt_rstring_*.spice |
 
-signoff/khotile.toml lists them, with two layout faults that the layout check
-must catch. DRC, LVS and extraction pass on all four, and
-the benches of the khotile rows (mirror ratio, pair offset, capacitor ratio)
-are not written yet, so that run ends in SIGNOFF OPEN. The areas that it
-reports are 1291.6 um2 for kt_pair_n, 416.75 um2 for kt_mirror_n,
-237.98 um2 for kt_mirror_p and 2082.6 um2 for kt_pair_iso (`signoff run
-signoff/khotile.toml`, the stage "khotile cells" of .ci/run). The first three
-did not change when their end dummies moved onto the row's diffusion,
-because each ring is snapped to whole 1 um tiles.
+signoff/khotile.toml lists them, with three layout faults that the layout
+check must catch, and the bench caparray of the row cap_ratio. DRC, LVS and
+extraction pass on all fourteen, and cap_ratio holds at the three khotile
+corners, at worst 0.115 % at fast against 0.5 %. The benches of the rows
+mirror_ratio and pair_offset are not written yet, so that run ends in
+SIGNOFF OPEN. The areas that it reports are 1291.6 um2 for kt_pair_n,
+416.75 um2 for kt_mirror_n, 237.98 um2 for kt_mirror_p, 2082.6 um2 for
+kt_pair_iso and 10,289 um2 for kt_caparray; doc/khotile.rst gives the others
+(`signoff run signoff/khotile.toml`, the stage "khotile cells" of .ci/run).
+
+To look at a layout as a reviewer would, render its GDS to a picture with
+KLayout's module, for example
+`python3 scripts/render.py build/layout/kt_caparray.gds kt_caparray.png`.
+
+The three resistor strings are judged from the GDS that `make layout` writes,
+because Magic leaves EXTBlock out of its own GDS and an rppd without it is no
+device in the kit's LVS; layout/extblock.py adds it.
 
 ## bpf_biquad
 
