@@ -2,7 +2,7 @@
 # khotile set-up
 set -euo pipefail
 
-packages=(tcl make rsync git python3 python3-numpy python3-sympy python3-pytest)
+packages=(tcl make patch rsync git python3 python3-numpy python3-sympy python3-pytest)
 tools=(magic netgen klayout ngspice signoff)
 pdk=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2
 

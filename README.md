@@ -39,7 +39,7 @@ Run the tests:
 
     bash scripts/install.sh && make test
 
-scripts/install.sh installs Tcl, make, rsync, git, Python 3 with NumPy, SymPy
+scripts/install.sh installs Tcl, make, patch, rsync, git, Python 3 with NumPy, SymPy
 and pytest from Debian and stops with a message if a tool below is missing.
 These tools cannot come from a package registry and must already be on PATH:
 
