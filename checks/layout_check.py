@@ -8,6 +8,7 @@ import sys
 import klayout.db as db
 
 from array_check import ArrayError, check_array
+from string_check import StringError, check_string
 
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
@@ -256,11 +257,13 @@ def check(gds, manifest, only=None):
             lines.append(f"{name}: FAIL not in the manifest")
             failures += 1
             continue
-        if entry.get("kind") not in ("pair", "mirror", "caparray"):
+        if entry.get("kind") not in ("pair", "mirror", "caparray", "rstring"):
             continue
         try:
             if entry["kind"] == "caparray":
                 properties = check_array(layout, name, entry)
+            elif entry["kind"] == "rstring":
+                properties = check_string(layout, name, entry)
             else:
                 prim = Primitive(layout, name, entry)
                 properties = [("end dummies", check_ends(prim)),
@@ -272,7 +275,7 @@ def check(gds, manifest, only=None):
             lines.append(f"{name}: FAIL not found in {gds}")
             failures += 1
             continue
-        except ArrayError as error:
+        except (ArrayError, StringError) as error:
             raise CheckError(str(error))
         for label, problems in properties:
             if problems:

@@ -409,6 +409,14 @@ Metal4 to the rail labels (checks/array_check.py):
 * ring: the units stand on one pitch in a full grid with no gap, and every
   unit of the outer band is on the ring's net.
 
+For a resistor string it proves one (checks/string_check.py), with the
+nets traced from each strip's poly heads through the contacts to the metal1
+labels:
+
+* dummies: the strips are of one size on one pitch, there are as many as
+  the manifest draws plus two, both heads of the first and the last strip
+  are on the rail, and no strip between them has both heads on it.
+
 Three faults in signoff/khotile.toml prove that it bites: one cuts a tile
 out of the p+ ring of kt_pair_iso, one moves an A finger of its first
 segment by 40 nm, and one makes a C1 unit and a C2 unit of kt_caparray

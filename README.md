@@ -59,7 +59,7 @@ listed in signoff/pending, which is not a sign-off.
 | target | what it does |
 |---|---|
 | `make layout` | draws every test cell from layout/*.tcl into build/layout (.mag, .gds, manifest), and adds EXTBlock over every rppd of the GDS |
-| `make check` | `make layout`, then the layout check (end dummies, closed rings, ABBA centroids, and the capacitor array's centroids and ring) on every test cell |
+| `make check` | `make layout`, then the layout check (end dummies, closed rings, ABBA centroids, the capacitor array's centroids and ring, and the dummy strips of a resistor string) on every test cell |
 | `make test` | runs the khotile tests in tests/ with tcltest, and the sizing, bench, script and layout-check tests in tests/sizing, tests/benches, tests/scripts and tests/checks with pytest |
 | `make figures-before` | reruns the decks of before the cost cuts (tests/cases/benches) and writes the figures that the tests hold the testbenches to (tests/cases/benches/figures_before.json); the tests ask for it when the netlist or a testbench script changes |
 | `make sizing` | writes netlists/sizes.spice and doc/sizing.md from the committed device tables |
