@@ -353,14 +353,22 @@ proc leaf_ports {name} {
         lappend problems "dummy gate not tied to its outer pad"
     }
 
-    # Placed mirrored, it still spans its own width
+    return [concat $problems [placed $name]]
+}
+
+# Placed mirrored, a leaf still spans its own width
+proc placed {name} {
+    set width [dict get $khotile::leaves $name width]
+    set stamp [khotile::leaf_timestamp $name]
     fresh
     set cell [khotile::cell_new leaf_placed]
     khotile::place cell $name one $width 0 x
     set text [read_text [khotile::write $cell]]
-    set expected "transform -1 0 [khotile::units [expr {2 * $width}]] 0 1 0"
-    if {[string first $expected $text] < 0} {lappend problems "placed without $expected"}
-    return $problems
+    set expected "use $name  one\ntimestamp $stamp\ntransform -1 0 [khotile::units [expr {2 * $width}]] 0 1 0"
+    if {[string first $expected $text] < 0} {
+        return [list "placed without [string map [list \n " / "] $expected]"]
+    }
+    return {}
 }
 
 dict for {name info} $khotile::leaves {
@@ -468,7 +476,7 @@ test leaf-ports-cmim_unit {the unit's top-plate strap reaches the channel over i
     lassign [lindex [leaf_rects cmim_unit mimcap] 0] m1 m2 m3 m4
     if {abs($m3 - $m1 - 10) > 1e-9 || abs($m4 - $m2 - 10) > 1e-9} {lappend problems "MIM not 10 x 10 um"}
     if {![covers [leaf_rects cmim_unit metal5] [expr {$m1 - 0.6}] [expr {$m2 - 0.6}] [expr {$m3 + 0.6}] [expr {$m4 + 0.6}]]} {lappend problems "plate under 0.6 um around the MIM"}
-    set problems
+    concat $problems [placed cmim_unit]
 } -result {}
 
 # Resistor leaves: body of the named size, a pad over contacts at each end
@@ -494,7 +502,7 @@ proc rppd_ports {name} {
         }
         if {!$cuts} {lappend problems "no contact under the pad at y $level"}
     }
-    return [lsort -unique $problems]
+    return [concat [lsort -unique $problems] [placed $name]]
 }
 
 dict for {name info} $khotile::leaves {
