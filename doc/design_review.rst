@@ -405,7 +405,7 @@ the matching re-size (M1) and the wake-up measurement of the fix of B1.
        the sized biquad are drawn the same way.
      - LVS of every test cell in `signoff run signoff/khotile.toml`,
        among them kt_leaf_pair, whose ABBA row ends on the A drain, and
-       the leaf-ports tests of tests/khotile.test, which find each dummy's
+       the leaf-ports tests of tests/leaves.test, which find each dummy's
        gate pad tied to its outer pad.
    * - **T3.** Once the block is extracted, every spec fault becomes a
        rebuild, LVS, extraction and its bench at nine corners, on slower

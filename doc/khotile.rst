@@ -55,7 +55,7 @@ khotile/khotile.tcl gives the pitch, bounding box and pad positions that the
 primitives rely on. Tests compare every box with the drawn .mag, and for
 every finger and dummy they place the leaf mirrored and find its source and
 drain pads over their contacts and its gate pad over the poly contact where
-the table says (tests/khotile.test, leaf-ports-NAME). To add a size, draw the
+the table says (tests/leaves.test, leaf-ports-NAME). To add a size, draw the
 leaf and add its row to that table.
 
 Each leaf size is in a test cell of its own, a pair or a one-output mirror

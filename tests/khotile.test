@@ -1,29 +1,7 @@
-# khotile primitive tests
+# khotile primitive tests: pair, mirror and ring
 package require tcltest 2
 namespace import tcltest::*
-
-set root [file dirname [file dirname [file normalize [info script]]]]
-lappend auto_path [file join $root khotile]
-package require khotile
-
-set scratch [makeDirectory khotile_out]
-khotile::outdir $scratch
-
-proc files_written {} {
-    return [lsort [glob -nocomplain -directory [khotile::outdir] -tails *.mag]]
-}
-
-proc read_text {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc fresh {} {
-    file delete -force [khotile::outdir]
-    file mkdir [khotile::outdir]
-}
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
 # Bad parameters: a clear message and no file
 test pair-odd-fingers {an odd finger count stops the pair} -setup fresh -body {
@@ -281,275 +259,11 @@ test ends-moved-dummy {a dummy moved by one grid step fails the end check} -setu
     row_ends $path
 } -result {{dummy_right starts 1 units from f35}}
 
-# Leaf table against the drawn leaves
-test leaf-boxes {every leaf table box equals the box drawn in its .mag} -body {
-    set wrong {}
-    dict for {name info} $khotile::leaves {
-        set text [read_text [file join $khotile::leafdir $name.mag]]
-        set xs {}
-        set ys {}
-        foreach {-> x1 y1 x2 y2} [regexp -all -inline -line {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $text] {
-            lappend xs $x1 $x2
-            lappend ys $y1 $y2
-        }
-        set drawn [lmap value [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
-            [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]] {expr {$value / 200.0}}]
-        set table [dict get $info box]
-        foreach a $drawn b $table {
-            if {abs($a - $b) > 1e-9} {lappend wrong $name; break}
-        }
-    }
-    set wrong
-} -result {}
-
-# Every finger and dummy leaf: placed, and its ports where the table says
-proc leaf_rects {name layer} {
-    set text [read_text [file join $khotile::leafdir $name.mag]]
-    set rects {}
-    set current {}
-    foreach line [split $text \n] {
-        if {[regexp {^<< (\S+) >>$} $line -> current]} continue
-        if {$current eq $layer && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x1 y1 x2 y2]} {
-            lappend rects [lmap value [list $x1 $y1 $x2 $y2] {expr {$value / 200.0}}]
-        }
-    }
-    return $rects
-}
-
-proc covers {rects x1 y1 x2 y2} {
-    foreach rect $rects {
-        lassign $rect a b c d
-        if {$a <= $x1 + 1e-9 && $b <= $y1 + 1e-9 && $c >= $x2 - 1e-9 && $d >= $y2 - 1e-9} {return 1}
-    }
-    return 0
-}
-
-proc leaf_ports {name} {
-    set info [dict get $khotile::leaves $name]
-    set width [dict get $info width]
-    set pad [dict get $info pad]
-    set type [dict get $info type]
-    set metal [leaf_rects $name metal1]
-    set cuts [leaf_rects $name hv${type}diffc]
-    set problems {}
-
-    # Source and drain pads at both edges, each over a contact
-    foreach {x1 x2} [list 0 $pad [expr {$width - $pad}] $width] {
-        if {![covers $metal $x1 -0.13 $x2 0.13]} {lappend problems "no pad at $x1"}
-        set cut 0
-        foreach rect $cuts {
-            lassign $rect a b c d
-            if {$a >= $x1 && $c <= $x2} {set cut 1}
-        }
-        if {!$cut} {lappend problems "no contact under the pad at $x1"}
-    }
-
-    # Gate pad over the poly contact; a dummy's bar from its outer pad
-    lassign [dict get $info gate] g1 g2 g3 g4
-    if {![covers $metal $g1 $g2 $g3 $g4]} {lappend problems "no gate pad at [dict get $info gate]"}
-    lassign [lindex [leaf_rects $name polycont] 0] c1 c2 c3 c4
-    if {![covers [list [dict get $info gate]] $c1 $c2 $c3 $c4]} {lappend problems "gate pad misses the poly contact"}
-    if {[dict get $info role] eq "dummy" && ($g1 != 0 || ![covers $metal 0 -0.13 $pad $g4])} {
-        lappend problems "dummy gate not tied to its outer pad"
-    }
-
-    return [concat $problems [placed $name]]
-}
-
-# Placed mirrored, a leaf still spans its own width
-proc placed {name} {
-    set width [dict get $khotile::leaves $name width]
-    set stamp [khotile::leaf_timestamp $name]
-    fresh
-    set cell [khotile::cell_new leaf_placed]
-    khotile::place cell $name one $width 0 x
-    set text [read_text [khotile::write $cell]]
-    set expected "use $name  one\ntimestamp $stamp\ntransform -1 0 [khotile::units [expr {2 * $width}]] 0 1 0"
-    if {[string first $expected $text] < 0} {
-        return [list "placed without [string map [list \n " / "] $expected]"]
-    }
-    return {}
-}
-
-dict for {name info} $khotile::leaves {
-    if {[dict get $info role] ni {finger dummy}} continue
-    test leaf-ports-$name "the $name leaf places and has its ports where the table says" -body [list leaf_ports $name] -result {}
-}
-
-test leaf-ports-moved-gate {a gate pad one grid step off the table is found} -setup {
-    set saved $khotile::leaves
-    dict set khotile::leaves hvn_finger_w0p15_l5p00 gate {2.765 0.25 3.025 0.51}
-} -body {
-    leaf_ports hvn_finger_w0p15_l5p00
-} -cleanup {
-    set khotile::leaves $saved
-} -result {{no gate pad at 2.765 0.25 3.025 0.51}}
-
-test leaf-name-tag {a leaf name keeps three digits of each size} -body {
-    list [khotile::leafname n finger 0.15 10.0] [khotile::leafname p dummy 1.0 8.0] [khotile::leafname n finger 0.5 0.7]
-} -result {hvn_finger_w0p15_l10p0 hvp_dummy_w1p00_l8p00 hvn_finger_w0p50_l0p70}
-
+# Straps
 test strap-least-area {a strap through one via grows to the least metal2 length} -body {
     set cell [khotile::cell_new one]
     lassign [khotile::strap cell 0 {1.0}] x1 y1 x2 y2
     format %.3f [expr {$x2 - $x1}]
 } -result 0.500
-
-# Capacitor array: bad parameters stop it and write nothing
-foreach {label args expected} {
-    odd-rail {caps {{bp 13 7} {lp 21 13}}} {khotile caparray: caps: bp cannot be centred: 7 units on one rail is odd}
-    zero-units {caps {{bp 0 0} {lp 20 12}}} {khotile caparray: caps: must be a whole number of at least 1, not '0'}
-    over-rail {caps {{bp 14 16} {lp 20 12}}} {khotile caparray: caps: bp has 16 of its 14 units on the first rail}
-    bad-net {caps {{9bp 14 8} {lp 20 12}}} {khotile caparray: nets: '9bp' is no valid cell or net name}
-    same-net {caps {{bp 14 8} {bp 20 12}}} {khotile caparray: nets: every net must differ: bp bp vdd vss vcm dmy}
-    ring-net-rail {ring {vdd 17}} {khotile caparray: nets: every net must differ: bp lp vdd vss vdd dmy}
-    three-caps {caps {{a 2 2} {b 2 2} {c 2 2}}} {khotile caparray: caps: holds one or two capacitors, not 3}
-    ring-odd-one {ring {vcm 1}} {khotile caparray: ring: 1 of the 28 ring units on the first rail cannot be centred}
-    ring-over {ring {vcm 29}} {khotile caparray: ring: 29 of the 28 ring units on the first rail cannot be centred}
-    even-columns {columns 6} {khotile caparray: columns: 6 columns do not hold 34 units and one centre dummy in odd rows}
-    one-row {caps {{a 2 2} {b 4 2}}} {khotile caparray: caps: two capacitors need at least three rows, not one}
-    short-edge {caps {{bp 30 16} {lp 4 2}}} {khotile caparray: caps: lp fills the centre row and needs at least 6 units, not 4}
-    unknown-key {nets {bp lp}} {khotile caparray: nets: unknown parameter (known: caps, rails, ring, columns, dummy)}
-} {
-    test caparray-$label "caparray refuses $label" -setup fresh -body {
-        catch {khotile::caparray bad {*}$args} message
-        list $message [files_written]
-    } -result [list $expected {}]
-}
-
-test caparray-ring-odd-three {three units of the ring on one rail is the least odd split} -setup fresh -body {
-    khotile::caparray ok ring {vcm 3}
-    files_written
-} -result {ok.mag}
-
-# Centroid of every capacitor and of its units on each rail, in tiles
-proc array_centroids {caps ring {columns auto}} {
-    lassign [khotile::caparray::shape [tcl::mathop::+ {*}[lmap cap $caps {lindex $cap 1}]] $columns] rows cols
-    lassign [khotile::caparray::tiles $caps {vdd vss} $ring $rows $cols] net rail
-    set sums {}
-    for {set i 0} {$i < $rows + 2} {incr i} {
-        for {set j 0} {$j < $cols + 2} {incr j} {
-            foreach key [list [lindex $net $i $j] "[lindex $net $i $j]/[lindex $rail $i $j]"] {
-                dict incr sums $key/n
-                foreach axis {i j} value [list [expr {$i - ($rows + 1) / 2.0}] [expr {$j - ($cols + 1) / 2.0}]] {
-                    if {![dict exists $sums $key/$axis]} {dict set sums $key/$axis 0}
-                    dict set sums $key/$axis [expr {[dict get $sums $key/$axis] + $value}]
-                }
-            }
-        }
-    }
-    set off {}
-    set counts {}
-    foreach key [lsort [dict keys $sums */n]] {
-        set name [string range $key 0 end-2]
-        lappend counts $name [dict get $sums $key]
-        if {abs([dict get $sums $name/i]) > 1e-9 || abs([dict get $sums $name/j]) > 1e-9} {lappend off $name}
-    }
-    return [list $counts $off]
-}
-
-test caparray-centroids {every capacitor and its units on each rail sit about the centre} -body {
-    array_centroids {{bp 14 8} {lp 20 12}} {vcm 17}
-} -result {{* 1 */vss 1 bp 14 bp/vdd 8 bp/vss 6 lp 20 lp/vdd 12 lp/vss 8 vcm 28 vcm/vdd 17 vcm/vss 11} {}}
-
-test caparray-centroids-swapped {the capacitors in the other order are centred too} -body {
-    array_centroids {{lp 20 12} {bp 14 8}} {vcm 16}
-} -result {{* 1 */vss 1 bp 14 bp/vdd 8 bp/vss 6 lp 20 lp/vdd 12 lp/vss 8 vcm 28 vcm/vdd 16 vcm/vss 12} {}}
-
-test caparray-centroids-one {one capacitor fills the core about the centre} -body {
-    array_centroids {{c 24 10}} {ring 3}
-} -result {{* 1 */vss 1 c 24 c/vdd 10 c/vss 14 ring 24 ring/vdd 3 ring/vss 21} {}}
-
-test caparray-build {the test cell writes its manifest with every tile} -setup fresh -body {
-    khotile::caparray kt_caparray
-    set text [read_text [file join [khotile::outdir] manifest.json]]
-    list [files_written] [regexp -all {"net": "bp", "rail"} $text] [regexp -all {"net": "lp", "rail"} $text] [regexp -all {"net": "vcm", "rail"} $text] [regexp -all {"net": "\*", "rail"} $text]
-} -result {kt_caparray.mag 14 20 28 1}
-
-# The unit leaf: a plate strap that ends in the channel, a via to its pad
-test leaf-ports-cmim_unit {the unit's top-plate strap reaches the channel over its pad via} -body {
-    set problems {}
-    lassign [lindex [leaf_rects cmim_unit metal7] 0] x1 y1 x2 y2
-    if {$y1 != 0 || abs(($x1 + $x2) / 2.0 - [dict get $khotile::caparray::tile stub]) > 1e-9} {lappend problems "strap at $x1 $y1 $x2 $y2"}
-    lassign [lindex [leaf_rects cmim_unit via6] 0] v1 v2 v3 v4
-    if {![covers [leaf_rects cmim_unit metal6] $v1 $v2 $v3 $v4] || ![covers [leaf_rects cmim_unit metal7] $v1 $v2 $v3 $v4]} {lappend problems "pad via off its metals"}
-    lassign [lindex [leaf_rects cmim_unit mimcap] 0] m1 m2 m3 m4
-    if {abs($m3 - $m1 - 10) > 1e-9 || abs($m4 - $m2 - 10) > 1e-9} {lappend problems "MIM not 10 x 10 um"}
-    if {![covers [leaf_rects cmim_unit metal5] [expr {$m1 - 0.6}] [expr {$m2 - 0.6}] [expr {$m3 + 0.6}] [expr {$m4 + 0.6}]]} {lappend problems "plate under 0.6 um around the MIM"}
-    concat $problems [placed cmim_unit]
-} -result {}
-
-# Resistor leaves: body of the named size, a pad over contacts at each end
-proc rppd_ports {name} {
-    set info [dict get $khotile::leaves $name]
-    lassign [dict get $info box] -> -> width height
-    lassign [dict get $info pad] p1 p2
-    set pad_h [dict get $info pad_height]
-    set problems {}
-    lassign [lindex [leaf_rects $name pres] 0] b1 b2 b3 b4
-    if {abs($b3 - $b1 - [dict get $info w]) > 1e-9 || abs($b4 - $b2 - [dict get $info l]) > 1e-9} {
-        lappend problems "body [expr {$b3 - $b1}] x [expr {$b4 - $b2}] um"
-    }
-    foreach level [list 0 [expr {$height - $pad_h}]] {
-        if {![covers [leaf_rects $name metal1] $p1 $level $p2 [expr {$level + $pad_h}]]} {lappend problems "no pad at y $level"}
-        set cuts 0
-        foreach rect [leaf_rects $name polycont] {
-            lassign $rect c1 c2 c3 c4
-            if {$c1 >= $p1 && $c3 <= $p2 && $c2 >= $level && $c4 <= $level + $pad_h} {incr cuts}
-            # SalBlock is the body, and Rppd.c wants its contacts 0.2 um away
-            set gap [expr {$c2 >= $b4 ? $c2 - $b4 : $b2 - $c4}]
-            if {abs($gap - 0.2) > 1e-9} {lappend problems "contact $gap um from the body"}
-        }
-        if {!$cuts} {lappend problems "no contact under the pad at y $level"}
-    }
-    return [concat [lsort -unique $problems] [placed $name]]
-}
-
-dict for {name info} $khotile::leaves {
-    if {[dict get $info role] ne "res"} continue
-    test leaf-ports-$name "the $name leaf has its body and both pads where the table says" -body [list rppd_ports $name] -result {}
-}
-
-# Resistor strings: bad parameters stop them and write nothing
-foreach {label args expected} {
-    zero-count {count 0} {khotile rstring: count: must be a whole number of at least 1, not '0'}
-    mode {mode ladder} {khotile rstring: mode: must be series or parallel, not 'ladder'}
-    no-end {count 3 taps {0 a}} {khotile rstring: taps: end node 3 needs a net}
-    past-end {count 2 taps {0 a 2 b 3 c}} {khotile rstring: taps: node '3' is not one of 0 to 2}
-    net-twice {count 2 taps {0 a 1 a 2 b}} {khotile rstring: taps: net a is on two nodes}
-    bad-net {taps {0 a 2 2b}} {khotile rstring: taps: '2b' is no valid cell or net name}
-    not-res {leaf cmim_unit} {khotile rstring: leaf: cmim_unit is no resistor leaf}
-    no-leaf {leaf rppd_w0p50_l9p00} {khotile rstring: leaf: no leaf rppd_w0p50_l9p00 is drawn*}
-    close {spacing 0.47} {khotile rstring: spacing: must be at least 0.48 um between strips, not '0.47'}
-    parallel-node {mode parallel count 3 taps {0 a 2 b}} {khotile rstring: taps: node '2' is not one of 0 to 1}
-} {
-    test rstring-$label "rstring refuses $label" -setup fresh -body {
-        catch {khotile::rstring bad {*}$args} message
-        list [string match $expected $message] [files_written]
-    } -result {1 {}}
-}
-
-# Labels of a built string, and the node of each strip end
-proc mag_labels {path} {
-    set found {}
-    foreach {-> text} [regexp -all -inline -line {^flabel \S+ \S+ (?:-?\d+ ){4}0 FreeSans 80 0 0 0 (\S+)$} [read_text $path]] {
-        lappend found $text
-    }
-    return $found
-}
-
-test rstring-series-build {the core string labels its taps and ties its last node to the rail} -setup fresh -body {
-    set path [file join [khotile::outdir] [khotile::rstring s leaf rppd_w0p50_l18p7 count 11 taps {0 rs 11 vss} rail vss].mag]
-    list [mag_labels $path] [regexp -all {use rppd_w0p50_l18p7 } [read_text $path]]
-} -result {{rs vss} 13}
-
-test rstring-ends {strip ends alternate so that each link joins two neighbours} -body {
-    lmap strip {1 2 3 4} {khotile::rstring::ends series $strip}
-} -result {{0 1} {2 1} {2 3} {4 3}}
-
-test rstring-parallel-build {a parallel string labels both of its nodes} -setup fresh -body {
-    set path [file join [khotile::outdir] [khotile::rstring p mode parallel count 3 taps {0 a 1 b} ring none].mag]
-    mag_labels $path
-} -result {a b vss}
 
 cleanupTests
