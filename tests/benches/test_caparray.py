@@ -133,3 +133,17 @@ def test_planted_strap_shows_in_c1_ratio(extracted):
                                                                   rel=0.3)
     assert rise == pytest.approx(expected, rel=0.3)
     assert planted["c_lp_ff"] == pytest.approx(clean["c_lp_ff"], rel=1e-3)
+
+
+def test_deck_counts_follow_the_sizing():
+    deck = (ROOT / "benches" / "caparray.sp").read_text()
+    sizes = (ROOT / "netlists" / "sizes.spice").read_text()
+    cell = (ROOT / "layout" / "kt_caparray.tcl").read_text()
+    counts = dict(re.findall(r"let n_(\w+) = (\d+)", deck))
+    params = dict(re.findall(r"(\w+)=(\d+)", sizes))
+    assert counts == {"bp": params["c1_units"], "lp": params["c2_units"],
+                      "vcm": params["decap_units"]}
+    split = (f"{{bp {params['c1_units']} {params['c1_vdd_units']}}} "
+             f"{{lp {params['c2_units']} {params['c2_vdd_units']}}}")
+    assert split in cell
+    assert f"ring {{vcm {params['decap_vdd_units']}}}" in cell
