@@ -324,6 +324,15 @@ riser on for 124.3 um, 100 um of it past the array: by hand that is 9.0 fF
 and a rise of C1's deviation of 0.32 %; the bench reads 8.6 fF and 0.30 %,
 and the test holds both within 30 %.
 
+What the array leaves to you: the pattern cancels a gradient that is linear
+across the array exactly, but keeps C1 about the centre column and C2 at the
+row ends. The mean square distance of a unit from the centre is 625 um2 for
+C1 and 1,138 um2 for C2 (from the manifest of kt_caparray), so a bowl-shaped
+spread of the capacitance per area that is 0.1 % higher 50 um from the
+centre would move C1 against C2 by about 0.02 %. Neither the extraction nor
+the bench models such a gradient. The centre dummy's top plate has no DC
+path, so the bench runs with ``rshunt=1e12``.
+
 Resistor string
 ---------------
 
@@ -358,7 +367,7 @@ test cell          contents                                               area u
 =================  =====================================================  ========
 kt_rstring_core    the core resistor: 11 strips of 0.5 x 18.7 um, rs to   430.43
                    vss
-kt_rstring_div     the vcm divider: 10 strips of 0.5 x 40 um, vt, vcm     769.77
+kt_rstring_div     the vcm divider: 10 strips of 0.5 x 40 um, vt, vcm     753.23
                    after the fourth, vb
 kt_rstring_lead    one lead resistor: a strip of 2 x 3.4 um               110.09
 =================  =====================================================  ========
