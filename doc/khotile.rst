@@ -239,7 +239,6 @@ ring       {vcm 17}                    the ring's net and its units on the
                                        first rail
 columns    auto                        core columns, odd; auto picks the
                                        squarest array
-dummy      dmy                         net of the centre dummy's top plate
 =========  ==========================  ======================================
 
 The core has odd rows and odd columns and holds every unit and one dummy at
@@ -265,8 +264,9 @@ and one over the centre column for the first. In kt_caparray a riser passes
 only over units of its own net or the dummy, and the risers come to 3.9 um
 per unit of C1, 5.4 um per unit of C2 and 5.8 um per unit of the ring. The track under the centre dummy belongs to
 its row, and the dummy's strap crosses it without a via, so the dummy keeps
-the wiring of its neighbours and floats on its own net; write it into the
-schematic as a cap_cmim from that net to the second rail.
+the wiring of its neighbours and floats on a net of its own, with no label;
+write it into the schematic as a cap_cmim from an inner net to the second
+rail.
 
 Each bottom plate has a Metal5 tab down to a Via4 on one of two Metal4
 rails in its channel. The first rail of every channel runs to a Metal5
@@ -276,8 +276,8 @@ on TopMetal2 risers.
 
 khotile refuses, with a message and no file: a capacitor with an odd count
 on a rail, a count of zero or more units on the first rail than it has,
-net names that are not valid or not all different (the rails, the ring and
-the dummy included), three capacitors or more, two capacitors in a single
+net names that are not valid or not all different (the rails and the ring
+included), three capacitors or more, two capacitors in a single
 row, a second capacitor too small to fill the centre row, a column count
 that gives no core of odd rows with one centre dummy, and a ring split of
 one or of all but one unit.

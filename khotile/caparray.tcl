@@ -17,7 +17,7 @@ namespace eval khotile::caparray {
 }
 
 proc khotile::caparray::defaults {} {
-    return {caps {{bp 14 8} {lp 20 12}} rails {vdd vss} ring {vcm 17} columns auto dummy dmy}
+    return {caps {{bp 14 8} {lp 20 12}} rails {vdd vss} ring {vcm 17} columns auto}
 }
 
 # Core shape: odd rows and columns, one centre dummy
@@ -84,7 +84,7 @@ proc khotile::caparray::check {name params} {
     }
     lassign $ring ring_net ring_first
     khotile::check_count caparray ring $ring_first 0
-    khotile::check_nets caparray [concat $nets $rails $ring_net [dict get $params dummy]]
+    khotile::check_nets caparray [concat $nets $rails $ring_net]
 
     # Shape, the centre row, and the ring's rail split
     lassign [khotile::caparray::shape $total [dict get $params columns]] rows columns

@@ -9,15 +9,15 @@ foreach {label args expected} {
     zero-units {caps {{bp 0 0} {lp 20 12}}} {khotile caparray: caps: must be a whole number of at least 1, not '0'}
     over-rail {caps {{bp 14 16} {lp 20 12}}} {khotile caparray: caps: bp has 16 of its 14 units on the first rail}
     bad-net {caps {{9bp 14 8} {lp 20 12}}} {khotile caparray: nets: '9bp' is no valid cell or net name}
-    same-net {caps {{bp 14 8} {bp 20 12}}} {khotile caparray: nets: every net must differ: bp bp vdd vss vcm dmy}
-    ring-net-rail {ring {vdd 17}} {khotile caparray: nets: every net must differ: bp lp vdd vss vdd dmy}
+    same-net {caps {{bp 14 8} {bp 20 12}}} {khotile caparray: nets: every net must differ: bp bp vdd vss vcm}
+    ring-net-rail {ring {vdd 17}} {khotile caparray: nets: every net must differ: bp lp vdd vss vdd}
     three-caps {caps {{a 2 2} {b 2 2} {c 2 2}}} {khotile caparray: caps: holds one or two capacitors, not 3}
     ring-odd-one {ring {vcm 1}} {khotile caparray: ring: 1 of the 28 ring units on the first rail cannot be centred}
     ring-over {ring {vcm 29}} {khotile caparray: ring: 29 of the 28 ring units on the first rail cannot be centred}
     even-columns {columns 6} {khotile caparray: columns: 6 columns do not hold 34 units and one centre dummy in odd rows}
     one-row {caps {{a 2 2} {b 4 2}}} {khotile caparray: caps: two capacitors need at least three rows, not one}
     short-edge {caps {{bp 30 16} {lp 4 2}}} {khotile caparray: caps: lp fills the centre row and needs at least 6 units, not 4}
-    unknown-key {nets {bp lp}} {khotile caparray: nets: unknown parameter (known: caps, rails, ring, columns, dummy)}
+    unknown-key {nets {bp lp}} {khotile caparray: nets: unknown parameter (known: caps, rails, ring, columns)}
 } {
     test caparray-$label "caparray refuses $label" -setup fresh -body {
         catch {khotile::caparray bad {*}$args} message
