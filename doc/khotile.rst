@@ -359,7 +359,7 @@ spacing    0.48                strip to strip in um, at least 0.48
 
 Both ends of each dummy go to the rail, so LVS drops them as shorted
 resistors and the schematic leaves them out. A tap on the rail is joined to
-the nearer dummy's pad. The test cells are the biquad's resistors as its
+the nearer dummy's pad, so only an end node may be on the rail. The test cells are the biquad's resistors as its
 netlist has them:
 
 =================  =====================================================  ========

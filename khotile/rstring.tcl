@@ -56,6 +56,13 @@ proc khotile::rstring::check {name params} {
             khotile::fail rstring taps "end node $node needs a net"
         }
     }
+
+    # A tap on the rail joins its dummy, so it must be an end node
+    dict for {node net} $taps {
+        if {$net eq $rail && $node != 0 && $node != $last} {
+            khotile::fail rstring taps "node $node is on the rail $rail, which only an end node may be"
+        }
+    }
 }
 
 # Node of each end of a strip: {bottom top}, strips counted from 1
@@ -107,7 +114,7 @@ proc khotile::rstring::draw {name params} {
                 # reach the dummy on the nearer side
                 set left [tcl::mathfunc::min {*}$xs]
                 set right [tcl::mathfunc::max {*}$xs]
-                if {$left - 0 <= ($total - 1) * $pitch - $right} {lappend xs 0} else {lappend xs [expr {($total - 1) * $pitch}]}
+                if {$left <= ($total - 1) * $pitch - $right} {lappend xs 0} else {lappend xs [expr {($total - 1) * $pitch}]}
             }
             set x1 [expr {[tcl::mathfunc::min {*}$xs] + $pad_x1}]
             set x2 [expr {[tcl::mathfunc::max {*}$xs] + $pad_x2}]

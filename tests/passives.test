@@ -86,6 +86,7 @@ foreach {label args expected} {
     no-leaf {leaf rppd_w0p50_l9p00} {khotile rstring: leaf: no leaf rppd_w0p50_l9p00 is drawn*}
     close {spacing 0.47} {khotile rstring: spacing: must be at least 0.48 um between strips, not '0.47'}
     parallel-node {mode parallel count 3 taps {0 a 2 b}} {khotile rstring: taps: node '2' is not one of 0 to 1}
+    inner-rail {count 4 taps {0 a 2 vss 4 b}} {khotile rstring: taps: node 2 is on the rail vss, which only an end node may be}
 } {
     test rstring-$label "rstring refuses $label" -setup fresh -body {
         catch {khotile::rstring bad {*}$args} message
