@@ -346,6 +346,39 @@ there. The faults ran within their group, with the removed_startup runs
 longer by the same 11 %. Nothing was cut to win the benches back in this
 change.
 
+## Stage times with the leaves, the capacitor array and the resistor strings
+
+`.ci/run` on a clean clone of 8c2d148, with an empty HOME, CI=true, no
+stdin and `taskset -c 2,3`, passed with these times. A second clean-clone
+run of abcb38a, an earlier commit of the same change, pinned to cores 0
+and 1, had started 12 minutes before and ran beside it to the end, so the
+two shared the machine's memory and caches. That run passed too, in
+2583 s, with 33 s for the khotile cells:
+
+| stage | 8c2d148 | plan group | group's budget |
+|---|---|---|---|
+| install and tests | 161 s | pytest, layout check and its two faults | 240 s |
+| sizing | 22 s | install and build | 300 s |
+| layout | 3 s | install and build | |
+| layout check | 9 s | pytest, layout check and its two faults | |
+| khotile cells | 40 s | khotile cells | 360 s |
+| biquad, spec | 1561 s | | |
+| of it the other benches | 1325 s | biquad benches | 960 s |
+| of it mismatch and noise | 236 s | mismatch (40 seeds) and noise | 300 s |
+| biquad, faults | 787 s | signoff faults | 840 s |
+| biquad, whole run | 2349 s | | |
+| total | 2583 s | | 3480 s |
+
+The khotile cells went from 20 s to 40 s: fourteen test cells in place of
+four, the capacitor array's bench at three corners and a third fault. The
+test stage grew by the tests of the leaves, the array and the strings,
+among them tests/benches/test_caparray.py, which draws the array twice in
+copies of the project and runs the bench three times (about 12 s alone).
+Both stay within their groups. Nothing of the biquad changed; its benches
+ran 188 s longer than at 1989ce7 and its faults 37 s shorter, which is the
+other run sharing the machine. The group "biquad benches" stays over its
+budget on this machine, as the section above explains.
+
 ## Time per run
 
 | run | bench | corner | CPU s, before, 2 cores | wall s, before, 2 cores | CPU s, after, 2 cores | wall s, after, 2 cores | CPU s, before, 1 core | wall s, before, 1 core | CPU s, after, 1 core | wall s, after, 1 core |
