@@ -216,7 +216,6 @@ proc khotile::caparray::draw {name params shape} {
     set x0 [expr {$strap_width + $strap_gap}]
     set x_end [expr {$x0 + $width * $px}]
     set land [expr {([lindex $track 1] - [lindex $track 0]) / 2.0}]
-    set via4 0.1
     set pad4 [khotile::via_pad]
 
     set cell [khotile::cell_new $name]
@@ -233,7 +232,7 @@ proc khotile::caparray::draw {name params shape} {
             set level [lindex $rails_y [expr {[lindex $rail $i $j] eq [lindex $rails 0] ? 0 : 1}]]
             set tab_x [expr {$x + ($b1 + $b2) / 2.0}]
             khotile::paint cell metal5 [expr {$x + $b1}] [expr {$y + $level - $pad4}] [expr {$x + $b2}] [expr {$y + [lindex $plate 1]}]
-            khotile::caparray::via4 cell $tab_x [expr {$y + $level}]
+            khotile::via cell via4 metal4 metal5 $tab_x [expr {$y + $level}]
         }
     }
 
@@ -291,7 +290,7 @@ proc khotile::caparray::draw {name params shape} {
         set y [expr {$i * $py}]
         foreach level $rails_y x1 [list 0 $x0] x2 [list $x_end [lindex $right 2]] strap_x [list [expr {$strap_width / 2.0}] [expr {[lindex $right 0] + $strap_width / 2.0}]] {
             khotile::paint cell metal4 $x1 [expr {$y + $level - $rail_half}] $x2 [expr {$y + $level + $rail_half}]
-            khotile::caparray::via4 cell $strap_x [expr {$y + $level}]
+            khotile::via cell via4 metal4 metal5 $strap_x [expr {$y + $level}]
         }
     }
 
@@ -317,22 +316,11 @@ proc khotile::caparray::draw {name params shape} {
         bbox [khotile::jlist [lmap value [khotile::bbox $cell] {khotile::jn $value}]] \
         pitch [khotile::jlist [list [khotile::jn $px] [khotile::jn $py]]] \
         rows [khotile::jn $height] columns [khotile::jn $width] \
-        mim [khotile::jlist {0.9 2.5 10.9 12.5}] \
         caps [khotile::jlist [lmap cap $caps {khotile::jobject net [khotile::js [lindex $cap 0]] units [lindex $cap 1] first [lindex $cap 2]}]] \
         ring [khotile::jobject net [khotile::js $ring_net] first [lindex $ring 1]] \
         rails [khotile::jlist [lmap value $rails {khotile::js $value}]] \
         tiles [khotile::jlist $tiles]]
     return $name
-}
-
-# Via4 with both metal pads
-proc khotile::caparray::via4 {cellvar x y} {
-    upvar 1 $cellvar cell
-    set half 0.1
-    set pad [khotile::via_pad]
-    khotile::paint cell metal4 [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
-    khotile::paint cell metal5 [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
-    khotile::paint cell via4 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
 proc khotile::caparray {name args} {

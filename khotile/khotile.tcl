@@ -176,12 +176,19 @@ proc khotile::via_pad {} {
 # Via1 with both metal pads
 proc khotile::via1 {cellvar x y} {
     upvar 1 $cellvar cell
+    khotile::via cell via1 metal1 metal2 $x $y
+}
+
+# Any thin-metal via, same size as via1, with both metal pads
+proc khotile::via {cellvar cut lower upper x y} {
+    upvar 1 $cellvar cell
     variable strap
     set half [expr {[dict get $strap via] / 2.0}]
     set pad [khotile::via_pad]
-    khotile::paint cell metal1 [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
-    khotile::paint cell metal2 [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
-    khotile::paint cell via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    foreach layer [list $lower $upper] {
+        khotile::paint cell $layer [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+    }
+    khotile::paint cell $cut [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
 # Horizontal metal2 strap through a list of via points
