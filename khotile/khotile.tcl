@@ -104,10 +104,11 @@ proc khotile::row {type w l} {
         half_track [expr {[dict get $strap track] / 2.0}]]
 }
 
-# Ring around a row; both end dummies are tied to it above and below the
-# row, so the straps on either side see the same metal. Returns the ring's
-# manifest entry.
-proc khotile::row_ring {cellvar row ring net end well} {
+# Ring around one or more rows; both end dummies of each row are tied to
+# it on both sides of the row, so the straps on either side see the same
+# metal. A row is {y flip}, flip 1 for a row mirrored top to bottom.
+# Returns the ring's manifest entry.
+proc khotile::row_ring {cellvar row ring net end well {rows {{0 0}}}} {
     upvar 1 $cellvar cell
     variable strap
     if {$ring eq "none"} {return null}
@@ -117,15 +118,20 @@ proc khotile::row_ring {cellvar row ring net end well} {
     } else {
         lassign [khotile::ring::tiles cell $ring $content $net [dict get $strap clearance]] inner outer entry
     }
+    dict set cell ring_inner $inner
     lassign [dict get $row dummy_gate] -> tie_bottom -> tie_top
     set pad [dict get $row pad]
     set far [expr {$end + [dict get $row dummy_width]}]
-    foreach {x1 x2} [list [lindex $inner 0] $pad [expr {$far - $pad}] [lindex $inner 2]] {
-        khotile::paint cell metal1 $x1 $tie_bottom $x2 $tie_top
-        khotile::paint cell metal1 $x1 [expr {-$tie_top}] $x2 [expr {-$tie_bottom}]
-    }
-    foreach {x1 x2} [list 0 $pad [expr {$far - $pad}] $far] {
-        khotile::paint cell metal1 $x1 [expr {-$tie_top}] $x2 0
+    foreach place $rows {
+        lassign $place y flip
+        set sign [expr {$flip ? -1 : 1}]
+        foreach {x1 x2} [list [lindex $inner 0] $pad [expr {$far - $pad}] [lindex $inner 2]] {
+            khotile::paint cell metal1 $x1 [expr {$y + $sign * $tie_bottom}] $x2 [expr {$y + $sign * $tie_top}]
+            khotile::paint cell metal1 $x1 [expr {$y - $sign * $tie_top}] $x2 [expr {$y - $sign * $tie_bottom}]
+        }
+        foreach {x1 x2} [list 0 $pad [expr {$far - $pad}] $far] {
+            khotile::paint cell metal1 $x1 [expr {$y - $sign * $tie_top}] $x2 $y
+        }
     }
     return $entry
 }
@@ -146,14 +152,14 @@ proc khotile::paint {cellvar layer x1 y1 x2 y2} {
 
 # Place a leaf or a built cell: flip 1 mirrors it top to bottom, flip x
 # mirrors it left to right about its own box, so it still spans x to
-# x + width
+# x + width, and flip xy does both
 proc khotile::place {cellvar child instance x y {flip 0} {box {}} {stamp {}}} {
     upvar 1 $cellvar cell
     if {$box eq {}} {set box [dict get [khotile::leaf $child] box]}
     if {$stamp eq {}} {set stamp [khotile::leaf_timestamp $child]}
-    if {$flip eq "x"} {
+    if {$flip in {x xy}} {
         lassign $box x1 -> x2
-        set transform [list -1 0 [expr {$x + $x1 + $x2}] 0 1 $y]
+        set transform [list -1 0 [expr {$x + $x1 + $x2}] 0 [expr {$flip eq "xy" ? -1 : 1}] $y]
     } elseif {$flip} {
         set transform [list 1 0 $x 0 -1 $y]
     } else {

@@ -6,6 +6,7 @@ proc khotile::mirror::defaults {} {
     return {
         type n w 0.50 l 1.00 ratio {2 1 2 4} fingers 2
         gate g source s drains {d0 d1 d2 d3} bulk vss ring p well vdd
+        cascode {} mids {}
     }
 }
 
@@ -30,6 +31,20 @@ proc khotile::mirror::check {name params} {
         khotile::check_count mirror ratio $step 1
     }
 
+    # A cascode mirror centres its outputs with dummy gates between them
+    set drains [dict get $params drains]
+    if {[llength $drains] != [llength $ratio]} {
+        khotile::fail mirror drains "needs one drain net per ratio step ([llength $ratio]), not [llength $drains]"
+    }
+    if {[dict get $params cascode] ne {}} {
+        khotile::mirror::check_cascode $params
+        khotile::check_row mirror $params
+        return
+    }
+    if {[llength [dict get $params mids]]} {
+        khotile::fail mirror mids "only a cascode mirror has nets between its rows"
+    }
+
     # Only one output may have an odd slot count, which takes the middle
     set odd {}
     foreach step $ratio index [khotile::range [llength $ratio]] {
@@ -39,10 +54,6 @@ proc khotile::mirror::check {name params} {
         khotile::fail mirror ratio "outputs [join $odd { and }] each have an odd number of drain slots, so one row cannot centre every output; double the fingers per unit"
     }
 
-    set drains [dict get $params drains]
-    if {[llength $drains] != [llength $ratio]} {
-        khotile::fail mirror drains "needs one drain net per ratio step ([llength $ratio]), not [llength $drains]"
-    }
     set keys [expr {[dict get $params ring] eq "iso" ? {gate source bulk well} : {gate source bulk}}]
     set nets [concat [lmap key $keys {dict get $params $key}] $drains]
     khotile::check_nets mirror $nets
@@ -162,5 +173,8 @@ proc khotile::mirror::draw {name params} {
 proc khotile::mirror {name args} {
     set params [dict merge [khotile::mirror::defaults] $args]
     khotile::mirror::check $name $params
+    if {[dict get $params cascode] ne {}} {
+        return [khotile::mirror::draw_cascode $name $params]
+    }
     return [khotile::mirror::draw $name $params]
 }

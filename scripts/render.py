@@ -14,6 +14,8 @@ COLOURS = {
     (8, 0): 0x2060ff,     # Metal1
     (10, 0): 0xc0a000,    # Metal2
     (19, 0): 0x602080,    # Via1
+    (30, 0): 0xe04040,    # Metal3
+    (29, 0): 0x202020,    # Via2
     (31, 0): 0x80ff80,    # NWell
     (32, 0): 0xff8040,    # nBuLay
     (36, 0): 0xff00ff,    # MIM

@@ -67,3 +67,34 @@ proc mag_labels {path} {
     }
     return $found
 }
+
+# End dummies: every row begins and ends in a dummy that abuts it at the
+# finger pitch, and no instance of the row leaves a gap or overlaps
+proc row_ends {path} {
+    set text [read_text $path]
+    set uses [regexp -all -inline -line {^use (\S+) +(\S+)\ntimestamp \d+\ntransform (-?\d+) 0 (-?\d+) 0 (-?\d+) (-?\d+)\nbox (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $text]
+    set rows {}
+    foreach {-> child instance a c e f x1 y1 x2 y2} $uses {
+        if {![regexp {_(finger|dummy)_} $child -> role]} continue
+        set span [expr {$a > 0 ? [list [expr {$c + $x1}] [expr {$c + $x2}]] : [list [expr {$c - $x2}] [expr {$c - $x1}]]}]
+        dict lappend rows $f [list {*}$span $role $instance [expr {$x2 - $x1}]]
+    }
+    set problems {}
+    dict for {y members} $rows {
+        set members [lsort -integer -index 0 $members]
+        set first [lindex $members 0]
+        set last [lindex $members end]
+        if {[lindex $first 2] ne "dummy"} {lappend problems "row $y starts with [lindex $first 3]"}
+        if {[lindex $last 2] ne "dummy"} {lappend problems "row $y ends with [lindex $last 3]"}
+        if {[llength [lsearch -all -index 2 $members finger]] < 1} {lappend problems "row $y has no active finger"}
+        foreach one [lrange $members 0 end-1] next [lrange $members 1 end] {
+            if {[lindex $next 0] != [lindex $one 1]} {
+                lappend problems "[lindex $next 3] starts [expr {[lindex $next 0] - [lindex $one 1]}] units from [lindex $one 3]"
+            }
+        }
+        foreach one $members {
+            if {[lindex $one 4] != [lindex $first 4]} {lappend problems "[lindex $one 3] is not one pitch wide"}
+        }
+    }
+    return $problems
+}
