@@ -1,0 +1,103 @@
+"""Pair bench on schematics: a planted threshold shift against the hand
+value, and the bench's offset against a DC sweep at one point."""
+
+import shutil
+import subprocess
+
+import pytest
+
+from cell_spice import ROOT, deck_text, errors, figures, run
+
+DECK = ROOT / "benches" / "pair.sp"
+SHIFT = ROOT / "tests" / "cases" / "benches" / "pair_vth_shift.patch"
+SHIFT_MV = 5.0
+# A fingers of segment 0, and of all four segments
+FINGERS_S0, FINGERS_ALL = 4, 18
+
+
+def patched_pair(folder, patch, old=None, new=None):
+    """kt_pair_n's schematic in a folder, patched."""
+    (folder / "netlists").mkdir(parents=True)
+    shutil.copy(ROOT / "netlists" / "kt_pair_n.spice", folder / "netlists")
+    subprocess.run(["patch", "-s", "-p1", "-i", str(patch)], cwd=folder,
+                   check=True)
+    path = folder / "netlists" / "kt_pair_n.spice"
+    if old is not None:
+        text = path.read_text()
+        assert old in text
+        path.write_text(text.replace(old, new))
+    return path
+
+
+def bench(folder, pair_n):
+    netlists = [pair_n, ROOT / "netlists" / "kt_pair_iso.spice"]
+    return run(deck_text(DECK), netlists, folder / "run", "pair")
+
+
+@pytest.fixture(scope="module")
+def shifted(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("pair_shift")
+    pair_n = patched_pair(folder, SHIFT)
+    return pair_n, figures(bench(folder, pair_n))
+
+
+def test_schematic_offsets_are_nil(tmp_path):
+    found = figures(bench(tmp_path, ROOT / "netlists" / "kt_pair_n.spice"))
+    assert len(found["offset_mv"]) == 10
+    assert max(found["offset_mv"]) < 1e-4
+
+
+def test_shift_against_hand(shifted):
+    _, found = shifted
+    assert found["offset_n_s0_mv"][0] == pytest.approx(
+        SHIFT_MV / FINGERS_S0, rel=0.1)
+    assert found["offset_n_all_mv"][0] == pytest.approx(
+        SHIFT_MV / FINGERS_ALL, rel=0.1)
+    for segment in ("s1", "s2", "s3"):
+        assert abs(found[f"offset_n_{segment}_mv"][0]) < 1e-3
+    # the iso pair is not patched
+    assert abs(found["offset_i_all_mv"][0]) < 1e-3
+
+
+def test_shift_with_ten_percent_more_misses_hand(shifted, tmp_path):
+    # a shift of 5.6 mV, just past the bound, reads outside 10 %
+    pair_n = patched_pair(tmp_path, SHIFT, "dc 5m", "dc 5.6m")
+    found = figures(bench(tmp_path, pair_n))
+    assert found["offset_n_s0_mv"][0] != pytest.approx(
+        SHIFT_MV / FINGERS_S0, rel=0.1)
+
+
+def test_offset_against_dc_sweep_at_one_point(shifted, tmp_path):
+    pair_n, found = shifted
+    offset = found["offset_n_all_mv"][0] * 1e-3
+    circuit = deck_text(DECK).split(".control")[0]
+    control = f""".control
+dc vid {offset - 0.5e-3} {offset + 0.5e-3} 0.5m
+let diff = i(vdan) - i(vdbn)
+let slope = (diff[2] - diff[0]) / 1m
+let residual_mv = diff[1] / slope * 1e3
+let step_mv = (v(ga)[1] - v(cm)[1]) * 1e3
+print residual_mv step_mv
+.endc
+.end
+"""
+    netlists = [pair_n, ROOT / "netlists" / "kt_pair_iso.spice"]
+    sweep = figures(run(circuit + control, netlists, tmp_path, "pair_dc"))
+    assert sweep["step_mv"][0] == pytest.approx(offset * 1e3, abs=1e-6)
+    assert abs(sweep["residual_mv"][0]) < 0.05
+
+
+def test_offset_out_of_sweep_prints_no_figure(tmp_path):
+    # 50 mV on one of segment 1's two A fingers is 25 mV, past the sweep
+    pair_n = patched_pair(tmp_path, SHIFT, "XA4  da ga s1",
+                          "XA4  da ga_far s1")
+    text = pair_n.read_text().replace(
+        "Vshift ga ga_low dc 5m", "Vshift ga ga_low dc 5m\n"
+        "Vfar ga ga_far dc 50m")
+    pair_n.write_text(text)
+    log = bench(tmp_path, pair_n)
+    found = figures(log)
+    assert "offset_n_s1_mv" not in found
+    assert len(found["offset_mv"]) < 10
+    assert any("vos_n_s1" in line or "not available" in line
+               for line in errors(log))
