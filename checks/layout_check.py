@@ -8,6 +8,8 @@ import sys
 import klayout.db as db
 
 from array_check import ArrayError, check_array
+from iso_check import check_isolation
+from nets import Nets, name as net_name, same
 from string_check import StringError, check_string
 
 ACTIV = (1, 0)
@@ -79,6 +81,15 @@ class Primitive:
         self.cont = region(layout, self.cell, CONT)
         self.metal1 = region(layout, self.cell, METAL1)
         self.gates = self.activ & self.poly
+        self.layout = layout
+        self._nets = None
+
+    @property
+    def nets(self):
+        """Nets traced from the geometry, on first use."""
+        if self._nets is None:
+            self._nets = Nets(self.layout, self.cell)
+        return self._nets
 
     def rows(self):
         try:
@@ -142,11 +153,15 @@ def check_ends(prim):
 
 
 def tied_to_ring(prim, gate):
-    """The gate's poly reaches, through a contact, the ring's metal1."""
-    poly = prim.poly.interacting(db.Region(gate))
-    contacts = prim.cont & poly
-    ring_metal = prim.metal1.interacting(ring_band(prim.entry["ring"]))
-    return not (contacts & ring_metal).is_empty()
+    """The gate's poly is on the net of the ring's metal, through any
+    metal."""
+    ring = rings_of(prim.entry)[0][1]
+    outer, inner = box_nm(ring["outer"]), box_nm(ring["inner"])
+    corner = db.Point((outer.left + inner.left) // 2,
+                      (outer.bottom + inner.bottom) // 2)
+    ring_net = prim.nets.at("m1", corner)
+    gate_net = prim.nets.at("poly", gate.bbox().center())
+    return same(gate_net, ring_net)
 
 
 def ring_band(ring):
@@ -224,12 +239,29 @@ def check_centroids(prim):
         band = db.Box(xs[0] - pitch, y - 1000, xs[-1] + pitch, y + 1000)
         gates = sorted((g.bbox().center().x, g) for g in
                        (prim.gates & db.Region(band)).each())
+        # A or B by the net of each gate, not by its manifest slot
+        try:
+            sides = {prim.entry["nets"]["ga"]: "A",
+                     prim.entry["nets"]["gb"]: "B"}
+        except (KeyError, TypeError):
+            raise CheckError(f"{prim.name}: manifest entry has no gate "
+                             f"nets ga and gb")
         groups = {}
         for x, shape in gates:
             slot = min(range(len(xs)), key=lambda i: abs(xs[i] - x))
             if abs(xs[slot] - x) > pitch // 2 or order[slot] not in "AB":
                 continue
-            groups.setdefault((segments[slot], order[slot]), []).append(shape)
+            net = net_name(prim.nets.at("poly", shape.bbox().center()))
+            side = sides.get(net)
+            if side is None:
+                problems.append(f"gate at x {um(x)} um is on "
+                                f"{net or 'no labelled net'}, neither "
+                                f"gate of the pair")
+                continue
+            if side != order[slot]:
+                problems.append(f"gate at x {um(x)} um is on {net}, where "
+                                f"the manifest draws {order[slot]}")
+            groups.setdefault((segments[slot], side), []).append(shape)
         for segment in sorted({key[0] for key in groups}):
             a = groups.get((segment, "A"), [])
             b = groups.get((segment, "B"), [])
@@ -271,6 +303,10 @@ def check(gds, manifest, only=None):
                 if entry["kind"] == "pair":
                     properties.append(("centroids",
                                        check_centroids(prim)[0]))
+                if (entry.get("ring") or {}).get("kind") == "iso":
+                    properties.append(("isolation",
+                                       check_isolation(layout, prim.cell,
+                                                       entry["ring"])))
         except KeyError:
             lines.append(f"{name}: FAIL not found in {gds}")
             failures += 1
