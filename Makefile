@@ -19,7 +19,8 @@ layout:
 	CELLS="$(CELLS)" $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	@grep -E "^layout:" build/layout/magic.log
 	@for cell in $(CELLS); do test -s build/layout/$$cell.gds || { echo "layout: no GDS for $$cell"; exit 1; }; done
-	@$(KLAYOUT_PYTHON) layout/extblock.py $(foreach cell,$(CELLS),build/layout/$(cell).gds) | grep -v ": 0 top cell"
+	@out=$$($(KLAYOUT_PYTHON) layout/extblock.py $(foreach cell,$(CELLS),build/layout/$(cell).gds)) || { echo "$$out"; exit 1; }; \
+		echo "$$out" | grep -v ": 0 top cell" || true
 
 check: layout
 	@status=0; for cell in $(CELLS); do \

@@ -9,6 +9,8 @@ import klayout.db as db
 
 from array_check import ArrayError, check_array
 from iso_check import check_isolation
+import mirror_check
+from mirror_check import check_mirror_centroids
 from nets import Nets, name as net_name, same
 from string_check import StringError, check_string
 
@@ -303,6 +305,9 @@ def check(gds, manifest, only=None):
                 if entry["kind"] == "pair":
                     properties.append(("centroids",
                                        check_centroids(prim)[0]))
+                else:
+                    properties.append(("centroids",
+                                       check_mirror_centroids(prim)))
                 if (entry.get("ring") or {}).get("kind") == "iso":
                     properties.append(("isolation",
                                        check_isolation(layout, prim.cell,

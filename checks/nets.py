@@ -3,6 +3,7 @@
 import klayout.db as db
 
 # drawn layers, lowest first, and the text layers of the labels
+ACTIV = (1, 0)
 CHAIN = (("poly", (5, 0)), ("cont", (6, 0)), ("m1", (8, 0)),
          ("v1", (19, 0)), ("m2", (10, 0)), ("v2", (29, 0)),
          ("m3", (30, 0)))
@@ -28,11 +29,19 @@ class Nets:
                 text = self.l2n.make_text_layer(index, f"{metal}_text")
                 self.l2n.connect(self.layers[metal], text)
 
+        # source and drain diffusion: the active area outside the gates
+        index = layout.find_layer(*ACTIV)
+        activ = (self.l2n.make_layer(index, "activ") if index is not None
+                 else self.l2n.make_layer("activ"))
+        self.layers["sd"] = activ - self.layers["poly"]
+        self.l2n.register(self.layers["sd"], "sd")
+
         # each layer to itself and to the one above
         names = [name for name, _ in CHAIN]
         for lower, upper in zip(names, names[1:]):
             self.l2n.connect(self.layers[lower], self.layers[upper])
-        for name in ("poly", "m1", "m2", "m3"):
+        self.l2n.connect(self.layers["sd"], self.layers["cont"])
+        for name in ("poly", "sd", "m1", "m2", "m3"):
             self.l2n.connect(self.layers[name])
         self.l2n.extract_netlist()
 

@@ -1,0 +1,78 @@
+"""Layout check of a mirror: every output centred, in its drawn ratio."""
+
+import klayout.db as db
+
+from nets import name as net_name
+
+CENTROID_NM = 5
+# how far beside a gate its diffusion is probed, nm
+BESIDE_NM = 20
+
+
+def outputs_of(entry, row):
+    """Output nets of one mirror row: the mids of a cascode mirror's
+    mirror row, else the drains."""
+    nets = entry["nets"]
+    if row.get("role") == "mirror" and nets.get("mids"):
+        return list(nets["mids"])
+    return list(nets["drains"])
+
+
+def row_gates(prim, row, pitch):
+    """Gates of one row, left to right, with their centres in nm."""
+    xs = [round(x * 1000) + pitch // 2 for x in row["x"]]
+    y = round(row.get("y", 0) * 1000)
+    band = db.Box(xs[0] - pitch, y - 1000, xs[-1] + pitch, y + 1000)
+    return sorted((g.bbox().center().x, g) for g in
+                  (prim.gates & db.Region(band)).each())
+
+
+def check_mirror_centroids(prim):
+    """Each output's gates, found by the net of the diffusion beside them,
+    have the centroid of all the row's outputs within 5 nm, and each
+    output has fingers in its drawn ratio."""
+    problems = []
+    try:
+        rows, pitch = prim.entry["rows"], round(prim.entry["pitch"] * 1000)
+        ratio = list(prim.entry["ratio"])
+        rows_outputs = [outputs_of(prim.entry, row) for row in rows]
+    except (KeyError, TypeError):
+        return ["the manifest gives no rows, pitch, ratio or drains"]
+    for number, (row, outputs) in enumerate(zip(rows, rows_outputs)):
+        if len(outputs) != len(ratio):
+            problems.append(f"row {number}: {len(outputs)} output nets for "
+                            f"{len(ratio)} ratio steps")
+            continue
+        found = {net: [] for net in outputs}
+        for x, gate in row_gates(prim, row, pitch):
+            box = gate.bbox()
+            y = box.center().y
+            sides = {net_name(prim.nets.at("sd", db.Point(edge, y)))
+                     for edge in (box.left - BESIDE_NM,
+                                  box.right + BESIDE_NM)}
+            hits = [net for net in outputs if net in sides]
+            if len(hits) > 1:
+                problems.append(f"row {number}: gate at x {x / 1000:.3f} um "
+                                f"joins outputs {' and '.join(hits)}")
+            elif hits:
+                found[hits[0]].append(x)
+        counts = [len(found[net]) for net in outputs]
+        if not all(counts):
+            missing = [net for net in outputs if not found[net]]
+            problems.append(f"row {number}: no gate drives "
+                            f"{', '.join(missing)}")
+            continue
+        unit = counts[0] / ratio[0]
+        for net, count, step in zip(outputs, counts, ratio):
+            if count != unit * step:
+                problems.append(f"row {number}: {net} has {count} fingers, "
+                                f"not {unit * step:g} for its ratio {step}")
+        every = [x for net in outputs for x in found[net]]
+        middle = sum(every) / len(every)
+        for net in outputs:
+            centre = sum(found[net]) / len(found[net])
+            if abs(centre - middle) > CENTROID_NM:
+                problems.append(f"row {number}: {net} centroid at x "
+                                f"{centre / 1000:.4f} um, the outputs' at "
+                                f"{middle / 1000:.4f} um")
+    return problems
