@@ -25,7 +25,8 @@ def schematics(*extra):
 
 
 def bench(folder, case_text=None, replace=None):
-    """Figures of the mirror bench on the schematics, with a case cell."""
+    """Figures of the mirror bench on the schematics, with a case cell
+    and the deck's text replaced."""
     netlists = schematics()
     if case_text is not None:
         path = folder / "case.spice"
@@ -89,3 +90,55 @@ def test_missing_cell_fails(tmp_path):
     with pytest.raises(SpiceError):
         found = bench(tmp_path, None, TWO_TO_ONE)
         assert "ratio_err_pct" in found
+
+
+# Pelgrom by hand against the 40 seeds of the mirror_sigma row
+
+# the kit's coefficients (sizing/data/mismatch.csv): vth in V um, beta in
+# um, width and length errors in um, each per finger
+KIT = {"p": (0.0045, 0.004, 0.003, 0.003), "n": (0.007, 0.005, 0.003, 0.003)}
+
+
+def by_hand(kind, w, l, fingers, gm_over_id):
+    """sigma of an output against its input, in %: threshold, current
+    factor, width and length, each a difference of two devices."""
+    vth, beta, dw, dl = KIT[kind]
+    area = w * l
+    parts = [gm_over_id * vth / area ** 0.5, beta / area ** 0.5, dw / w,
+             dl / l]
+    return 100 * (2 / fingers) ** 0.5 * sum(p * p for p in parts) ** 0.5
+
+
+def test_by_hand_terms():
+    # one 0.5 x 0.7 um pmos finger at gm/Id 10: 76 mV %, so 7.6 % and
+    # 0.68 %, 0.6 % and 0.43 %; two of them in difference, sqrt 2 more
+    one = by_hand("p", 0.5, 0.7, 2, 10.0)
+    assert one == pytest.approx((7.606 ** 2 + 0.676 ** 2 + 0.6 ** 2
+                                 + 0.4286 ** 2) ** 0.5, rel=1e-3)
+
+
+def test_forty_seeds_against_hand(tmp_path):
+    import re
+    import shutil
+    import subprocess
+    probes = ("let gm_cp = @n.xcp.xm0.nsg13_hv_pmos[gm]\n"
+              "let id_cp = @n.xcp.xm0.nsg13_hv_pmos[ids]\n"
+              "let gm_cn = @n.xcn.xm0.nsg13_hv_nmos[gm]\n"
+              "let id_cn = @n.xcn.xm0.nsg13_hv_nmos[ids]\n"
+              "print gm_cp id_cp gm_cn id_cn\nprint v_in_n")
+    found = bench(tmp_path, replace={"print v_in_n": probes})
+    hand = {"cp1": by_hand("p", 0.5, 0.7, 6,
+                           found["gm_cp"][0] / found["id_cp"][0]),
+            "cn1": by_hand("n", 0.5, 1.5, 4,
+                           found["gm_cn"][0] / found["id_cn"][0])}
+    assert shutil.which("signoff"), "signoff is not on PATH"
+    done = subprocess.run(
+        ["signoff", "sim", "signoff/khotile.toml", "mirror", "--corner", "tt",
+         "--schematic", "--samples", "40"], cwd=ROOT, capture_output=True,
+        text=True, timeout=600)
+    assert done.returncode == 0, done.stdout + done.stderr
+    for output, value in hand.items():
+        seeds = re.search(rf"dev_{output}=\S+\(sigma ([\d.]+)\)", done.stdout)
+        assert seeds, done.stdout[:2000]
+        # 40 seeds know a sigma to about 11 %
+        assert float(seeds.group(1)) == pytest.approx(value, rel=0.25), output
