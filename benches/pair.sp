@@ -1,115 +1,119 @@
 * pair: input offset of the ABBA pairs, each segment alone and all on
 
-* gb on vcm and ga on vcm + vid; both drains held at one voltage; each
-* segment's source fed by its own tail of 0.865 uA a unit pair, the
-* biquad's tail unit at tt; an off segment's tail carries 1 pA, so that
-* its source settles where its devices are cut off
+* gb on vcm and ga on vcm + vid; both drains held at one voltage. Each
+* cell is placed five times: all four segments on, and each segment alone.
+* An on segment's source is fed by its own tail of 0.865 uA a unit pair,
+* the biquad's tail unit at tt; an off segment's source is held at the
+* drains' voltage, so that its devices carry no current
 Vdd vdd 0 dc {vdd}
 Vcm cm 0 dc {0.6 * vdd}
 Vid ga cm dc 0
+Voff off 0 dc {0.76 * vdd}
 
 * kt_pair_n
-Xn ga cm dan dbn sn0 sn1 sn2 sn3 0 kt_pair_n
-Vdan dan 0 dc {0.76 * vdd}
-Vdbn dbn 0 dc {0.76 * vdd}
-In0 sn0 0 1.73u
-In1 sn1 0 0.865u
-In2 sn2 0 1.73u
-In3 sn3 0 3.46u
+Xn_all ga cm da_n_all db_n_all s0_n_all s1_n_all s2_n_all s3_n_all 0 kt_pair_n
+Vda_n_all da_n_all 0 dc {0.76 * vdd}
+Vdb_n_all db_n_all 0 dc {0.76 * vdd}
+I0_n_all s0_n_all 0 1.73u
+I1_n_all s1_n_all 0 0.865u
+I2_n_all s2_n_all 0 1.73u
+I3_n_all s3_n_all 0 3.46u
+Xn_s0 ga cm da_n_s0 db_n_s0 s0_n_s0 off off off 0 kt_pair_n
+Vda_n_s0 da_n_s0 0 dc {0.76 * vdd}
+Vdb_n_s0 db_n_s0 0 dc {0.76 * vdd}
+I0_n_s0 s0_n_s0 0 1.73u
+Xn_s1 ga cm da_n_s1 db_n_s1 off s1_n_s1 off off 0 kt_pair_n
+Vda_n_s1 da_n_s1 0 dc {0.76 * vdd}
+Vdb_n_s1 db_n_s1 0 dc {0.76 * vdd}
+I1_n_s1 s1_n_s1 0 0.865u
+Xn_s2 ga cm da_n_s2 db_n_s2 off off s2_n_s2 off 0 kt_pair_n
+Vda_n_s2 da_n_s2 0 dc {0.76 * vdd}
+Vdb_n_s2 db_n_s2 0 dc {0.76 * vdd}
+I2_n_s2 s2_n_s2 0 1.73u
+Xn_s3 ga cm da_n_s3 db_n_s3 off off off s3_n_s3 0 kt_pair_n
+Vda_n_s3 da_n_s3 0 dc {0.76 * vdd}
+Vdb_n_s3 db_n_s3 0 dc {0.76 * vdd}
+I3_n_s3 s3_n_s3 0 3.46u
 
 * kt_pair_iso, its p-well on vss and its n-well ring on vdd
-Xi ga cm dai dbi si0 si1 si2 si3 0 vdd kt_pair_iso
-Vdai dai 0 dc {0.76 * vdd}
-Vdbi dbi 0 dc {0.76 * vdd}
-Ii0 si0 0 1.73u
-Ii1 si1 0 0.865u
-Ii2 si2 0 1.73u
-Ii3 si3 0 3.46u
+Xi_all ga cm da_i_all db_i_all s0_i_all s1_i_all s2_i_all s3_i_all 0 vdd kt_pair_iso
+Vda_i_all da_i_all 0 dc {0.76 * vdd}
+Vdb_i_all db_i_all 0 dc {0.76 * vdd}
+I0_i_all s0_i_all 0 1.73u
+I1_i_all s1_i_all 0 0.865u
+I2_i_all s2_i_all 0 1.73u
+I3_i_all s3_i_all 0 3.46u
+Xi_s0 ga cm da_i_s0 db_i_s0 s0_i_s0 off off off 0 vdd kt_pair_iso
+Vda_i_s0 da_i_s0 0 dc {0.76 * vdd}
+Vdb_i_s0 db_i_s0 0 dc {0.76 * vdd}
+I0_i_s0 s0_i_s0 0 1.73u
+Xi_s1 ga cm da_i_s1 db_i_s1 off s1_i_s1 off off 0 vdd kt_pair_iso
+Vda_i_s1 da_i_s1 0 dc {0.76 * vdd}
+Vdb_i_s1 db_i_s1 0 dc {0.76 * vdd}
+I1_i_s1 s1_i_s1 0 0.865u
+Xi_s2 ga cm da_i_s2 db_i_s2 off off s2_i_s2 off 0 vdd kt_pair_iso
+Vda_i_s2 da_i_s2 0 dc {0.76 * vdd}
+Vdb_i_s2 db_i_s2 0 dc {0.76 * vdd}
+I2_i_s2 s2_i_s2 0 1.73u
+Xi_s3 ga cm da_i_s3 db_i_s3 off off off s3_i_s3 0 vdd kt_pair_iso
+Vda_i_s3 da_i_s3 0 dc {0.76 * vdd}
+Vdb_i_s3 db_i_s3 0 dc {0.76 * vdd}
+I3_i_s3 s3_i_s3 0 3.46u
 
 .control
 * offset: vid at which the drain currents are equal, from a sweep of
 * +-10 mV in 20 uV steps, in mV, signed as vid = ga - gb; the row's
 * figure offset_mv is its magnitude, once a cell and configuration
-
-* all four segments on
 dc vid -10m 10m 20u
-meas dc vos_n_all when i(vdan)=i(vdbn)
-meas dc vos_i_all when i(vdai)=i(vdbi)
+meas dc vos_n_all when i(vda_n_all)=i(vdb_n_all)
+meas dc vos_n_s0 when i(vda_n_s0)=i(vdb_n_s0)
+meas dc vos_n_s1 when i(vda_n_s1)=i(vdb_n_s1)
+meas dc vos_n_s2 when i(vda_n_s2)=i(vdb_n_s2)
+meas dc vos_n_s3 when i(vda_n_s3)=i(vdb_n_s3)
+meas dc vos_i_all when i(vda_i_all)=i(vdb_i_all)
+meas dc vos_i_s0 when i(vda_i_s0)=i(vdb_i_s0)
+meas dc vos_i_s1 when i(vda_i_s1)=i(vdb_i_s1)
+meas dc vos_i_s2 when i(vda_i_s2)=i(vdb_i_s2)
+meas dc vos_i_s3 when i(vda_i_s3)=i(vdb_i_s3)
 let offset_n_all_mv = vos_n_all * 1e3
-let magnitude = abs(offset_n_all_mv)
+let magnitude_n_all = abs(offset_n_all_mv)
 print offset_n_all_mv
-echo "offset_mv = $&magnitude"
-let offset_i_all_mv = vos_i_all * 1e3
-let magnitude = abs(offset_i_all_mv)
-print offset_i_all_mv
-echo "offset_mv = $&magnitude"
-
-* each segment alone
-alter in1 dc = 1p
-alter in2 dc = 1p
-alter in3 dc = 1p
-alter ii1 dc = 1p
-alter ii2 dc = 1p
-alter ii3 dc = 1p
-dc vid -10m 10m 20u
-meas dc vos_n_s0 when i(vdan)=i(vdbn)
-meas dc vos_i_s0 when i(vdai)=i(vdbi)
+echo "offset_mv = $&magnitude_n_all"
 let offset_n_s0_mv = vos_n_s0 * 1e3
-let magnitude = abs(offset_n_s0_mv)
+let magnitude_n_s0 = abs(offset_n_s0_mv)
 print offset_n_s0_mv
-echo "offset_mv = $&magnitude"
-let offset_i_s0_mv = vos_i_s0 * 1e3
-let magnitude = abs(offset_i_s0_mv)
-print offset_i_s0_mv
-echo "offset_mv = $&magnitude"
-
-alter in0 dc = 1p
-alter in1 dc = 0.865u
-alter ii0 dc = 1p
-alter ii1 dc = 0.865u
-dc vid -10m 10m 20u
-meas dc vos_n_s1 when i(vdan)=i(vdbn)
-meas dc vos_i_s1 when i(vdai)=i(vdbi)
+echo "offset_mv = $&magnitude_n_s0"
 let offset_n_s1_mv = vos_n_s1 * 1e3
-let magnitude = abs(offset_n_s1_mv)
+let magnitude_n_s1 = abs(offset_n_s1_mv)
 print offset_n_s1_mv
-echo "offset_mv = $&magnitude"
-let offset_i_s1_mv = vos_i_s1 * 1e3
-let magnitude = abs(offset_i_s1_mv)
-print offset_i_s1_mv
-echo "offset_mv = $&magnitude"
-
-alter in1 dc = 1p
-alter in2 dc = 1.73u
-alter ii1 dc = 1p
-alter ii2 dc = 1.73u
-dc vid -10m 10m 20u
-meas dc vos_n_s2 when i(vdan)=i(vdbn)
-meas dc vos_i_s2 when i(vdai)=i(vdbi)
+echo "offset_mv = $&magnitude_n_s1"
 let offset_n_s2_mv = vos_n_s2 * 1e3
-let magnitude = abs(offset_n_s2_mv)
+let magnitude_n_s2 = abs(offset_n_s2_mv)
 print offset_n_s2_mv
-echo "offset_mv = $&magnitude"
-let offset_i_s2_mv = vos_i_s2 * 1e3
-let magnitude = abs(offset_i_s2_mv)
-print offset_i_s2_mv
-echo "offset_mv = $&magnitude"
-
-alter in2 dc = 1p
-alter in3 dc = 3.46u
-alter ii2 dc = 1p
-alter ii3 dc = 3.46u
-dc vid -10m 10m 20u
-meas dc vos_n_s3 when i(vdan)=i(vdbn)
-meas dc vos_i_s3 when i(vdai)=i(vdbi)
+echo "offset_mv = $&magnitude_n_s2"
 let offset_n_s3_mv = vos_n_s3 * 1e3
-let magnitude = abs(offset_n_s3_mv)
+let magnitude_n_s3 = abs(offset_n_s3_mv)
 print offset_n_s3_mv
-echo "offset_mv = $&magnitude"
+echo "offset_mv = $&magnitude_n_s3"
+let offset_i_all_mv = vos_i_all * 1e3
+let magnitude_i_all = abs(offset_i_all_mv)
+print offset_i_all_mv
+echo "offset_mv = $&magnitude_i_all"
+let offset_i_s0_mv = vos_i_s0 * 1e3
+let magnitude_i_s0 = abs(offset_i_s0_mv)
+print offset_i_s0_mv
+echo "offset_mv = $&magnitude_i_s0"
+let offset_i_s1_mv = vos_i_s1 * 1e3
+let magnitude_i_s1 = abs(offset_i_s1_mv)
+print offset_i_s1_mv
+echo "offset_mv = $&magnitude_i_s1"
+let offset_i_s2_mv = vos_i_s2 * 1e3
+let magnitude_i_s2 = abs(offset_i_s2_mv)
+print offset_i_s2_mv
+echo "offset_mv = $&magnitude_i_s2"
 let offset_i_s3_mv = vos_i_s3 * 1e3
-let magnitude = abs(offset_i_s3_mv)
+let magnitude_i_s3 = abs(offset_i_s3_mv)
 print offset_i_s3_mv
-echo "offset_mv = $&magnitude"
-
+echo "offset_mv = $&magnitude_i_s3"
 .endc
 .end

@@ -73,7 +73,7 @@ def test_offset_against_dc_sweep_at_one_point(shifted, tmp_path):
     circuit = deck_text(DECK).split(".control")[0]
     control = f""".control
 dc vid {offset - 0.5e-3} {offset + 0.5e-3} 0.5m
-let diff = i(vdan) - i(vdbn)
+let diff = i(vda_n_all) - i(vdb_n_all)
 let slope = (diff[2] - diff[0]) / 1m
 let residual_mv = diff[1] / slope * 1e3
 let step_mv = (v(ga)[1] - v(cm)[1]) * 1e3
@@ -98,6 +98,8 @@ def test_offset_out_of_sweep_prints_no_figure(tmp_path):
     log = bench(tmp_path, pair_n)
     found = figures(log)
     assert "offset_n_s1_mv" not in found
-    assert len(found["offset_mv"]) < 10
+    # the other nine print theirs; none takes another's value
+    assert len(found["offset_mv"]) == 9
+    assert "offset_mv = \n" in log
     assert any("vos_n_s1" in line or "not available" in line
                for line in errors(log))
