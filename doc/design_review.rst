@@ -7,11 +7,12 @@ by the sizing of the biquad from the kit's device data (P1 to P4), by
 the layout review of the first khotile cells (L1), by the study of the
 testbenches' cost in CI (B1), by the probes of the landed schematic for
 mismatch and noise (M1, N1, T1 to T5), by the re-size for matching
-(W1 and B2), and by drawing the leaves, the capacitor array and the
-resistor strings (K1 to K3).
+(W1 and B2), by drawing the leaves, the capacitor array and the
+resistor strings (K1 to K3), and by the cascode mirror, the mirror and pair
+benches and the layout check's cases (K4 to K8).
 Each row gives the fix now in the design and the testbench or run that covers
 it, and the severity is as the reviewers graded it. B1, W1 and B2 were graded
-here, and so were K1 to K3. Unless a row says otherwise, its figures come from one
+here, and so were K1 to K8. Unless a row says otherwise, its figures come from one
 `signoff run signoff/bpf_biquad.toml` on the schematic with the sizes of
 the matching re-size (M1) and the wake-up measurement of the fix of B1.
 
@@ -461,3 +462,61 @@ the matching re-size (M1) and the wake-up measurement of the fix of B1.
        signoff/khotile.toml`: at worst 0.115 % (C2 at fast) against 0.5 %.
        tests/benches/test_caparray.py: a planted strap of 9.0 fF by hand
        on C1 moves its deviation by 0.30 %, against 0.32 % by hand.
+   * - **K4.** The pmos load mirror is 1:1 with six fingers a device, three
+       drain slots each. One row cannot mirror two odd outputs about its
+       middle, and the mirror primitive refused them; in a cascode row two
+       outputs share no net, so they cannot abut on one diffusion either.
+     - high
+     - The cascode mirror puts a dummy gate on the rail between every two
+       slots of different outputs, in both rows, and centres two odd
+       outputs of three slots or more in the core
+       ``p p s q q q q x x x x p p p p s q q``, whose centroids and second
+       moments agree. It costs six dummy gates a row, the area of the eight
+       fingers that the sizing might otherwise have chosen.
+     - DRC and LVS of kt_mirror_casc_p and kt_mirror_casc_n in `signoff
+       run signoff/khotile.toml`; the centroids of both rows proven from
+       their nets by the layout check, and the planted fault
+       mirror_off_centroid; the tests columns-centred and
+       columns-separated of tests/cascode.test.
+   * - **K5.** In the layout check, A and B were told apart by their
+       manifest slot, a dummy tied to the ring through Metal2 read as
+       untied, and nothing proved the iso p-well apart from the substrate.
+     - medium
+     - The check traces the nets from poly and diffusion to the labels:
+       A and B by their gate nets, a dummy by its net against the ring's,
+       the outputs of a mirror by the diffusion beside each gate; and an
+       iso ring must have a closed n-well ring with nBuLay under the whole
+       p-well reaching under the n-well.
+     - tests/checks/test_layout_check.py (an A/B exchange off centroid and
+       one that keeps the centroids, a Metal2 tie with and without its via,
+       the p-well with no nBuLay, a short one, a cut n-well and an nBuLay
+       1 nm short against 5 nm under) and tests/checks/test_mirror_check.py.
+   * - **K6.** The tcl test runner passed when a test file stopped with an
+       error before its end: the tests after the error never ran, and the
+       total counted only those that did.
+     - medium
+     - tests/all.tcl fails when any test file does not reach its
+       cleanupTests.
+     - tests/scripts/test_tcl_runner.py runs a copy of the runner on a
+       test file that stops after its first test, and on good ones.
+   * - **K7.** In the first pair bench an off segment's source had no DC
+       path: its operating point needed ngspice's transient fallback, and
+       the offsets of a segment alone moved by ten times with the
+       tolerances.
+     - medium
+     - Each configuration is its own instance, and an off segment's
+       source is held at the drains' voltage, so its devices carry no
+       current.
+     - The bench pair in `signoff run signoff/khotile.toml`, which prints
+       no note of a fallback; tests/benches/test_pair_bench.py.
+   * - **K8.** The mirror spread row mirror_sigma asks for 0.5 % over 40
+       seeds. The mirrors of the biquad are sized for its f0 spread, where
+       G2 and G4 each average three units, and spread 4.1 % (pmos load
+       mirror) and 5.5 % (nmos load mirror) alone.
+     - low
+     - None: for 0.5 % the pmos load mirror would need 66 times its area,
+       and the capacitance on dp and out with it. The stretch row stays
+       printed as unmet at 6.01 % (the worst of six outputs).
+     - stretch:mirror_sigma in signoff/pending; Pelgrom by hand against the
+       40 seeds in tests/benches/test_mirror_bench.py (4.09 % and 5.43 %
+       by hand).

@@ -14,6 +14,8 @@ command) and call one procedure per primitive:
    khotile::caparray kt_caparray caps {{bp 14 8} {lp 20 12}} ring {vcm 17}
    khotile::rstring kt_rstring_core leaf rppd_w0p50_l18p7 count 11 \
        taps {0 rs 11 vss} rail vss
+   khotile::mirror kt_mirror_casc_n type n w 0.50 l 1.50 ratio {1 1} \
+       fingers 4 gate x source vss drains {x out} cascode vbcn mids {x1 on1}
 
 Each call checks its parameters, draws the cell and writes NAME.mag into the
 output folder, and adds an entry for it to manifest.json there. A bad
@@ -178,7 +180,73 @@ drains     {d0 d1 d2 d3}   drain net of each output
 bulk       vss             ring net, which the dummies are tied to
 ring       p               p, n, iso or none
 well       vdd             n-well ring net of an iso ring
+cascode                    gate net of a cascode row; empty for none
+mids       {}              for a cascode mirror, the net between the
+                           mirror and the cascode device of each output
 =========  ==============  ==========================================
+
+Cascode mirror
+~~~~~~~~~~~~~~
+
+Give ``cascode`` a gate net and ``mids`` one net per output, and the mirror
+draws two rows in one pattern of columns: the mirror devices below, from
+``source`` to each output's mid, and the cascode devices above, mirrored top
+to bottom, from each mid to the output's drain, with every cascode gate on
+one strap. The OTA unit's wide-swing load mirrors are the example:
+
+.. code-block:: tcl
+
+   khotile::mirror kt_mirror_casc_p type p w 0.50 l 0.70 ratio {1 1} \
+       fingers 6 gate dp source vdd drains {dp out} bulk vdd ring n \
+       cascode vbcp mids {dp1 op1}
+
+In the cascode row two outputs share no net, so a dummy gate tied to the
+rail separates every two slots of different outputs, and the mirror row
+gets a dummy gate in the same column, so that the columns of both rows line
+up. Each row ends in an end dummy on its own diffusion: the mirror row's
+inner end net is the source, the cascode row's the mid of its end slot.
+
+When each of two outputs has an odd number of slots, as the pmos load
+mirror's 1:1 of six fingers does (three slots each), one row cannot mirror
+them about the middle. khotile then builds a core in which their centroids
+meet without mirror symmetry::
+
+   p p s q q q q x x x x p p p p s q q
+
+where p and q are the first and second odd output, s a dummy gate and x a
+dummy of the gap. Relative to the middle, p's slots stand at -8, +3 and +5
+fingers and q's at -5, -3 and +8, so both centroids and both second moments
+agree. The other slots go around the core as before, with a dummy gate at
+both of its ends. Such a core needs at least three slots in each of the two
+outputs; three odd outputs are refused.
+
+The tracks between the rows, from the mirror row up: the mirror gate, the
+rail (which carries the source, every dummy gate, the gap's diffusion and
+is joined to the ring at both ends), one mid per output, one drain per
+output and the cascode gate. Every stub of the lower row ends at or below
+the tracks it uses and every stub of the upper row at or above, so stubs in
+the same column never meet, except those of the dummies on the rail. When
+``gate`` is one of the drains, as in a diode-connected mirror, a Metal3 riser
+at each end of the rows joins the gate track to that drain's track;
+otherwise the gate track is a port of its own. A cascode mirror takes a p or
+n ring, and its source must be its bulk, since the dummy gates share the
+source's track.
+
+=================  ========================================  ========
+test cell          contents                                  area um2
+=================  ========================================  ========
+kt_mirror_casc_p   the pmos load mirror, dp to out: 6         487.58
+                   fingers of 0.5 x 0.7 um per device
+kt_mirror_casc_n   the nmos load mirror, x to out: 4          395.51
+                   fingers of 0.5 x 1.5 um per device
+=================  ========================================  ========
+
+The areas are those of `signoff run signoff/khotile.toml`. The columns are
+``A A s B B B B x x x x A A A A s B B`` for kt_mirror_casc_p (A the input) and
+``B B s A A A A s B B`` for kt_mirror_casc_n. The schematics,
+netlists/kt_mirror_casc_p.spice and netlists/kt_mirror_casc_n.spice, hold
+every dummy: the mirror row's on the rail alone, the cascode row's between
+the mids and the rail or between two mids.
 
 Ring
 ----
@@ -377,21 +445,155 @@ signoff judges these three from the GDS that ``make layout`` writes
 signoff/khotile.toml say; without EXTBlock an rppd is no device in the
 kit's LVS.
 
+Mirror ratio and pair offset
+----------------------------
+
+Two benches of signoff/khotile.toml show that the mirror and the pair do
+electrically what their patterns promise, on the extracted test cells with
+wiring resistance and capacitance.
+
+The bench mirror (benches/mirror.sp) takes each ratioed mirror's first drain
+as its input, diode-connected, drives it with the current that the biquad's
+devices carry at code 4 and tt, and holds every other drain at the input's
+voltage. kt_mirror_n gets 1.73 uA (two tail units of 0.865 uA), kt_mirror_p
+and both cascode mirrors 2.6 uA (one side of six unit pairs). The cascode
+gates come from a replica of the bias cell's cascode bias: 0.85 uA into a
+diode of 0.5 x 6 um (pmos) and one of 0.5 x 8 um (nmos), so they follow the
+corner. It prints each output's signed deviation from its drawn ratio
+(dev_n1 and so on) and its magnitude (ratio_err_n1_pct and so on), and the
+worst magnitude of all six outputs once a run as ratio_err_pct, which the row
+mirror_ratio holds to 1 % at every corner and the stretch row mirror_sigma
+takes over 40 seeds.
+
+===============  =======  =========  =========  =========
+cell             output   tt %       slow %     fast %
+===============  =======  =========  =========  =========
+kt_mirror_n      d1 (1)   +0.0075    +0.0063    +0.0095
+kt_mirror_n      d2 (2)   -0.0032    -0.0027    -0.0040
+kt_mirror_n      d3 (4)   +0.0034    +0.0029    +0.0044
+kt_mirror_p      d1 (1)   +0.0045    +0.0039    +0.0053
+kt_mirror_casc_p out      +0.0033    +0.0029    +0.0038
+kt_mirror_casc_n out      +0.0147    +0.0125    +0.0185
+===============  =======  =========  =========  =========
+
+The deviations are from `signoff sim signoff/khotile.toml mirror --corner C`
+on the extracted cells, the same runs as those of `signoff run`; the row's
+worst is 0.0185 % at fast. On the schematics every output reads within
+1e-6 % of its ratio.
+
+The bench pair (benches/pair.sp) holds gb at 0.6 vdd and sweeps ga from
+-10 to +10 mV about it in 20 uV steps, with both drains held at 0.76 vdd.
+It places each pair five times: with all four segments on, and with each
+segment alone. An on segment's source is fed by its own tail of 0.865 uA a
+unit pair; an off segment's source is held at the drains' voltage, so that
+its devices carry no current. The offset is the input at which the two
+drain currents are equal, found on the sweep; it is printed signed
+(offset_n_s0_mv and so on: n for kt_pair_n, i for kt_pair_iso) and as its
+magnitude offset_mv, once for each instance.
+
+===========  ============  ===========  ===========  ===========
+cell         segments on   tt, uV       slow, uV     fast, uV
+===========  ============  ===========  ===========  ===========
+kt_pair_n    all           -0.0008      -0.0018      -0.0007
+kt_pair_n    0 (2 units)   -0.041       -0.047       -0.039
+kt_pair_n    1 (1 unit)    -0.075       -0.087       -0.072
+kt_pair_n    2 (2 units)   -0.028       -0.033       -0.026
+kt_pair_n    3 (4 units)   -0.024       -0.027       -0.023
+kt_pair_iso  all           -0.0008      -0.0018      -0.0007
+kt_pair_iso  0 to 3        as kt_pair_n within 2 %  
+===========  ============  ===========  ===========  ===========
+
+These come from `signoff sim signoff/khotile.toml pair --corner C`, and the
+row pair_offset holds their magnitude to 0.5 mV; its worst is 8.7e-5 mV at
+slow. Read them as a bound, not as values: the same extracted netlists at
+tt with ngspice's reltol at 1e-5 and abstol at 1e-15, in place of its
+defaults, gave -0.32 uV for segment 0 alone and -0.063 uV for all on, and
+with reltol at 1e-6 the defaults' figures again. What holds under every
+setting is that the layout's offset is under 1 uV, some five hundred times
+under the bar. The bench's ``as_printed`` entry says so to signoff, which
+otherwise takes a figure so far under its bar for one without its unit's
+prefix.
+
+Second opinions, each in a test:
+
+* tests/benches/test_mirror_bench.py runs the bench on a 2:1 pmos mirror
+  (tests/cases/benches/mirror_2to1.spice, eight fingers out of four) in the
+  place of kt_mirror_p: it reads 5.2 uA out of 2.6 uA, within 0.1 % of its
+  ratio. With input and output exchanged it reads -75 % (a half of the
+  expected two), and with one output finger lost -12.5 %, as by hand, and
+  either makes the worst output, wherever it stands, fail the row.
+* The same file holds Pelgrom by hand against the 40 seeds: the kit's
+  coefficients (4.5 mV um and 0.4 % um for the hv pmos, 7 mV um and
+  0.5 % um for the hv nmos, 3 nm of width and length per finger) with the
+  gm/Id of each mirror device from the schematic give 4.09 % for
+  kt_mirror_casc_p's output and 5.43 % for kt_mirror_casc_n's, and
+  `signoff sim ... --schematic --samples 40` must read each within 25 %.
+* tests/benches/test_pair_bench.py plants a threshold 5 mV higher on one A
+  finger of segment 0 (tests/cases/benches/pair_vth_shift.patch, a 5 mV
+  source in series with its gate). By hand the offset is 5/4 = 1.25 mV with
+  segment 0 alone and 5/18 = 0.278 mV with all on; the bench reads 1.238 and
+  0.275 mV, and the test holds both within 10 %, while a shift of 5.6 mV
+  falls outside. A DC sweep of three points 0.5 mV apart about the bench's
+  all-on offset puts the equal-current point within 0.05 mV of it. A shift
+  of 50 mV on segment 1, past the sweep, leaves that offset unprinted and
+  ngspice reports the failed measurement, which voids the run in signoff.
+
+Mirror spread
+~~~~~~~~~~~~~
+
+The stretch row mirror_sigma takes the sigma of ratio_err_pct over 40
+seeds at tt. `signoff run signoff/khotile.toml` gives 6.01 %, against 0.5 %,
+so the row stays open in signoff/pending. The bench prints one figure a run,
+the worst output's magnitude, which is dominated by kt_mirror_n's small
+fingers. Per output, the signed deviation spreads as follows over the same
+40 seeds (`signoff sim signoff/khotile.toml mirror --corner tt`):
+
+================  =======  ===========  =================================
+cell              output   sigma %      device, W x L per finger, fingers
+================  =======  ===========  =================================
+kt_mirror_n       d1       10.3         nmos 0.5 x 1, 2
+kt_mirror_n       d2       10.3         nmos 0.5 x 1, 4
+kt_mirror_n       d3       8.1          nmos 0.5 x 1, 8
+kt_mirror_p       d1       3.1          pmos 0.5 x 1, 4
+kt_mirror_casc_p  out      4.1          pmos 0.5 x 0.7, 6
+kt_mirror_casc_n  out      5.5          nmos 0.5 x 1.5, 4
+================  =======  ===========  =================================
+
+The load mirrors are sized for the biquad's f0 spread, where G2 and G4 each
+average three OTA units (see the sizing report), not for 0.5 % alone. For
+0.5 % the threshold term alone would need sigma(dVth) of 0.54 mV at the
+pmos load mirror's gm/Id of 9.2 /V, which is 66 times its area, with the
+capacitance on dp and out growing as much; a resistor in its source would
+need a drop of several volts at 2.6 uA. The row stays printed as unmet.
+
 Layout check
 ------------
 
-checks/layout_check.py reads a GDS and the manifest and proves three
-properties of every pair and mirror from the geometry:
+checks/layout_check.py reads a GDS and the manifest and proves these
+properties of every pair and mirror from the geometry, with the nets traced
+by KLayout from poly and diffusion through the contacts, Metal1, Via1,
+Metal2, Via2 and Metal3 to the labels (checks/nets.py):
 
 * end dummies: every row of gates lies on one diffusion, every gate stands
   one finger pitch (within 5 nm) from the next, the first and last gates
-  are dummies of the manifest, and the poly of each dummy reaches the
-  ring's metal through a contact;
+  are dummies of the manifest, and the poly of each dummy is on the net of
+  the ring's metal, through any of those layers;
 * ring: for each ring (both of an iso ring), the diffusion and the metal1
   inside the ring's band each merge into one shape with exactly one hole,
   and the gates of the group lie inside that hole;
-* centroids: in every ABBA segment of a pair, the area centroid of the A
-  gates equals that of the B gates within 5 nm in x and y.
+* centroids, of a pair: each gate is A or B by its net (ga or gb of the
+  manifest), a gate on another net or whose net differs from the manifest's
+  letter fails, and in every ABBA segment the area centroid of the A gates
+  equals that of the B gates within 5 nm in x and y;
+* centroids, of a mirror (checks/mirror_check.py): in each row, each gate
+  belongs to the output whose net (the drain, or the mid in a cascode
+  mirror's lower row) is on the diffusion beside it; each output's gates
+  have the centroid of all outputs' gates within 5 nm, and their counts
+  stand in the manifest's ratio;
+* isolation, of an iso ring (checks/iso_check.py): the n-well around the
+  body ring is one closed ring, no n-well lies inside it, and the nBuLay
+  covers the whole p-well inside it and reaches at least 5 nm under the
+  n-well all round.
 
 Run it with the Python that has KLayout's module:
 
@@ -426,12 +628,25 @@ labels:
   the manifest draws plus two, both heads of the first and the last strip
   are on the rail, and no strip between them has both heads on it.
 
-Three faults in signoff/khotile.toml prove that it bites: one cuts a tile
+Four faults in signoff/khotile.toml prove that it bites: one cuts a tile
 out of the p+ ring of kt_pair_iso, one moves an A finger of its first
-segment by 40 nm, and one makes a C1 unit and a C2 unit of kt_caparray
+segment by 40 nm, one makes a C1 unit and a C2 unit of kt_caparray
 change places off the centre, which keeps both wired with their unit counts
-on each rail, so that LVS still matches (tests/faults). Each must make the
-check print a failure.
+on each rail, so that LVS still matches, and one gives the first and last
+slot of kt_mirror_casc_p's core to the other output (tests/faults). Each
+must make the check print a failure.
+
+tests/checks/test_layout_check.py holds a case for each of the three
+weaknesses that the check had when it landed, each now decided: an A/B
+exchange at the same positions (off centroid, and a whole unit exchanged,
+which keeps the centroids but not the manifest's letters), a dummy tied to
+the ring through Metal2 (a pass, and a fail when its via to the ring is
+gone), and the iso p-well open to the substrate (no nBuLay, an nBuLay short
+of the n-well, a slit through the n-well ring, and an nBuLay edge 1 nm inside
+the n-well's inner edge against one 5 nm under it).
+tests/checks/test_mirror_check.py builds the mirror test cells and holds
+the mirror centroids to the planted core, and the counts to a manifest
+ratio of 1:2 and 2:1.
 
 Manifest
 --------

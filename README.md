@@ -2,7 +2,8 @@
 
 khotile is a Tcl library for Magic that tiles a few hand-drawn leaf cells into
 analog primitives on IHP SG13G2: a segmented common-centroid ABBA pair, an
-interdigitated ratioed mirror with end dummies, closed p+ and n-well tap
+interdigitated ratioed mirror with end dummies and an optional cascode row
+in the same pattern, closed p+ and n-well tap
 rings, a common-centroid capacitor array of cap_cmim units with a ring of
 units around it, and strings of rppd strips with a dummy at each end. Its
 first block will be bpf_biquad, the tunable gm-C bandpass biquad of a class-1
@@ -90,16 +91,21 @@ cut it.
 | kt_leaf_pair, kt_leaf_core, kt_leaf_tail, kt_leaf_corep, kt_leaf_mirp, kt_leaf_mirn | one cell for each finger size that the sizing picks: two fingers with both end dummies in a ring | netlists/kt_leaf_*.spice |
 | kt_caparray | C1 (14 units on bp), C2 (20 units on lp) and the vcm decoupling (28 units, as the ring) in one common-centroid array, each split between vdd and vss as the sizing says | netlists/kt_caparray.spice |
 | kt_rstring_core, kt_rstring_div, kt_rstring_lead | the core resistor, the vcm divider and a lead resistor as rppd strings | netlists/kt_rstring_*.spice |
+| kt_mirror_casc_p, kt_mirror_casc_n | the OTA unit's pmos and nmos wide-swing cascode load mirrors, a mirror row and a cascode row each, in an n-well and a p+ ring | netlists/kt_mirror_casc_*.spice |
 
-signoff/khotile.toml lists them, with three layout faults that the layout
-check must catch, and the bench caparray of the row cap_ratio. DRC, LVS and
-extraction pass on all fourteen, and cap_ratio holds at the three khotile
-corners, at worst 0.115 % at fast against 0.5 %. The benches of the rows
-mirror_ratio and pair_offset are not written yet, so that run ends in
-SIGNOFF OPEN. The areas that it reports are 1291.6 um2 for kt_pair_n,
-416.75 um2 for kt_mirror_n, 237.98 um2 for kt_mirror_p, 2082.6 um2 for
-kt_pair_iso and 10,289 um2 for kt_caparray; doc/khotile.rst gives the others
-(`signoff run signoff/khotile.toml`, the stage "khotile cells" of .ci/run).
+signoff/khotile.toml lists them, with four layout faults that the layout
+check must catch, and the benches caparray, mirror and pair of the rows
+cap_ratio, mirror_ratio and pair_offset. DRC, LVS and extraction pass on
+all sixteen, and at the three khotile corners cap_ratio holds at worst
+0.115 % (fast) against 0.5 %, mirror_ratio 0.0185 % (fast) against 1 % and
+pair_offset 8.7e-5 mV (slow) against 0.5 mV, so the run ends in SIGNOFF
+PASS. The stretch row mirror_sigma is printed unmet, 6.01 % against 0.5 %
+over 40 seeds, and stays in signoff/pending. The areas that it reports are
+1291.6 um2 for kt_pair_n, 416.75 um2 for kt_mirror_n, 237.98 um2 for
+kt_mirror_p, 2082.6 um2 for kt_pair_iso, 487.58 um2 for kt_mirror_casc_p,
+395.51 um2 for kt_mirror_casc_n and 10,289 um2 for kt_caparray;
+doc/khotile.rst gives the others (`signoff run signoff/khotile.toml`, the
+stage "khotile cells" of .ci/run).
 
 To look at a layout as a reviewer would, render its GDS to a picture with
 KLayout's module, for example
@@ -108,6 +114,15 @@ KLayout's module, for example
 The three resistor strings are judged from the GDS that `make layout` writes,
 because Magic leaves EXTBlock out of its own GDS and an rppd without it is no
 device in the kit's LVS; layout/extblock.py adds it.
+
+The benches of the test cells, each on the extracted cells at the three
+khotile corners:
+
+| bench | figures | what it does |
+|---|---|---|
+| caparray | ratio_err_pct, once for each capacitor | each capacitor of kt_caparray driven alone at 1 MHz, its capacitance per unit against the mean per unit |
+| mirror | ratio_err_pct, the worst output, once a run; dev_* and ratio_err_*_pct for each output | each ratioed mirror's first drain diode-connected and driven, every other drain held at its voltage, each output against its drawn ratio; signoff runs it with 40 seeds for mirror_sigma |
+| pair | offset_mv, once for each of ten instances | the input at which the drain currents are equal, drains held at one voltage, for kt_pair_n and kt_pair_iso with all segments on and each segment alone |
 
 ## bpf_biquad
 
