@@ -1,5 +1,6 @@
 """ngspice runs of the khotile benches on schematics, at tt."""
 
+import concurrent.futures
 import os
 import pathlib
 import re
@@ -55,6 +56,14 @@ def run(text, netlists, folder, title="bench"):
     if done.returncode != 0:
         raise SpiceError(f"ngspice in {folder} exited {done.returncode}")
     return log
+
+
+def run_all(jobs):
+    """Run several (text, netlists, folder, title) at once, one a core;
+    their logs in order."""
+    workers = max(1, len(os.sched_getaffinity(0)))
+    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
+        return list(pool.map(lambda job: run(*job), jobs))
 
 
 def figures(log):

@@ -6,7 +6,7 @@ import subprocess
 
 import pytest
 
-from cell_spice import ROOT, deck_text, errors, figures, run
+from cell_spice import ROOT, deck_text, errors, figures, run, run_all
 
 DECK = ROOT / "benches" / "pair.sp"
 SHIFT = ROOT / "tests" / "cases" / "benches" / "pair_vth_shift.patch"
@@ -29,26 +29,40 @@ def patched_pair(folder, patch, old=None, new=None):
     return path
 
 
-def bench(folder, pair_n):
+def job(folder, pair_n):
     netlists = [pair_n, ROOT / "netlists" / "kt_pair_iso.spice"]
-    return run(deck_text(DECK), netlists, folder / "run", "pair")
+    return (deck_text(DECK), netlists, folder / "run", "pair")
 
 
 @pytest.fixture(scope="module")
-def shifted(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("pair_shift")
-    pair_n = patched_pair(folder, SHIFT)
-    return pair_n, figures(bench(folder, pair_n))
+def runs(tmp_path_factory):
+    """Logs of the bench on the clean pair, with the 5 mV shift, with
+    5.6 mV, and with 50 mV more on segment 1, all run at once."""
+    folders = {name: tmp_path_factory.mktemp(f"pair_{name}")
+               for name in ("clean", "shift", "more", "far")}
+    pairs = {"clean": ROOT / "netlists" / "kt_pair_n.spice",
+             "shift": patched_pair(folders["shift"], SHIFT),
+             "more": patched_pair(folders["more"], SHIFT, "dc 5m",
+                                  "dc 5.6m"),
+             "far": patched_pair(folders["far"], SHIFT, "XA4  da ga s1",
+                                 "XA4  da ga_far s1")}
+    text = pairs["far"].read_text().replace(
+        "Vshift ga ga_low dc 5m",
+        "Vshift ga ga_low dc 5m\nVfar ga ga_far dc 50m")
+    pairs["far"].write_text(text)
+    names = list(folders)
+    logs = run_all([job(folders[name], pairs[name]) for name in names])
+    return {name: (pairs[name], log) for name, log in zip(names, logs)}
 
 
-def test_schematic_offsets_are_nil(tmp_path):
-    found = figures(bench(tmp_path, ROOT / "netlists" / "kt_pair_n.spice"))
+def test_schematic_offsets_are_nil(runs):
+    found = figures(runs["clean"][1])
     assert len(found["offset_mv"]) == 10
     assert max(found["offset_mv"]) < 1e-4
 
 
-def test_shift_against_hand(shifted):
-    _, found = shifted
+def test_shift_against_hand(runs):
+    found = figures(runs["shift"][1])
     assert found["offset_n_s0_mv"][0] == pytest.approx(
         SHIFT_MV / FINGERS_S0, rel=0.1)
     assert found["offset_n_all_mv"][0] == pytest.approx(
@@ -59,17 +73,16 @@ def test_shift_against_hand(shifted):
     assert abs(found["offset_i_all_mv"][0]) < 1e-3
 
 
-def test_shift_with_ten_percent_more_misses_hand(shifted, tmp_path):
+def test_shift_with_ten_percent_more_misses_hand(runs):
     # a shift of 5.6 mV, just past the bound, reads outside 10 %
-    pair_n = patched_pair(tmp_path, SHIFT, "dc 5m", "dc 5.6m")
-    found = figures(bench(tmp_path, pair_n))
+    found = figures(runs["more"][1])
     assert found["offset_n_s0_mv"][0] != pytest.approx(
         SHIFT_MV / FINGERS_S0, rel=0.1)
 
 
-def test_offset_against_dc_sweep_at_one_point(shifted, tmp_path):
-    pair_n, found = shifted
-    offset = found["offset_n_all_mv"][0] * 1e-3
+def test_offset_against_dc_sweep_at_one_point(runs, tmp_path):
+    pair_n, log = runs["shift"]
+    offset = figures(log)["offset_n_all_mv"][0] * 1e-3
     circuit = deck_text(DECK).split(".control")[0]
     control = f""".control
 dc vid {offset - 0.5e-3} {offset + 0.5e-3} 0.5m
@@ -87,15 +100,9 @@ print residual_mv step_mv
     assert abs(sweep["residual_mv"][0]) < 0.05
 
 
-def test_offset_out_of_sweep_prints_no_figure(tmp_path):
+def test_offset_out_of_sweep_prints_no_figure(runs):
     # 50 mV on one of segment 1's two A fingers is 25 mV, past the sweep
-    pair_n = patched_pair(tmp_path, SHIFT, "XA4  da ga s1",
-                          "XA4  da ga_far s1")
-    text = pair_n.read_text().replace(
-        "Vshift ga ga_low dc 5m", "Vshift ga ga_low dc 5m\n"
-        "Vfar ga ga_far dc 50m")
-    pair_n.write_text(text)
-    log = bench(tmp_path, pair_n)
+    log = runs["far"][1]
     found = figures(log)
     assert "offset_n_s1_mv" not in found
     # the other nine print theirs; none takes another's value
