@@ -659,5 +659,6 @@ and outer box (for iso, the boxes of both rings and of the nBuLay). For a
 capacitor array it holds the tile pitch, the grid size, the capacitors with
 their counts and splits, the ring and rails, and the net and rail of every
 tile; for a resistor string the leaf, the strip pitch and positions and the
-taps. The layout check reads it to know where to look and what counts to
+taps. A cascode mirror has two rows, each with its role (mirror or
+cascode), and its nets include the cascode gate and the mids. The layout check reads it to know where to look and what counts to
 expect; the nets themselves it takes from the geometry.

@@ -41,8 +41,9 @@ proc khotile::mirror::check_cascode {params} {
 
 # Columns of both rows: an output index per finger, s for a dummy gate
 # between two outputs, x for a dummy of the centre gap. Each slot is two
-# fingers around its drain. Two odd outputs p and q take the core
-# p s q q x x x x p p s q, whose p and q centroids meet at its middle.
+# fingers around its drain. Two odd outputs p and q take three slots each
+# in the core p p s q q q q x x x x p p p p s q q, whose p and q centroids
+# meet at its middle.
 proc khotile::mirror::columns {counts} {
     set odd {}
     foreach count $counts index [khotile::range [llength $counts]] {
@@ -88,23 +89,23 @@ proc khotile::mirror::boundaries {columns mids drains bulk} {
     for {set index 0} {$index <= $total} {incr index} {
         set left [expr {$index > 0 ? [lindex $columns [expr {$index - 1}]] : "end"}]
         set right [expr {$index < $total ? [lindex $columns $index] : "end"}]
-        if {[string is integer $left] && $left eq $right && $in_slot} {
+        if {[string is integer -strict $left] && $left eq $right && $in_slot} {
             lappend lower [list middle $left [lindex $mids $left]]
             lappend upper [list middle $left [lindex $drains $left]]
             set in_slot 0
             continue
         }
-        if {[string is integer $left] && [string is integer $right] && $left ne $right} {
+        if {[string is integer -strict $left] && [string is integer -strict $right] && $left ne $right} {
             return -code error "khotile mirror: outputs $left and $right meet without a dummy gate"
         }
-        set output [expr {[string is integer $left] ? $left : $right}]
+        set output [expr {[string is integer -strict $left] ? $left : $right}]
         lappend lower [list edge {} $bulk]
-        if {[string is integer $output]} {
+        if {[string is integer -strict $output]} {
             lappend upper [list edge $output [lindex $mids $output]]
         } else {
             lappend upper [list edge {} $bulk]
         }
-        set in_slot [string is integer $right]
+        set in_slot [string is integer -strict $right]
     }
     return [list $lower $upper]
 }
@@ -152,7 +153,7 @@ proc khotile::mirror::draw_cascode {name params} {
         set centre [expr {$x + $pitch / 2.0}]
         khotile::place cell $finger m$index $x 0
         khotile::place cell $finger c$index $x $top 1
-        if {[string is integer $column]} {
+        if {[string is integer -strict $column]} {
             set lower_end [expr {$gate_track + $via_pad}]
             set upper_end [expr {$cascode_track - $via_pad}]
             lappend gates_lower $centre
@@ -234,7 +235,7 @@ proc khotile::mirror::draw_cascode {name params} {
     khotile::write $cell
     set order {}
     foreach column $columns {
-        lappend order [expr {[string is integer $column] ? [format %c [expr {65 + $column}]] : "*"}]
+        lappend order [expr {[string is integer -strict $column] ? [format %c [expr {65 + $column}]] : "*"}]
     }
     set order [join [concat * $order *] ""]
     set xs [concat 0 [lmap index [khotile::range $total] {expr {$start + $index * $pitch}}] $end]
