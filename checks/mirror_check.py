@@ -29,8 +29,8 @@ def row_gates(prim, row, pitch):
 
 def check_mirror_centroids(prim):
     """Each output's gates, found by the net of the diffusion beside them,
-    have the centroid of all the row's outputs within 5 nm, and each
-    output has fingers in its drawn ratio."""
+    have their centroid at the middle of the row's gates within 5 nm, and
+    each output has fingers in its drawn ratio."""
     problems = []
     try:
         rows, pitch = prim.entry["rows"], round(prim.entry["pitch"] * 1000)
@@ -44,7 +44,11 @@ def check_mirror_centroids(prim):
                             f"{len(ratio)} ratio steps")
             continue
         found = {net: [] for net in outputs}
-        for x, gate in row_gates(prim, row, pitch):
+        gates = row_gates(prim, row, pitch)
+        if not gates:
+            problems.append(f"row {number}: no gate")
+            continue
+        for x, gate in gates:
             box = gate.bbox()
             y = box.center().y
             sides = {net_name(prim.nets.at("sd", db.Point(edge, y)))
@@ -67,12 +71,11 @@ def check_mirror_centroids(prim):
             if count != unit * step:
                 problems.append(f"row {number}: {net} has {count} fingers, "
                                 f"not {unit * step:g} for its ratio {step}")
-        every = [x for net in outputs for x in found[net]]
-        middle = sum(every) / len(every)
+        middle = (gates[0][0] + gates[-1][0]) / 2
         for net in outputs:
             centre = sum(found[net]) / len(found[net])
             if abs(centre - middle) > CENTROID_NM:
                 problems.append(f"row {number}: {net} centroid at x "
-                                f"{centre / 1000:.4f} um, the outputs' at "
-                                f"{middle / 1000:.4f} um")
+                                f"{centre / 1000:.4f} um, the row's middle "
+                                f"at {middle / 1000:.4f} um")
     return problems

@@ -588,8 +588,8 @@ Metal2, Via2 and Metal3 to the labels (checks/nets.py):
 * centroids, of a mirror (checks/mirror_check.py): in each row, each gate
   belongs to the output whose net (the drain, or the mid in a cascode
   mirror's lower row) is on the diffusion beside it; each output's gates
-  have the centroid of all outputs' gates within 5 nm, and their counts
-  stand in the manifest's ratio;
+  have their centroid at the middle of the row's gates, end dummies
+  included, within 5 nm, and their counts stand in the manifest's ratio;
 * isolation, of an iso ring (checks/iso_check.py): the n-well around the
   body ring is one closed ring, no n-well lies inside it, and the nBuLay
   covers the whole p-well inside it and reaches at least 5 nm under the

@@ -72,7 +72,7 @@ def test_off_centroid_core_fails(tmp_path):
     lines, failures = check(folder, "kt_mirror_casc_p")
     assert failures == 1
     # the first output moved right and the second left, in both rows
-    assert any("row 0: dp1 centroid at x 21.7733 um, the outputs' at "
+    assert any("row 0: dp1 centroid at x 21.7733 um, the row's middle at "
                "14.2000 um" in line for line in lines), lines
     assert any("row 1: out centroid at x 6.6267 um" in line
                for line in lines), lines
