@@ -62,9 +62,9 @@ I3_i_s3 s3_i_s3 0 3.46u
 
 .control
 * offset: vid at which the drain currents are equal, from a sweep of
-* +-10 mV in 20 uV steps, in mV, signed as vid = ga - gb; the row's
+* +-10 mV in 50 uV steps, in mV, signed as vid = ga - gb; the row's
 * figure offset_mv is its magnitude, once a cell and configuration
-dc vid -10m 10m 20u
+dc vid -10m 10m 50u
 meas dc vos_n_all when i(vda_n_all)=i(vdb_n_all)
 meas dc vos_n_s0 when i(vda_n_s0)=i(vdb_n_s0)
 meas dc vos_n_s1 when i(vda_n_s1)=i(vdb_n_s1)

@@ -482,7 +482,7 @@ worst is 0.0185 % at fast. On the schematics every output reads within
 1e-6 % of its ratio.
 
 The bench pair (benches/pair.sp) holds gb at 0.6 vdd and sweeps ga from
--10 to +10 mV about it in 20 uV steps, with both drains held at 0.76 vdd.
+-10 to +10 mV about it in 50 uV steps, with both drains held at 0.76 vdd.
 It places each pair five times: with all four segments on, and with each
 segment alone. An on segment's source is fed by its own tail of 0.865 uA a
 unit pair; an off segment's source is held at the drains' voltage, so that
