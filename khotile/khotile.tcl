@@ -107,7 +107,8 @@ proc khotile::row {type w l} {
 # Ring around one or more rows; both end dummies of each row are tied to
 # it on both sides of the row, so the straps on either side see the same
 # metal. A row is {y flip}, flip 1 for a row mirrored top to bottom.
-# Returns the ring's manifest entry.
+# Keeps the ring's inner box in the cell as ring_inner, and returns the
+# ring's manifest entry.
 proc khotile::row_ring {cellvar row ring net end well {rows {{0 0}}}} {
     upvar 1 $cellvar cell
     variable strap
