@@ -494,25 +494,27 @@ magnitude offset_mv, once for each instance.
 ===========  ============  ===========  ===========  ===========
 cell         segments on   tt, uV       slow, uV     fast, uV
 ===========  ============  ===========  ===========  ===========
-kt_pair_n    all           -0.0008      -0.0018      -0.0007
+kt_pair_n    all           -0.0008      -0.0018      -0.0008
 kt_pair_n    0 (2 units)   -0.041       -0.047       -0.039
 kt_pair_n    1 (1 unit)    -0.075       -0.087       -0.072
 kt_pair_n    2 (2 units)   -0.028       -0.033       -0.026
 kt_pair_n    3 (4 units)   -0.024       -0.027       -0.023
-kt_pair_iso  all           -0.0008      -0.0018      -0.0007
-kt_pair_iso  0 to 3        as kt_pair_n within 2 %  
+kt_pair_iso  all           -0.0009      -0.0018      -0.0008
+kt_pair_iso  0 to 3        as kt_pair_n within 0.2 %
 ===========  ============  ===========  ===========  ===========
 
 These come from `signoff sim signoff/khotile.toml pair --corner C`, and the
 row pair_offset holds their magnitude to 0.5 mV; its worst is 8.7e-5 mV at
-slow. Read them as a bound, not as values: the same extracted netlists at
+slow. Read them as a bound, not as values. The same extracted netlists at
 tt with ngspice's reltol at 1e-5 and abstol at 1e-15, in place of its
-defaults, gave -0.32 uV for segment 0 alone and -0.063 uV for all on, and
-with reltol at 1e-6 the defaults' figures again. What holds under every
-setting is that the layout's offset is under 1 uV, some five hundred times
-under the bar. The bench's ``as_printed`` entry says so to signoff, which
-otherwise takes a figure so far under its bar for one without its unit's
-prefix.
+defaults, give -0.32 uV for segment 0 alone and -0.063 uV with all on, and
+reltol at 1e-6 gives those again; at slow every one of these settings gives
+the table's figures. A straight line fitted to the difference of the drain
+currents over the whole sweep puts the offset between -0.06 and +0.52 uV.
+What holds under every setting and method is that the layout's offset is
+under 1 uV, some five hundred times under the bar. The bench's
+``as_printed`` entry says so to signoff, which otherwise takes a figure so
+far under its bar for one without its unit's prefix.
 
 Second opinions, each in a test:
 
