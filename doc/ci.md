@@ -379,6 +379,43 @@ ran 188 s longer than at 1989ce7 and its faults 37 s shorter, which is the
 other run sharing the machine. The group "biquad benches" stays over its
 budget on this machine, as the section above explains.
 
+## Stage times with the cascode mirror and the mirror and pair benches
+
+`.ci/run` on a clean clone of 6d462f0, with an empty HOME, CI=true, no
+stdin and `taskset -c 0,1`, passed with these times. No other CI run shared
+the machine, but other work ran on cores 2 and 3 during the test stage
+(pytest of the new tests, a layout build and a run of the khotile faults
+that was not pinned), so that stage is on the slow side.
+
+| stage | 6d462f0 | 8c2d148 | plan group | group's budget |
+|---|---|---|---|---|
+| install and tests | 220 s | 161 s | pytest, layout check | 240 s |
+| sizing | 31 s | 22 s | install and build | 300 s |
+| layout | 2 s | 3 s | install and build | |
+| layout check | 11 s | 9 s | pytest, layout check | |
+| khotile cells | 107 s | 40 s | khotile cells | 360 s |
+| biquad, spec | 1338 s | 1561 s | | |
+| of it the other benches | 1160 s | 1325 s | biquad benches | 960 s |
+| of it mismatch and noise | 178 s | 236 s | mismatch (40 seeds) and noise | 300 s |
+| biquad, faults | 767 s | 787 s | signoff faults | 840 s |
+| biquad, whole run | 2107 s | 2349 s | | |
+| total | 2476 s | 2583 s | | 3480 s |
+
+The khotile cells went from 40 s to 107 s: two more test cells, the mirror
+and pair benches at three corners, the mirror bench's 40 seeds for
+mirror_sigma and a fourth fault. The test stage grew by the tests of the
+cascode mirror, the benches and the layout check: tests/benches/
+test_pair_bench.py runs the pair bench four times, two at a time (about
+22 s on two cores), test_mirror_bench.py runs the mirror bench seven times
+and signoff's 40 seeds once (about 28 s), and tests/checks/
+test_mirror_check.py builds the mirror cells twice (about 4 s). The group
+"pytest, layout check" came to 231 s of its 240 s in this run; after it, the
+pair bench's sweep went from 20 uV to 50 uV steps, which took 6 s off its
+tests. The biquad did not change; its benches ran 165 s shorter than at
+8c2d148, when a second CI run shared the machine, and the group "biquad
+benches" stays over its budget on this machine, as the sections above
+explain.
+
 ## Time per run
 
 | run | bench | corner | CPU s, before, 2 cores | wall s, before, 2 cores | CPU s, after, 2 cores | wall s, after, 2 cores | CPU s, before, 1 core | wall s, before, 1 core | CPU s, after, 1 core | wall s, after, 1 core |
