@@ -9,7 +9,6 @@ import klayout.db as db
 
 from array_check import ArrayError, check_array
 from iso_check import check_isolation
-import mirror_check
 from mirror_check import check_mirror_centroids
 from nets import Nets, name as net_name, same
 from string_check import StringError, check_string

@@ -12,6 +12,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "checks"))
 
 import layout_check  # noqa: E402
+import mirror_check  # noqa: E402
 
 PARTS = ("khotile", "leaves", "layout", "Makefile")
 CELLS = "kt_mirror_casc_p kt_mirror_casc_n kt_mirror_n"
@@ -57,14 +58,20 @@ def test_outputs_found_by_their_nets(clean):
     entries = json.loads((clean / "manifest.json").read_text())
     prim = layout_check.Primitive(layout, "kt_mirror_casc_p",
                                   entries["kt_mirror_casc_p"])
-    # six fingers of each output in each row, centred at 14.2 um:
-    # the dummy, then 18 columns of 1.42 um, their middle 1.42 + 9 x 1.42
+    # 20 gates a row (18 columns and two end dummies) about the middle of
+    # its end dummies at 14.2 um, and six beside each output's net
     for row, nets in ((0, ("dp1", "op1")), (1, ("dp", "out"))):
         entry = prim.entry["rows"][row]
-        gates = [x for x, _ in layout_check.mirror_check.row_gates(
-            prim, entry, 1420)]
+        gates = mirror_check.row_gates(prim, entry, 1420)
         assert len(gates) == 20
-    assert layout_check.mirror_check.check_mirror_centroids(prim) == []
+        assert (gates[0][0] + gates[-1][0]) / 2 == pytest.approx(14200)
+        for net in nets:
+            beside = [x for x, gate in gates if net in {
+                mirror_check.net_name(prim.nets.at("sd", layout_check.db.Point(
+                    edge, gate.bbox().center().y)))
+                for edge in (gate.bbox().left - 20, gate.bbox().right + 20)}]
+            assert len(beside) == 6, (row, net)
+    assert mirror_check.check_mirror_centroids(prim) == []
 
 
 def test_off_centroid_core_fails(tmp_path):
