@@ -2,22 +2,12 @@
 
 import klayout.db as db
 
+from geometry import box_nm, region
+
 NWELL = (31, 0)
 NBULAY = (32, 0)
 # nBuLay reaches under the n-well ring by at least this, nm
 OVERLAP_NM = 5
-
-
-def box_nm(values):
-    x1, y1, x2, y2 = (round(v * 1000) for v in values)
-    return db.Box(x1, y1, x2, y2)
-
-
-def layer_region(layout, cell, spec):
-    index = layout.find_layer(*spec)
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index)).merged()
 
 
 def check_isolation(layout, cell, ring):
@@ -28,8 +18,8 @@ def check_isolation(layout, cell, ring):
         well_outer = box_nm(ring["well_ring"]["outer"])
     except (KeyError, TypeError):
         return ["the manifest gives no body or n-well ring box"]
-    nwell = layer_region(layout, cell, NWELL)
-    nbulay = layer_region(layout, cell, NBULAY)
+    nwell = region(layout, cell, NWELL)
+    nbulay = region(layout, cell, NBULAY)
 
     # the n-well piece around the body ring
     around = [p for p in nwell.each()

@@ -8,6 +8,7 @@ import sys
 import klayout.db as db
 
 from array_check import ArrayError, check_array
+from geometry import box_nm, region, row_gates, um
 from iso_check import check_isolation
 from mirror_check import check_mirror_centroids
 from nets import Nets, name as net_name, same
@@ -50,22 +51,6 @@ def load_manifest(path):
     if not isinstance(data, dict) or not data:
         raise CheckError(f"{path}: expected an object of primitives")
     return data
-
-
-def region(layout, cell, layer):
-    index = layout.find_layer(*layer)
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index)).merged()
-
-
-def um(value_nm):
-    return f"{value_nm / 1000:.3f}"
-
-
-def box_nm(values):
-    x1, y1, x2, y2 = (round(v * 1000) for v in values)
-    return db.Box(x1, y1, x2, y2)
 
 
 class Primitive:
@@ -235,11 +220,7 @@ def check_centroids(prim):
         if not xs:
             raise CheckError(f"{prim.name}: a row has no x positions")
 
-        # every gate along the row, on one diffusion or not
-        y = round(row.get("y", 0) * 1000)
-        band = db.Box(xs[0] - pitch, y - 1000, xs[-1] + pitch, y + 1000)
-        gates = sorted((g.bbox().center().x, g) for g in
-                       (prim.gates & db.Region(band)).each())
+        gates = row_gates(prim.gates, row, pitch)
         # A or B by the net of each gate, not by its manifest slot
         try:
             sides = {prim.entry["nets"]["ga"]: "A",

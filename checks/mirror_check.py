@@ -2,6 +2,7 @@
 
 import klayout.db as db
 
+from geometry import row_gates
 from nets import name as net_name
 
 CENTROID_NM = 5
@@ -16,15 +17,6 @@ def outputs_of(entry, row):
     if row.get("role") == "mirror" and nets.get("mids"):
         return list(nets["mids"])
     return list(nets["drains"])
-
-
-def row_gates(prim, row, pitch):
-    """Gates of one row, left to right, with their centres in nm."""
-    xs = [round(x * 1000) + pitch // 2 for x in row["x"]]
-    y = round(row.get("y", 0) * 1000)
-    band = db.Box(xs[0] - pitch, y - 1000, xs[-1] + pitch, y + 1000)
-    return sorted((g.bbox().center().x, g) for g in
-                  (prim.gates & db.Region(band)).each())
 
 
 def check_mirror_centroids(prim):
@@ -44,7 +36,7 @@ def check_mirror_centroids(prim):
                             f"{len(ratio)} ratio steps")
             continue
         found = {net: [] for net in outputs}
-        gates = row_gates(prim, row, pitch)
+        gates = row_gates(prim.gates, row, pitch)
         if not gates:
             problems.append(f"row {number}: no gate")
             continue

@@ -11,6 +11,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "checks"))
 
+import geometry  # noqa: E402
 import layout_check  # noqa: E402
 import mirror_check  # noqa: E402
 
@@ -62,7 +63,7 @@ def test_outputs_found_by_their_nets(clean):
     # its end dummies at 14.2 um, and six beside each output's net
     for row, nets in ((0, ("dp1", "op1")), (1, ("dp", "out"))):
         entry = prim.entry["rows"][row]
-        gates = mirror_check.row_gates(prim, entry, 1420)
+        gates = geometry.row_gates(prim.gates, entry, 1420)
         assert len(gates) == 20
         assert (gates[0][0] + gates[-1][0]) / 2 == pytest.approx(14200)
         for net in nets:
