@@ -110,18 +110,6 @@ proc khotile::mirror::boundaries {columns mids drains bulk} {
     return [list $lower $upper]
 }
 
-# Metal2 track across the whole row, with vias at the points alone
-proc khotile::mirror::track {cellvar y points first last} {
-    upvar 1 $cellvar cell
-    variable ::khotile::strap
-    set half [expr {[dict get $strap track] / 2.0}]
-    set box [khotile::strap cell $y $points]
-    set box [list [expr {min([lindex $box 0], $first - $half)}] [lindex $box 1] \
-                  [expr {max([lindex $box 2], $last + $half)}] [lindex $box 3]]
-    khotile::paint cell metal2 {*}$box
-    return $box
-}
-
 proc khotile::mirror::draw_cascode {name params} {
     dict with params {}
     set row [khotile::row $type $w $l]

@@ -88,6 +88,18 @@ proc khotile::mirror::pattern {counts} {
     return [concat [lreverse $outward] $middle $outward]
 }
 
+# Metal2 track across the whole row, with vias at the points alone
+proc khotile::mirror::track {cellvar y points first last} {
+    upvar 1 $cellvar cell
+    variable ::khotile::strap
+    set half [expr {[dict get $strap track] / 2.0}]
+    set box [khotile::strap cell $y $points]
+    set box [list [expr {min([lindex $box 0], $first - $half)}] [lindex $box 1] \
+                  [expr {max([lindex $box 2], $last + $half)}] [lindex $box 3]]
+    khotile::paint cell metal2 {*}$box
+    return $box
+}
+
 proc khotile::mirror::draw {name params} {
     dict with params {}
     set row [khotile::row $type $w $l]
@@ -144,9 +156,7 @@ proc khotile::mirror::draw {name params} {
     khotile::label cell metal2 $gate {*}[khotile::strap cell $gate_track $gates]
     khotile::label cell metal2 $source {*}[khotile::strap cell $source_track $source_points]
     foreach net $drains points $drain_points y $drain_tracks {
-        set box [khotile::strap cell $y $points]
-        khotile::paint cell metal2 [expr {$first - $half_track}] [lindex $box 1] [expr {$last + $half_track}] [lindex $box 3]
-        khotile::label cell metal2 $net {*}$box
+        khotile::label cell metal2 $net {*}[khotile::mirror::track cell $y $points $first $last]
     }
 
     # Ring, with both dummies tied to it
