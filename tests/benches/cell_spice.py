@@ -7,8 +7,8 @@ import re
 import shutil
 import subprocess
 
-ROOT = pathlib.Path(__file__).resolve().parents[2]
-KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+from spice_run import KIT, ROOT
+
 TIMEOUT = 300
 HEADER = """* {title} at tt
 .lib cornerMOShv.lib mos_tt
