@@ -2,6 +2,8 @@
 
 import klayout.db as db
 
+from geometry import NoCell
+
 MIM = (36, 0)
 VMIM = (129, 0)
 TOPMETAL1 = (126, 0)
@@ -165,7 +167,7 @@ def check_array(layout, name, entry):
     """Property name and problems of one capacitor array."""
     cell = layout.cell(name)
     if cell is None:
-        raise KeyError(name)
+        raise NoCell(name)
     found = units(layout, cell)
     place, rows, columns, grid_problems = grid_of(found)
     ring = grid_problems + check_ring(entry, place, rows, columns)

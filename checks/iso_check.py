@@ -2,7 +2,7 @@
 
 import klayout.db as db
 
-from geometry import box_nm, region
+from geometry import box_nm, gap_text, region, ring_gaps
 
 NWELL = (31, 0)
 NBULAY = (32, 0)
@@ -15,8 +15,9 @@ def check_isolation(layout, cell, ring):
     under the whole p-well and reaches under the n-well all round."""
     try:
         body = box_nm(ring["body"]["outer"])
+        well_inner = box_nm(ring["well_ring"]["inner"])
         well_outer = box_nm(ring["well_ring"]["outer"])
-    except (KeyError, TypeError):
+    except (KeyError, TypeError, ValueError):
         return ["the manifest gives no body or n-well ring box"]
     nwell = region(layout, cell, NWELL)
     nbulay = region(layout, cell, NBULAY)
@@ -26,8 +27,11 @@ def check_isolation(layout, cell, ring):
               if p.holes() >= 1 and p.bbox().contains(well_outer.center())
               and db.Region(p.bbox()).covering(db.Region(body)).count()]
     if len(around) != 1:
-        return [f"no closed n-well ring around the p-well: {len(around)} "
-                f"n-well pieces with a hole enclose it"]
+        head = (f"no closed n-well ring around the p-well: {len(around)} "
+                f"n-well pieces with a hole enclose it")
+        gaps = ring_gaps(nwell, well_inner, well_outer)
+        return ([f"{head}, {gap_text(where, box)}" for where, box in gaps]
+                or [head])
     piece = around[0]
     holes = [db.Region(db.Polygon(list(piece.each_point_hole(index))))
              for index in range(piece.holes())]

@@ -8,7 +8,8 @@ import sys
 import klayout.db as db
 
 from array_check import ArrayError, check_array
-from geometry import box_nm, region, row_gates, um
+from geometry import (NoCell, box_nm, gap_text, region, ring_gaps,
+                      row_gates, um)
 from iso_check import check_isolation
 from mirror_check import check_mirror_centroids
 from nets import Nets, name as net_name, same
@@ -61,7 +62,7 @@ class Primitive:
         self.entry = entry
         self.cell = layout.cell(name)
         if self.cell is None:
-            raise KeyError(name)
+            raise NoCell(name)
         self.activ = region(layout, self.cell, ACTIV)
         self.poly = region(layout, self.cell, GATPOLY)
         self.cont = region(layout, self.cell, CONT)
@@ -166,7 +167,8 @@ def rings_of(entry):
 
 
 def check_rings(prim):
-    """Each ring merges into one shape with one hole around the group."""
+    """Each ring merges into one shape with one hole around the group,
+    and an open ring names the place of every gap."""
     problems = []
     rings = rings_of(prim.entry)
     if not rings:
@@ -175,29 +177,35 @@ def check_rings(prim):
     for label, ring in rings:
         try:
             band = ring_band(ring)
-        except (KeyError, TypeError):
+            inner, outer = box_nm(ring["inner"]), box_nm(ring["outer"])
+        except (KeyError, TypeError, ValueError):
             raise CheckError(f"{prim.name}: {label} ring has no inner and "
                              f"outer box")
         for layer_name, shapes in (("diffusion", prim.activ),
                                    ("metal1", prim.metal1)):
-            merged = (shapes & band).merged()
+            # shapes that touch at a corner alone are not joined
+            merged = (shapes & band).merged(True, 0)
             polygons = list(merged.each())
-            if len(polygons) != 1:
+            holes = polygons[0].holes() if len(polygons) == 1 else None
+            if len(polygons) == 1 and holes == 1:
+                hole = db.Region(db.Polygon(
+                    list(polygons[0].each_point_hole(0))))
+                if not (db.Region(group) - hole).is_empty():
+                    problems.append(f"{label} ring {layer_name}: the group "
+                                    f"is not inside its hole")
+                continue
+
+            # name each break, else the first piece
+            head = (f"{label} ring {layer_name}: {len(polygons)} pieces, "
+                    f"{holes if holes is not None else '-'} holes")
+            gaps = ring_gaps(merged, inner, outer)
+            for where, box in gaps:
+                problems.append(f"{head}, {gap_text(where, box)}")
+            if not gaps:
                 where = polygons[0].bbox() if polygons else band.bbox()
-                problems.append(f"{label} ring {layer_name}: {len(polygons)} "
-                                f"pieces, the first at x {um(where.left)} y "
+                problems.append(f"{head}, no break found on a side, the "
+                                f"first piece at x {um(where.left)} y "
                                 f"{um(where.bottom)} um")
-                continue
-            polygon = polygons[0]
-            if polygon.holes() != 1:
-                problems.append(f"{label} ring {layer_name}: {polygon.holes()}"
-                                f" holes, open near x "
-                                f"{um(polygon.bbox().left)} um")
-                continue
-            hole = db.Region(db.Polygon(list(polygon.each_point_hole(0))))
-            if not (db.Region(group) - hole).is_empty():
-                problems.append(f"{label} ring {layer_name}: the group is "
-                                f"not inside its hole")
     return problems
 
 
@@ -292,10 +300,14 @@ def check(gds, manifest, only=None):
                     properties.append(("isolation",
                                        check_isolation(layout, prim.cell,
                                                        entry["ring"])))
-        except KeyError:
+        except NoCell:
             lines.append(f"{name}: FAIL not found in {gds}")
             failures += 1
             continue
+        except KeyError as error:
+            raise CheckError(f"{name}: manifest entry has no {error}")
+        except (TypeError, ValueError) as error:
+            raise CheckError(f"{name}: manifest entry is garbled ({error})")
         except (ArrayError, StringError) as error:
             raise CheckError(str(error))
         for label, problems in properties:

@@ -2,6 +2,8 @@
 
 import klayout.db as db
 
+from geometry import NoCell
+
 GATPOLY = (5, 0)
 CONT = (6, 0)
 METAL1 = (8, 0)
@@ -55,7 +57,7 @@ def check_string(layout, name, entry):
     """Property name and problems of one resistor string."""
     cell = layout.cell(name)
     if cell is None:
-        raise KeyError(name)
+        raise NoCell(name)
     rail = entry.get("rail")
     count = entry.get("count")
     if not rail or not isinstance(count, int):

@@ -582,7 +582,9 @@ Metal2, Via2 and Metal3 to the labels (checks/nets.py):
   the ring's metal, through any of those layers;
 * ring: for each ring (both of an iso ring), the diffusion and the metal1
   inside the ring's band each merge into one shape with exactly one hole,
-  and the gates of the group lie inside that hole;
+  and the gates of the group lie inside that hole. An open ring is reported
+  with the box and side of every gap, for example ``open at x 68.100 to
+  69.100 um, y -5.000 to -4.000 um, on its bottom side``;
 * centroids, of a pair: each gate is A or B by its net (ga or gb of the
   manifest), a gate on another net or whose net differs from the manifest's
   letter fails, and in every ABBA segment the area centroid of the A gates
@@ -593,9 +595,9 @@ Metal2, Via2 and Metal3 to the labels (checks/nets.py):
   have their centroid at the middle of the row's gates, end dummies
   included, within 5 nm, and their counts stand in the manifest's ratio;
 * isolation, of an iso ring (checks/iso_check.py): the n-well around the
-  body ring is one closed ring, no n-well lies inside it, and the nBuLay
-  covers the whole p-well inside it and reaches at least 5 nm under the
-  n-well all round.
+  body ring is one closed ring (a cut is reported with its place, as for
+  the ring), no n-well lies inside it, and the nBuLay covers the whole
+  p-well inside it and reaches at least 5 nm under the n-well all round.
 
 Run it with the Python that has KLayout's module:
 
@@ -606,9 +608,11 @@ Run it with the Python that has KLayout's module:
 
 It prints one line per primitive and property, with the place of every
 failure in um, and exits with 1 if any property fails and with 2 if the GDS
-or the manifest can't be read. A primitive of the manifest that is missing
-from the GDS is a failure. Without ``--only`` it checks every primitive of
-the manifest. ``make check`` runs it on every test cell.
+or the manifest can't be read, or if a manifest entry lacks a field that
+the check needs or holds one it can't use. A primitive of the manifest
+that is missing from the GDS is a failure. Without ``--only`` it checks
+every primitive of the manifest. ``make check`` runs it on every test
+cell.
 
 For a capacitor array it proves two more from the geometry, with the nets
 traced by KLayout from the top plate up through Vmim, TopMetal1, TopVia2 and
@@ -631,8 +635,8 @@ labels:
   are on the rail, and no strip between them has both heads on it.
 
 Four faults in signoff/khotile.toml prove that it bites: one cuts a tile
-out of the p+ ring of kt_pair_iso, one moves an A finger of its first
-segment by 40 nm, one makes a C1 unit and a C2 unit of kt_caparray
+out of the p+ ring of kt_pair_iso, which the check must report with the
+gap's place, one moves an A finger of its first segment by 40 nm, one makes a C1 unit and a C2 unit of kt_caparray
 change places off the centre, which keeps both wired with their unit counts
 on each rail, so that LVS still matches, and one gives the first and last
 slot of kt_mirror_casc_p's core to the other output (tests/faults). Each
