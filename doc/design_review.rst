@@ -8,11 +8,12 @@ the layout review of the first khotile cells (L1), by the study of the
 testbenches' cost in CI (B1), by the probes of the landed schematic for
 mismatch and noise (M1, N1, T1 to T5), by the re-size for matching
 (W1 and B2), by drawing the leaves, the capacitor array and the
-resistor strings (K1 to K3), and by the cascode mirror, the mirror and pair
-benches and the layout check's cases (K4 to K8).
+resistor strings (K1 to K3), by the cascode mirror, the mirror and pair
+benches and the layout check's cases (K4 to K8), by the review after the
+library's sign-off (F1 and F2), and by the tests of the fix of F2 (K9).
 Each row gives the fix now in the design and the testbench or run that covers
 it, and the severity is as the reviewers graded it. B1, W1 and B2 were graded
-here, and so were K1 to K8. Unless a row says otherwise, its figures come from one
+here, and so were K1 to K9. Unless a row says otherwise, its figures come from one
 `signoff run signoff/bpf_biquad.toml` on the schematic with the sizes of
 the matching re-size (M1) and the wake-up measurement of the fix of B1.
 
@@ -520,3 +521,49 @@ the matching re-size (M1) and the wake-up measurement of the fix of B1.
      - stretch:mirror_sigma in signoff/pending; Pelgrom by hand against the
        40 seeds in tests/benches/test_mirror_bench.py (4.09 % and 5.43 %
        by hand).
+   * - **F1.** Two planted faults of the plan, a short of bp to ground that
+       must fail LVS and a cut spacing in a mirror that must fail DRC, test
+       signoff's own LVS and DRC and nothing that the project wrote.
+     - medium
+     - Both are dropped, and so are their rows faults:bp_shorted and
+       faults:mirror_spacing in signoff/pending. The three spec faults
+       stay planted in copies of the netlist and move onto the layout and
+       the netlist alike once the biquad is laid out, and the four
+       layout-check faults stay on the khotile test cells until then
+       (faults:biquad_layout in signoff/pending).
+     - The [[fault]] entries of signoff/bpf_biquad.toml and
+       signoff/khotile.toml, every one of which tests a testbench or the
+       layout check.
+   * - **F2.** The ring check named the ring's corner, not its gap. A 1 um
+       cut across the p+ ring of kt_pair_n at x = 68.6 um on its bottom
+       side was caught with the message "open near x -2.480 um", the
+       ring's left edge. On the top cell, with many rings, a gap could not
+       be found from its message.
+     - low
+     - An open ring names every gap. A side of a closed ring, corners
+       apart, is one piece from end to end, so the check reports the
+       stretch before the first piece of each side, after its last and
+       between each two, with its box in um and its side, and a corner
+       with no shape at all as a corner. Shapes that touch at a corner
+       point alone are no longer joined. An open ring with no break on a
+       side still fails, and names its first piece. The n-well ring of an
+       iso ring names its gaps the same way.
+     - tests/checks/test_ring_gaps.py: the cut of F2 in a kt_pair_n built
+       by Magic, read back as "open at x 68.100 to 69.100 um, y -5.000 to
+       -4.000 um, on its bottom side"; a gap away from the corners, two
+       gaps, an empty corner, a cut of 1 nm against a notch that leaves
+       1 nm closed, a side whose halves meet at a corner point or miss by
+       20 nm (the first passed as closed before), and a slit through the
+       n-well ring. The [[fault]] ring_gap of signoff/khotile.toml now
+       asks for the place of its gap in kt_pair_iso's body ring (x -0.480
+       to 0.520 um on its bottom side), in `signoff run
+       signoff/khotile.toml`.
+   * - **K9.** A manifest entry with a field missing, such as a ring with
+       no inner box, was reported as the primitive missing from the GDS,
+       and a box of three numbers stopped the layout check with a Python
+       error. Both failed, but neither said why.
+     - low
+     - The check stops with exit 2 and names the primitive and the field,
+       or says that the entry is garbled. A cell that the GDS does not
+       hold is still reported as not found.
+     - test_ring_without_boxes_fails in tests/checks/test_ring_gaps.py.
