@@ -5,10 +5,15 @@ import pathlib
 import re
 import shutil
 import subprocess
+import sys
 
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "tests"))
+
+from drawn_copy import drawn_copy  # noqa: E402
+
 KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 MODELS = KIT / "libs.tech" / "ngspice" / "models"
 STRAP = ROOT / "tests" / "cases" / "benches" / "caparray_extra_strap.patch"
@@ -75,19 +80,7 @@ def sim(folder, *extra):
 
 def project_copy(folder, patch=None):
     """The project's sources in a folder, patched, with the array drawn."""
-    for part in PARTS:
-        source = ROOT / part
-        if source.is_dir():
-            shutil.copytree(source, folder / part)
-        else:
-            shutil.copy(source, folder / part)
-    if patch:
-        subprocess.run(["patch", "-s", "-p1", "-i", str(patch)], cwd=folder,
-                       check=True)
-    result = subprocess.run(["make", "layout"], cwd=folder,
-                            capture_output=True, text=True, timeout=TIMEOUT)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return folder
+    return drawn_copy(folder, PARTS, patch=patch, timeout=TIMEOUT)
 
 
 @pytest.fixture(scope="module")

@@ -2,39 +2,26 @@
 
 import json
 import pathlib
-import shutil
-import subprocess
 import sys
 
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "checks"))
+sys.path.insert(0, str(ROOT / "tests"))
 
 import geometry  # noqa: E402
 import layout_check  # noqa: E402
 import mirror_check  # noqa: E402
+from drawn_copy import drawn_copy  # noqa: E402
 
-PARTS = ("khotile", "leaves", "layout", "Makefile")
 CELLS = "kt_mirror_casc_p kt_mirror_casc_n kt_mirror_n"
 OFF_CENTROID = ROOT / "tests" / "faults" / "mirror_off_centroid.patch"
 
 
 def built(folder, patch=None):
     """The mirror test cells drawn in a copy of the project."""
-    for part in PARTS:
-        source = ROOT / part
-        if source.is_dir():
-            shutil.copytree(source, folder / part)
-        else:
-            shutil.copy(source, folder / part)
-    if patch:
-        subprocess.run(["patch", "-s", "-p1", "-i", str(patch)], cwd=folder,
-                       check=True)
-    done = subprocess.run(["make", "layout", f"CELLS={CELLS}"], cwd=folder,
-                          capture_output=True, text=True, timeout=300)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return folder / "build" / "layout"
+    return drawn_copy(folder, cells=CELLS, patch=patch) / "build" / "layout"
 
 
 @pytest.fixture(scope="module")

@@ -1,8 +1,6 @@
 """Places of the gaps that the ring check reports."""
 
 import pathlib
-import shutil
-import subprocess
 import sys
 
 import klayout.db as db
@@ -11,9 +9,11 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "checks"))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+sys.path.insert(0, str(ROOT / "tests"))
 
 import geometry  # noqa: E402
 import layout_check  # noqa: E402
+from drawn_copy import drawn_copy  # noqa: E402
 from test_layout_check import draw, manifest, run  # noqa: E402
 
 # the drawn quad's p+ ring, nm
@@ -123,16 +123,7 @@ def test_cut_through_the_n_well_is_named(tmp_path):
 
 def test_cut_in_a_built_ring_is_named(tmp_path):
     # 1 um across kt_pair_n's p+ ring at x 68.6 um on its bottom side
-    for part in ("khotile", "leaves", "layout", "Makefile"):
-        source = ROOT / part
-        if source.is_dir():
-            shutil.copytree(source, tmp_path / part)
-        else:
-            shutil.copy(source, tmp_path / part)
-    done = subprocess.run(["make", "layout", "CELLS=kt_pair_n"], cwd=tmp_path,
-                          capture_output=True, text=True, timeout=300)
-    assert done.returncode == 0, done.stdout + done.stderr
-    folder = tmp_path / "build" / "layout"
+    folder = drawn_copy(tmp_path, cells="kt_pair_n") / "build" / "layout"
     gds = folder / "kt_pair_n.gds"
     cut(gds, db.Box(68100, -6000, 69100, -3000))
     lines, failures = layout_check.check(gds, folder / "manifest.json",
