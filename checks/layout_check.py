@@ -151,12 +151,6 @@ def tied_to_ring(prim, gate):
     return same(gate_net, ring_net)
 
 
-def ring_band(ring):
-    inner = box_nm(ring["inner"])
-    outer = box_nm(ring["outer"])
-    return db.Region(outer) - db.Region(inner)
-
-
 def rings_of(entry):
     ring = entry.get("ring")
     if not ring:
@@ -176,11 +170,11 @@ def check_rings(prim):
     group = prim.gates.bbox()
     for label, ring in rings:
         try:
-            band = ring_band(ring)
             inner, outer = box_nm(ring["inner"]), box_nm(ring["outer"])
         except (KeyError, TypeError, ValueError):
             raise CheckError(f"{prim.name}: {label} ring has no inner and "
                              f"outer box")
+        band = db.Region(outer) - db.Region(inner)
         for layer_name, shapes in (("diffusion", prim.activ),
                                    ("metal1", prim.metal1)):
             # shapes that touch at a corner alone are not joined
