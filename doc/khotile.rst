@@ -40,6 +40,7 @@ leaf                     device            W um   L um   pitch um    used for
 hvn_finger_w0p15_l2p30   sg13_hv_nmos      0.15   2.30   3.08        first pair
 hvn_finger_w0p15_l5p00   sg13_hv_nmos      0.15   5.00   5.78        unit pair
 hvn_finger_w0p15_l10p0   sg13_hv_nmos      0.15   10.0   10.78       core M1, M2
+hvn_finger_w0p50_l0p45   sg13_hv_nmos      0.50   0.45   1.17        tail switches
 hvn_finger_w0p50_l1p00   sg13_hv_nmos      0.50   1.00   1.72        first mirror
 hvn_finger_w0p50_l1p50   sg13_hv_nmos      0.50   1.50   2.22        nmos load mirror
 hvn_finger_w1p00_l8p00   sg13_hv_nmos      1.00   8.00   8.72        tail, reference
@@ -53,27 +54,34 @@ ntap                     n+ n-well tap     1.00   1.00   1.00        rings
 Every finger leaf has its dummy, hvn_dummy_... or hvp_dummy_... with the
 same size. The tap tiles are 1 um squares. A leaf name carries its W and L in
 three digits each, with p for the point (0p15, 5p00, 10p0). The leaf table in
-khotile/khotile.tcl gives the pitch, bounding box and pad positions that the
+khotile/leaves.tcl gives the pitch, bounding box and pad positions that the
 primitives rely on. Tests compare every box with the drawn .mag, and for
 every finger and dummy they place the leaf mirrored and find its source and
 drain pads over their contacts and its gate pad over the poly contact where
 the table says (tests/leaves.test, leaf-ports-NAME). To add a size, draw the
 leaf and add its row to that table.
 
+In the 0.45 um finger the gate pad stands only 0.155 um from the source and
+drain pads across the row. It passes the Metal1 space of 0.18 um because it
+sits 0.22 um above them, so keep that height if you move the gate contact.
+
 Each leaf size is in a test cell of its own, a pair or a one-output mirror
 of two fingers with both end dummies in its ring, so that DRC and LVS see
 the finger, its neighbour and its dummy on one diffusion:
 
-================  ========================  ============================
-test cell         leaf                      area um2 (`signoff run`)
-================  ========================  ============================
+================  ========================  ========
+test cell         leaf                      area um2
+================  ========================  ========
 kt_leaf_pair      hvn_finger_w0p15_l5p00    416.75
 kt_leaf_core      hvn_finger_w0p15_l10p0    414.53
 kt_leaf_tail      hvn_finger_w1p00_l8p00    377.21
 kt_leaf_corep     hvp_finger_w1p00_l8p00    412.06
 kt_leaf_mirp      hvp_finger_w0p50_l0p70    103.86
 kt_leaf_mirn      hvn_finger_w0p50_l1p50    115.63
-================  ========================  ============================
+kt_leaf_switch    hvn_finger_w0p50_l0p45    81.47
+================  ========================  ========
+
+The areas are those of `signoff run signoff/khotile.toml`.
 
 The other two leaf kinds are passive:
 

@@ -22,6 +22,8 @@ namespace eval khotile {
         hvn_dummy_w0p15_l10p0  {type n w 0.15 l 10.0 role dummy  width 10.78 box {0 -0.255 10.78 0.53} pad 0.30 gate {0 0.25 5.52 0.51}}
         hvn_finger_w0p50_l1p50 {type n w 0.50 l 1.50 role finger width 2.22 box {0 -0.43 2.22 0.63} pad 0.30 gate {0.98 0.35 1.24 0.61}}
         hvn_dummy_w0p50_l1p50  {type n w 0.50 l 1.50 role dummy  width 2.22 box {0 -0.43 2.22 0.63} pad 0.30 gate {0 0.35 1.24 0.61}}
+        hvn_finger_w0p50_l0p45 {type n w 0.50 l 0.45 role finger width 1.17 box {0 -0.43 1.17 0.63} pad 0.30 gate {0.455 0.35 0.715 0.61}}
+        hvn_dummy_w0p50_l0p45  {type n w 0.50 l 0.45 role dummy  width 1.17 box {0 -0.43 1.17 0.63} pad 0.30 gate {0 0.35 0.715 0.61}}
         hvn_finger_w1p00_l8p00 {type n w 1.00 l 8.00 role finger width 8.72 box {0 -0.68 8.72 0.88} pad 0.30 gate {4.23 0.60 4.49 0.86}}
         hvn_dummy_w1p00_l8p00  {type n w 1.00 l 8.00 role dummy  width 8.72 box {0 -0.68 8.72 0.88} pad 0.30 gate {0 0.60 4.49 0.86}}
         hvp_finger_w0p50_l0p70 {type p w 0.50 l 0.70 role finger width 1.42 box {0 -0.87 1.42 0.87} pad 0.30 gate {0.58 0.35 0.84 0.61}}
