@@ -6,6 +6,7 @@ proc khotile::pair::defaults {} {
     return {
         type n w 0.15 l 2.30 fingers 2 segments {2 1 2 4}
         da da db db ga ga gb gb sources {s0 s1 s2 s3} bulk vss ring p well vdd
+        strap_pitch 0.70
     }
 }
 
@@ -18,6 +19,13 @@ proc khotile::pair::check {name params} {
     # ABBA needs an even count per side, and an odd half so that A and B meet on a source
     set fingers [dict get $params fingers]
     khotile::check_count pair fingers $fingers 2
+    set strap_pitch [dict get $params strap_pitch]
+    if {![string is double -strict $strap_pitch] || $strap_pitch < 0.70 - 1e-9} {
+        khotile::fail pair strap_pitch "must be at least 0.70 um, not '$strap_pitch'"
+    }
+    if {[catch {khotile::units $strap_pitch}]} {
+        khotile::fail pair strap_pitch "$strap_pitch um is off the 5 nm grid"
+    }
     if {$fingers % 2} {
         khotile::fail pair fingers "an ABBA quad needs an even finger count per side, not $fingers"
     }
@@ -74,10 +82,11 @@ proc khotile::pair::draw {name params} {
         }
     }
 
-    # Straps: gates nearest the row, drains next, sources outermost
+    # Straps: gates nearest the row, sources next, drains outermost, so
+    # that the source strap screens each drain from its gate
     set gate_track [expr {$gate_top + $track_pitch}]
-    set drain_track [expr {$gate_track + $track_pitch}]
-    set source_track [expr {$drain_track + $track_pitch}]
+    set source_track [expr {$gate_track + $strap_pitch}]
+    set drain_track [expr {$source_track + $strap_pitch}]
 
     set cell [khotile::cell_new $name]
     set start $dummy_width
