@@ -4,12 +4,12 @@ MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC ?= magic
 PYTHON ?= /usr/bin/python3
 KLAYOUT_PYTHON ?= python3
-CELLS = kt_pair_n kt_mirror_n kt_mirror_p kt_pair_iso kt_leaf_pair kt_leaf_core kt_leaf_tail kt_leaf_corep kt_leaf_mirp kt_leaf_mirn kt_leaf_switch kt_caparray kt_rstring_core kt_rstring_div kt_rstring_lead kt_mirror_casc_p kt_mirror_casc_n
+CELLS = kt_pair_n kt_mirror_n kt_mirror_p kt_pair_iso kt_leaf_pair kt_leaf_core kt_leaf_tail kt_leaf_corep kt_leaf_mirp kt_leaf_mirn kt_leaf_switch kt_caparray kt_rstring_core kt_rstring_div kt_rstring_lead kt_mirror_casc_p kt_mirror_casc_n ota_unit
 CONFIGS = signoff/khotile.toml signoff/bpf_biquad.toml
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all layout check test figures-before sizing devices mismatch signoff clean
+.PHONY: all layout check pictures test figures-before sizing devices mismatch signoff clean
 
 all: layout signoff
 
@@ -26,6 +26,9 @@ check: layout
 	@status=0; for cell in $(CELLS); do \
 		$(KLAYOUT_PYTHON) checks/layout_check.py build/layout/$$cell.gds build/layout/manifest.json --only $$cell || status=1; \
 	done; exit $$status
+
+pictures: layout
+	$(KLAYOUT_PYTHON) scripts/render.py build/layout/ota_unit.gds doc/ota_unit.png --width 2400
 
 test:
 	tclsh tests/all.tcl

@@ -261,11 +261,27 @@ def check_centroids(prim):
     return problems, figures
 
 
+def expand(names, entries):
+    """The names with every unit replaced by the primitives it places."""
+    expanded = []
+    for name in names:
+        entry = entries.get(name)
+        if entry is None or entry.get("kind") != "unit":
+            expanded.append(name)
+            continue
+        parts = entry.get("parts")
+        if (not isinstance(parts, list) or not parts
+                or not all(isinstance(part, str) for part in parts)):
+            raise CheckError(f"{name}: manifest entry has no list of parts")
+        expanded.extend(parts)
+    return expanded
+
+
 def check(gds, manifest, only=None):
     """Lines of the report and the count of failures."""
     layout = load_gds(gds)
     entries = load_manifest(manifest)
-    names = only or sorted(entries)
+    names = expand(only or sorted(entries), entries)
     lines, failures = [], 0
     for name in names:
         entry = entries.get(name)
@@ -274,6 +290,8 @@ def check(gds, manifest, only=None):
             failures += 1
             continue
         if entry.get("kind") not in ("pair", "mirror", "caparray", "rstring"):
+            lines.append(f"{name}: FAIL no check for a {entry.get('kind')!r}")
+            failures += 1
             continue
         try:
             if entry["kind"] == "caparray":

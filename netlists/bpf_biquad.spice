@@ -53,11 +53,24 @@ XPF dm vbcp dm1 vdd sg13_hv_pmos w=3u l=0.7u ng=6
 XPG xm1 dm vdd vdd sg13_hv_pmos w=3u l=0.7u ng=6
 XPH x vbcp xm1 vdd sg13_hv_pmos w=3u l=0.7u ng=6
 
+* dummies of the pmos cascode rows, gates on vdd: at the ends and gap of
+* each mid net, and the separators between the two mids
+XPY dp1 vdd vdd vdd sg13_hv_pmos w=1u l=0.7u ng=2
+XPZ op1 vdd vdd vdd sg13_hv_pmos w=1u l=0.7u ng=2
+XPS dp1 vdd op1 vdd sg13_hv_pmos w=1u l=0.7u ng=2
+XPV dm1 vdd vdd vdd sg13_hv_pmos w=1u l=0.7u ng=2
+XPW xm1 vdd vdd vdd sg13_hv_pmos w=1u l=0.7u ng=2
+XPT dm1 vdd xm1 vdd sg13_hv_pmos w=1u l=0.7u ng=2
+
 * nmos mirror, x to out
 XND x1 x vss vss sg13_hv_nmos w=2u l=1.5u ng=4
 XNC x vbcn x1 vss sg13_hv_nmos w=2u l=1.5u ng=4
 XNO on1 x vss vss sg13_hv_nmos w=2u l=1.5u ng=4
 XNQ out vbcn on1 vss sg13_hv_nmos w=2u l=1.5u ng=4
+
+* dummies of the nmos cascode row, gates on vss
+XNZ on1 vss vss vss sg13_hv_nmos w=1u l=1.5u ng=2
+XNS on1 vss x1 vss sg13_hv_nmos w=1u l=1.5u ng=2
 .ends ota_unit
 
 * constant-gm bias with start-up, cascode bias and power-down clamps

@@ -14,6 +14,7 @@ COLOURS = {
     (8, 0): 0x2060ff,     # Metal1
     (10, 0): 0xc0a000,    # Metal2
     (19, 0): 0x602080,    # Via1
+    (49, 0): 0xffffff,    # Via3
     (30, 0): 0xe04040,    # Metal3
     (29, 0): 0x202020,    # Via2
     (31, 0): 0x80ff80,    # NWell
@@ -51,8 +52,11 @@ def render(gds, png, cell=None, width=1600):
         node.dither_pattern = 5
         view.insert_layer(view.end_layers(), node)
     view.max_hier()
-    view.zoom_fit()
-    box = view.box()
+
+    # Frame the cell itself, so that the picture takes its aspect
+    shown = layout.cell(view.active_cellview().cell_index)
+    box = shown.dbbox().enlarged(1.0, 1.0)
+    view.zoom_box(box)
     height = max(200, int(width * box.height() / max(box.width(), 1e-9)))
     view.save_image(png, width, min(height, 4000))
     return png
