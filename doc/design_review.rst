@@ -10,10 +10,11 @@ mismatch and noise (M1, N1, T1 to T5), by the re-size for matching
 (W1 and B2), by drawing the leaves, the capacitor array and the
 resistor strings (K1 to K3), by the cascode mirror, the mirror and pair
 benches and the layout check's cases (K4 to K8), by the review after the
-library's sign-off (F1 and F2), and by the tests of the fix of F2 (K9).
+library's sign-off (F1 and F2), by the tests of the fix of F2 (K9), and
+by the layout and extraction of the OTA unit (O1 to O6).
 Each row gives the fix now in the design and the testbench or run that covers
 it, and the severity is as the reviewers graded it. B1, W1 and B2 were graded
-here, and so were K1 to K9. Unless a row says otherwise, its figures come from one
+here, and so were K1 to K9 and O1 to O6. Unless a row says otherwise, its figures come from one
 `signoff run signoff/bpf_biquad.toml` on the schematic with the sizes of
 the matching re-size (M1) and the wake-up measurement of the fix of B1.
 
@@ -567,3 +568,85 @@ the matching re-size (M1) and the wake-up measurement of the fix of B1.
        or says that the entry is garbled. A cell that the GDS does not
        hold is still reported as not found.
      - test_ring_without_boxes_fails in tests/checks/test_ring_gaps.py.
+   * - **O1.** The extracted OTA unit lags far more than its schematic. At
+       tt and code 4 its transconductance lags 7.62 degrees at 3 MHz
+       against 1.78 on the schematic, and 16.1 against 3.0 at code 0. The
+       pair's drain strap ran 210 um beside its gate strap at 0.4 um and
+       coupled 24 fF from each input onto its drain, a feed-forward path
+       of the wrong sign, and the drains carried 72 fF of wiring in all.
+     - high
+     - The pair's source strap now lies between each gate strap and its
+       drain strap (7.62 to 5.70 degrees), and the unit's pair spaces its
+       straps 1.40 um apart (5.70 to 5.23 degrees, 855 um2 more area).
+       The drains still carry 47 and 46 fF, x 29 fF and each cascode node
+       9 to 14 fF, so the unit lags 5.23 degrees at code 4 and 10.0 at
+       code 0 at tt. The sizing budgets 1.5 degrees at code 4, so Q at
+       code 4 will rise on the extracted block. That is judged when the
+       block is laid out (q_mid in signoff/pending), and the lag goes
+       back into the sizing then.
+     - The ota bench of signoff/bpf_biquad.toml at all nine corners on the
+       extracted unit (`signoff sim signoff/bpf_biquad.toml ota`) and on its
+       schematic (the same with ``--schematic``),
+       compared by benches/ota_compare.py in CI. The two attempts are the
+       pair's strap order and the strap_pitch of layout/ota_unit.tcl.
+   * - **O2.** The sizing's lag model reads low. On the schematic at tt
+       the unit lags 1.78 degrees at code 4 against 0.88 from the sizing's
+       mirror poles. The simulation holds the pair's own lag (0.42 degree
+       on a pair alone), which the sizing report says the kit's model leaves
+       out, and the model has no pole at the cascode nodes. With the
+       extracted wiring on dp, dm and x the sizing predicts 4.02 degrees
+       with the pair's lag, against 5.23 extracted.
+     - medium
+     - None yet. Both comparisons stand as listed misses: the lag against
+       the sizing with the extracted wiring, and the schematic's lag with
+       the wiring's share of the sizing's poles (0.76 degree over).
+     - test_lag_per_code (strict xfail) in tests/benches/test_ota_bench.py
+       and the listed misses lag and lag_increment of
+       benches/ota_compare.py. The share of added wiring is right: 10 fF
+       on each of dp, dm and x adds 0.69 degree at code 4 in simulation
+       against 0.66 predicted (test_extra_capacitance_against_simulation).
+   * - **O3.** Each OTA input loads its node more than the sizing allows.
+       The sizing's device tables take cgg from the model, which leaves
+       out the gate-bulk overlap of 1.28 fF per pair finger, so an input
+       reads 13 fF in the sizing, 39 fF on the schematic and 74 fF on the
+       extracted unit. bp carries four inputs and lp four, about 300 fF
+       each against a C1 of 14 units, which will lower f0 at every code.
+     - high
+     - None in this layout. The block's extraction takes the wiring of bp
+       and lp back into the sizing, and the gate overlap must go into the
+       device tables with it.
+     - test_input_capacitance_against_sizing (strict xfail) and
+       test_input_capacitance_with_gate_overlap (36.5 fF against 39.0 fF)
+       in tests/benches/test_ota_bench.py; cin_inp_ff and cin_inn_ff of
+       the ota bench at nine corners.
+   * - **O4.** The OTA unit takes 10,465 um2 against the plan's 3,500 um2.
+       The pair in its iso ring is 230 by 19 um, the tail mirror's 18
+       fingers of 1 by 8 um take 179 by 11 um, and each load mirror in its
+       ring 31 to 34 by 12 to 14 um. Eight units alone take twice the
+       40,000 um2 of the area row.
+     - medium
+     - None. The pair is not shortened for area, and the row stays
+       printed as unmet once the block is laid out (stretch:area in
+       signoff/pending).
+     - ota_unit.area_um2 of `signoff run signoff/bpf_biquad.toml`.
+   * - **O5.** The extracted unit's operating point at slow_rc and code 0
+       failed gmin and source stepping, and ngspice's transient fallback
+       settled in a state with 0.60 uS of gm and 135 degrees of lag, which
+       the bench printed as figures.
+     - medium
+     - The bench puts 10 Tohm on every node, as the ac bench does, and the
+       unit settles at 5.02 uS. benches/ota_run.py voids any run whose
+       operating point needed the transient fallback.
+     - test_transient_fallback_voids_the_run in
+       tests/benches/test_ota_compare.py; the ota bench at slow_rc.
+   * - **O6.** The layout check takes each part of a unit in its own cell,
+       so metal that the unit adds over a part's ring, which could short
+       it or hide a gap, is not seen by the ring check. An entry of a kind
+       that the check did not know was skipped without a word.
+     - low
+     - A unit's parts are checked one by one, and the unit's own metal is
+       left to LVS and DRC. An unknown kind now fails.
+     - tests/checks/test_unit_check.py: every part of ota_unit passes, a
+       ring tile deleted from the tail inside the unit's GDS fails the
+       tail's ring, a part missing from the GDS fails, a unit with no list
+       of parts stops the check, and an unknown kind fails.

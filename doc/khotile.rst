@@ -51,7 +51,7 @@ ptap                     p+ substrate tap  1.00   1.00   1.00        rings
 ntap                     n+ n-well tap     1.00   1.00   1.00        rings
 =======================  ================  =====  =====  ==========  =============
 
-Every finger leaf has its dummy, hvn_dummy_... or hvp_dummy_... with the
+Every finger leaf has its dummy, ``hvn_dummy_...`` or ``hvp_dummy_...`` with the
 same size. The tap tiles are 1 um squares. A leaf name carries its W and L in
 three digits each, with p for the point (0p15, 5p00, 10p0). The leaf table in
 khotile/leaves.tcl gives the pitch, bounding box and pad positions that the
@@ -88,11 +88,11 @@ The other two leaf kinds are passive:
 ==================  ==========================================  ===============
 leaf                contents                                    used for
 ==================  ==========================================  ===============
-cmim_unit           cap_cmim of 10 x 10 um on an 11.2 um         C1, C2, vcm
+cmim_unit           cap_cmim of 10 x 10 um on an 11.2 um        C1, C2, vcm
                     Metal5 plate, a TopMetal1 pad over
-                    3.4 x 3.4 um of Vmim, and a TopMetal2 strap
-                    from a TopVia2 on the pad down into the
-                    unit's channel
+                    3.4 x 3.4 um of Vmim, and a TopMetal2
+                    strap from a TopVia2 on the pad down
+                    into the unit's channel
 rppd_w0p50_l18p7    one rppd strip of 0.5 x 18.7 um             core resistor
 rppd_w0p50_l40p0    one rppd strip of 0.5 x 40 um               vcm divider
 rppd_w2p00_l3p40    one rppd strip of 2 x 3.4 um, six contacts  lead resistors
@@ -122,22 +122,28 @@ the other half of A, so A and B have the same centroid in every segment. A
 and B meet on a shared source, and segments meet on a shared A drain. The B
 fingers are mirrored top to bottom, so the A gate, drain and source straps
 lie above the row and the B ones are their mirror image below it. Each
-segment has its own source strap, drawn on both sides.
+segment has its own source strap, drawn on both sides. The gate strap is
+nearest the row, the source strap next and the drain strap outermost, so
+that the source strap screens each drain from its own gate. In the OTA
+unit, where the straps run 210 um, a drain strap next to its gate strap
+coupled 24 fF from the input onto the drain.
 
-=========  ==============  ==========================================
-parameter  default         meaning
-=========  ==============  ==========================================
-type       n               n or p
-w, l       0.15, 2.30      finger size in um, which selects the leaves
-fingers    2               fingers per side in each unit pair (2, 6, 10 ...)
-segments   {2 1 2 4}       unit pairs in each segment
-sources    {s0 s1 s2 s3}   source net of each segment
-da, db     da, db          drain nets
-ga, gb     ga, gb          gate nets
-bulk       vss             ring net, which the dummies are tied to
-ring       p               p, n, iso or none
-well       vdd             n-well ring net of an iso ring
-=========  ==============  ==========================================
+===========  ==============  ==========================================
+parameter    default         meaning
+===========  ==============  ==========================================
+type         n               n or p
+w, l         0.15, 2.30      finger size in um, which selects the leaves
+fingers      2               fingers per side in each unit pair (2, 6, 10 ...)
+segments     {2 1 2 4}       unit pairs in each segment
+sources      {s0 s1 s2 s3}   source net of each segment
+da, db       da, db          drain nets
+ga, gb       ga, gb          gate nets
+bulk         vss             ring net, which the dummies are tied to
+ring         p               p, n, iso or none
+well         vdd             n-well ring net of an iso ring
+strap_pitch  0.70            distance in um from gate to source strap and
+                             from source to drain strap, at least 0.70
+===========  ==============  ==========================================
 
 End dummies
 -----------
@@ -473,16 +479,16 @@ worst magnitude of all six outputs once a run as ratio_err_pct, which the row
 mirror_ratio holds to 1 % at every corner and the stretch row mirror_sigma
 takes over 40 seeds.
 
-===============  =======  =========  =========  =========
-cell             output   tt %       slow %     fast %
-===============  =======  =========  =========  =========
-kt_mirror_n      d1 (1)   +0.0075    +0.0063    +0.0095
-kt_mirror_n      d2 (2)   -0.0032    -0.0027    -0.0040
-kt_mirror_n      d3 (4)   +0.0034    +0.0029    +0.0044
-kt_mirror_p      d1 (1)   +0.0045    +0.0039    +0.0053
-kt_mirror_casc_p out      +0.0033    +0.0029    +0.0038
-kt_mirror_casc_n out      +0.0147    +0.0125    +0.0185
-===============  =======  =========  =========  =========
+================  =======  =========  =========  =========
+cell              output   tt %       slow %     fast %
+================  =======  =========  =========  =========
+kt_mirror_n       d1 (1)   +0.0075    +0.0063    +0.0095
+kt_mirror_n       d2 (2)   -0.0032    -0.0027    -0.0040
+kt_mirror_n       d3 (4)   +0.0034    +0.0029    +0.0044
+kt_mirror_p       d1 (1)   +0.0045    +0.0039    +0.0053
+kt_mirror_casc_p  out      +0.0033    +0.0029    +0.0038
+kt_mirror_casc_n  out      +0.0147    +0.0125    +0.0185
+================  =======  =========  =========  =========
 
 The deviations are from `signoff sim signoff/khotile.toml mirror --corner C`
 on the extracted cells, the same runs as those of `signoff run`; the row's
@@ -502,14 +508,15 @@ magnitude offset_mv, once for each instance.
 ===========  ============  ===========  ===========  ===========
 cell         segments on   tt, uV       slow, uV     fast, uV
 ===========  ============  ===========  ===========  ===========
-kt_pair_n    all           -0.0008      -0.0018      -0.0008
+kt_pair_n    all           -0.0009      -0.0019      -0.0008
 kt_pair_n    0 (2 units)   -0.041       -0.047       -0.039
-kt_pair_n    1 (1 unit)    -0.075       -0.087       -0.072
+kt_pair_n    1 (1 unit)    -0.076       -0.088       -0.072
 kt_pair_n    2 (2 units)   -0.028       -0.033       -0.026
 kt_pair_n    3 (4 units)   -0.024       -0.027       -0.023
-kt_pair_iso  all           -0.0009      -0.0018      -0.0008
-kt_pair_iso  0 to 3        as kt_pair_n within 0.2 %
+kt_pair_iso  all           -0.0009      -0.0019      -0.0009
 ===========  ============  ===========  ===========  ===========
+
+With one segment on, kt_pair_iso reads as kt_pair_n within 0.5 %.
 
 These come from `signoff sim signoff/khotile.toml pair --corner C`, and the
 row pair_offset holds their magnitude to 0.5 mV; its worst is 8.7e-5 mV at
@@ -576,6 +583,41 @@ pmos load mirror's gm/Id of 9.2 /V, which is 66 times its area, with the
 capacitance on dp and out growing as much; a resistor in its source would
 need a drop of several volts at 2.6 uA. The row stays printed as unmet.
 
+Wiring between cells
+--------------------
+
+A cell of the biquad, such as the OTA unit (layout/ota_unit.tcl), places
+primitives that khotile has already built and wires them with the
+procedures of khotile/route.tcl:
+
+=====================================  ==========================================
+procedure                              what it does
+=====================================  ==========================================
+``route::place cell NAME INST x y``    places a built cell with the lower left
+                                       corner of its box at x, y
+``route::port cell INST NET``          the labelled strap of NET in a placed
+                                       cell, in the parent's frame
+``route::landing cell INST NET x``     the strap's own via1 nearest x, where a
+                                       via2 can stand without a notch
+``route::riser cell NET x y1 m1 ...``  a vertical Metal3 wire with a via stack
+                                       at each end into the metal given
+``route::trunk cell NET y x1 x2``      a horizontal Metal4 wire
+``route::stack cell NET x y lo hi``    a via stack, its inner pads of the
+                                       least metal area (0.16 um2)
+``route::keep_clear cell INST LAYER``  keeps the wiring clear of a placed cell's
+                                       own metal on one layer
+``route::check cell``                  stops with the place of any two nets
+                                       closer than their metal's space
+=====================================  ==========================================
+
+Metal3 runs only vertically and Metal4 only horizontally, and the
+primitives keep to Metal1 and Metal2 except for the Metal3 risers of a
+cascode mirror's gate, so a riser crosses any strap without a contact.
+``route::check`` holds every wire drawn by these procedures to 0.21 um
+from every other net on Metal2 to Metal4 (0.18 um on Metal1) before the
+cell is written, which finds most spacing errors in a second rather than
+in the DRC run.
+
 Layout check
 ------------
 
@@ -620,7 +662,12 @@ or the manifest can't be read, or if a manifest entry lacks a field that
 the check needs or holds one it can't use. A primitive of the manifest
 that is missing from the GDS is a failure. Without ``--only`` it checks
 every primitive of the manifest. ``make check`` runs it on every test
-cell.
+cell and on ota_unit. A cell that places primitives has a manifest entry
+of kind ``unit`` with the list of its parts, and the check then takes
+each part in turn in that GDS (``--only ota_unit`` checks the pair, the
+tail and the three load mirrors). The parts are checked in their own
+cells, so wiring that the unit adds over a ring is not part of the ring
+check. An entry of a kind with no check fails.
 
 For a capacitor array it proves two more from the geometry, with the nets
 traced by KLayout from the top plate up through Vmim, TopMetal1, TopVia2 and

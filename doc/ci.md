@@ -416,6 +416,36 @@ tests. The biquad did not change; its benches ran 165 s shorter than at
 benches" stays over its budget on this machine, as the sections above
 explain.
 
+## The OTA unit's bench, extracted and on the schematic
+
+The OTA unit is the first extracted cell, so its bench is timed on its own
+to plan the block's extracted benches. Both runs are
+`signoff sim signoff/bpf_biquad.toml ota` at the nine corners, one on the
+extracted unit (RC extraction, 2,300 lines of netlist) and one with
+`--schematic`, under `taskset -c 2,3`. The ngspice time of each run is the
+one that benches/ota_run.py writes into its run folder (seconds.txt).
+
+| run | command on two cores | ngspice per corner | ngspice, nine corners |
+|---|---|---|---|
+| extracted | 54 s | 8.8 to 11.0 s | 89.0 s |
+| schematic | 8 s | 0.8 to 1.1 s | 8.2 s |
+| ratio | 6.8 | about 10 | 10.9 |
+
+The command's time holds signoff's extraction and set-up, about 5 s, which
+the schematic run does not need, so the ngspice ratio, 10.9, is the one to
+plan with. The block holds eight units, the capacitor array and the small
+cells, so its extracted netlist is at least eight times the unit's. If its
+benches ran 10.9 times as long as on the schematic, the 442 s that the
+spec check now takes on two cores would grow past an hour, four times the
+16 minutes of the plan's "biquad benches", and the faults likewise. The
+block's issue must therefore measure its own ratio before it plans the CI
+stages, and may need parasitics of capacitance alone for the benches that
+do not set a margin. The unit was not timed with capacitance alone.
+
+Before the bench put 10 Tohm on every node, one extracted run at tt took
+44 s, because each operating point went through failed gmin and source
+stepping into the transient fallback (design review O5).
+
 ## Time per run
 
 | run | bench | corner | CPU s, before, 2 cores | wall s, before, 2 cores | CPU s, after, 2 cores | wall s, after, 2 cores | CPU s, before, 1 core | wall s, before, 1 core | CPU s, after, 1 core | wall s, after, 1 core |
