@@ -74,9 +74,10 @@ def run(folder, header, netlist):
     (folder / "ota.log").write_text(log)
     (folder / "seconds.txt").write_text(f"{time.monotonic() - start:.2f}\n")
     found = problems(log)
-    if result.returncode or found:
-        raise BenchError(f"ngspice failed ({'; '.join(found) or 'exit '}"
-                         f"{'' if found else result.returncode}), see "
+    if result.returncode:
+        found.append(f"exit {result.returncode}")
+    if found:
+        raise BenchError(f"ngspice failed ({'; '.join(found)}), see "
                          f"{folder / 'ota.log'}")
     return figures(log)
 
