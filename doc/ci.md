@@ -416,6 +416,35 @@ tests. The biquad did not change; its benches ran 165 s shorter than at
 benches" stays over its budget on this machine, as the sections above
 explain.
 
+## Stage times with the OTA unit
+
+`.ci/run` on a clean clone of 791f92a, with an empty HOME, CI=true, no
+stdin and `taskset -c 2,3`, passed in 1814 s. Other work (no second CI run)
+shared the machine's other cores.
+
+| stage | 791f92a | plan group | group's budget |
+|---|---|---|---|
+| install and tests | 148 s | pytest, layout check | 240 s |
+| sizing | 10 s | install and build | 300 s |
+| layout | 3 s | install and build | |
+| layout check | 7 s | pytest, layout check | |
+| khotile cells | 42 s | khotile cells | 360 s |
+| biquad, DRC, LVS and extraction of ota_unit | 96 s | biquad DRC, LVS, extraction | 480 s |
+| biquad, spec | 890 s | | |
+| of it the other benches | 772 s | biquad benches | 960 s |
+| of it mismatch and noise | 118 s | mismatch (40 seeds) and noise | 300 s |
+| biquad, faults | 532 s | signoff faults | 840 s |
+| ota bench, extracted | 68 s | biquad benches | |
+| ota bench, schematic | 9 s | biquad benches | |
+| ota compare | 9 s | biquad benches | |
+| biquad benches in all | 858 s | biquad benches | 960 s |
+| total | 1814 s | | 3480 s |
+
+The DRC, LVS and extraction time is the sum of the three times that signoff
+prints, which ran beside the spec check, so the biquad stage took 1423 s
+in all. The two ota stages on this run took 68 s and 9 s, a ratio of 7.6
+for the whole command.
+
 ## The OTA unit's bench, extracted and on the schematic
 
 The OTA unit is the first extracted cell, so its bench is timed on its own
