@@ -588,7 +588,9 @@ the matching re-size (M1) and the wake-up measurement of the fix of B1.
        extracted unit (`signoff sim signoff/bpf_biquad.toml ota`) and on its
        schematic (the same with ``--schematic``),
        compared by benches/ota_compare.py in CI. The two attempts are the
-       pair's strap order and the strap_pitch of layout/ota_unit.tcl.
+       pair's strap order and the strap_pitch of layout/ota_unit.tcl; their
+       figures, and the 7.62 and 16.1 degrees before them, come from
+       `signoff sim signoff/bpf_biquad.toml ota --corner tt` on each layout.
    * - **O2.** The sizing's lag model reads low. On the schematic at tt
        the unit lags 1.78 degrees at code 4 against 0.88 from the sizing's
        mirror poles. The simulation holds the pair's own lag (0.42 degree

@@ -124,11 +124,7 @@ proc khotile::ring::draw {name params} {
     if {$enclosed eq {} || ![file readable $fragment]} {
         khotile::fail ring enclose "no khotile cell '$enclosed' has been built in [khotile::outdir]"
     }
-    set handle [open $fragment]
-    set text [read $handle]
-    close $handle
-    regexp {"bbox": \[([^\]]*)\]} $text -> numbers
-    set box [split [string map {" " ""} $numbers] ,]
+    set box [khotile::route::bbox $enclosed]
 
     set cell [khotile::cell_new $name]
     set stamp 1797984000

@@ -5,15 +5,14 @@ import math
 import pytest
 
 import ota_check
+import ota_run
 import spice_run
 from cell_spice import figures
 
 DECK = spice_run.ROOT / "benches" / "ota.sp"
 WIRING = spice_run.ROOT / "tests" / "cases" / "benches" / "ota_wiring.spice"
 CODES = (0, 4, 7)
-NAMES = ([f"{figure}_code{code}_{unit}" for code in CODES
-          for figure, unit in (("gm", "us"), ("lag", "deg"), ("gout", "us"))]
-         + ["cin_inp_ff", "cin_inn_ff"])
+NAMES = ota_run.FIGURES
 GM_BOUND = 0.15
 GOUT_FACTOR = 1.6
 EXTRA = {"dp": 10.0, "dm": 10.0, "x": 10.0}
