@@ -30,6 +30,16 @@ namespace eval khotile {
         hvp_dummy_w0p50_l0p70  {type p w 0.50 l 0.70 role dummy  width 1.42 box {0 -0.87 1.42 0.87} pad 0.30 gate {0 0.35 0.84 0.61}}
         hvp_finger_w1p00_l8p00 {type p w 1.00 l 8.00 role finger width 8.72 box {0 -1.12 8.72 1.12} pad 0.30 gate {4.23 0.60 4.49 0.86}}
         hvp_dummy_w1p00_l8p00  {type p w 1.00 l 8.00 role dummy  width 8.72 box {0 -1.12 8.72 1.12} pad 0.30 gate {0 0.60 4.49 0.86}}
+        hvp_finger_w0p50_l0p45 {type p w 0.50 l 0.45 role finger width 1.17 box {0 -0.87 1.17 0.87} pad 0.30 gate {0.455 0.35 0.715 0.61}}
+        hvp_dummy_w0p50_l0p45  {type p w 0.50 l 0.45 role dummy  width 1.17 box {0 -0.87 1.17 0.87} pad 0.30 gate {0 0.35 0.715 0.61}}
+        hvp_finger_w0p50_l2p00 {type p w 0.50 l 2.00 role finger width 2.72 box {0 -0.87 2.72 0.87} pad 0.30 gate {1.23 0.35 1.49 0.61}}
+        hvp_dummy_w0p50_l2p00  {type p w 0.50 l 2.00 role dummy  width 2.72 box {0 -0.87 2.72 0.87} pad 0.30 gate {0 0.35 1.49 0.61}}
+        hvp_finger_w0p50_l6p00 {type p w 0.50 l 6.00 role finger width 6.72 box {0 -0.87 6.72 0.87} pad 0.30 gate {3.23 0.35 3.49 0.61}}
+        hvp_dummy_w0p50_l6p00  {type p w 0.50 l 6.00 role dummy  width 6.72 box {0 -0.87 6.72 0.87} pad 0.30 gate {0 0.35 3.49 0.61}}
+        hvp_finger_w0p50_l8p00 {type p w 0.50 l 8.00 role finger width 8.72 box {0 -0.87 8.72 0.87} pad 0.30 gate {4.23 0.35 4.49 0.61}}
+        hvp_dummy_w0p50_l8p00  {type p w 0.50 l 8.00 role dummy  width 8.72 box {0 -0.87 8.72 0.87} pad 0.30 gate {0 0.35 4.49 0.61}}
+        hvn_finger_w0p50_l8p00 {type n w 0.50 l 8.00 role finger width 8.72 box {0 -0.43 8.72 0.63} pad 0.30 gate {4.23 0.35 4.49 0.61}}
+        hvn_dummy_w0p50_l8p00  {type n w 0.50 l 8.00 role dummy  width 8.72 box {0 -0.43 8.72 0.63} pad 0.30 gate {0 0.35 4.49 0.61}}
         ptap                   {type p role tap width 1.0 box {0 0 1.0 1.0}}
         ntap                   {type n role tap width 1.0 box {0 0 1.0 1.0}}
         cmim_unit              {role cap width 11.8 box {0.3 0 11.5 13.1}}

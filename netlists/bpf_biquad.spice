@@ -89,16 +89,16 @@ XR8 r7 r8 vss rppd w=0.5u l=18.7u
 XR9 r8 r9 vss rppd w=0.5u l=18.7u
 XR10 r9 r10 vss rppd w=0.5u l=18.7u
 XR11 r10 vss vss rppd w=0.5u l=18.7u
-XP1 ng pg vdd vdd sg13_hv_pmos w=14u l=8u ng=14
-XP2 pg pg vdd vdd sg13_hv_pmos w=14u l=8u ng=14
+XP1 ng pg vdd vdd sg13_hv_pmos w=16u l=8u ng=16
+XP2 pg pg vdd vdd sg13_hv_pmos w=16u l=8u ng=16
 
 * tail reference: twice the core current into four tail units, which
 * also charges the tail gates twice as fast at every wake-up
-XP3 vbn pg vdd vdd sg13_hv_pmos w=28u l=8u ng=28
+XP3 vbn pg vdd vdd sg13_hv_pmos w=32u l=8u ng=32
 XREF vbn vbn vss vss sg13_hv_nmos w=8u l=8u ng=8
 
 * cascode bias; the pmos diode is opened in power-down
-XP4 vbcn pg vdd vdd sg13_hv_pmos w=7u l=8u ng=7
+XP4 vbcn pg vdd vdd sg13_hv_pmos w=8u l=8u ng=8
 XBN vbcn vbcn vss vss sg13_hv_nmos w=0.5u l=8u ng=1
 XN5 vbcp vbn vss vss sg13_hv_nmos w=2u l=8u ng=2
 XBP vbcp vbcp pbp vdd sg13_hv_pmos w=0.5u l=6u ng=1

@@ -48,15 +48,15 @@ def check_span(targets, segment_units, per_unit_low, per_unit_high):
 
 # devices
 
-def even_fingers(table, corner, leaf, current_ua, veff_max, vsb=0.0):
-    """Least even finger count whose 2 Id/gm is at most veff_max."""
+def even_fingers(table, corner, leaf, current_ua, veff_max, vsb=0.0, step=2):
+    """Least finger count, a multiple of step, whose 2 Id/gm is at most veff_max."""
     width = table.geometry[leaf][1]
-    for fingers in range(2, 65, 2):
+    for fingers in range(step, 65, step):
         density = current_ua / (fingers * width)
         point = table.point(corner, leaf, density, vsb)
         if point["veff"] <= veff_max:
             return fingers, point
-    raise SizingError(f"{leaf}: no even finger count up to 64 reaches "
+    raise SizingError(f"{leaf}: no finger count in steps of {step} up to 64 reaches "
                       f"2 Id/gm = {veff_max} V at {current_ua:.3g} uA")
 
 

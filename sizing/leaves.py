@@ -36,10 +36,12 @@ def bias_sizes(table, passives, targets, sizes, names, tail, pick):
     sizes["tail_fingers_per_unit"] = fingers
     sizes["ref_ratio"] = targets.ref_ratio
     sizes["ref_fingers"] = fingers * targets.core_units * targets.ref_ratio
+    # core mirror in steps of four, so that P1 and P2 each hold an even
+    # number of drain slots and both centre in the shared row
     sizes["core_mirror_leaf"] = pick["core_mirror"]
     sizes["core_mirror_fingers"], _ = even_fingers(
         table, "tt", pick["core_mirror"], targets.core_units * tail,
-        targets.veff_core_mirror_max)
+        targets.veff_core_mirror_max, step=4)
 
     # core resistor for the tail current
     wanted, units, length = core_resistance(table, passives, sizes, tail, vdd)

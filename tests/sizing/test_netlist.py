@@ -110,6 +110,13 @@ def test_core(p, cells):
         assert d["params"]["ng"] == p[key]
         assert d["params"]["w"] == pytest.approx(p[key] * p["corep_w"])
         assert d["params"]["l"] == p["corep_l"]
+
+    # the cascode branch takes half the core mirror, so every device of
+    # the shared pmos row holds an even number of drain slots
+    d = device(cells, "bias", "XP4")
+    assert d["params"]["ng"] * 2 == p["corep_fingers"]
+    assert d["params"]["w"] == pytest.approx(p["corep_fingers"] / 2 * p["corep_w"])
+    assert p["corep_fingers"] % 4 == 0
     resistors = [d for d in cells["bias"] if d["model"] == "rppd"]
     assert len(resistors) == p["rcore_units"]
     for d in resistors:

@@ -1,0 +1,6 @@
+# kt_leaf_bcp test cell: the pmos cascode-bias diode finger, two fingers and two end dummies
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] khotile]
+package require khotile
+
+khotile::mirror kt_leaf_bcp type p w 0.50 l 6.00 ratio {1} fingers 2 \
+    gate g source s drains {d0} bulk vdd ring n

@@ -17,7 +17,7 @@ The predictions come from a linear nodal model of the loop (sizing/model.py). It
 | nmos load mirror device | hvn_finger_w0p50_l1p50 | 0.5 x 1.5 | 4 | yes |
 | core M1 | hvn_finger_w0p15_l10p0 | 0.15 x 10 | 8 | yes |
 | core M2 | hvn_finger_w0p15_l10p0 | 0.15 x 10 | 32 | yes |
-| core pmos mirror device | hvp_finger_w1p00_l8p00 | 1 x 8 | 14 | yes |
+| core pmos mirror device | hvp_finger_w1p00_l8p00 | 1 x 8 | 16 | yes |
 
 The segments hold 2, 1, 2, 4 unit pairs (fixed, bit 0, bit 1, bit 2), so the codes span f0 by 4.50 against the 3.56 that the limits need over the predicted corner spread.
 
@@ -36,15 +36,15 @@ The core current is the M2 branch. Supply is at code 7 with every branch of the 
 
 | corner | core R (kohm) | core (uA) | tail unit (uA) | pair 2 Id/gm (V) | pair vgs - vth (V) | unit pair gm (uS) | idd code 7 (uA) |
 |---|---|---|---|---|---|---|---|
-| tt | 106.0 | 1.723 | 0.865 | 0.298 | 0.266 | 2.902 | 149.3 |
-| slow_rc | 117.6 | 1.734 | 0.868 | 0.344 | 0.306 | 2.523 | 146.7 |
-| fast_rc | 94.7 | 1.601 | 0.806 | 0.239 | 0.211 | 3.366 | 144.0 |
-| hot_current | 96.5 | 2.549 | 1.280 | 0.410 | 0.374 | 3.122 | 216.5 |
-| cold_headroom | 115.4 | 1.145 | 0.572 | 0.215 | 0.184 | 2.663 | 101.5 |
-| cold_linearity | 115.4 | 1.098 | 0.550 | 0.201 | 0.173 | 2.736 | 98.0 |
-| hot_leakage | 96.5 | 2.407 | 1.210 | 0.379 | 0.348 | 3.195 | 205.8 |
-| sf_hot | 117.6 | 1.724 | 0.863 | 0.339 | 0.302 | 2.547 | 146.0 |
-| fs_cold | 94.7 | 1.640 | 0.825 | 0.245 | 0.216 | 3.366 | 147.0 |
+| tt | 106.0 | 1.725 | 0.865 | 0.298 | 0.266 | 2.903 | 149.4 |
+| slow_rc | 117.6 | 1.737 | 0.869 | 0.344 | 0.306 | 2.525 | 146.9 |
+| fast_rc | 94.7 | 1.600 | 0.806 | 0.239 | 0.211 | 3.366 | 143.9 |
+| hot_current | 96.5 | 2.550 | 1.281 | 0.410 | 0.375 | 3.123 | 216.7 |
+| cold_headroom | 115.4 | 1.146 | 0.573 | 0.215 | 0.184 | 2.664 | 101.6 |
+| cold_linearity | 115.4 | 1.099 | 0.550 | 0.201 | 0.173 | 2.737 | 98.1 |
+| hot_leakage | 96.5 | 2.406 | 1.210 | 0.379 | 0.348 | 3.194 | 205.8 |
+| sf_hot | 117.6 | 1.725 | 0.863 | 0.339 | 0.302 | 2.548 | 146.0 |
+| fs_cold | 94.7 | 1.641 | 0.826 | 0.245 | 0.216 | 3.367 | 147.0 |
 
 ## f0 and Q per code at tt
 
@@ -52,14 +52,14 @@ The ideal loop is the symbolic transfer of sizing/relations.py with the unit gm 
 
 | code | unit pairs | OTA unit gm (uS) | f0 ideal loop (MHz) | Q ideal loop | f0 unloaded (MHz) | Q unloaded | f0 loaded (MHz) | Q loaded |
 |---|---|---|---|---|---|---|---|---|
-| 0 | 2 | 5.80 | 1.054 | 2.53 | 1.054 | 2.61 | 0.934 | 3.19 |
-| 1 | 3 | 8.71 | 1.579 | 2.53 | 1.577 | 2.61 | 1.395 | 3.21 |
-| 2 | 4 | 11.61 | 2.103 | 2.53 | 2.097 | 2.61 | 1.854 | 3.20 |
-| 3 | 5 | 14.51 | 2.625 | 2.53 | 2.614 | 2.60 | 2.310 | 3.19 |
-| 4 | 6 | 17.41 | 3.146 | 2.54 | 3.129 | 2.60 | 2.765 | 3.18 |
-| 5 | 7 | 20.32 | 3.666 | 2.54 | 3.641 | 2.59 | 3.218 | 3.16 |
-| 6 | 8 | 23.22 | 4.184 | 2.54 | 4.150 | 2.58 | 3.669 | 3.15 |
-| 7 | 9 | 26.12 | 4.700 | 2.54 | 4.657 | 2.57 | 4.118 | 3.13 |
+| 0 | 2 | 5.81 | 1.055 | 2.53 | 1.055 | 2.61 | 0.935 | 3.19 |
+| 1 | 3 | 8.71 | 1.580 | 2.53 | 1.578 | 2.61 | 1.396 | 3.21 |
+| 2 | 4 | 11.61 | 2.104 | 2.53 | 2.098 | 2.61 | 1.854 | 3.20 |
+| 3 | 5 | 14.52 | 2.626 | 2.53 | 2.615 | 2.60 | 2.311 | 3.19 |
+| 4 | 6 | 17.42 | 3.147 | 2.54 | 3.130 | 2.60 | 2.766 | 3.18 |
+| 5 | 7 | 20.32 | 3.667 | 2.54 | 3.642 | 2.59 | 3.219 | 3.16 |
+| 6 | 8 | 23.23 | 4.185 | 2.54 | 4.152 | 2.58 | 3.670 | 3.15 |
+| 7 | 9 | 26.13 | 4.702 | 2.54 | 4.659 | 2.57 | 4.119 | 3.13 |
 
 ## Rows per corner
 
@@ -67,17 +67,17 @@ Code 0 is shown unloaded and code 7 loaded, the sides that decide the f0 rows.
 
 | corner | f0 code 0 (MHz) | f0 code 7 (MHz) | Q code 4 unloaded | Q code 4 loaded | OTA lag code 4 (deg) |
 |---|---|---|---|---|---|
-| tt | 1.054 | 4.118 | 2.60 | 3.18 | 1.22 |
-| slow_rc | 0.836 | 3.305 | 2.56 | 3.09 | 1.10 |
+| tt | 1.055 | 4.119 | 2.60 | 3.18 | 1.22 |
+| slow_rc | 0.837 | 3.307 | 2.56 | 3.09 | 1.10 |
 | fast_rc | 1.352 | 5.210 | 2.64 | 3.29 | 1.37 |
-| hot_current | 1.133 | 4.429 | 2.60 | 3.18 | 1.22 |
-| cold_headroom | 0.883 | 3.489 | 2.54 | 3.06 | 1.07 |
-| cold_linearity | 0.994 | 3.881 | 2.59 | 3.17 | 1.23 |
-| hot_leakage | 1.283 | 4.943 | 2.67 | 3.32 | 1.41 |
-| sf_hot | 0.844 | 3.335 | 2.57 | 3.09 | 1.12 |
-| fs_cold | 1.352 | 5.210 | 2.63 | 3.28 | 1.35 |
+| hot_current | 1.134 | 4.431 | 2.60 | 3.18 | 1.22 |
+| cold_headroom | 0.883 | 3.490 | 2.54 | 3.06 | 1.07 |
+| cold_linearity | 0.994 | 3.883 | 2.59 | 3.17 | 1.23 |
+| hot_leakage | 1.282 | 4.942 | 2.67 | 3.32 | 1.41 |
+| sf_hot | 0.845 | 3.336 | 2.57 | 3.09 | 1.12 |
+| fs_cold | 1.352 | 5.212 | 2.63 | 3.28 | 1.35 |
 
-The C1 and C2 counts balance the margins of the f0 and Q rows against their limits, with a wiring allowance of 50 fF on bp and on lp for the layout. The worst code 0 is 1.352 MHz against 1.5 MHz and the worst code 7 3.305 MHz against 3.0 MHz, and the least margin of the three rows is 10.2 %. The design aim of code 0 at most 1.35 MHz is not reached, because the predicted corner spread of f0 is too wide for it.
+The C1 and C2 counts balance the margins of the f0 and Q rows against their limits, with a wiring allowance of 50 fF on bp and on lp for the layout. The worst code 0 is 1.352 MHz against 1.5 MHz and the worst code 7 3.307 MHz against 3.0 MHz, and the least margin of the three rows is 10.2 %. The design aim of code 0 at most 1.35 MHz is not reached, because the predicted corner spread of f0 is too wide for it.
 
 ## Budgets of the plan, recomputed
 
@@ -86,12 +86,12 @@ The C1 and C2 counts balance the margins of the f0 and Q rows against their limi
 | unit pair overdrive | 0.3 V | 2 Id/gm 0.298 V, vgs - vth 0.266 V |
 | unit pair overdrive at cold_linearity | at least 0.18 V | 2 Id/gm 0.201 V |
 | unit pair tail current | about 0.85 uA | 0.865 uA |
-| unit pair gm | about 2.8 uS | 2.902 uS |
+| unit pair gm | about 2.8 uS | 2.903 uS |
 | C1, C2, drawn and parasitic | about 2.7 pF each | 2.25 pF and 3.14 pF unloaded, drawn 2.12 and 3.03 pF |
 | OTA excess phase at code 4, cap bcs | at most 1.5 degrees | 1.41 degrees at hot_leakage, cancelled by the 474 ohm lead resistors |
 | nominal Q at code 4 | about 3 | 2.60 unloaded, 3.18 loaded |
 | THD at cold_linearity, schematic | at most 0.5 % | one pair's HD3 at 100 mV peak is 0.77 % (0.35 % at tt); the four OTAs give 0.25 to 0.75 of it, 0.19 to 0.58 % |
-| supply current, code 7, tt | at most 150 uA | 149.3 uA, 216.5 uA at hot_current (1.45 times) |
+| supply current, code 7, tt | at most 150 uA | 149.4 uA, 216.7 uA at hot_current (1.45 times) |
 | bias, vcm divider and inverters | at most 25 uA | 24.8 uA, the divider 16.1 uA |
 | power-down current, hot_leakage | at most 0.8 uA | not estimated; the supply bench measures it |
 | wake-up, code 0, slow corner | about 3 us | 3.41 us at slow_rc (0.5 us bias start and 2.2 times 2Q/w0) |
@@ -109,9 +109,9 @@ node capacitances that the code reports below, the wiring allowance
 included. At code 7 all 9 unit pairs of each OTA unit conduct, and G2 and
 G4 are 3 units each:
 
-    G2 = G4 = 3 x 9 x 2.9024 uS = 78.36 uS
-    f0 = G / (2 pi sqrt(Cbp Clp)) = 78.36 uS / (2 pi x sqrt(2.2454 pF x 3.1356 pF))
-       = 78.36 uS / (2 pi x 2.6534 pF) = 4.700 MHz
+    G2 = G4 = 3 x 9 x 2.9035 uS = 78.39 uS
+    f0 = G / (2 pi sqrt(Cbp Clp)) = 78.39 uS / (2 pi x sqrt(2.2454 pF x 3.1356 pF))
+       = 78.39 uS / (2 pi x 2.6534 pF) = 4.702 MHz
 
 vcm is not a perfect AC ground. The gates of G3 and G4 couple bp onto vcm
 and those of G2 couple lp onto it, each by one unit input's 13.44 fF, against
@@ -124,14 +124,14 @@ G4 sees bp - vcm, so its gain falls by (1 - k_bp) = 0.98734. G2 sees
 vcm - lp, and G3 adds G3 k_lp of lp into bp, so the loop feedback falls by
 (1 - k_lp (1 + 1/3)) = 0.98734:
 
-    f0 = 4.700 MHz x sqrt(0.98734 x 0.98734) = 4.641 MHz
+    f0 = 4.702 MHz x sqrt(0.98734 x 0.98734) = 4.643 MHz
 
-f0 at code 7, tt, by hand: 4.641 MHz
+f0 at code 7, tt, by hand: 4.643 MHz
 
-The hand figures above: unit pair gm 2.9024 uS, bp 2.2454 pF, lp 3.1356 pF,
+The hand figures above: unit pair gm 2.9035 uS, bp 2.2454 pF, lp 3.1356 pF,
 coupling 13.44 fF, decoupling 4.245 pF.
 
-The code's figures for this check: unit pair gm 2.9024 uS, bp 2.2454 pF, lp 3.1356 pF, gate coupling of one OTA unit input 13.44 fF, decoupling 4.245 pF, and f0 at code 7 unloaded 4.6570 MHz.
+The code's figures for this check: unit pair gm 2.9035 uS, bp 2.2454 pF, lp 3.1356 pF, gate coupling of one OTA unit input 13.44 fF, decoupling 4.245 pF, and f0 at code 7 unloaded 4.6587 MHz.
 
 ## Matching and noise
 
@@ -145,7 +145,7 @@ The mismatch estimate takes the kit's coefficients from sizing/data/mismatch.csv
 | common | core resistor | rppd | 0.18 % |  |
 | OTA unit | tail segments | hvn_w1p00_l8p00 | 0.10 % | 0.30 % |
 | OTA unit | pmos mirrors | hvp_w0p50_l0p70 | 0.77 % | 0.80 % |
-| OTA unit | nmos mirror | hvn_w0p50_l1p50 | 0.66 % | 0.60 % |
+| OTA unit | nmos mirror | hvn_w0p50_l1p50 | 0.65 % | 0.60 % |
 | OTA unit | pair | hvn_w0p15_l5p00 | 0.04 % |  |
 | capacitors | C1 and C2 | cmim_w10_l10 | 0.02 % |  |
 
@@ -163,8 +163,8 @@ Each f0 and Q row at its worst corner, moved by 3 sigma of mismatch:
 
 | row | worst corner | predicted | with 3 sigma | limit |
 |---|---|---|---|---|
-| f0_code0 | fast_rc | 1.352 | 1.411 | 1.5 |
-| f0_code7 | slow_rc | 3.305 | 3.161 | 3 |
+| f0_code0 | fs_cold | 1.352 | 1.411 | 1.5 |
+| f0_code7 | slow_rc | 3.307 | 3.163 | 3 |
 | q_high | hot_leakage | 3.324 | 3.591 | 4 |
 | q_low | cold_headroom | 2.544 | 2.339 | 2 |
 
