@@ -79,6 +79,11 @@ kt_leaf_corep     hvp_finger_w1p00_l8p00    412.06
 kt_leaf_mirp      hvp_finger_w0p50_l0p70    103.86
 kt_leaf_mirn      hvn_finger_w0p50_l1p50    115.63
 kt_leaf_switch    hvn_finger_w0p50_l0p45    81.47
+kt_leaf_pswitch   hvp_finger_w0p50_l0p45    94.62
+kt_leaf_hold      hvp_finger_w0p50_l2p00    150.06
+kt_leaf_bcp       hvp_finger_w0p50_l6p00    297.90
+kt_leaf_startp    hvp_finger_w0p50_l8p00    371.82
+kt_leaf_bcn       hvn_finger_w0p50_l8p00    337.67
 ================  ========================  ========
 
 The areas are those of `signoff run signoff/khotile.toml`.

@@ -89,7 +89,7 @@ cut it.
 | kt_mirror_n | the 2:1:2:4 NMOS tail mirror in a p+ ring | netlists/kt_mirror_n.spice |
 | kt_mirror_p | a 1:1 PMOS load mirror in an n-well ring | netlists/kt_mirror_p.spice |
 | kt_pair_iso | the same pair in an iso ring (p+ body ring on pw inside an n-well ring on vdd over nBuLay) | netlists/kt_pair_iso.spice |
-| kt_leaf_pair, kt_leaf_core, kt_leaf_tail, kt_leaf_corep, kt_leaf_mirp, kt_leaf_mirn, kt_leaf_switch | one cell for each finger size that the sizing picks: two fingers with both end dummies in a ring | netlists/kt_leaf_*.spice |
+| kt_leaf_pair, kt_leaf_core, kt_leaf_tail, kt_leaf_corep, kt_leaf_mirp, kt_leaf_mirn, kt_leaf_switch, kt_leaf_pswitch, kt_leaf_hold, kt_leaf_bcp, kt_leaf_startp, kt_leaf_bcn | one cell for each finger size of the block: two fingers with both end dummies in a ring | netlists/kt_leaf_*.spice |
 | kt_caparray | C1 (14 units on bp), C2 (20 units on lp) and the vcm decoupling (28 units, as the ring) in one common-centroid array, each split between vdd and vss as the sizing says | netlists/kt_caparray.spice |
 | kt_rstring_core, kt_rstring_div, kt_rstring_lead | the core resistor, the vcm divider and a lead resistor as rppd strings | netlists/kt_rstring_*.spice |
 | kt_mirror_casc_p, kt_mirror_casc_n | the OTA unit's pmos and nmos wide-swing cascode load mirrors, a mirror row and a cascode row each, in an n-well and a p+ ring | netlists/kt_mirror_casc_*.spice |
@@ -97,7 +97,7 @@ cut it.
 signoff/khotile.toml lists them, with four layout faults that the layout
 check must catch, and the benches caparray, mirror and pair of the rows
 cap_ratio, mirror_ratio and pair_offset. DRC, LVS and extraction pass on
-all seventeen, and at the three khotile corners cap_ratio holds at worst
+all twenty-two, and at the three khotile corners cap_ratio holds at worst
 0.115 % (fast) against 0.5 %, mirror_ratio 0.0185 % (fast) against 1 % and
 pair_offset 8.7e-5 mV (slow) against 0.5 mV, so the run ends in SIGNOFF
 PASS. The stretch row mirror_sigma is printed unmet, 6.01 % against 0.5 %
