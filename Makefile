@@ -29,6 +29,9 @@ check: layout
 
 pictures: layout
 	$(KLAYOUT_PYTHON) scripts/render.py build/layout/ota_unit.gds doc/ota_unit.png --width 2400
+	@for cell in bias vcm_ref logic park; do \
+		$(KLAYOUT_PYTHON) scripts/render.py build/layout/$$cell.gds doc/$$cell.png --width 1600 || exit 1; \
+	done
 
 test:
 	tclsh tests/all.tcl
