@@ -147,3 +147,31 @@ proc khotile::ring {name args} {
     khotile::ring::check $name $params
     return [khotile::ring::draw $name $params]
 }
+
+# Open row of tap tiles from x at y, with a metal2 rail along its middle
+# and a via1 on every second tile and the last; returns the rail box
+proc khotile::ring::strip {cellvar kind net x y count} {
+    upvar 1 $cellvar cell
+    if {$kind ni {p n}} {
+        khotile::fail strip kind "must be p or n, not '$kind'"
+    }
+    khotile::check_name strip net $net
+    khotile::check_count strip count $count
+    set tile [expr {$kind eq "p" ? "ptap" : "ntap"}]
+    set pitch [dict get [khotile::leaf $tile] width]
+
+    # Tiles, their metal1 kept for the route check
+    for {set index 0} {$index < $count} {incr index} {
+        set left [expr {$x + $index * $pitch}]
+        khotile::place cell $tile ${tile}_[llength [dict get $cell uses]] $left $y
+        khotile::route::keep cell metal1 $net $left $y [expr {$left + $pitch}] [expr {$y + $pitch}]
+        if {$index % 2 == 0 || $index == $count - 1} {
+            khotile::route::stack cell $net [expr {$left + $pitch / 2.0}] [expr {$y + $pitch / 2.0}] 1 2
+        }
+    }
+
+    # Rail of half a tile
+    set rail [list $x [expr {$y + $pitch / 4.0}] [expr {$x + $count * $pitch}] [expr {$y + 3 * $pitch / 4.0}]]
+    khotile::route::wire cell $net metal2 {*}$rail
+    return $rail
+}

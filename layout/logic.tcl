@@ -6,25 +6,25 @@ namespace eval logic {
     variable pmos hvp_finger_w0p50_l0p45
     variable nmos hvn_finger_w0p50_l0p45
 
-    # Row centres: nmos at 0, pmos flipped so that its gates face the nmos
+    # Flip the pmos row so that its gates face the nmos row at 0
     variable pmos_y 3.6
 
-    # Metal2 tracks between the rows, and the metal3 pd_off track
+    # Route between the rows on these tracks
     variable jog_y 1.2
     variable input_y 1.8
     variable pd_off_y 2.4
 
-    # Metal2 track of each nor's series node, above the pmos row
+    # Join each nor's series node above the pmos row
     variable series_rise 0.6
 
-    # Tap strips
+    # Space the tap strips from the rows
     variable ntap_rise 1.1
     variable ptap_drop 1.0
 
-    # Right end of the pmos row, one diffusion from end to end
+    # Keep the right end of the pmos row, one diffusion from end to end
     variable row_end 0.0
 
-    # Gates from left to right: name, kind, inputs, output
+    # List the gates from left to right: name, kind, inputs, output
     variable gates {
         pdon  inv {pd}          pd_on
         pdoff inv {pd_on}       pd_off
@@ -37,22 +37,26 @@ namespace eval logic {
     }
 }
 
-# Metal1 stub over a source or drain pad, from the row centre to y
+# Draw a metal1 stub over a source or drain pad
 proc logic::pad_stub {cellvar net x left right from to} {
     upvar 1 $cellvar cell
-    set centre [expr {min(max($x, $left + 0.15), $right - 0.15)}]
-    khotile::route::wire cell $net metal1 [expr {$centre - 0.15}] $from [expr {$centre + 0.15}] $to
+    variable pmos
+    set half [expr {[dict get [khotile::leaf $pmos] pad] / 2.0}]
+    set centre [expr {min(max($x, $left + $half), $right - $half)}]
+    khotile::route::wire cell $net metal1 [expr {$centre - $half}] $from [expr {$centre + $half}] $to
 }
 
-# Via1 on a pad, centred on the pad's metal
+# Put a via1 on a pad, centred on the pad's metal
 proc logic::pad_via {cellvar net x left right y} {
     upvar 1 $cellvar cell
-    set centre [expr {min(max($x, $left + 0.15), $right - 0.15)}]
+    variable pmos
+    set half [expr {[dict get [khotile::leaf $pmos] pad] / 2.0}]
+    set centre [expr {min(max($x, $left + $half), $right - $half)}]
     khotile::route::stack cell $net $centre $y 1 2
     return $centre
 }
 
-# Finger row of one device type; returns the pad x of every diffusion
+# Place a run of fingers and return the pad x of every diffusion
 proc logic::fingers {cellvar leaf prefix x y count flip} {
     upvar 1 $cellvar cell
     set pitch [dict get [khotile::leaf $leaf] width]
@@ -65,7 +69,7 @@ proc logic::fingers {cellvar leaf prefix x y count flip} {
     return $pads
 }
 
-# Gate contact bar over a run of fingers, at the row's gate contacts
+# Join the gate contacts of a run of fingers
 proc logic::gate_bar {cellvar net leaf x1 x2 y flip} {
     upvar 1 $cellvar cell
     lassign [dict get [khotile::leaf $leaf] gate] gx1 gy1 gx2 gy2
@@ -74,7 +78,7 @@ proc logic::gate_bar {cellvar net leaf x1 x2 y flip} {
         [expr {$x2 + $gx2}] [expr {$y + $sign * $gy2}]
 }
 
-# Metal1 from an nmos gate contact up to the pmos gate contact above it
+# Run metal1 from an nmos gate contact up to the pmos gate contact
 proc logic::gate_riser {cellvar net x} {
     upvar 1 $cellvar cell
     variable nmos
@@ -84,7 +88,7 @@ proc logic::gate_riser {cellvar net x} {
     return [expr {$x + ($gx1 + $gx2) / 2.0}]
 }
 
-# Inverter at x: two pmos fingers on vdd y vdd, one nmos finger on vss y
+# Draw an inverter at x: two pmos fingers on vdd y vdd, one nmos on vss y
 proc logic::inverter {cellvar name x input output} {
     upvar 1 $cellvar cell
     variable pmos
@@ -97,17 +101,17 @@ proc logic::inverter {cellvar name x input output} {
     lassign $pads vdd_left middle vdd_right
     logic::fingers cell $nmos ${name}_n $x 0 1 0
 
-    # Gate: one bar over both pmos contacts, down to the nmos contact
-    logic::gate_bar cell $input $pmos $x [expr {$x + 1.17}] $pmos_y 1
+    # Join both pmos gates and drop to the nmos gate
+    logic::gate_bar cell $input $pmos $x [lindex $pads 1] $pmos_y 1
     set gate_x [logic::gate_riser cell $input $x]
 
-    # Supplies
+    # Tie the sources to the rails
     foreach pad [list $vdd_left $vdd_right] {
         logic::pad_stub cell vdd $pad 0 $row_end $pmos_y [expr {$pmos_y + $ntap_rise + 0.2}]
     }
     logic::pad_stub cell vss $x $x $middle [expr {-$ptap_drop - 0.2}] 0
 
-    # Output straight up from the nmos drain to the pmos drain
+    # Run the output straight up from the nmos drain to the pmos drain
     logic::pad_via cell $output $middle $x $middle 0
     logic::pad_via cell $output $middle 0 $row_end $pmos_y
     set half [khotile::via_pad]
@@ -115,9 +119,9 @@ proc logic::inverter {cellvar name x input output} {
     return [dict create right $vdd_right gate $gate_x output $middle]
 }
 
-# Nor at x: pmos diffusions vdd ym vdd ym y ym y ym vdd, so that both ends
-# share vdd with the next gate; a on fingers 0 to 2 and 7, b on 3 to 6.
-# nmos a and b share their drain.
+# Draw a nor at x. The pmos diffusions run vdd ym vdd ym y ym y ym vdd, so
+# that both ends share vdd with the next gate, with a on fingers 0 to 2 and
+# 7 and b on fingers 3 to 6.
 proc logic::nor {cellvar name x inputs output} {
     upvar 1 $cellvar cell
     variable pmos
@@ -134,16 +138,16 @@ proc logic::nor {cellvar name x inputs output} {
     set series ${name}_ym
     set half [khotile::via_pad]
 
-    # pmos gate bars
+    # Join the pmos gates of each input
     logic::gate_bar cell $input_a $pmos [lindex $pads 0] [lindex $pads 2] $pmos_y 1
     logic::gate_bar cell $input_b $pmos [lindex $pads 3] [lindex $pads 6] $pmos_y 1
 
-    # nmos under pmos fingers 2 and 3, with each gate straight below
+    # Place the nmos under pmos fingers 2 and 3, each gate straight below
     set nmos_pads [logic::fingers cell $nmos ${name}_n [lindex $pads 2] 0 2 0]
     set gate_a [logic::gate_riser cell $input_a [lindex $pads 2]]
     set gate_b [logic::gate_riser cell $input_b [lindex $pads 3]]
 
-    # Last a finger across to the others on metal3
+    # Bring the last a finger across to the others on metal3
     lassign [dict get [khotile::leaf $pmos] gate] gx1 gy1 gx2 gy2
     set last [lindex $pads 7]
     set last_x [expr {$last + ($gx1 + $gx2) / 2.0}]
@@ -153,7 +157,7 @@ proc logic::nor {cellvar name x inputs output} {
     khotile::route::wire cell $input_a metal3 [expr {$gate_a - $half}] [expr {$input_y - $half}] \
         [expr {$last_x + $half}] [expr {$input_y + $half}]
 
-    # pmos diffusions
+    # Strap the pmos diffusions
     set series_y [expr {$pmos_y + $series_rise}]
     set series_points {}
     foreach pad $pads net {vdd ym vdd ym y ym y ym vdd} {
@@ -167,13 +171,12 @@ proc logic::nor {cellvar name x inputs output} {
     khotile::route::wire cell $series metal2 [lindex $series_points 0] [expr {$series_y - $half}] \
         [lindex $series_points end] [expr {$series_y + $half}]
 
-    # nmos sources on vss
+    # Tie the nmos sources to vss
     foreach pad [list [lindex $nmos_pads 0] [lindex $nmos_pads 2]] {
         logic::pad_stub cell vss $pad [lindex $nmos_pads 0] [lindex $nmos_pads 2] [expr {-$ptap_drop - 0.2}] 0
     }
 
-    # Output: nmos drain up to the jog track, across to pmos pad 4, then
-    # along the pmos row to pad 6
+    # Run the output up to the jog track, across to pmos pad 4 and on to pad 6
     set drain [lindex $nmos_pads 1]
     set top_left [lindex $pads 4]
     set top_right [lindex $pads 6]
@@ -187,23 +190,6 @@ proc logic::nor {cellvar name x inputs output} {
     set bar [list [expr {$top_left - $half}] [expr {$pmos_y - $half}] [expr {$top_right + $half}] [expr {$pmos_y + $half}]]
     khotile::route::wire cell $output metal2 {*}$bar
     return [dict create right [lindex $pads end] gate_a $gate_a gate_b $gate_b output $top_left output_bar $bar]
-}
-
-# Tap strip of whole tiles from x1 to x2, with a metal2 rail over it
-proc logic::tap_strip {cellvar tile net x1 x2 y} {
-    upvar 1 $cellvar cell
-    set count [expr {int(ceil(($x2 - $x1) / 1.0 - 1e-9))}]
-    for {set index 0} {$index < $count} {incr index} {
-        set x [expr {$x1 + $index}]
-        khotile::place cell $tile ${tile}_$index $x $y
-        khotile::route::keep cell metal1 $net $x $y [expr {$x + 1.0}] [expr {$y + 1.0}]
-        if {$index % 2 == 0 || $index == $count - 1} {
-            khotile::route::stack cell $net [expr {$x + 0.5}] [expr {$y + 0.5}] 1 2
-        }
-    }
-    set rail [list $x1 [expr {$y + 0.25}] [expr {$x1 + $count}] [expr {$y + 0.75}]]
-    khotile::route::wire cell $net metal2 {*}$rail
-    return $rail
 }
 
 proc logic::build {} {
@@ -220,7 +206,7 @@ proc logic::build {} {
     set cell [khotile::cell_new logic]
     set half [khotile::via_pad]
 
-    # Gates, each sharing its end vdd diffusions with its neighbours
+    # Place the gates, each sharing its end vdd diffusions with its neighbours
     set pitch [dict get [khotile::leaf $pmos] width]
     set fingers 0
     foreach {name kind inputs output} $gates {
@@ -238,7 +224,7 @@ proc logic::build {} {
     }
     set width $x
 
-    # pd_on into pdoff, and each code bit into its nor
+    # Feed pd_on into pdoff and each code bit into its nor
     foreach {source target key} {pdon pdoff gate b0 e0 gate_a b1 e1 gate_a b2 e2 gate_a} {
         set from [dict get $placed($source) output]
         set to [dict get $placed($target) $key]
@@ -248,7 +234,7 @@ proc logic::build {} {
             [expr {$to + $half}] [expr {$input_y + $half}]
     }
 
-    # pd_off along metal3 to the b input of every nor
+    # Run pd_off along metal3 to the b input of every nor
     set from [dict get $placed(pdoff) output]
     khotile::route::stack cell pd_off $from $pd_off_y 2 3
     set last $from
@@ -259,15 +245,17 @@ proc logic::build {} {
     khotile::route::wire cell pd_off metal3 [expr {$from - $half}] [expr {$pd_off_y - $half}] \
         [expr {$last + $half}] [expr {$pd_off_y + $half}]
 
-    # Tap strips with their rails, and the n-well over the pmos row
+    # Add the tap strips with their rails, and the n-well over the pmos row
     set ntap_y [expr {$pmos_y + $ntap_rise}]
-    set vdd_rail [logic::tap_strip cell ntap vdd 0 $width $ntap_y]
-    set vss_rail [logic::tap_strip cell ptap vss 0 $width [expr {-$ptap_drop - 1.0}]]
+    set tiles [expr {int(ceil($width - 1e-9))}]
+    set vdd_rail [khotile::ring::strip cell n vdd 0 $ntap_y $tiles]
+    set vss_rail [khotile::ring::strip cell p vss 0 [expr {-$ptap_drop - 1.0}] $tiles]
     set margin [dict get $khotile::strap nwell]
-    khotile::paint cell nwell -$margin [expr {$pmos_y - 0.87}] [expr {[lindex $vdd_rail 2] + $margin}] \
+    set well_bottom [expr {$pmos_y - [lindex [dict get [khotile::leaf $pmos] box] 3]}]
+    khotile::paint cell nwell -$margin $well_bottom [expr {[lindex $vdd_rail 2] + $margin}] \
         [expr {$ntap_y + 1.0 + $margin}]
 
-    # Port labels
+    # Label the ports, each input on a metal2 pad of the least area
     foreach {name net} {pdon pd b0 code0 b1 code1 b2 code2} {
         set x [dict get $placed($name) gate]
         khotile::route::stack cell $net $x $input_y 1 2
@@ -288,7 +276,7 @@ proc logic::build {} {
     khotile::route::check $cell
     khotile::write $cell
 
-    # Manifest entry: no khotile primitive inside, only leaves
+    # Enter the cell with its leaves, since it holds no khotile primitive
     khotile::manifest_add logic [khotile::jobject kind [khotile::js cell] \
         bbox [khotile::jlist [lmap value [khotile::bbox $cell] {khotile::jn $value}]] \
         leaves [khotile::jlist [lmap leaf [list $pmos $nmos ntap ptap] {khotile::js $leaf}]]]

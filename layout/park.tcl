@@ -6,16 +6,16 @@ namespace eval park {
     variable pmos hvp_finger_w0p50_l0p45
     variable nmos hvn_finger_w0p50_l0p45
 
-    # Row centres: nmos at 0, pmos flipped so that its gates face the nmos
+    # Flip the pmos row so that its gates face the nmos row at 0
     variable pmos_y 2.4
 
-    # Tap strips, and the reach of each gate bar past the row
+    # Space the tap strips, and run each gate bar past the row
     variable ntap_rise 1.1
     variable ptap_drop 1.0
     variable overhang 1.2
 }
 
-# Two fingers on bp, vcm and lp, gates on one bar that runs past both ends
+# Draw two fingers on bp, vcm and lp, gates on one bar past both ends
 proc park::row {cellvar leaf prefix y flip gate} {
     upvar 1 $cellvar cell
     variable overhang
@@ -23,14 +23,14 @@ proc park::row {cellvar leaf prefix y flip gate} {
     khotile::place cell $leaf ${prefix}1 0 $y $flip
     khotile::place cell $leaf ${prefix}2 $pitch $y $flip
 
-    # Gate bar over both contacts
+    # Join both gate contacts
     lassign [dict get [khotile::leaf $leaf] gate] gx1 gy1 gx2 gy2
     set sign [expr {$flip ? -1 : 1}]
     set bar_y [expr {$y + $sign * ($gy1 + $gy2) / 2.0}]
     khotile::route::wire cell $gate metal1 -$overhang [expr {$y + $sign * $gy1}] \
         [expr {2 * $pitch + $overhang}] [expr {$y + $sign * $gy2}]
 
-    # Vias on the three diffusions, end pads at their own centres
+    # Put vias on the three diffusions, end pads at their own centres
     set half [expr {[dict get [khotile::leaf $leaf] pad] / 2.0}]
     foreach net {bp vcm lp} x [list $half $pitch [expr {2 * $pitch - $half}]] {
         khotile::route::stack cell $net $x $y 1 2
@@ -38,7 +38,7 @@ proc park::row {cellvar leaf prefix y flip gate} {
     return $bar_y
 }
 
-# Labelled metal2 pad of the least area on a metal1 gate bar
+# Bring a gate bar up to a labelled metal2 pad of the least area
 proc park::port {cellvar net x y} {
     upvar 1 $cellvar cell
     set half [khotile::via_pad]
@@ -60,44 +60,38 @@ proc park::build {} {
     set pitch [dict get [khotile::leaf $nmos] width]
     set pad [dict get [khotile::leaf $nmos] pad]
 
-    # Switch rows
+    # Draw the switch rows
     set pd_off_y [park::row cell $nmos n 0 0 pd_off]
     set pd_on_y [park::row cell $pmos p $pmos_y 1 pd_on]
 
-    # bp and lp alike at the two ends, vcm between them
+    # Strap bp and lp alike at the two ends, vcm between them
     foreach net {bp vcm lp} x [list [expr {$pad / 2.0}] $pitch [expr {2 * $pitch - $pad / 2.0}]] {
         khotile::route::wire cell $net metal2 [expr {$x - $half}] 0 [expr {$x + $half}] $pmos_y
         khotile::label cell metal2 $net [expr {$x - $half}] 0.9 [expr {$x + $half}] 1.5
     }
 
-    # Gate ports on metal2, pd_off at the bp end and pd_on at the lp end
+    # Bring pd_off out at the bp end and pd_on at the lp end
     park::port cell pd_off [expr {0.4 - $overhang}] $pd_off_y
     park::port cell pd_on [expr {2 * $pitch + $overhang - 0.4}] $pd_on_y
 
-    # Tap strips centred on the rows, each with a metal2 rail
+    # Centre a tap strip with its rail on each row
     set count 6
     set left [expr {$pitch - $count / 2.0}]
-    foreach tile {ntap ptap} net {vdd vss} y [list [expr {$pmos_y + $ntap_rise}] [expr {-$ptap_drop - 1.0}]] {
-        for {set index 0} {$index < $count} {incr index} {
-            set x [expr {$left + $index}]
-            khotile::place cell $tile ${tile}_$index $x $y
-            khotile::route::keep cell metal1 $net $x $y [expr {$x + 1.0}] [expr {$y + 1.0}]
-            khotile::route::stack cell $net [expr {$x + 0.5}] [expr {$y + 0.5}] 1 2
-        }
-        set rail [list $left [expr {$y + 0.25}] [expr {$left + $count}] [expr {$y + 0.75}]]
-        khotile::route::wire cell $net metal2 {*}$rail
+    foreach kind {n p} net {vdd vss} y [list [expr {$pmos_y + $ntap_rise}] [expr {-$ptap_drop - 1.0}]] {
+        set rail [khotile::ring::strip cell $kind $net $left $y $count]
         khotile::label cell metal2 $net {*}$rail
     }
 
-    # n-well over the pmos row and its strip
+    # Cover the pmos row and its strip with n-well
     set margin [dict get $khotile::strap nwell]
-    khotile::paint cell nwell [expr {$left - $margin}] [expr {$pmos_y - 0.87}] \
+    set well_bottom [expr {$pmos_y - [lindex [dict get [khotile::leaf $pmos] box] 3]}]
+    khotile::paint cell nwell [expr {$left - $margin}] $well_bottom \
         [expr {$left + $count + $margin}] [expr {$pmos_y + $ntap_rise + 1.0 + $margin}]
 
     khotile::route::check $cell
     khotile::write $cell
 
-    # Manifest entry: no khotile primitive inside, only leaves
+    # Enter the cell with its leaves, since it holds no khotile primitive
     khotile::manifest_add park [khotile::jobject kind [khotile::js cell] \
         bbox [khotile::jlist [lmap value [khotile::bbox $cell] {khotile::jn $value}]] \
         leaves [khotile::jlist [lmap leaf [list $pmos $nmos ntap ptap] {khotile::js $leaf}]]]
