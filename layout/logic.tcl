@@ -18,8 +18,8 @@ namespace eval logic {
     variable series_rise 0.6
 
     # Space the tap strips from the rows
-    variable ntap_rise 1.1
-    variable ptap_drop 1.0
+    variable ntap_rise 0.95
+    variable ptap_drop 0.7
 
     # Keep the right end of the pmos row, one diffusion from end to end
     variable row_end 0.0

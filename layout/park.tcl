@@ -10,8 +10,8 @@ namespace eval park {
     variable pmos_y 2.4
 
     # Space the tap strips, and run each gate bar past the row
-    variable ntap_rise 1.1
-    variable ptap_drop 1.0
+    variable ntap_rise 0.8
+    variable ptap_drop 0.7
     variable overhang 1.2
 }
 
