@@ -277,6 +277,21 @@ def expand(names, entries):
     return expanded
 
 
+def check_leaves(layout, name, entry):
+    """A cell of bare leaves: each leaf that it names is placed in it."""
+    cell = layout.cell(name)
+    if cell is None:
+        raise NoCell(name)
+    leaves = entry["leaves"]
+    if (not isinstance(leaves, list) or not leaves
+            or not all(isinstance(leaf, str) for leaf in leaves)):
+        raise CheckError(f"{name}: manifest entry has no list of leaves")
+    placed = {layout.cell(index).name
+              for index in cell.called_cells()}
+    return [("leaves", [f"{leaf} is not placed" for leaf in leaves
+                        if leaf not in placed])]
+
+
 def check(gds, manifest, only=None):
     """Lines of the report and the count of failures."""
     layout = load_gds(gds)
@@ -289,12 +304,15 @@ def check(gds, manifest, only=None):
             lines.append(f"{name}: FAIL not in the manifest")
             failures += 1
             continue
-        if entry.get("kind") not in ("pair", "mirror", "caparray", "rstring"):
+        if entry.get("kind") not in ("pair", "mirror", "caparray", "rstring",
+                                     "cell"):
             lines.append(f"{name}: FAIL no check for a {entry.get('kind')!r}")
             failures += 1
             continue
         try:
-            if entry["kind"] == "caparray":
+            if entry["kind"] == "cell":
+                properties = check_leaves(layout, name, entry)
+            elif entry["kind"] == "caparray":
                 properties = check_array(layout, name, entry)
             elif entry["kind"] == "rstring":
                 properties = check_string(layout, name, entry)
