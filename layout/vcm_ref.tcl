@@ -14,24 +14,18 @@ namespace eval vcm {
     # Decoupling grid of cmim_unit tiles, and its bottom plates on vdd
     variable columns 7
     variable rows 4
-    variable pitch {11.8 13.1}
     variable vdd_units 17
 
-    # Channel of a tile, with its rails by height
-    variable channel 1.9
-    variable rails {vdd 0.5 vss 1.4}
-    variable rail_half 0.2
-
-    # Bottom-plate tab and top-plate strap of cmim_unit
-    variable tab {9.4 10.0}
+    # TopMetal2 strap of cmim_unit, from the channel up to its TopVia2
     variable stub {4.9 6.9}
     variable stub_top 5.8
 
     # Metal4 trunks under the bottom row of units, by height
     variable trunks {vcm 2.4 vt 3.2 vb 4.0 pd_on 11.7 pd_off 12.3}
 
-    # Device rows under the grid
-    variable left 0.5
+    # Device rows under the grid. The divider's ring carries thick oxide
+    # 0.27 um past its taps, so it stands 0.3 um inside the grid's edge.
+    variable left 0.6
     variable gap 1.0
     variable divider_bottom 3.0
     variable middle 7.0
@@ -39,6 +33,9 @@ namespace eval vcm {
     # Hold diodes, each with its well and the tap above its finger
     variable hold_leaf hvp_finger_w0p50_l2p00
     variable well_margin 0.62
+
+    # Space the wells past the 1.8 um of NW.b1 by hand, because the DRC as
+    # run flags only NBL.b (1.5 um) between wells of different nets
     variable well_gap 2.0
     variable tap_rise 1.0
 
@@ -150,15 +147,17 @@ proc vcm::top_stack {cellvar net x y} {
     }
 }
 
-# Cell: devices under the decoupling grid, rails in the grid's channels
+# Cell with its devices under the decoupling grid and its rails in the channels
 proc vcm::build {} {
     variable columns
     variable rows
-    variable pitch
-    variable rails
     variable trunks
     variable pad_half
-    lassign $pitch px py
+    set tile $khotile::caparray::tile
+    lassign [dict get $tile pitch] px py
+    lassign [dict get $tile track] -> channel
+    set rail_half [dict get $tile rail_half]
+    set rails [dict create vdd [lindex [dict get $tile rails_y] 0] vss [lindex [dict get $tile rails_y] 1]]
     lassign [dict get [khotile::leaf cmim_unit] box] unit_left -> unit_right
     set right [expr {($columns - 1) * $px + $unit_right}]
     set rail_end [expr {$right - $vcm::edge}]
@@ -191,7 +190,7 @@ proc vcm::build {} {
     }
 
     # Lay the grid, the bottom plates spread over both rails
-    lassign $vcm::tab tab1 tab2
+    lassign [dict get $tile tab] tab1 tab2
     set marks [khotile::caparray::spread $vcm::vdd_units [expr {$rows * $columns}]]
     for {set i 0} {$i < $rows} {incr i} {
         for {set j 0} {$j < $columns} {incr j} {
@@ -200,7 +199,7 @@ proc vcm::build {} {
             khotile::place cell cmim_unit unit${i}_$j $tx $ty
             set net [expr {[lindex $marks [expr {$i * $columns + $j}]] ? "vdd" : "vss"}]
             set level [expr {$ty + [dict get $rails $net]}]
-            khotile::paint cell metal5 [expr {$tx + $tab1}] [expr {$level - $pad4}] [expr {$tx + $tab2}] [expr {$ty + $vcm::channel}]
+            khotile::paint cell metal5 [expr {$tx + $tab1}] [expr {$level - $pad4}] [expr {$tx + $tab2}] [expr {$ty + $channel}]
             khotile::via cell via4 metal4 metal5 [expr {$tx + ($tab1 + $tab2) / 2.0}] $level
         }
     }
@@ -218,7 +217,7 @@ proc vcm::build {} {
         set start [expr {$i ? $unit_left + $vcm::edge : $vcm_x + $vcm::stack_clear}]
         dict for {net level} $rails {
             set y [expr {$i * $py + $level}]
-            khotile::route::wire cell $net metal4 $start [expr {$y - $vcm::rail_half}] $rail_end [expr {$y + $vcm::rail_half}]
+            khotile::route::wire cell $net metal4 $start [expr {$y - $rail_half}] $rail_end [expr {$y + $rail_half}]
         }
     }
 
@@ -234,11 +233,11 @@ proc vcm::build {} {
 
     # Join the top plates by a TopMetal1 track in the bottom channel and TopMetal2 up each column
     lassign $vcm::stub stub1 stub2
-    set half [expr {$vcm::channel / 2.0}]
-    khotile::paint cell metal6 $unit_left 0 $right $vcm::channel
+    set half [expr {$channel / 2.0}]
+    khotile::paint cell metal6 $unit_left 0 $right $channel
     for {set j 0} {$j < $columns} {incr j} {
         set centre [expr {$j * $px + ($stub1 + $stub2) / 2.0}]
-        khotile::paint cell via6 [expr {$centre - $half}] 0 [expr {$centre + $half}] $vcm::channel
+        khotile::paint cell via6 [expr {$centre - $half}] 0 [expr {$centre + $half}] $channel
         khotile::paint cell metal7 [expr {$j * $px + $stub1}] 0 [expr {$j * $px + $stub2}] [expr {($rows - 1) * $py + $vcm::stub_top}]
     }
 
@@ -302,7 +301,7 @@ proc vcm::build {} {
     # Tie the middle of the chain to the vcm trunk
     set middle_x [khotile::on_grid [expr {([lindex $holds 1 1] + [lindex $holds 2 0]) / 2.0}]]
     khotile::route::riser cell vcm $middle_x $hold_y 1 [dict get $trunks vcm] 4
-    khotile::route::trunk cell vcm [dict get $trunks vcm] $vcm_x $middle_x
+    set vcm_trunk [khotile::route::trunk cell vcm [dict get $trunks vcm] [expr {$unit_left + $vcm::edge}] $middle_x]
 
     # Tie the last drain to the vss column
     set vss_x [dict get $join vss]
@@ -310,13 +309,13 @@ proc vcm::build {} {
     khotile::paint cell metal1 [expr {$drain - $pad}] [expr {$hold_y - $pad_half}] [expr {$vss_x + $pad4}] [expr {$hold_y + $pad_half}]
     khotile::route::stack cell vss $vss_x $hold_y 1 3
 
-    # Label the supplies at the right edge and vcm on its trunk
+    # Label the supplies at the right edge and vcm at the left
     foreach net {vdd vss} {
         set y [dict get $rails $net]
-        khotile::label cell metal4 $net [expr {$rail_end - 1.0}] [expr {$y - $vcm::rail_half}] $rail_end [expr {$y + $vcm::rail_half}]
+        khotile::label cell metal4 $net [expr {$rail_end - 1.0}] [expr {$y - $rail_half}] $rail_end [expr {$y + $rail_half}]
     }
-    set y [dict get $trunks vcm]
-    khotile::label cell metal4 vcm [expr {$vcm_x + 1.0}] [expr {$y - $pad4}] [expr {$vcm_x + 2.0}] [expr {$y + $pad4}]
+    lassign $vcm_trunk x1 y1 x2 y2
+    khotile::label cell metal4 vcm $x1 $y1 [expr {$x1 + 1.0}] $y2
 
     khotile::route::check $cell
     khotile::write $cell

@@ -62,12 +62,12 @@ def test_every_part_checked(cell):
 
 
 def test_hold_row_at_the_columns_fits(tmp_path):
-    status, out = draw_with_gap(tmp_path, 2.225)
+    status, out = draw_with_gap(tmp_path, 2.2)
     assert status == 0, out
 
 
 def test_hold_row_past_the_columns_refused(tmp_path):
-    status, out = draw_with_gap(tmp_path, 2.23)
+    status, out = draw_with_gap(tmp_path, 2.205)
     assert status != 0
     assert "layout: no GDS for vcm_ref" in out
     assert "too near the edge for the rail columns" in out
