@@ -71,3 +71,35 @@ def test_hold_row_past_the_columns_refused(tmp_path):
     assert status != 0
     assert "layout: no GDS for vcm_ref" in out
     assert "too near the edge for the rail columns" in out
+
+
+# The kit asks 1.8 um between n-wells of different nets (NW.b1); the DRC
+# that signoff runs passed 1.5 um, so this stands in for the hold wells
+NW_B1_NM = 1800
+
+
+def close_wells(gds):
+    """Pairs of separate n-wells nearer than NW.b1, as boxes in um."""
+    import klayout.db as db
+    layout = db.Layout()
+    layout.read(str(gds))
+    wells = db.Region(layout.top_cell().begin_shapes_rec(
+        layout.layer(31, 0))).merged()
+    if wells.is_empty():
+        raise AssertionError(f"{gds}: no n-well")
+    pairs = wells.space_check(NW_B1_NM, False, db.Metrics.Projection)
+    return [str(pair.bbox()) for pair in pairs.each()]
+
+
+def test_hold_wells_apart(cell):
+    found = close_wells(cell / "vcm_ref.gds")
+    print(found)
+    assert found == []
+
+
+def test_hold_wells_too_close_found(tmp_path):
+    status, out = draw_with_gap(tmp_path, 1.75)
+    assert status == 0, out
+    found = close_wells(tmp_path / "build" / "layout" / "vcm_ref.gds")
+    print(found)
+    assert len(found) == 4
