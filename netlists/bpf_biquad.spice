@@ -78,6 +78,8 @@ XNS on1 vss x1 vss sg13_hv_nmos w=1u l=1.5u ng=2
 * core: M1 of 8 and M2 of 32 fingers of 0.15 x 10 um, so gm tracks 1/R
 XM1 ng ng vss vss sg13_hv_nmos w=1.2u l=10u ng=8
 XM2 pg ng rs vss sg13_hv_nmos w=4.8u l=10u ng=32
+* end dummies of the two M2 rows, gates on vss, from rs to vss
+XMD rs vss vss vss sg13_hv_nmos w=0.6u l=10u ng=4
 XR1 rs r1 vss rppd w=0.5u l=18.7u
 XR2 r1 r2 vss rppd w=0.5u l=18.7u
 XR3 r2 r3 vss rppd w=0.5u l=18.7u
