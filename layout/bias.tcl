@@ -2,9 +2,10 @@
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] khotile]
 package require khotile
 
-# Primitives of the cell. A mirror takes no strap on its gate's or bulk's
-# net, so the diode drains (pgd, ngd, vbnd) and the sources on a rail (sp,
-# sn, sr) get nets of their own, which the cell joins on metal3.
+# Build the rows and the resistor. The diode drains (pgd, ngd, vbnd) and
+# the sources on a rail (sp, sn, sr) get nets of their own, because a mirror
+# refuses a strap on its gate's or bulk's net, and the cell joins them on
+# metal3.
 khotile::mirror bias_corep type p w 1.00 l 8.00 ratio {2 2 4 1} fingers 2 \
     gate pg source sp drains {ng pgd vbn vbcn} bulk vdd ring n
 khotile::mirror bias_m2 type n w 0.15 l 10.0 ratio {8} fingers 2 \
@@ -17,23 +18,21 @@ khotile::rstring bias_res leaf rppd_w0p50_l18p7 count 11 mode series \
     taps {0 rs 11 vss} rail vss ring p
 
 namespace eval bias {
-    # Axis of the core rows and the tail reference; every spine has a twin
-    # mirrored about it
-    variable axis 99.5
+    # Axis of the core rows and the tail reference, set by the M2 rows
+    variable axis
 
-    # Gaps: p ring to n-well, between neighbours, pmos row pitch (rings abut)
+    # Gaps and the pmos row pitch
     variable well_gap 1.5
     variable gap 2.5
     variable row_pitch 11.0
 
-    # Trunk pitch, and the trunks under and over the top row, nearest first
+    # Trunks under and over the top row, nearest first
     variable trunk_pitch 0.8
     variable under {st sx vdd vss vbcp vbn vbcn ng pg}
     variable over {pd_off pd_on st ng pg}
     variable ports {vbn vbcp vbcn pd_on pd_off vdd vss}
 
-    # Single devices: instance, leaf, fingers, diffusion nets from left to
-    # right, gate net
+    # Single devices: instance, leaf, fingers, diffusion nets, gate
     variable small_n {
         XBN hvn_finger_w0p50_l8p00 1 {vss vbcn} vbcn
         XS3 hvn_finger_w0p50_l1p00 1 {vss st} ng
@@ -52,20 +51,20 @@ namespace eval bias {
         XBP hvp_finger_w0p50_l6p00 1 {pbp vbcp} vbcp
     }
 
-    # Nets that stay inside a group, space between devices, depth of the pins
+    # Group wiring
     variable local {pbp}
     variable device_gap 1.0
     variable pin_depth 1.0
 }
 
-# Centre height of a labelled strap of a placed cell
+# Return the centre height of a strap of a placed cell
 proc bias::strap {cellvar instance net} {
     upvar 1 $cellvar cell
     lassign [khotile::route::port cell $instance $net] metal x1 y1 x2 y2
     return [expr {($y1 + $y2) / 2.0}]
 }
 
-# Finger pitch and gate middle of a built row, from its manifest entry
+# Read a row's finger pitch and gate middle from its manifest entry
 proc bias::row {name} {
     set handle [open [file join [khotile::outdir] manifest.d $name.json]]
     set text [read $handle]
@@ -76,7 +75,7 @@ proc bias::row {name} {
     return [list $pitch [expr {([lindex $xs 1] + [lindex $xs end]) / 2.0}]]
 }
 
-# Place a row with its gate middle on the axis and its box bottom at y
+# Place a row with its gate middle on the axis
 proc bias::place_row {cellvar name instance y} {
     upvar 1 $cellvar cell
     lassign [bias::row $name] pitch middle
@@ -84,7 +83,7 @@ proc bias::place_row {cellvar name instance y} {
     khotile::route::place cell $name $instance [expr {$bias::axis - $middle + $x1}] $y
 }
 
-# Vertical metal3 at x through {y lower} points, lower 1, 2 or 4
+# Run metal3 up through {y lower} points, lower 1, 2 or 4
 proc bias::spine {cellvar net x points} {
     upvar 1 $cellvar cell
     set points [lsort -real -index 0 $points]
@@ -93,16 +92,15 @@ proc bias::spine {cellvar net x points} {
     }
 }
 
-# Metal4 trunk over a list of x
+# Draw a metal4 trunk over a list of x
 proc bias::trunk {cellvar net y xs} {
     upvar 1 $cellvar cell
     set xs [lsort -real $xs]
     return [khotile::route::trunk cell $net $y [lindex $xs 0] [lindex $xs end]]
 }
 
-# Group of single devices in a ring. Rail diffusions run down into the
-# ring, diodes and neighbours of one net are joined on metal1, and each
-# other net gets a pin: {net sd x y} below the row or {net gate x y} on it.
+# Build a group of single devices in a ring, and return its pins, {net sd
+# x y} under the row or {net gate x y} on it
 proc bias::group {name type devices} {
     variable device_gap
     variable pin_depth
@@ -113,7 +111,7 @@ proc bias::group {name type devices} {
     set half 0.15
     set via_pad [khotile::via_pad]
 
-    # Leaves, with every diffusion boundary and gate in order
+    # Place the leaves
     set x 0.0
     set terminals {}
     set gates {}
@@ -141,13 +139,13 @@ proc bias::group {name type devices} {
         set x [expr {$right + $half + $device_gap}]
     }
 
-    # Ring around the leaves and their pins
+    # Ring the leaves and their pins
     lassign [khotile::bbox $cell] x1 y1 x2 y2
     set box [list $x1 [expr {-$pin_depth - 0.25}] $x2 [expr {max($y2, 0.9)}]]
     lassign [khotile::ring::tiles cell $ring $box $rail [dict get $::khotile::strap clearance]] inner
     set floor [lindex $inner 1]
 
-    # Diffusions: rail into the ring, the rest down to the pin depth
+    # Drop rails into the ring, join neighbours of one net
     set pins {}
     set previous {}
     set bottom [expr {-$pin_depth - $via_pad}]
@@ -167,7 +165,7 @@ proc bias::group {name type devices} {
         set previous $terminal
     }
 
-    # Diodes: gate pad across and down to the drain pad
+    # Join each diode's gate to its drain
     set joined {}
     foreach diode $diodes {
         lassign $diode instance drain gate gy1 gy2
@@ -176,7 +174,7 @@ proc bias::group {name type devices} {
         lappend joined $instance
     }
 
-    # Gates of one net side by side: one metal1 bar, one pin
+    # Bar the gates of one net side by side
     set runs {}
     foreach gate $gates {
         lassign $gate net x y instance
@@ -201,7 +199,7 @@ proc bias::group {name type devices} {
     return $pins
 }
 
-# Cell: placement, spines, trunks, supplies and labels
+# Place, wire and write the cell
 proc bias::build {} {
     variable axis
     variable gap
@@ -211,14 +209,15 @@ proc bias::build {} {
     set cell [khotile::cell_new bias]
     set nwell [dict get $::khotile::strap nwell]
 
-    # Core nmos rows, M1 between the M2 rows, so that their centroids meet
+    # Stack M1 between the M2 rows, the M2 rows from x 0
     lassign [khotile::route::bbox bias_m2] m2_x1 m2_y1 m2_x2 m2_y2
+    set axis [expr {[lindex [bias::row bias_m2] 1] - $m2_x1}]
     set n_height [expr {$m2_y2 - $m2_y1}]
     foreach instance {m2a m1 m2b} name {bias_m2 bias_m1 bias_m2} row {0 1 2} {
         bias::place_row cell $name $instance [expr {$row * $n_height}]
     }
 
-    # Core pmos rows, each one alike, rings abutting
+    # Stack the pmos rows, rings abutting
     lassign [khotile::route::bbox bias_corep] p_x1 p_y1 p_x2 p_y2
     set p_bottom [expr {3 * $n_height + $well_gap}]
     foreach row {0 1 2 3} {
@@ -227,14 +226,13 @@ proc bias::build {} {
     set p_right [expr {[dict get $cell placed p0 dx] + $p_x2}]
     set p_top [expr {[dict get $cell placed p3 dy] + $p_y2}]
 
-    # Resistor beside the lowest pmos row
+    # Put the resistor beside the lowest pmos row
     lassign [khotile::route::bbox bias_res] r_x1 r_y1 r_x2 r_y2
     khotile::route::place cell bias_res res [expr {$p_right + $gap}] $p_bottom
     set width [expr {[dict get $cell placed res dx] + $r_x2}]
 
-    # Top row: the tail reference on the axis, the small groups either side.
-    # The top edge faces the OTA units' tails, which vbn feeds, so the
-    # reference sits there, under the tail mirror of the unit above.
+    # Place the tail reference at the top edge, with a small group on each
+    # side. That edge faces the OTA units' tail mirrors, which vbn feeds.
     set top_bottom [expr {$p_top + $well_gap}]
     lassign [khotile::route::bbox bias_ref] f_x1 f_y1 f_x2 f_y2
     bias::place_row cell bias_ref ref $top_bottom
@@ -247,7 +245,7 @@ proc bias::build {} {
     lassign [khotile::route::bbox bias_small_p] s_x1 s_y1 s_x2
     khotile::route::place cell bias_small_p small_p [expr {$ref_right + $gap}] $top_bottom
 
-    # Pins of the small groups in the cell's frame
+    # Move the groups' pins into the cell's frame
     set pins {}
     foreach instance {small_n small_p} group [list $pins_n $pins_p] {
         set dx [dict get $cell placed $instance dx]
@@ -258,7 +256,7 @@ proc bias::build {} {
         }
     }
 
-    # Trunk heights under the top row's pins and over its gates
+    # Stack the trunks under and over the top row
     set sd_ys [lmap pin $pins {expr {[lindex $pin 1] eq "sd" ? [lindex $pin 3] : [continue]}}]
     set gate_ys [lmap pin $pins {expr {[lindex $pin 1] eq "gate" ? [lindex $pin 3] : [continue]}}]
     set y [tcl::mathfunc::min {*}$sd_ys]
@@ -272,11 +270,11 @@ proc bias::build {} {
         dict set over $net $y
     }
 
-    # Supply trunks on the lowest ring bands
+    # Put the supply trunks on the lowest ring bands
     set vss_low [expr {[dict get $cell placed m2a dy] + $m2_y1 + 0.5}]
     set vdd_low [expr {[dict get $cell placed p0 dy] + $p_y1 + $nwell + 0.5}]
 
-    # Strap heights of the placed rows
+    # Look up the strap heights
     foreach instance {p0 p1 p2 p3} {
         foreach net {pg sp ng pgd vbn vbcn} {dict set at $instance $net [bias::strap cell $instance $net]}
     }
@@ -286,9 +284,9 @@ proc bias::build {} {
     foreach net {ng sn ngd} {dict set at m1 $net [bias::strap cell m1 $net]}
     foreach net {vbn sr vbnd vbcp} {dict set at ref $net [bias::strap cell ref $net]}
 
-    # Spine offsets from the axis, in finger pitches of each row: every
-    # spine but vbcp stands on a via1 of its own strap, and vbcp half a
-    # pitch beside its only one
+    # Set each spine's offset from the axis in finger pitches. Each lands on
+    # a via1 of its own strap, except vbcp, which keeps half a pitch from
+    # its strap's one via1 at the middle.
     set p_pitch [lindex [bias::row bias_corep] 0]
     set n_pitch [lindex [bias::row bias_m2] 0]
     set f_pitch [lindex [bias::row bias_ref] 0]
@@ -304,7 +302,7 @@ proc bias::build {} {
     set reach {}
     set reach_over {}
     foreach side {-1 1} {
-        # pg: gate and diode drain of every pmos row, M2 drains
+        # Join pg, pgd and the M2 drains
         set x [expr {$axis + $side * $offset(pg)}]
         set points [list [list [dict get $at m2a pg] 2] [list [dict get $at m2b pg] 2] [list [dict get $under pg] 4]]
         foreach instance {p0 p1 p2 p3} {
@@ -317,7 +315,7 @@ proc bias::build {} {
         bias::spine cell pg $x $points
         dict lappend reach pg $x
 
-        # ng: pmos drains, M1 diode and the gates of M1 and M2
+        # Join ng, ngd and the nmos gates
         set x [expr {$axis + $side * $offset(ng)}]
         set points [list [list [dict get $at m2a ng] 2] [list [dict get $at m2b ng] 2] \
             [list [dict get $at m1 ng] 2] [list [dict get $at m1 ngd] 2] [list [dict get $under ng] 4]]
@@ -329,43 +327,43 @@ proc bias::build {} {
         bias::spine cell ng $x $points
         dict lappend reach ng $x
 
-        # vbn: pmos drains up to the reference's gate and diode drain
+        # Join vbn to the reference's gate and drain
         set x [expr {$axis + $side * $offset(vbn)}]
         set points [list [list [dict get $under vbn] 4] [list [dict get $at ref vbnd] 2] [list [dict get $at ref vbn] 2]]
         foreach instance {p0 p1 p2 p3} {lappend points [list [dict get $at $instance vbn] 2]}
         bias::spine cell vbn $x $points
         dict lappend reach vbn $x
 
-        # Pmos sources between the two vdd trunks
+        # Tie the pmos sources to vdd
         set x [expr {$axis + $side * $offset(sp)}]
         set points [list [list $vdd_low 4] [list [dict get $under vdd] 4]]
         foreach instance {p0 p1 p2 p3} {lappend points [list [dict get $at $instance sp] 2]}
         bias::spine cell vdd $x $points
         dict lappend reach vdd $x
 
-        # M2 sources, both rows
+        # Join the M2 sources
         set x [expr {$axis + $side * $offset(rs)}]
         bias::spine cell rs $x [list [list [dict get $at m2a rs] 2] [list [dict get $at m2b rs] 2]]
         khotile::route::stack cell rs $x [dict get $at m2a rs] 3 4
         lappend rs_spines $x
 
-        # M1 sources down to vss
+        # Tie the M1 sources to vss
         set x [expr {$axis + $side * $offset(sn)}]
         bias::spine cell vss $x [list [list [dict get $at m1 sn] 2] [list $vss_low 4]]
 
-        # Reference: sources to vss, vbcp to its trunk
+        # Tie the reference's sources, take vbcp to its trunk
         set x [expr {$axis + $side * $offset(sr)}]
         bias::spine cell vss $x [list [list [dict get $at ref sr] 2] [list [dict get $under vss] 4]]
         set x [expr {$axis + $side * $offset(vbcp)}]
         bias::spine cell vbcp $x [list [list [dict get $at ref vbcp] 2] [list [dict get $under vbcp] 4]]
     }
 
-    # vbcn from the middle of every pmos row
+    # Take vbcn from the middle
     set points [list [list [dict get $under vbcn] 4]]
     foreach instance {p0 p1 p2 p3} {lappend points [list [dict get $at $instance vbcn] 2]}
     bias::spine cell vbcn $axis $points
 
-    # Resistor head: up the right rs spine, across over the pmos row's end
+    # Run rs to the resistor's head
     set rs_low [dict get $at m2a rs]
     bias::trunk cell rs $rs_low $rs_spines
     lassign [khotile::route::port cell res rs] metal hx1 hy1 hx2 hy2
@@ -377,7 +375,7 @@ proc bias::build {} {
     khotile::route::riser cell rs $head_x $head_y 1 $rs_high 4
     bias::trunk cell rs $rs_high [list $x $head_x]
 
-    # Small groups: diffusions down, gates up to their trunks
+    # Take the groups' pins to their trunks
     foreach pin $pins {
         lassign $pin net kind x y
         if {$kind eq "sd"} {
@@ -389,13 +387,13 @@ proc bias::build {} {
         }
     }
 
-    # st under and over the top row, joined beside the nmos group
+    # Join st under and over the top row
     set x [expr {$ref_left - $gap / 2.0}]
     bias::spine cell st $x [list [list [dict get $under st] 4] [list [dict get $over st] 4]]
     dict lappend reach st $x
     dict lappend reach_over st $x
 
-    # Rings of the top row to their rails
+    # Tie the top row's rings to their rails
     set ring_y [expr {$top_bottom + 0.5}]
     foreach x [list [expr {$ref_left + 5.0}] [expr {$ref_right - 5.0}] \
                     [expr {[dict get $cell placed small_n dx] + $n_x1 + 0.5}]] {
@@ -408,15 +406,14 @@ proc bias::build {} {
         khotile::route::riser cell vdd $x $ring_y 1 [dict get $under vdd] 4
     }
 
-    # vss up both sides of the pmos rows, the right one through the
-    # resistor's ring
+    # Run vss up both sides, through the resistor's ring
     set res_ring [expr {[dict get $cell placed res dy] + $r_y1 + 0.5}]
     set x [expr {[dict get $cell placed m2a dx] + $m2_x1 + 4.5}]
     bias::spine cell vss $x [list [list $vss_low 4] [list [dict get $under vss] 4]]
     set x [expr {2 * $axis - $x}]
     bias::spine cell vss $x [list [list $vss_low 4] [list $res_ring 1] [list [dict get $under vss] 4]]
 
-    # Taps of the lowest rings, mirrored about the axis
+    # Tap the lowest rings
     foreach step {0.0 24.5 49.5 74.5 98.0} {
         foreach x [lsort -unique [list [expr {$axis - $step}] [expr {$axis + $step}]]] {
             khotile::route::stack cell vss $x $vss_low 1 4
@@ -430,7 +427,7 @@ proc bias::build {} {
     khotile::route::trunk cell vss $vss_low 0.5 [expr {2 * $axis - 0.5}]
     khotile::route::trunk cell vdd $vdd_low [expr {$axis - 87.5}] [expr {$axis + 87.5}]
 
-    # Trunks of the top row; the ports run across the whole cell, labelled
+    # Draw the top row's trunks and label the ports
     foreach side [list $under $over] spans [list $reach $reach_over] {
         dict for {net y} $side {
             if {$net in $ports} {
