@@ -406,12 +406,14 @@ proc bias::build {} {
         khotile::route::riser cell vdd $x $ring_y 1 [dict get $under vdd] 4
     }
 
-    # Run vss up both sides, through the resistor's ring
-    set res_ring [expr {[dict get $cell placed res dy] + $r_y1 + 0.5}]
-    set x [expr {[dict get $cell placed m2a dx] + $m2_x1 + 4.5}]
-    bias::spine cell vss $x [list [list $vss_low 4] [list [dict get $under vss] 4]]
-    set x [expr {2 * $axis - $x}]
-    bias::spine cell vss $x [list [list $vss_low 4] [list $res_ring 1] [list [dict get $under vss] 4]]
+    # Run vss up both sides of the pmos rows, clear of the resistor
+    set x [expr {$p_right + $gap / 2.0}]
+    foreach x [list [expr {2 * $axis - $x}] $x] {
+        bias::spine cell vss $x [list [list $vss_low 4] [list [dict get $under vss] 4]]
+    }
+    set x [expr {[dict get $cell placed res dx] + $r_x1 + 0.5}]
+    set y [expr {[dict get $cell placed res dy] + $r_y1 + 0.5}]
+    khotile::route::riser cell vss $x $y 1 $vss_low 4
 
     # Tap the lowest rings
     foreach step {0.0 24.5 49.5 74.5 98.0} {
