@@ -194,8 +194,10 @@ proc bias::group {name type devices} {
     }
 
     khotile::write $cell
-    khotile::manifest_add $name [khotile::jobject kind [khotile::js devices] \
-        bbox [khotile::jlist [lmap value [khotile::bbox $cell] {khotile::jn $value}]]]
+    set leaves [lsort -unique [lmap {instance leaf fingers nets gate} $devices {set leaf}]]
+    khotile::manifest_add $name [khotile::jobject kind [khotile::js cell] \
+        bbox [khotile::jlist [lmap value [khotile::bbox $cell] {khotile::jn $value}]] \
+        leaves [khotile::jlist [lmap leaf $leaves {khotile::js $leaf}]]]
     return $pins
 }
 
@@ -444,7 +446,7 @@ proc bias::build {} {
     khotile::write $cell
     khotile::manifest_add bias [khotile::jobject kind [khotile::js unit] \
         bbox [khotile::jlist [lmap value [khotile::bbox $cell] {khotile::jn $value}]] \
-        parts [khotile::jlist [lmap part {corep m2 m1 ref res} {khotile::js bias_$part}]]]
+        parts [khotile::jlist [lmap part {corep m2 m1 ref res small_n small_p} {khotile::js bias_$part}]]]
 }
 
 bias::build
