@@ -13,10 +13,15 @@ export PDK_ROOT ?= /opt/pdk
 
 all: layout signoff
 
+# One Magic session per cell: in a shared session, a cell written after
+# another that places the same rppd leaf lost that leaf's pSD in its GDS
 layout:
 	@mkdir -p build/layout
 	@rm -f build/layout/manifest.json build/layout/manifest.d/*.json
-	CELLS="$(CELLS)" $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@rm -f build/layout/magic.log $(foreach cell,$(CELLS),build/layout/$(cell).gds)
+	@for cell in $(CELLS); do \
+		CELLS="$$cell" $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl >> build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }; \
+	done
 	@grep -E "^layout:" build/layout/magic.log
 	@for cell in $(CELLS); do test -s build/layout/$$cell.gds || { echo "layout: no GDS for $$cell"; exit 1; }; done
 	@out=$$($(KLAYOUT_PYTHON) layout/extblock.py $(foreach cell,$(CELLS),build/layout/$(cell).gds)) || { echo "$$out"; exit 1; }; \

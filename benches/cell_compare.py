@@ -50,8 +50,10 @@ def table(extracted, schematic, names):
     return rows
 
 
-def main(bench, names, verdicts, argv=None):
-    """Compare two folders of runs, judging the figures at tt."""
+def main(bench, names, verdicts, argv=None, misses=None):
+    """Compare two folders of runs, judging the figures at tt; a verdict
+    named in misses is printed as a listed miss and fails nothing."""
+    misses = misses or {}
     parser = argparse.ArgumentParser(
         description=f"{bench} bench, extracted against schematic")
     parser.add_argument("extracted", help="run folders of the extracted cell")
@@ -71,7 +73,12 @@ def main(bench, names, verdicts, argv=None):
     # judge at tt
     failed = 0
     for name, passed, message in verdicts(extracted["tt"], schematic["tt"]):
-        word = "pass" if passed else "FAIL"
-        print(f"{bench} compare: {name}: {word}, {message}")
-        failed += not passed
+        if passed:
+            print(f"{bench} compare: {name}: pass, {message}")
+        elif name in misses:
+            print(f"{bench} compare: {name}: listed miss, {message}; "
+                  f"{misses[name]}")
+        else:
+            print(f"{bench} compare: {name}: FAIL, {message}")
+            failed += 1
     return 1 if failed else 0

@@ -2,27 +2,31 @@
 
 .option method=gear
 
-* feed the cell, power-down asserted at 1 us with 1 ns edges
+* feed the cell, power-down asserted at 1 us with 1 ns edges; the dc
+* values hold the cell in power-down for the operating point
 Vdd vdd 0 dc {vdd}
 Vss vss 0 dc 0
-Vpdon pd_on 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
-Vpdoff pd_off 0 pwl(0 0 1u 0 1.001u {vdd})
+Vpdon pd_on 0 dc 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
+Vpdoff pd_off 0 dc {vdd} pwl(0 0 1u 0 1.001u {vdd})
 Xdut vcm pd_on pd_off vdd vss vcm_ref
 
 * load vcm as the port table gives
 Cload vcm vss 1p
 
-* The hold's time constant reaches about 3 ms at cold_headroom, so 20 ms
-* is seven of them. The slope over the last millisecond tells the runner
-* whether the level has settled.
+* The hold's time constant reaches about 3 ms at cold_headroom, longer
+* than an extracted transient can run in CI, so the settled power-down
+* level is the operating point with pd high. The transient gives the
+* enabled level and the step 4 us into power-down.
 .control
-tran 10n 20m 0 20u
+op
+let parked = v(vcm)
+set parked_v = $&parked
+tran 1n 5u 0 10n
 meas tran enabled find v(vcm) at=0.9u
-meas tran parked find v(vcm) at=20m
-meas tran parked_before find v(vcm) at=19m
+meas tran stepped find v(vcm) at=5u
 let vcm_on_v = enabled
-let vcm_pd_v = parked
-let vcm_pd_slope_mv_ms = (parked - parked_before) * 1e3
-print vcm_on_v vcm_pd_v vcm_pd_slope_mv_ms
+let vcm_step_v = stepped
+let vcm_pd_v = $parked_v
+print vcm_on_v vcm_pd_v vcm_step_v
 .endc
 .end

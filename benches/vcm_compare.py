@@ -7,7 +7,7 @@ import ota_check
 import vcm_run
 
 BOUND_V = 0.010
-COMPARED = ["vcm_on_v", "vcm_pd_v"]
+COMPARED = ["vcm_on_v", "vcm_pd_v", "vcm_step_v"]
 
 
 def verdicts(extracted, schematic):

@@ -447,6 +447,107 @@ schematic's lag plus the wiring's share of those poles (5.23 against 4.48
 degrees), since the sizing's model has no cascode-node poles (design
 review O2).
 
+Bias, vcm, logic and park layout
+--------------------------------
+
+The four small cells of the block are laid out ahead of the top, each by
+its own script (layout/bias.tcl, vcm_ref.tcl, logic.tcl and park.tcl,
+built by ``make layout``), and signoff passes DRC, LVS and extraction of
+each against its subcircuit of netlists/bpf_biquad.spice. The areas are
+those of `signoff run signoff/bpf_biquad.toml` (CELL.area_um2), and the
+pictures are drawn from the GDS by ``make pictures``.
+
+=======  ==============  =========  ==============================================
+cell     size (um)       area um2   contents
+=======  ==============  =========  ==============================================
+bias     209.7 x 81.8    17,146     core rows, core resistor, tail reference,
+                                    cascode bias, start-up and clamps
+vcm_ref  82.0 x 52.4     4,297      divider, its two switches, five hold diodes
+                                    and 28 decoupling units over them
+logic    41.2 x 8.1      336        five hv inverters and three hv nors
+park     7.2 x 6.8       49         four park switches on bp and lp
+=======  ==============  =========  ==============================================
+
+The four take 21,828 um2 against the plan's 3,000 um2 for all of them.
+The bias sets it. Its pmos mirror holds 72 fingers of 1 x 8 um and its
+core 40 fingers of 0.15 x 10 um, which the sizing chose for matching
+(design review C4).
+
+.. image:: bias.png
+   :width: 100%
+
+In bias the core's pmos mirror devices P1, P2, P3 and P4 (16, 16, 32 and 8
+fingers) share four identical interdigitated rows, each with both end
+dummies in an n ring, so every device is centred in x and in y. Below them
+the 32 fingers of M2 lie in two rows about the 8 of M1, so the centroids of
+M1 and M2 meet. The core resistor stands at the right of the pmos rows.
+The tail reference XREF and XN5 share one row at the top edge, the edge
+that faces the OTA units' tails, with the single devices of the cascode
+bias, the start-up and the clamps in a p ring on its left and an n-well
+ring on its right. The diode drains and the rail sources of the rows are
+joined on Metal3 at points mirrored about the cell's axis. The end dummies
+of the M2 rows have rs on their inner side, so they are in the bias
+subcircuit as XMD.
+
+.. image:: vcm_ref.png
+   :width: 100%
+
+In vcm_ref the 28 decoupling units form a grid of seven columns and four
+rows, between Metal5 and TopMetal1, over the divider, its switches and the
+hold. The divider stands at the left edge, and XST, XSB and the five hold
+diodes lie along the bottom. Each hold diode sits in its own n-well with
+its own n-tap, 2.0 um from the next. The kit asks 1.8 um between wells of
+different nets (NW.b1), which the DRC of signoff did not flag at 1.5 um,
+so tests/checks/test_vcm_ref.py measures the gaps (design review C5).
+
+.. image:: logic.png
+   :width: 100%
+
+logic is one pmos row under an n-tap strip on vdd and one nmos row over a
+p-tap strip on vss, tiled from the 0.5 x 0.45 um fingers. The pmos row is
+one diffusion of 34 fingers, and each nor's series node is strapped on
+Metal2 above it. park holds the four switches in an nmos and a pmos row
+with bp and lp at the two ends and vcm in the middle, so both nodes see
+the same metal (0.63 fF each in the extraction).
+
+.. image:: park.png
+   :width: 40%
+
+The bias and vcm_ref cells are measured alone at the nine corners, on
+their extracted netlists and on their schematics, by the benches bias and
+vcm (`signoff sim signoff/bpf_biquad.toml bias` and the same with
+``--schematic``, the stages "bias bench" and "vcm bench" of .ci/run). The
+bias bench loads vbn, vbcp and vbcn with the gates of the eight OTA units
+at code 0, and reads the core current from a copy of XREF driven from
+vbn, which carries twice the core's current. The start-up time runs from
+pd_on rising until that current stays within 1 % of its settled value.
+The vcm bench loads vcm with 1 pF. It reads vcm enabled, 4 us after pd
+rises, and settled in power-down as the operating point with pd high,
+which a 20 ms transient of the schematic matches within 0.3 mV.
+
+====================  ==========  ==========  ====================  ====================
+figure                tt, ext.    tt, sch.    nine corners, ext.    nine corners, sch.
+====================  ==========  ==========  ====================  ====================
+core current (uA)     1.691       1.696       1.083 to 2.493        1.085 to 2.502
+vbn (V)               0.8652      0.8656      0.7907 to 0.9591      0.7909 to 0.9598
+vbcp (V)              1.8144      1.8131      1.3652 to 2.2854      1.3637 to 2.2843
+vbcn (V)              1.1554      1.1562      1.0048 to 1.3507      1.0053 to 1.3520
+start-up (us)         3.47        2.43        3.09 to 3.88          2.17 to 2.71
+vcm, pd low (V)       1.9760      1.9747      1.7762 to 2.1753      1.7749 to 2.1739
+vcm, 4 us in pd (V)   1.9747      1.9741      1.7745 to 2.1754      1.7734 to 2.1752
+vcm, pd settled (V)   1.9800      1.9800      1.7820 to 2.1781      1.7820 to 2.1780
+====================  ==========  ==========  ====================  ====================
+
+The core current is lowest at cold_linearity and highest at hot_current,
+and the start-up is slowest at sf_hot and fastest at fast_rc (extracted)
+or fs_cold (schematic). benches/bias_compare.py holds the extracted core
+current at tt within 3 % of the schematic's (-0.29 %), and lists the
+start-up as a miss: the extracted cell starts 1.04 us later at tt and
+0.9 to 1.2 us later at every corner, against 0.2 us allowed (design
+review C3). benches/vcm_compare.py holds each vcm figure at tt within
+10 mV of the schematic's (+1.3 mV enabled, +0.6 mV at 4 us, 0 mV
+settled).
+
 Faults
 ------
 
@@ -468,5 +569,8 @@ Status
 The schematic meets every binding row at the nine corners, and the three
 netlist faults are caught. The stretch row f0_spread is met (1.66 %) and
 noise_in is missed (549 uVrms at tt, 629 uVrms at hot_leakage). The OTA
-unit is laid out and passes DRC, LVS and extraction, the rest of the
-layout comes in later issues, and signoff/pending lists every open row.
+unit, bias, vcm_ref, logic and park cells are laid out and pass DRC, LVS
+and extraction. The extracted bias starts about 1 us later than its
+schematic, which the wake_up row will carry once the block is extracted.
+The capacitor array of the block and the top come in later issues, and
+signoff/pending lists every open row.

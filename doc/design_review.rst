@@ -10,11 +10,12 @@ mismatch and noise (M1, N1, T1 to T5), by the re-size for matching
 (W1 and B2), by drawing the leaves, the capacitor array and the
 resistor strings (K1 to K3), by the cascode mirror, the mirror and pair
 benches and the layout check's cases (K4 to K8), by the review after the
-library's sign-off (F1 and F2), by the tests of the fix of F2 (K9), and
-by the layout and extraction of the OTA unit (O1 to O6).
+library's sign-off (F1 and F2), by the tests of the fix of F2 (K9),
+by the layout and extraction of the OTA unit (O1 to O6), and by the
+layout of the bias, vcm, logic and park cells (C1 to C6).
 Each row gives the fix now in the design and the testbench or run that covers
 it, and the severity is as the reviewers graded it. B1, W1 and B2 were graded
-here, and so were K1 to K9 and O1 to O6. Unless a row says otherwise, its figures come from one
+here, and so were K1 to K9, O1 to O6 and C1 to C6. Unless a row says otherwise, its figures come from one
 `signoff run signoff/bpf_biquad.toml` on the schematic with the sizes of
 the matching re-size (M1) and the wake-up measurement of the fix of B1.
 
@@ -652,3 +653,75 @@ the matching re-size (M1) and the wake-up measurement of the fix of B1.
        ring tile deleted from the tail inside the unit's GDS fails the
        tail's ring, a part missing from the GDS fails, a unit with no list
        of parts stops the check, and an unknown kind fails.
+   * - **C1.** The core's pmos mirror devices cannot share one centred
+       row at the sizes of the schematic. P1 and P2 had 14 fingers each,
+       seven drain slots apiece, and P4 had 7 fingers, an odd count that
+       leaves one finger's drain unshared. No row of two-finger slots
+       puts the centroids of P1 and P2 together.
+     - medium
+     - The sizing takes the core mirror in steps of four fingers (16),
+       P3 stays at twice that and P4 at half, so every device holds an
+       even slot count. The core and tail currents stay as they were
+       (1.725 against 1.723 uA at tt in the sizing report).
+     - test_core in tests/sizing/test_netlist.py (P4 half the mirror, the
+       mirror a multiple of four); the centroids of bias_corep in `make
+       check`; LVS of bias in `signoff run signoff/bpf_biquad.toml`.
+   * - **C2.** In one Magic session, a cell written after another that
+       places the same rppd leaf lost that leaf's pSD in its GDS. vcm_ref
+       built after kt_rstring_div had no rppd for LVS, and its bench ran
+       with the divider open, so vcm read 1.98 V enabled and in
+       power-down alike.
+     - high
+     - ``make layout`` runs one Magic session per cell. LVS of every cell
+       with rppd passes from a clean build.
+     - LVS of bias, vcm_ref and the kt_rstring cells in `signoff run`
+       on both configurations from a clean clone in CI; vcm_on_v of the
+       vcm bench against the divider by hand
+       (test_enabled_level_is_six_tenths_of_the_string).
+   * - **C3.** The extracted bias starts about 1 us later than its
+       schematic: 3.47 against 2.43 us at tt, 0.9 to 1.2 us later at
+       every corner. With the wiring capacitance of the extraction
+       removed, it starts in 2.39 us. Without the wiring on pg alone it
+       starts in 2.62 us, on ng alone 2.87 us and on vbn alone 3.26 us.
+       pg carries 444 fF of wiring (201 fF to vdd, 86 fF to ng, 75 fF to
+       vbn) and ng 310 fF, from the Metal3 lines that run each through
+       every row it serves. The schematic's wake-up at its worst corner
+       is 3.45 us against the 5 us of the wake_up row.
+     - high
+     - None yet. The start-up comparison is a listed miss, and the
+       wake_up row is judged on the extracted block in the next issue.
+       Shorter pg and ng lines, or a stronger injector, are the fixes to
+       try there.
+     - The listed miss startup of benches/bias_compare.py in CI;
+       startup_us of the bias bench at nine corners, extracted and on
+       the schematic. The figures without the wiring come from the tt
+       deck of the bias bench run by hand on copies of the extracted
+       netlist with the capacitors of the named nets removed.
+   * - **C4.** The bias, vcm_ref, logic and park cells take 21,828 um2
+       against the plan's 3,000 um2 for all four. The bias alone takes
+       17,146 um2, set by its 72 pmos fingers of 1 x 8 um and 40 core
+       fingers of 0.15 x 10 um.
+     - medium
+     - None. The core devices are long for matching, and the area row
+       stays printed as unmet once the block is laid out (stretch:area
+       in signoff/pending).
+     - CELL.area_um2 of `signoff run signoff/bpf_biquad.toml`.
+   * - **C5.** The DRC that signoff runs did not flag two n-wells of
+       different nets 1.5 um apart, under the kit's 1.8 um (NW.b1). The
+       hold diodes of vcm_ref each need a well on its own net.
+     - medium
+     - The hold wells are spaced 2.0 um apart, and a test measures every
+       gap between separate n-wells of vcm_ref against 1.8 um. The tool's
+       part is in signoff/pending.
+     - test_hold_wells_apart and test_hold_wells_too_close_found (1.75 um
+       flagged) in tests/checks/test_vcm_ref.py.
+   * - **C6.** logic and park hold no khotile primitive, so the layout
+       check had no kind for them and would fail them or skip them.
+     - low
+     - A cell of bare leaves is entered as kind cell with its leaves, and
+       the check fails it when a named leaf is not placed. The bias's two
+       groups of single devices are checked the same way. Their rings
+       are left to DRC and LVS.
+     - tests/checks/test_cell_check.py: every leaf placed passes, a leaf
+       missing fails, an empty or garbled list stops the check, and a
+       cell missing from the GDS fails.

@@ -40,10 +40,16 @@ leaf                     device            W um   L um   pitch um    used for
 hvn_finger_w0p15_l2p30   sg13_hv_nmos      0.15   2.30   3.08        first pair
 hvn_finger_w0p15_l5p00   sg13_hv_nmos      0.15   5.00   5.78        unit pair
 hvn_finger_w0p15_l10p0   sg13_hv_nmos      0.15   10.0   10.78       core M1, M2
-hvn_finger_w0p50_l0p45   sg13_hv_nmos      0.50   0.45   1.17        tail switches
-hvn_finger_w0p50_l1p00   sg13_hv_nmos      0.50   1.00   1.72        first mirror
+hvn_finger_w0p50_l0p45   sg13_hv_nmos      0.50   0.45   1.17        switches, logic
+hvn_finger_w0p50_l1p00   sg13_hv_nmos      0.50   1.00   1.72        first mirror,
+                                                                       start-up
 hvn_finger_w0p50_l1p50   sg13_hv_nmos      0.50   1.50   2.22        nmos load mirror
 hvn_finger_w1p00_l8p00   sg13_hv_nmos      1.00   8.00   8.72        tail, reference
+hvn_finger_w0p50_l8p00   sg13_hv_nmos      0.50   8.00   8.72        vbcn diode
+hvp_finger_w0p50_l0p45   sg13_hv_pmos      0.50   0.45   1.17        switches, logic
+hvp_finger_w0p50_l2p00   sg13_hv_pmos      0.50   2.00   2.72        vcm hold
+hvp_finger_w0p50_l6p00   sg13_hv_pmos      0.50   6.00   6.72        vbcp diode
+hvp_finger_w0p50_l8p00   sg13_hv_pmos      0.50   8.00   8.72        start-up load
 hvp_finger_w0p50_l0p70   sg13_hv_pmos      0.50   0.70   1.42        pmos load mirror
 hvp_finger_w0p50_l1p00   sg13_hv_pmos      0.50   1.00   1.72        first mirror
 hvp_finger_w1p00_l8p00   sg13_hv_pmos      1.00   8.00   8.72        core pmos mirror
@@ -286,6 +292,11 @@ well       vdd      n-well ring net of an iso ring
 clearance  1.0      content to the inner ring edge in um, at least 0.5
 enclose             the khotile cell to enclose
 =========  =======  ==========================================
+
+``khotile::ring::strip CELLVAR KIND NET X Y COUNT`` lays an open row of
+COUNT ptap or ntap tiles from (X, Y) with a Metal2 rail along its middle,
+a via1 on every second tile and on the last. The logic and park cells
+take their supplies from such strips (tests/strip.test).
 
 Isolated ring
 -------------
@@ -713,6 +724,11 @@ the n-well's inner edge against one 5 nm under it).
 tests/checks/test_mirror_check.py builds the mirror test cells and holds
 the mirror centroids to the planted core, and the counts to a manifest
 ratio of 1:2 and 2:1.
+
+A cell built from bare leaves, with no primitive, such as logic, park and
+the single-device groups of bias, has an entry of kind ``cell`` with the
+leaves that it places. The check fails it when a named leaf is not placed,
+and leaves its wiring and taps to DRC and LVS (tests/checks/test_cell_check.py).
 
 Manifest
 --------

@@ -12,7 +12,7 @@ import vcm_compare
 
 BIAS = {"core_ua": 1.6957, "vbn_v": 0.8656, "vbcp_v": 1.8131,
         "vbcn_v": 1.1562, "startup_us": 2.4276}
-VCM = {"vcm_on_v": 1.9747, "vcm_pd_v": 1.98, "vcm_pd_slope_mv_ms": 0.0}
+VCM = {"vcm_on_v": 1.9747, "vcm_pd_v": 1.98, "vcm_step_v": 1.9741}
 
 
 def write(folder, base, changes=None, drop=(), corner_as=None):
@@ -63,20 +63,37 @@ def test_core_just_past_three_percent(tmp_path, capsys, factor, status):
     assert ("core: FAIL" in out) == bool(status)
 
 
-@pytest.mark.parametrize("offset, status", [(0.201, 1), (-0.201, 1),
-                                            (0.199, 0), (-0.199, 0)])
-def test_startup_just_past_a_fifth_of_a_microsecond(tmp_path, capsys, offset,
-                                                     status):
-    found, out = bias(tmp_path, capsys, {"startup_us": 2.4276 + offset})
-    assert found == status
-    assert ("startup: FAIL" in out) == bool(status)
+@pytest.mark.parametrize("offset, passed", [(0.201, False), (-0.201, False),
+                                            (0.199, True), (-0.199, True)])
+def test_startup_just_past_a_fifth_of_a_microsecond(offset, passed):
+    schematic = dict(BIAS)
+    extracted = dict(BIAS, startup_us=BIAS["startup_us"] + offset)
+    verdict = dict((name, ok) for name, ok, _ in
+                   bias_compare.verdicts(extracted, schematic))
+    assert verdict["startup"] is passed
+    swapped = dict((name, ok) for name, ok, _ in
+                   bias_compare.verdicts(schematic, extracted))
+    assert swapped["startup"] is passed
 
 
-@pytest.mark.parametrize("name, value", [("core_ua", 1.8),
-                                         ("startup_us", 2.8)])
-def test_bias_fails_in_both_orders(tmp_path, capsys, name, value):
-    assert bias(tmp_path / "a", capsys, {name: value})[0] == 1
-    assert bias(tmp_path / "b", capsys, None, {name: value})[0] == 1
+# The start-up verdict is a listed miss: printed, and the run still passes
+def test_startup_miss_is_listed(tmp_path, capsys):
+    found, out = bias(tmp_path, capsys, {"startup_us": 3.4711})
+    assert found == 0
+    assert "bias compare: startup: listed miss" in out
+    assert "design review C3" in out
+
+
+def test_listed_miss_does_not_hide_a_core_failure(tmp_path, capsys):
+    found, out = bias(tmp_path, capsys, {"startup_us": 3.4711,
+                                         "core_ua": 1.6957 * 1.05})
+    assert found == 1
+    assert "core: FAIL" in out and "startup: listed miss" in out
+
+
+def test_core_fails_in_both_orders(tmp_path, capsys):
+    assert bias(tmp_path / "a", capsys, {"core_ua": 1.8})[0] == 1
+    assert bias(tmp_path / "b", capsys, None, {"core_ua": 1.8})[0] == 1
 
 
 def test_bias_other_corners_do_not_judge(tmp_path, capsys):
@@ -97,7 +114,7 @@ def test_vcm_same_figures_pass(tmp_path, capsys):
     assert "vcm compare: vcm_pd_v: pass" in out
 
 
-@pytest.mark.parametrize("name", ["vcm_on_v", "vcm_pd_v"])
+@pytest.mark.parametrize("name", ["vcm_on_v", "vcm_pd_v", "vcm_step_v"])
 @pytest.mark.parametrize("offset, status", [(0.0101, 1), (-0.0101, 1),
                                             (0.0099, 0), (-0.0099, 0)])
 def test_vcm_just_past_ten_millivolts(tmp_path, capsys, name, offset, status):

@@ -10,8 +10,8 @@ DECK = spice_run.ROOT / "benches" / "vcm.sp"
 VDD = 3.3
 
 # Read the divider's ends inside both switches while enabled
-PROBES = {"print vcm_on_v vcm_pd_v vcm_pd_slope_mv_ms": (
-    "print vcm_on_v vcm_pd_v vcm_pd_slope_mv_ms\n"
+PROBES = {"print vcm_on_v vcm_pd_v vcm_step_v": (
+    "print vcm_on_v vcm_pd_v vcm_step_v\n"
     "meas tran top_v find v(xdut.vt) at=0.9u\n"
     "meas tran bottom_v find v(xdut.vb) at=0.9u")}
 
@@ -49,19 +49,23 @@ def test_power_down_level_is_three_of_five_diodes(measured):
     assert measured["vcm_pd_v"] == pytest.approx(0.6 * VDD, abs=2e-3)
 
 
-def test_power_down_level_settled(measured):
-    assert abs(measured["vcm_pd_slope_mv_ms"]) <= vcm_run.SETTLED_MV_MS
+def test_step_into_power_down_is_small(measured):
+    # the parked level differs from the enabled one by a few mV only
+    assert measured["vcm_step_v"] == pytest.approx(measured["vcm_on_v"],
+                                                   abs=0.01)
 
 
-# the runner's settling check
+# A second opinion on the operating point: the 20 ms transient that the
+# hold takes to settle, on the schematic only
+LONG = {"tran 1n 5u 0 10n": "tran 10n 20m 0 20u",
+        "meas tran stepped find v(vcm) at=5u":
+        "meas tran stepped find v(vcm) at=20m"}
 
-@pytest.mark.parametrize("slope, settled", [
-    (0.0, True), (0.099, True), (-0.099, True),
-    (0.101, False), (-0.101, False), (float("nan"), False)])
-def test_settling_bound(slope, settled):
-    values = {"vcm_on_v": 1.97, "vcm_pd_v": 1.98, "vcm_pd_slope_mv_ms": slope}
-    if settled:
-        vcm_run.judge(values)
-    else:
-        with pytest.raises(vcm_run.cell_run.BenchError, match="still moves"):
-            vcm_run.judge(values)
+
+def test_operating_point_equals_the_settled_transient(tmp_path):
+    spice_run.run(DECK, tmp_path, LONG)
+    found = figures((tmp_path / "run.log").read_text())
+    settled, parked = found["vcm_step_v"][0], found["vcm_pd_v"][0]
+    print(f"vcm after 20 ms of power-down {settled:.6f} V, "
+          f"operating point {parked:.6f} V")
+    assert settled == pytest.approx(parked, abs=3e-4)

@@ -59,9 +59,9 @@ listed in signoff/pending, which is not a sign-off.
 
 | target | what it does |
 |---|---|
-| `make layout` | draws every test cell and ota_unit from layout/*.tcl into build/layout (.mag, .gds, manifest), and adds EXTBlock over every rppd of the GDS |
-| `make check` | `make layout`, then the layout check (end dummies, closed rings, ABBA centroids, the capacitor array's centroids and ring, and the dummy strips of a resistor string) on every test cell and on the primitives of ota_unit |
-| `make pictures` | `make layout`, then draws doc/ota_unit.png from build/layout/ota_unit.gds |
+| `make layout` | draws every test cell and the cells ota_unit, bias, vcm_ref, logic and park from layout/*.tcl into build/layout (.mag, .gds, manifest), one Magic session per cell, and adds EXTBlock over every rppd of the GDS |
+| `make check` | `make layout`, then the layout check (end dummies, closed rings, ABBA centroids, the capacitor array's centroids and ring, and the dummy strips of a resistor string) on every test cell and on the primitives of the block's cells; in a cell of bare leaves it checks that each leaf named is placed |
+| `make pictures` | `make layout`, then draws doc/ota_unit.png, bias.png, vcm_ref.png, logic.png and park.png from their GDS |
 | `make test` | runs the khotile tests in tests/ with tcltest, and the sizing, bench, script and layout-check tests in tests/sizing, tests/benches, tests/scripts and tests/checks with pytest |
 | `make figures-before` | reruns the decks of before the cost cuts (tests/cases/benches) and writes the figures that the tests hold the testbenches to (tests/cases/benches/figures_before.json); the tests ask for it when the netlist or a testbench script changes |
 | `make sizing` | writes netlists/sizes.spice and doc/sizing.md from the committed device tables |
@@ -143,26 +143,35 @@ ngspice decks in benches/:
 | mismatch | f0_mhz, q_code4, f0_code0_mhz, f0_code7_mhz | AC at codes 4, 0 and 7 at the full port load, run by signoff with 40 mismatch seeds at tt for the stretch row f0_spread; benches/mismatch.py |
 | noise | vn_in_uvrms, vn_out_uvrms and the share of each device group | input-referred noise of bp - vcm from f0/2 to 2 f0 at code 4, at the full port load; benches/noise.py |
 
-The first cell of the block is laid out: ota_unit (layout/ota_unit.tcl),
-the OTA unit that the block places eight times. It is built from a
-segmented ABBA pair in an iso ring, the switched 2:1:2:4 tail mirror with
-its four switches, and the three cascode load mirrors, wired in Metal3
-and Metal4 by khotile/route.tcl. signoff/bpf_biquad.toml lists it as a
-cell of its own, so `signoff run` passes its DRC, LVS and extraction
-against the ota_unit subcircuit of netlists/bpf_biquad.spice. No row of
-the specification reads the unit alone, so `signoff run` does not run its
-bench; `signoff sim signoff/bpf_biquad.toml ota` runs it on the extracted
-unit at the nine corners:
+Five cells of the block are laid out, each by its own script in layout/:
+ota_unit, the OTA unit that the block places eight times, and the bias,
+vcm_ref, logic and park cells. ota_unit is built from a segmented ABBA
+pair in an iso ring, the switched 2:1:2:4 tail mirror with its four
+switches, and the three cascode load mirrors, wired in Metal3 and Metal4
+by khotile/route.tcl. bias holds the core's pmos mirror in four
+interdigitated rows, the core rows and resistor, and the tail reference;
+vcm_ref the divider, its switches and the hold under the decoupling;
+logic the hv inverters and nors; park the four park switches.
+signoff/bpf_biquad.toml lists each as a cell of its own, so `signoff run`
+passes its DRC, LVS and extraction against its subcircuit of
+netlists/bpf_biquad.spice. No row of the specification reads these cells
+alone, so `signoff run` does not run their benches; `signoff sim
+signoff/bpf_biquad.toml BENCH` runs one on the extracted cell at the nine
+corners:
 
 | bench | figures | what it does |
 |---|---|---|
 | ota | gm, lag and gout at codes 0, 4 and 7; cin_inp_ff, cin_inn_ff; the wiring of dp, dm, x and out | the unit alone, biased by the block's bias subcircuit, inputs and output held at vcm: gm at 10 kHz, its phase lag at 3 MHz, the output conductance and each input's capacitance at 1 MHz (benches/ota.sp, run by benches/ota_run.py) |
+| bias | core_ua, vbn_v, vbcp_v, vbcn_v, startup_us | the bias cell alone, loaded with the gates of the eight units at code 0: the core current from a copy of XREF, the three bias voltages, and the time from pd_on rising until the core current stays within 1 % (benches/bias.sp, run by benches/bias_run.py) |
+| vcm | vcm_on_v, vcm_step_v, vcm_pd_v | the vcm_ref cell alone with 1 pF on vcm: vcm enabled, 4 us after pd rises, and settled in power-down as the operating point with pd high (benches/vcm.sp, run by benches/vcm_run.py) |
 
-CI runs it so, then runs the same bench on the schematic
-(`signoff sim signoff/bpf_biquad.toml ota --schematic`) and compares the
-two with benches/ota_compare.py, which fails if gm at code 4 and tt moves
-by more than 5 %. doc/bpf_biquad.rst gives the figures and the unit's
-floorplan, drawn by `make pictures`.
+CI runs each so, then runs the same bench on the schematic (`--schematic`)
+and compares the two: benches/ota_compare.py fails if gm at code 4 and tt
+moves by more than 5 %, benches/bias_compare.py if the core current at tt
+moves by more than 3 % (the start-up within 0.2 us is a listed miss), and
+benches/vcm_compare.py if a vcm figure at tt moves by more than 10 mV.
+doc/bpf_biquad.rst gives the figures and the cells' floorplans, drawn by
+`make pictures`.
 
 The configuration also plants three faults in copies of the netlist
 (tests/faults): a doubled core-to-tail mirror ratio must fail f0 at code 0,

@@ -475,6 +475,33 @@ Before the bench put 10 Tohm on every node, one extracted run at tt took
 44 s, because each operating point went through failed gmin and source
 stepping into the transient fallback (design review O5).
 
+## The bias and vcm benches, extracted and on the schematic
+
+The bias and vcm_ref cells are measured alone, as the OTA unit is, with
+`signoff sim signoff/bpf_biquad.toml bias` and `vcm` at the nine corners,
+on the extracted cell (RC extraction) and with `--schematic`, under
+`taskset -c 6,7`. The ngspice time is the sum of the run folders'
+seconds.txt.
+
+| bench | run | command on two cores | ngspice per corner | ngspice, nine corners |
+|---|---|---|---|---|
+| bias | extracted (1,962 lines) | 41 s | 5.6 to 7.9 s | 59.6 s |
+| bias | schematic | 8 s | 0.6 to 0.9 s | 5.8 s |
+| vcm | extracted (870 lines) | 10 s | 0.6 to 1.0 s | 6.8 s |
+| vcm | schematic | 6 s | 0.3 to 0.4 s | 2.7 s |
+
+The extracted bias runs 10.2 times as long as its schematic, close to the
+OTA unit's 10.9. The vcm bench first ran a 20 ms transient to let the
+hold settle. On the extracted cell that took 2 to 120 s a corner, and over
+four minutes at hot_current, so it now takes the settled power-down level
+from an operating point with pd high and runs the transient for 5 us
+only. A test holds that operating point to the 20 ms transient of the
+schematic within 0.3 mV.
+
+The four new stages add about 65 s to the group "biquad benches", which
+the OTA unit had already filled (963 s of 960 s in the last run before
+them).
+
 ## Time per run
 
 | run | bench | corner | CPU s, before, 2 cores | wall s, before, 2 cores | CPU s, after, 2 cores | wall s, after, 2 cores | CPU s, before, 1 core | wall s, before, 1 core | CPU s, after, 1 core | wall s, after, 1 core |
