@@ -11,9 +11,26 @@ import time
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
-from ota_run import NUMBER, BenchError, problems  # noqa: E402
-
 KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+NUMBER = r"-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
+
+
+class BenchError(Exception):
+    """A run that cannot give every figure."""
+
+
+def problems(log):
+    """What in ngspice's log voids a run."""
+    found = []
+    if re.search(r"^Error|simulation interrupted", log,
+                 re.MULTILINE | re.IGNORECASE):
+        found.append("an error")
+
+    # An operating point that only the transient fallback found may be a
+    # wrong state, so it is no result
+    if re.search(r"source stepping failed", log, re.IGNORECASE):
+        found.append("an operating point past gmin and source stepping")
+    return found
 
 
 def deck(bench, cell, header, netlist):
@@ -41,8 +58,13 @@ def figures(log, names):
 
 def run(bench, cell, names, folder, header, netlist):
     """Write and run the deck in folder, and return its figures."""
+    return run_deck(bench, deck(bench, cell, header, netlist), names, folder)
+
+
+def run_deck(bench, text, names, folder):
+    """Run a written deck in folder, and return its figures."""
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{bench}.sp").write_text(deck(bench, cell, header, netlist))
+    (folder / f"{bench}.sp").write_text(text)
     init = (KIT / "libs.tech" / "ngspice" / ".spiceinit").read_text()
     (folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
     start = time.monotonic()

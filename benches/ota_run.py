@@ -4,27 +4,21 @@ import json
 import os
 import pathlib
 import re
-import subprocess
 import sys
-import time
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import ota_check  # noqa: E402
+from cell_run import NUMBER, BenchError, problems, run_deck  # noqa: E402,F401
+from cell_run import figures as named_figures  # noqa: E402
 
 DECK = ROOT / "benches" / "ota.sp"
 BLOCK = ROOT / "netlists" / "bpf_biquad.spice"
-KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 FIGURES = ([f"{kind}_code{code}_{unit}" for code in (0, 4, 7)
             for kind, unit in (("gm", "us"), ("lag", "deg"), ("gout", "us"))]
            + ["cin_inp_ff", "cin_inn_ff"])
 WIRED = ("dp", "dm", "x", "out")
-NUMBER = r"-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
-
-
-class BenchError(Exception):
-    """A run that cannot give every figure."""
 
 
 def subcircuit(text, name):
@@ -49,51 +43,12 @@ def deck(header, netlist):
 
 def figures(log):
     """Every figure of the bench from ngspice's log, in order."""
-    found = {}
-    for line in log.splitlines():
-        match = re.match(rf"^(\w+)\s*=\s*({NUMBER})\s*$", line.strip())
-        if match and match.group(1) in FIGURES:
-            found[match.group(1)] = float(match.group(2))
-    missing = [name for name in FIGURES if name not in found]
-    if missing:
-        raise BenchError(f"no {', '.join(missing)} in the log")
-    return [(name, found[name]) for name in FIGURES]
+    return named_figures(log, FIGURES)
 
 
 def run(folder, header, netlist):
     """Write and run the deck in folder; its figures."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "ota.sp").write_text(deck(header, netlist))
-    init = (KIT / "libs.tech" / "ngspice" / ".spiceinit").read_text()
-    (folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
-    start = time.monotonic()
-    result = subprocess.run(["ngspice", "-b", "ota.sp"], cwd=folder,
-                            capture_output=True, text=True,
-                            env=dict(os.environ, PDK="ihp-sg13g2"))
-    log = result.stdout + result.stderr
-    (folder / "ota.log").write_text(log)
-    (folder / "seconds.txt").write_text(f"{time.monotonic() - start:.2f}\n")
-    found = problems(log)
-    if result.returncode:
-        found.append(f"exit {result.returncode}")
-    if found:
-        raise BenchError(f"ngspice failed ({'; '.join(found)}), see "
-                         f"{folder / 'ota.log'}")
-    return figures(log)
-
-
-def problems(log):
-    """What in ngspice's log voids a run."""
-    found = []
-    if re.search(r"^Error|simulation interrupted", log,
-                 re.MULTILINE | re.IGNORECASE):
-        found.append("an error")
-
-    # An operating point that only the transient fallback found may be a
-    # wrong state, so it is no result
-    if re.search(r"source stepping failed", log, re.IGNORECASE):
-        found.append("an operating point past gmin and source stepping")
-    return found
+    return run_deck("ota", deck(header, netlist), FIGURES, folder)
 
 
 def main():
