@@ -5,9 +5,11 @@ package require khotile
 # Build the rows and the resistor. The diode drains (pgd, ngd, vbnd) and
 # the sources on a rail (sp, sn, sr) get nets of their own, because a mirror
 # refuses a strap on its gate's or bulk's net, and the cell joins them on
-# metal3.
-khotile::mirror bias_corep type p w 1.00 l 8.00 ratio {2 2 4 1} fingers 2 \
-    gate pg source sp drains {ng pgd vbn vbcn} bulk vdd ring n
+# metal3. The core drains are listed so that pgd takes the lowest strap,
+# beside vbn only. A pgd strap beside ng couples the two nets that move
+# apart at start-up, which cost about 0.4 us after extraction.
+khotile::mirror bias_corep type p w 1.00 l 8.00 ratio {1 2 4 2} fingers 2 \
+    gate pg source sp drains {vbcn ng vbn pgd} bulk vdd ring n
 khotile::mirror bias_m2 type n w 0.15 l 10.0 ratio {8} fingers 2 \
     gate ng source rs drains {pg} bulk vss ring p
 khotile::mirror bias_m1 type n w 0.15 l 10.0 ratio {4} fingers 2 \
@@ -31,6 +33,9 @@ namespace eval bias {
     variable under {st sx vdd vss vbcp vbn vbcn ng pg}
     variable over {pd_off pd_on st ng pg}
     variable ports {vbn vbcp vbcn pd_on pd_off vdd vss}
+
+    # Trunks cut at the axis, each half fed by its own spine
+    variable split {pg}
 
     # Single devices: instance, leaf, fingers, diffusion nets, gate
     variable small_n {
@@ -310,31 +315,30 @@ proc bias::build {} {
         foreach instance {p0 p1 p2 p3} {
             lappend points [list [dict get $at $instance pg] 2] [list [dict get $at $instance pgd] 2]
         }
-        if {$side > 0} {
-            lappend points [list [dict get $over pg] 4]
-            dict lappend reach_over pg $x
-        }
         bias::spine cell pg $x $points
         dict lappend reach pg $x
 
         # Join ng, ngd and the nmos gates
         set x [expr {$axis + $side * $offset(ng)}]
         set points [list [list [dict get $at m2a ng] 2] [list [dict get $at m2b ng] 2] \
-            [list [dict get $at m1 ng] 2] [list [dict get $at m1 ngd] 2] [list [dict get $under ng] 4]]
+            [list [dict get $at m1 ng] 2] [list [dict get $at m1 ngd] 2]]
         foreach instance {p0 p1 p2 p3} {lappend points [list [dict get $at $instance ng] 2]}
         if {$side < 0} {
-            lappend points [list [dict get $over ng] 4]
+            lappend points [list [dict get $under ng] 4] [list [dict get $over ng] 4]
+            dict lappend reach ng $x
             dict lappend reach_over ng $x
         }
         bias::spine cell ng $x $points
-        dict lappend reach ng $x
 
         # Join vbn to the reference's gate and drain
         set x [expr {$axis + $side * $offset(vbn)}]
-        set points [list [list [dict get $under vbn] 4] [list [dict get $at ref vbnd] 2] [list [dict get $at ref vbn] 2]]
+        set points [list [list [dict get $at ref vbnd] 2] [list [dict get $at ref vbn] 2]]
         foreach instance {p0 p1 p2 p3} {lappend points [list [dict get $at $instance vbn] 2]}
+        if {$side < 0} {
+            lappend points [list [dict get $under vbn] 4]
+            dict lappend reach vbn $x
+        }
         bias::spine cell vbn $x $points
-        dict lappend reach vbn $x
 
         # Tie the pmos sources to vdd
         set x [expr {$axis + $side * $offset(sp)}]
@@ -389,11 +393,12 @@ proc bias::build {} {
         }
     }
 
-    # Join st under and over the top row
-    set x [expr {$ref_left - $gap / 2.0}]
-    bias::spine cell st $x [list [list [dict get $under st] 4] [list [dict get $over st] 4]]
-    dict lappend reach st $x
-    dict lappend reach_over st $x
+    # Join st and pg under and over the top row, beside the reference
+    foreach net {st pg} x [list [expr {$ref_left - $gap / 2.0}] [expr {$ref_right + $gap / 2.0}]] {
+        bias::spine cell $net $x [list [list [dict get $under $net] 4] [list [dict get $over $net] 4]]
+        dict lappend reach $net $x
+        dict lappend reach_over $net $x
+    }
 
     # Tie the top row's rings to their rails
     set ring_y [expr {$top_bottom + 0.5}]
@@ -436,6 +441,12 @@ proc bias::build {} {
         dict for {net y} $side {
             if {$net in $ports} {
                 khotile::label cell metal4 $net {*}[khotile::route::trunk cell $net $y 0.5 [expr {$width - 0.5}]]
+            } elseif {$net in $bias::split} {
+                set xs [dict get $spans $net]
+                foreach half [list [lmap x $xs {expr {$x < $axis ? $x : [continue]}}] \
+                                   [lmap x $xs {expr {$x > $axis ? $x : [continue]}}]] {
+                    if {[llength $half]} {bias::trunk cell $net $y $half}
+                }
             } else {
                 bias::trunk cell $net $y [dict get $spans $net]
             }
