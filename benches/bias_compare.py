@@ -11,8 +11,8 @@ STARTUP_BOUND_US = 0.2
 
 # Verdicts known to fail, printed as misses that do not fail the run
 LISTED_MISSES = {
-    "startup": "the wiring of pg and ng, 444 and 310 fF, slows the start "
-               "by about 1 us (design review C3)",
+    "startup": "the wiring of pg and ng, 374 and 294 fF, slows the start "
+               "by about 0.6 us (design review C3)",
 }
 
 

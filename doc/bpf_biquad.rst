@@ -485,7 +485,9 @@ The tail reference XREF and XN5 share one row at the top edge, the edge
 that faces the OTA units' tails, with the single devices of the cascode
 bias, the start-up and the clamps in a p ring on its left and an n-well
 ring on its right. The diode drains and the rail sources of the rows are
-joined on Metal3 at points mirrored about the cell's axis. The end dummies
+joined on Metal3 at points mirrored about the cell's axis. In each pmos
+row the drain strap of the diode P2 lies outermost, next to vbn's only,
+so that it does not run beside ng, which moves the other way at start-up. The end dummies
 of the M2 rows have rs on their inner side, so they are in the bias
 subcircuit as XMD.
 
@@ -532,18 +534,17 @@ core current (uA)     1.691       1.696       1.083 to 2.493        1.085 to 2.5
 vbn (V)               0.8652      0.8656      0.7907 to 0.9591      0.7909 to 0.9598
 vbcp (V)              1.8144      1.8131      1.3652 to 2.2854      1.3637 to 2.2843
 vbcn (V)              1.1554      1.1562      1.0048 to 1.3507      1.0053 to 1.3520
-start-up (us)         3.47        2.43        3.09 to 3.88          2.17 to 2.71
+start-up (us)         3.03        2.43        2.70 to 3.38          2.17 to 2.71
 vcm, pd low (V)       1.9760      1.9747      1.7762 to 2.1753      1.7749 to 2.1739
 vcm, 4 us in pd (V)   1.9747      1.9741      1.7745 to 2.1754      1.7734 to 2.1752
 vcm, pd settled (V)   1.9800      1.9800      1.7820 to 2.1781      1.7820 to 2.1780
 ====================  ==========  ==========  ====================  ====================
 
 The core current is lowest at cold_linearity and highest at hot_current,
-and the start-up is slowest at sf_hot and fastest at fast_rc (extracted)
-or fs_cold (schematic). benches/bias_compare.py holds the extracted core
+and the start-up is slowest at sf_hot and fastest at fs_cold. benches/bias_compare.py holds the extracted core
 current at tt within 3 % of the schematic's (-0.29 %), and lists the
-start-up as a miss: the extracted cell starts 1.04 us later at tt and
-0.9 to 1.2 us later at every corner, against 0.2 us allowed (design
+start-up as a miss: the extracted cell starts 0.60 us later at tt and
+0.51 to 0.69 us later at every corner, against 0.2 us allowed (design
 review C3). benches/vcm_compare.py holds each vcm figure at tt within
 10 mV of the schematic's (+1.3 mV enabled, +0.6 mV at 4 us, 0 mV
 settled).
@@ -570,7 +571,7 @@ The schematic meets every binding row at the nine corners, and the three
 netlist faults are caught. The stretch row f0_spread is met (1.66 %) and
 noise_in is missed (549 uVrms at tt, 629 uVrms at hot_leakage). The OTA
 unit, bias, vcm_ref, logic and park cells are laid out and pass DRC, LVS
-and extraction. The extracted bias starts about 1 us later than its
+and extraction. The extracted bias starts about 0.6 us later than its
 schematic, which the wake_up row will carry once the block is extracted.
 The capacitor array of the block and the top come in later issues, and
 signoff/pending lists every open row.

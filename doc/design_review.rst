@@ -678,25 +678,31 @@ the matching re-size (M1) and the wake-up measurement of the fix of B1.
        on both configurations from a clean clone in CI; vcm_on_v of the
        vcm bench against the divider by hand
        (test_enabled_level_is_six_tenths_of_the_string).
-   * - **C3.** The extracted bias starts about 1 us later than its
-       schematic: 3.47 against 2.43 us at tt, 0.9 to 1.2 us later at
-       every corner. With the wiring capacitance of the extraction
-       removed, it starts in 2.39 us. Without the wiring on pg alone it
-       starts in 2.62 us, on ng alone 2.87 us and on vbn alone 3.26 us.
-       pg carries 444 fF of wiring (201 fF to vdd, 86 fF to ng, 75 fF to
-       vbn) and ng 310 fF, from the Metal3 lines that run each through
-       every row it serves. The schematic's wake-up at its worst corner
-       is 3.45 us against the 5 us of the wake_up row.
+   * - **C3.** The extracted bias starts later than its schematic. As
+       first drawn it took 3.47 us at tt against 2.43 us, 0.9 to 1.2 us
+       later at every corner. With the wiring capacitance of the
+       extraction removed it starts in 2.39 us; without the wiring on pg
+       alone in 2.62 us, on ng alone in 2.87 us. pg carried 444 fF of
+       wiring (201 fF to vdd, 86 fF to ng, 75 fF to vbn) and ng 310 fF,
+       and in every pmos row the strap of P2's drain ran beside ng's,
+       which moves the other way at start-up. The schematic's wake-up at
+       its worst corner is 3.45 us against the 5 us of the wake_up row.
      - high
-     - None yet. The start-up comparison is a listed miss, and the
-       wake_up row is judged on the extracted block in the next issue.
-       Shorter pg and ng lines, or a stronger injector, are the fixes to
-       try there.
+     - Two attempts. The pmos rows now order their drain straps so that
+       P2's lies outermost beside vbn's, and pg and ng rise on shorter
+       paths at the top of the cell: 3.03 us at tt, 0.51 to 0.69 us
+       later than the schematic at every corner, with pg at 374 fF and ng
+       at 294 fF. The two other strap orders that keep P2's drain from
+       ng gave 3.14 and 3.08 us. What remains sits in the rows' own gate
+       and drain straps over the n-well (without pg's and ng's wiring,
+       2.41 us). The comparison stays a listed miss, and the wake_up row
+       is judged on the extracted block in the next issue.
      - The listed miss startup of benches/bias_compare.py in CI;
        startup_us of the bias bench at nine corners, extracted and on
-       the schematic. The figures without the wiring come from the tt
-       deck of the bias bench run by hand on copies of the extracted
-       netlist with the capacitors of the named nets removed.
+       the schematic (`signoff sim signoff/bpf_biquad.toml bias` and the
+       same with ``--schematic``). The figures without parts of the
+       wiring come from the tt deck of the bias bench run by hand on
+       copies of the extracted netlist with those capacitors removed.
    * - **C4.** The bias, vcm_ref, logic and park cells take 21,828 um2
        against the plan's 3,000 um2 for all four. The bias alone takes
        17,146 um2, set by its 72 pmos fingers of 1 x 8 um and 40 core
