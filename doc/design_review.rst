@@ -12,10 +12,10 @@ resistor strings (K1 to K3), by the cascode mirror, the mirror and pair
 benches and the layout check's cases (K4 to K8), by the review after the
 library's sign-off (F1 and F2), by the tests of the fix of F2 (K9),
 by the layout and extraction of the OTA unit (O1 to O6), and by the
-layout of the bias, vcm, logic and park cells (C1 to C6).
+layout of the bias, vcm, logic and park cells (C1 to C7).
 Each row gives the fix now in the design and the testbench or run that covers
 it, and the severity is as the reviewers graded it. B1, W1 and B2 were graded
-here, and so were K1 to K9, O1 to O6 and C1 to C6. Unless a row says otherwise, its figures come from one
+here, and so were K1 to K9, O1 to O6 and C1 to C7. Unless a row says otherwise, its figures come from one
 `signoff run signoff/bpf_biquad.toml` on the schematic with the sizes of
 the matching re-size (M1) and the wake-up measurement of the fix of B1.
 
@@ -731,3 +731,13 @@ the matching re-size (M1) and the wake-up measurement of the fix of B1.
      - tests/checks/test_cell_check.py: every leaf placed passes, a leaf
        missing fails, an empty or garbled list stops the check, and a
        cell missing from the GDS fails.
+   * - **C7.** With the end dummies of the M2 rows (XMD, from rs to vss)
+       in the bias subcircuit, the supply bench's operating point at
+       fs_cold failed gmin and source stepping and the transient
+       fallback, so idd_top and idd_pd had no value there. The same deck
+       without XMD converged.
+     - medium
+     - The supply deck puts 10 Tohm on every node, as the ac deck does.
+       idd_pd at fs_cold reads 0.0104 against 0.0102 uA without it.
+     - idd_top/schematic and idd_pd/schematic of `signoff run
+       signoff/bpf_biquad.toml` at all nine corners.
