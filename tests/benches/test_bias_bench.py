@@ -162,3 +162,28 @@ def test_start_up_bounds(core, startup, message):
     else:
         with pytest.raises(bias_run.cell_run.BenchError, match=message):
             bias_run.judge(values)
+
+
+# A second simulation: the whole block's operating point (benches/op.sp,
+# code 4) holds the same bias voltages and core current as the cell alone
+@pytest.fixture(scope="module")
+def block(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("op")
+    spice_run.run(spice_run.ROOT / "benches" / "op.sp", folder)
+    found = figures((folder / "run.log").read_text())
+    return {name: values[0] for name, values in found.items()}
+
+
+@pytest.mark.parametrize("cell, net", [("vbn_v", "v_vbn"),
+                                       ("vbcp_v", "v_vbcp"),
+                                       ("vbcn_v", "v_vbcn")])
+def test_bias_voltages_against_the_block(measured, block, cell, net):
+    print(f"{cell}: cell alone {measured[cell]:.5f} V, "
+          f"in the block {block[net]:.5f} V")
+    assert measured[cell] == pytest.approx(block[net], abs=2e-3)
+
+
+def test_core_current_against_the_block(measured, block):
+    print(f"core: cell alone {measured['core_ua']:.4f} uA, "
+          f"M2 in the block {block['core_ua']:.4f} uA")
+    assert measured["core_ua"] == pytest.approx(block["core_ua"], rel=0.01)
