@@ -445,6 +445,38 @@ prints, which ran beside the spec check, so the biquad stage took 1423 s
 in all. The two ota stages on this run took 68 s and 9 s, a ratio of 7.6
 for the whole command.
 
+## Stage times with the bias, vcm, logic and park cells
+
+`.ci/run` on a clean clone of e1df956, with an empty HOME, CI=true, no
+stdin and `taskset -c 2,3`, passed in 2164 s. Other work shared the
+machine's other cores.
+
+| stage | e1df956 | plan group | group's budget |
+|---|---|---|---|
+| install and tests | 185 s | pytest, layout check | 240 s |
+| sizing | 12 s | install and build | 300 s |
+| layout | 11 s | install and build | |
+| layout check | 18 s | pytest, layout check | |
+| khotile cells | 70 s | khotile cells | 360 s |
+| biquad, DRC, LVS and extraction of the five cells | 198 s | biquad DRC, LVS, extraction | 480 s |
+| biquad, spec | 982 s | | |
+| of it the other benches | 853 s | biquad benches | 960 s |
+| of it mismatch and noise | 129 s | mismatch (40 seeds) and noise | 300 s |
+| biquad, faults | 565 s | signoff faults | 840 s |
+| ota bench, extracted, schematic and compare | 77 s | biquad benches | |
+| bias bench, extracted, schematic and compare | 37 s | biquad benches | |
+| vcm bench, extracted, schematic and compare | 9 s | biquad benches | |
+| biquad benches in all | 976 s | biquad benches | 960 s |
+| total | 2164 s | | 3480 s |
+
+The group "biquad benches" is 16 s over its budget, and it was 3 s over
+before the bias and vcm benches came in. Its time is mostly the spec
+check on the schematic, which has read 772 to 982 s on two cores from
+run to run with the same decks, while the two new benches add 46 s. The
+run is well inside the 58 minutes of the plan. Once the block is laid
+out, every bench runs on the extracted block and the group must be
+planned again from the ratios below.
+
 ## The OTA unit's bench, extracted and on the schematic
 
 The OTA unit is the first extracted cell, so its bench is timed on its own
