@@ -471,8 +471,9 @@ machine's other cores.
 
 The group "biquad benches" is 16 s over its budget, and it was 3 s over
 before the bias and vcm benches came in. Its time is mostly the spec
-check on the schematic, which has read 772 to 982 s on two cores from
-run to run with the same decks, while the two new benches add 46 s. The
+check on the schematic, 853 s here against 772 s in the run of 791f92a
+above, with the machine's other cores busy in both, while the two new
+benches add 46 s. The
 run is well inside the 58 minutes of the plan. Once the block is laid
 out, every bench runs on the extracted block and the group must be
 planned again from the ratios below.
