@@ -1,19 +1,17 @@
 """OTA unit, extracted against schematic."""
 
-import argparse
-import json
 import pathlib
 import sys
-import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
+import cell_compare  # noqa: E402
 import ota_check  # noqa: E402
 import ota_run  # noqa: E402
 
-LIMITS = ROOT / "signoff" / "bpf_biquad.limits.toml"
 FIGURES = ota_run.FIGURES + [f"wire_{net}_ff" for net in ota_run.WIRED]
+corners = cell_compare.corners
 
 # Verdicts known to fail, printed as misses that do not fail the run
 LISTED_MISSES = {
@@ -22,44 +20,6 @@ LISTED_MISSES = {
     "lag_increment": "the cascode nodes carry 9 to 14 fF of wiring each, "
                      "which the sizing's poles lack (design review O2)",
 }
-
-
-class CompareError(Exception):
-    """Figures that cannot be compared."""
-
-
-def corners():
-    """Corner names of the specification, in its order."""
-    return [corner["name"] for corner in
-            tomllib.loads(LIMITS.read_text())["corner"]]
-
-
-def load(folder, corner):
-    """Figures of one run of the bench."""
-    path = pathlib.Path(folder) / corner / "figures.json"
-    if not path.is_file():
-        raise CompareError(f"no figures for {corner}: {path} is missing")
-    try:
-        record = json.loads(path.read_text())
-        figures = {name: float(record["figures"][name]) for name in FIGURES}
-    except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
-        raise CompareError(f"{path} is garbled ({error})")
-    if record.get("corner") != corner:
-        raise CompareError(f"{path} holds corner {record.get('corner')}")
-    return figures
-
-
-def table(extracted, schematic):
-    """Markdown rows of every figure at every corner."""
-    rows = ["| figure | corner | extracted | schematic | change |",
-            "|---|---|---|---|---|"]
-    for name in FIGURES:
-        for corner in extracted:
-            new, old = extracted[corner][name], schematic[corner][name]
-            change = f"{100 * (new - old) / old:+.1f} %" if old else "-"
-            rows.append(f"| {name} | {corner} | {new:.4g} | {old:.4g} | "
-                        f"{change} |")
-    return rows
 
 
 def verdicts(extracted, schematic):
@@ -83,31 +43,7 @@ def verdicts(extracted, schematic):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("extracted", help="run folders of the extracted unit")
-    parser.add_argument("schematic", help="run folders of the schematic")
-    args = parser.parse_args(argv)
-    try:
-        names = corners()
-        extracted = {corner: load(args.extracted, corner) for corner in names}
-        schematic = {corner: load(args.schematic, corner) for corner in names}
-    except (CompareError, OSError, tomllib.TOMLDecodeError) as error:
-        print(f"ota compare: {error}")
-        return 1
-    print("\n".join(table(extracted, schematic)))
-
-    # Verdicts at tt, code 4
-    failed = 0
-    for name, passed, message in verdicts(extracted["tt"], schematic["tt"]):
-        if passed:
-            print(f"ota compare: {name}: pass, {message}")
-        elif name in LISTED_MISSES:
-            print(f"ota compare: {name}: listed miss, {message}; "
-                  f"{LISTED_MISSES[name]}")
-        else:
-            print(f"ota compare: {name}: FAIL, {message}")
-            failed += 1
-    return 1 if failed else 0
+    return cell_compare.main("ota", FIGURES, verdicts, argv, LISTED_MISSES)
 
 
 if __name__ == "__main__":

@@ -613,6 +613,8 @@ procedure                              what it does
                                        corner of its box at x, y
 ``route::port cell INST NET``          the labelled strap of NET in a placed
                                        cell, in the parent's frame
+``route::strap cell INST NET``         that strap's centre height and its x
+                                       span
 ``route::landing cell INST NET x``     the strap's own via1 nearest x, where a
                                        via2 can stand without a notch
 ``route::riser cell NET x y1 m1 ...``  a vertical Metal3 wire with a via stack
@@ -727,7 +729,7 @@ ratio of 1:2 and 2:1.
 
 A cell built from bare leaves, with no primitive, such as logic, park and
 the single-device groups of bias, has an entry of kind ``cell`` with the
-leaves that it places. The check fails it when a named leaf is not placed,
+leaves that it places, written by ``khotile::manifest_leaves``. The check fails it when a named leaf is not placed,
 and leaves its wiring and taps to DRC and LVS (tests/checks/test_cell_check.py).
 
 Manifest

@@ -328,6 +328,13 @@ proc khotile::manifest_add {name entry} {
     close $handle
 }
 
+# Manifest entry of a cell of bare leaves, which holds no primitive
+proc khotile::manifest_leaves {name cell leaves} {
+    khotile::manifest_add $name [khotile::jobject kind [khotile::js cell] \
+        bbox [khotile::jlist [lmap value [khotile::bbox $cell] {khotile::jn $value}]] \
+        leaves [khotile::jlist [lmap leaf [lsort -unique $leaves] {khotile::js $leaf}]]]
+}
+
 # JSON writers
 proc khotile::js {text} {
     return "\"[string map {\\ \\\\ \" \\\"} $text]\""

@@ -71,6 +71,13 @@ proc khotile::route::port {cellvar instance net} {
     return -code error "khotile route: $instance ($name) has no port $net"
 }
 
+# Centre height of a labelled strap of a placed cell, and its x span
+proc khotile::route::strap {cellvar instance net} {
+    upvar 1 $cellvar cell
+    lassign [khotile::route::port cell $instance $net] metal x1 y1 x2 y2
+    return [list [expr {($y1 + $y2) / 2.0}] $x1 $x2]
+}
+
 # Via1 of a labelled strap nearest to x, where a via2 can stand on it
 # without a notch in the strap
 proc khotile::route::landing {cellvar instance net x} {

@@ -62,13 +62,6 @@ namespace eval bias {
     variable pin_depth 1.0
 }
 
-# Return the centre height of a strap of a placed cell
-proc bias::strap {cellvar instance net} {
-    upvar 1 $cellvar cell
-    lassign [khotile::route::port cell $instance $net] metal x1 y1 x2 y2
-    return [expr {($y1 + $y2) / 2.0}]
-}
-
 # Read a row's finger pitch and gate middle from its manifest entry
 proc bias::row {name} {
     set handle [open [file join [khotile::outdir] manifest.d $name.json]]
@@ -199,10 +192,7 @@ proc bias::group {name type devices} {
     }
 
     khotile::write $cell
-    set leaves [lsort -unique [lmap {instance leaf fingers nets gate} $devices {set leaf}]]
-    khotile::manifest_add $name [khotile::jobject kind [khotile::js cell] \
-        bbox [khotile::jlist [lmap value [khotile::bbox $cell] {khotile::jn $value}]] \
-        leaves [khotile::jlist [lmap leaf $leaves {khotile::js $leaf}]]]
+    khotile::manifest_leaves $name $cell [lmap {instance leaf fingers nets gate} $devices {set leaf}]
     return $pins
 }
 
@@ -283,13 +273,13 @@ proc bias::build {} {
 
     # Look up the strap heights
     foreach instance {p0 p1 p2 p3} {
-        foreach net {pg sp ng pgd vbn vbcn} {dict set at $instance $net [bias::strap cell $instance $net]}
+        foreach net {pg sp ng pgd vbn vbcn} {dict set at $instance $net [lindex [khotile::route::strap cell $instance $net] 0]}
     }
     foreach instance {m2a m2b} {
-        foreach net {ng rs pg} {dict set at $instance $net [bias::strap cell $instance $net]}
+        foreach net {ng rs pg} {dict set at $instance $net [lindex [khotile::route::strap cell $instance $net] 0]}
     }
-    foreach net {ng sn ngd} {dict set at m1 $net [bias::strap cell m1 $net]}
-    foreach net {vbn sr vbnd vbcp} {dict set at ref $net [bias::strap cell ref $net]}
+    foreach net {ng sn ngd} {dict set at m1 $net [lindex [khotile::route::strap cell m1 $net] 0]}
+    foreach net {vbn sr vbnd vbcp} {dict set at ref $net [lindex [khotile::route::strap cell ref $net] 0]}
 
     # Set each spine's offset from the axis in finger pitches. Each lands on
     # a via1 of its own strap, except vbcp, which keeps half a pitch from

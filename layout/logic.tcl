@@ -277,9 +277,7 @@ proc logic::build {} {
     khotile::write $cell
 
     # Enter the cell with its leaves, since it holds no khotile primitive
-    khotile::manifest_add logic [khotile::jobject kind [khotile::js cell] \
-        bbox [khotile::jlist [lmap value [khotile::bbox $cell] {khotile::jn $value}]] \
-        leaves [khotile::jlist [lmap leaf [list $pmos $nmos ntap ptap] {khotile::js $leaf}]]]
+    khotile::manifest_leaves logic $cell [list $pmos $nmos ntap ptap]
 }
 
 logic::build

@@ -29,19 +29,12 @@ namespace eval ota {
     variable switch_gates {pd_on en0 en1 en2}
 }
 
-# Centre height of a labelled strap, and its x span
-proc ota::strap {cellvar instance net} {
-    upvar 1 $cellvar cell
-    lassign [khotile::route::port cell $instance $net] metal x1 y1 x2 y2
-    return [list [expr {($y1 + $y2) / 2.0}] $x1 $x2]
-}
-
 # Riser from a strap of a placed cell to a trunk
 proc ota::to_trunk {cellvar instance net x {strap_net {}}} {
     upvar 1 $cellvar cell
     variable trunks
     if {$strap_net eq {}} {set strap_net $net}
-    lassign [ota::strap cell $instance $strap_net] y
+    lassign [khotile::route::strap cell $instance $strap_net] y
     set x [khotile::route::landing cell $instance $strap_net $x]
     khotile::route::riser cell $net $x $y 2 [dict get $trunks $net] 4
     return $x
@@ -139,11 +132,11 @@ proc ota::build {} {
 
     # Pair drains straight down to their loads; dm runs on to the dp strap so
     # that both drains carry the same metal3 over the same straps
-    lassign [ota::strap cell pair dp] dp_y
-    lassign [ota::strap cell pair dm] dm_y
-    lassign [ota::strap cell load_dp dp] load_y
+    lassign [khotile::route::strap cell pair dp] dp_y
+    lassign [khotile::route::strap cell pair dm] dm_y
+    lassign [khotile::route::strap cell load_dp dp] load_y
     khotile::route::riser cell dp [expr {$dp_dx + 4.0}] $dp_y 2 $load_y 2
-    lassign [ota::strap cell load_dm dm] load_y
+    lassign [khotile::route::strap cell load_dm dm] load_y
     khotile::route::riser cell dm [expr {$dm_dx + 4.0}] $dm_y 2 $load_y 2
     khotile::route::riser cell dm [expr {$dm_dx + 4.0}] $dm_y 2 $dp_y 3
 
@@ -152,7 +145,7 @@ proc ota::build {} {
     set pair_dy [dict get $cell placed pair dy]
     set middle [expr {$pair_dx + 110.0}]
     foreach net {inp inn} sign {1 -1} {
-        lassign [ota::strap cell pair $net] y
+        lassign [khotile::route::strap cell pair $net] y
         set end [expr {$pair_dy + $sign * 6.25}]
         khotile::route::riser cell $net $middle $y 2 $end 4
         khotile::label cell metal4 $net {*}[khotile::route::trunk cell $net $end $middle [expr {$middle + 2.0}]]
@@ -171,7 +164,7 @@ proc ota::build {} {
 
         # Drain to the pair's source strap, below the pair
         khotile::route::wire cell s$index metal1 [expr {$drain - $pad / 2.0}] [expr {$y - 1.0}] [expr {$drain + $pad / 2.0}] $y
-        lassign [ota::strap cell pair s$index] strap_y strap_x1 strap_x2
+        lassign [khotile::route::strap cell pair s$index] strap_y strap_x1 strap_x2
         set strap_y [expr {2 * $pair_dy - $strap_y}]
         if {$drain > $strap_x1 + 0.5 && $drain < $strap_x2 - 0.5} {
             khotile::route::riser cell s$index $drain [expr {$y - 1.0}] 1 $strap_y 2
@@ -185,7 +178,7 @@ proc ota::build {} {
 
         # Source down to the tail's drain strap
         khotile::route::wire cell t$index metal1 [expr {$source - $pad / 2.0}] [expr {$y - 1.8}] [expr {$source + $pad / 2.0}] $y
-        lassign [ota::strap cell tail t$index] strap_y
+        lassign [khotile::route::strap cell tail t$index] strap_y
         khotile::route::riser cell t$index $source [expr {$y - 1.8}] 1 $strap_y 2
 
         # Gate along metal2, then down to its trunk

@@ -92,9 +92,7 @@ proc park::build {} {
     khotile::write $cell
 
     # Enter the cell with its leaves, since it holds no khotile primitive
-    khotile::manifest_add park [khotile::jobject kind [khotile::js cell] \
-        bbox [khotile::jlist [lmap value [khotile::bbox $cell] {khotile::jn $value}]] \
-        leaves [khotile::jlist [lmap leaf [list $pmos $nmos ntap ptap] {khotile::js $leaf}]]]
+    khotile::manifest_leaves park $cell [list $pmos $nmos ntap ptap]
 }
 
 park::build

@@ -53,18 +53,11 @@ namespace eval vcm {
     variable top_via 0.31
 }
 
-# Centre height of a labelled strap
-proc vcm::strap {cellvar instance net} {
-    upvar 1 $cellvar cell
-    lassign [khotile::route::port cell $instance $net] metal x1 y1 x2 y2
-    return [expr {($y1 + $y2) / 2.0}]
-}
-
 # Riser from a strap of a placed cell down or up to metal4
 proc vcm::riser {cellvar instance strap net x y} {
     upvar 1 $cellvar cell
     set x [khotile::route::landing cell $instance $strap $x]
-    khotile::route::riser cell $net $x [vcm::strap cell $instance $strap] 2 $y 4
+    khotile::route::riser cell $net $x [lindex [khotile::route::strap cell $instance $strap] 0] 2 $y 4
     return $x
 }
 

@@ -83,6 +83,25 @@ test route-port-missing {a net that a placed cell does not label is named} -setu
     list [catch {khotile::route::port cell pair dq} message] $message
 } -result {1 {khotile route: pair (kt_ports) has no port dq}}
 
+test route-strap {a strap's centre height and span follow the placed cell} -setup fresh -body {
+    khotile::pair kt_strap
+    set cell [khotile::cell_new kt_route]
+    khotile::route::place cell kt_strap near 0 0
+    khotile::route::place cell kt_strap far 10 20
+    lassign [khotile::route::port cell far da] metal x1 y1 x2 y2
+    lassign [khotile::route::strap cell near da] y0 left0 right0
+    lassign [khotile::route::strap cell far da] y left right
+    list [expr {abs($y - ($y1 + $y2) / 2.0) < 1e-9}] [expr {$left == $x1 && $right == $x2}] \
+        [expr {abs($y - $y0 - 20) < 1e-9 && abs($left - $left0 - 10) < 1e-9}]
+} -result {1 1 1}
+
+test route-strap-missing {a strap that the cell does not label is refused} -setup fresh -body {
+    khotile::pair kt_strap
+    set cell [khotile::cell_new kt_route]
+    khotile::route::place cell kt_strap pair 0 0
+    list [catch {khotile::route::strap cell pair dq} message] $message
+} -result {1 {khotile route: pair (kt_strap) has no port dq}}
+
 test route-not-built {placing a cell that was never built is refused} -setup fresh -body {
     set cell [khotile::cell_new kt_route]
     list [catch {khotile::route::place cell kt_none none 0 0} message] $message
