@@ -103,7 +103,12 @@ def ring_gaps(shapes, inner, outer):
     return gaps
 
 
+def box_text(box):
+    """A box's place in um."""
+    return (f"x {um(box.left)} to {um(box.right)} um, y {um(box.bottom)} "
+            f"to {um(box.top)} um")
+
+
 def gap_text(where, box):
     """A gap's place in um."""
-    return (f"open at x {um(box.left)} to {um(box.right)} um, y "
-            f"{um(box.bottom)} to {um(box.top)} um, on its {where}")
+    return f"open at {box_text(box)}, on its {where}"

@@ -10,7 +10,7 @@ NBULAY = (32, 0)
 OVERLAP_NM = 5
 
 
-def check_isolation(layout, cell, ring):
+def check_isolation(layout, cell, ring, places):
     """The n-well ring is closed around the p-well, and the nBuLay lies
     under the whole p-well and reaches under the n-well all round."""
     try:
@@ -30,8 +30,8 @@ def check_isolation(layout, cell, ring):
         head = (f"no closed n-well ring around the p-well: {len(around)} "
                 f"n-well pieces with a hole enclose it")
         gaps = ring_gaps(nwell, well_inner, well_outer)
-        return ([f"{head}, {gap_text(where, box)}" for where, box in gaps]
-                or [head])
+        return ([f"{head}, {gap_text(where, box)}{places.text(box)}"
+                 for where, box in gaps] or [head])
     piece = around[0]
     holes = [db.Region(db.Polygon(list(piece.each_point_hole(index))))
              for index in range(piece.holes())]

@@ -8,12 +8,13 @@ import sys
 import klayout.db as db
 
 from array_check import ArrayError, check_array
-from geometry import (NoCell, box_nm, gap_text, region, ring_gaps,
-                      row_gates, um)
+from geometry import NoCell, box_nm, region, row_gates, um
 from iso_check import check_isolation
 from mirror_check import check_mirror_centroids
 from nets import Nets, name as net_name, same
-from string_check import StringError, check_string
+from ring_check import (NotPlaced, Places, RingError,
+                        check_rings as judge_rings, rings_of)
+from string_check import StringError, check_string, check_string_ring
 
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
@@ -151,56 +152,11 @@ def tied_to_ring(prim, gate):
     return same(gate_net, ring_net)
 
 
-def rings_of(entry):
-    ring = entry.get("ring")
-    if not ring:
-        return []
-    if ring.get("kind") == "iso":
-        return [("body", ring["body"]), ("well", ring["well_ring"])]
-    return [(ring.get("kind", "ring"), ring)]
-
-
-def check_rings(prim):
-    """Each ring merges into one shape with one hole around the group,
-    and an open ring names the place of every gap."""
-    problems = []
-    rings = rings_of(prim.entry)
-    if not rings:
-        return ["no ring in the manifest"]
-    group = prim.gates.bbox()
-    for label, ring in rings:
-        try:
-            inner, outer = box_nm(ring["inner"]), box_nm(ring["outer"])
-        except (KeyError, TypeError, ValueError):
-            raise CheckError(f"{prim.name}: {label} ring has no inner and "
-                             f"outer box")
-        band = db.Region(outer) - db.Region(inner)
-        for layer_name, shapes in (("diffusion", prim.activ),
-                                   ("metal1", prim.metal1)):
-            # shapes that touch at a corner alone are not joined
-            merged = (shapes & band).merged(True, 0)
-            polygons = list(merged.each())
-            holes = polygons[0].holes() if len(polygons) == 1 else None
-            if len(polygons) == 1 and holes == 1:
-                hole = db.Region(db.Polygon(
-                    list(polygons[0].each_point_hole(0))))
-                if not (db.Region(group) - hole).is_empty():
-                    problems.append(f"{label} ring {layer_name}: the group "
-                                    f"is not inside its hole")
-                continue
-
-            # name each break, else the first piece
-            head = (f"{label} ring {layer_name}: {len(polygons)} pieces, "
-                    f"{holes if holes is not None else '-'} holes")
-            gaps = ring_gaps(merged, inner, outer)
-            for where, box in gaps:
-                problems.append(f"{head}, {gap_text(where, box)}")
-            if not gaps:
-                where = polygons[0].bbox() if polygons else band.bbox()
-                problems.append(f"{head}, no break found on a side, the "
-                                f"first piece at x {um(where.left)} y "
-                                f"{um(where.bottom)} um")
-    return problems
+def check_rings(prim, places):
+    """The ring of a pair or a mirror, closed around its gates."""
+    return judge_rings(prim.name, prim.entry,
+                       {"diffusion": prim.activ, "metal1": prim.metal1},
+                       prim.gates.bbox(), places)
 
 
 def centroid(shapes):
@@ -262,18 +218,19 @@ def check_centroids(prim):
 
 
 def expand(names, entries):
-    """The names with every unit replaced by the primitives it places."""
+    """The names with every unit replaced by the primitives it places, each
+    as (name, the cell being checked)."""
     expanded = []
     for name in names:
         entry = entries.get(name)
         if entry is None or entry.get("kind") != "unit":
-            expanded.append(name)
+            expanded.append((name, name))
             continue
         parts = entry.get("parts")
         if (not isinstance(parts, list) or not parts
                 or not all(isinstance(part, str) for part in parts)):
             raise CheckError(f"{name}: manifest entry has no list of parts")
-        expanded.extend(parts)
+        expanded.extend((part, name) for part in parts)
     return expanded
 
 
@@ -298,7 +255,7 @@ def check(gds, manifest, only=None):
     entries = load_manifest(manifest)
     names = expand(only or sorted(entries), entries)
     lines, failures = [], 0
-    for name in names:
+    for name, host in names:
         entry = entries.get(name)
         if entry is None:
             lines.append(f"{name}: FAIL not in the manifest")
@@ -315,11 +272,14 @@ def check(gds, manifest, only=None):
             elif entry["kind"] == "caparray":
                 properties = check_array(layout, name, entry)
             elif entry["kind"] == "rstring":
-                properties = check_string(layout, name, entry)
+                places = Places(layout, name, host)
+                properties = check_string(layout, name, entry) + [
+                    ("ring", check_string_ring(layout, name, entry, places))]
             else:
                 prim = Primitive(layout, name, entry)
+                places = Places(layout, name, host)
                 properties = [("end dummies", check_ends(prim)),
-                              ("ring", check_rings(prim))]
+                              ("ring", check_rings(prim, places))]
                 if entry["kind"] == "pair":
                     properties.append(("centroids",
                                        check_centroids(prim)[0]))
@@ -329,16 +289,21 @@ def check(gds, manifest, only=None):
                 if (entry.get("ring") or {}).get("kind") == "iso":
                     properties.append(("isolation",
                                        check_isolation(layout, prim.cell,
-                                                       entry["ring"])))
+                                                       entry["ring"],
+                                                       places)))
         except NoCell:
             lines.append(f"{name}: FAIL not found in {gds}")
+            failures += 1
+            continue
+        except NotPlaced:
+            lines.append(f"{name}: FAIL not placed in {host}")
             failures += 1
             continue
         except KeyError as error:
             raise CheckError(f"{name}: manifest entry has no {error}")
         except (TypeError, ValueError) as error:
             raise CheckError(f"{name}: manifest entry is garbled ({error})")
-        except (ArrayError, StringError) as error:
+        except (ArrayError, RingError, StringError) as error:
             raise CheckError(str(error))
         for label, problems in properties:
             if problems:

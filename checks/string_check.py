@@ -2,8 +2,10 @@
 
 import klayout.db as db
 
-from geometry import NoCell
+from geometry import NoCell, region
+from ring_check import check_rings
 
+ACTIV = (1, 0)
 GATPOLY = (5, 0)
 CONT = (6, 0)
 METAL1 = (8, 0)
@@ -84,3 +86,15 @@ def check_string(layout, name, entry):
             problems.append(f"strip at x {strip['box'].left / 1000:.3f} um "
                             f"inside the string is shorted to {rail}")
     return [("dummies", problems)]
+
+
+def check_string_ring(layout, name, entry, places):
+    """The string's tap ring, closed in diffusion and metal1 around every
+    strip, heads and body."""
+    cell = layout.cell(name)
+    if cell is None:
+        raise NoCell(name)
+    layers = {"diffusion": region(layout, cell, ACTIV),
+              "metal1": region(layout, cell, METAL1)}
+    bodies = region(layout, cell, GATPOLY) + region(layout, cell, POLYRES)
+    return check_rings(name, entry, layers, bodies.bbox(), places)

@@ -680,12 +680,17 @@ or the manifest can't be read, or if a manifest entry lacks a field that
 the check needs or holds one it can't use. A primitive of the manifest
 that is missing from the GDS is a failure. Without ``--only`` it checks
 every primitive of the manifest. ``make check`` runs it on every test
-cell and on ota_unit. A cell that places primitives has a manifest entry
-of kind ``unit`` with the list of its parts, and the check then takes
-each part in turn in that GDS (``--only ota_unit`` checks the pair, the
-tail and the three load mirrors). The parts are checked in their own
-cells, so wiring that the unit adds over a ring is not part of the ring
-check. An entry of a kind with no check fails.
+cell and on the block's cells. A cell that places primitives has a
+manifest entry of kind ``unit`` with the list of its parts, and the check
+then takes each part in turn in that GDS (``--only ota_unit`` checks the
+pair, the tail and the three load mirrors). The parts are checked in their
+own cells, so wiring that the unit adds over a ring is not part of the ring
+check. A gap in a part's ring is also given in the unit's coordinates,
+once for each placement of the part (bias places bias_corep four times
+and bias_m2 twice), for example ``open at x 80.000 to 81.000 um, y -6.900
+to -5.900 um, on its bottom side, in bias at x 92.300 to 93.300 um, y
+26.120 to 27.120 um and at ...``. A part that the unit does not place is a
+failure. An entry of a kind with no check fails.
 
 For a capacitor array it proves two more from the geometry, with the nets
 traced by KLayout from the top plate up through Vmim, TopMetal1, TopVia2 and
@@ -699,13 +704,16 @@ Metal4 to the rail labels (checks/array_check.py):
 * ring: the units stand on one pitch in a full grid with no gap, and every
   unit of the outer band is on the ring's net.
 
-For a resistor string it proves one (checks/string_check.py), with the
+For a resistor string it proves two (checks/string_check.py), with the
 nets traced from each strip's poly heads through the contacts to the metal1
 labels:
 
 * dummies: the strips are of one size on one pitch, there are as many as
   the manifest draws plus two, both heads of the first and the last strip
-  are on the rail, and no strip between them has both heads on it.
+  are on the rail, and no strip between them has both heads on it;
+* ring: the string's p+ ring is judged as a mirror's ring is, and every
+  strip, heads included, must lie inside its hole. A string whose manifest
+  entry has no ring fails.
 
 Four faults in signoff/khotile.toml prove that it bites: one cuts a tile
 out of the p+ ring of kt_pair_iso, which the check must report with the

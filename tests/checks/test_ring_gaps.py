@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT / "tests"))
 
 import geometry  # noqa: E402
 import layout_check  # noqa: E402
+import ring_check  # noqa: E402
 from drawn_copy import drawn_copy  # noqa: E402
 from test_layout_check import draw, manifest, run  # noqa: E402
 
@@ -145,3 +146,62 @@ def test_staggered_break_is_named(tmp_path, overlap):
     assert any("p ring diffusion: 1 pieces, 0 holes, open at x 3.500 to "
                "3.500 um, y -3.000 to -2.000 um, on its bottom side" in line
                for line in lines), lines
+
+
+def nested(flipped_first):
+    """A part placed through a middle cell, once as drawn and once turned
+    by 90 degrees, the placements made in either order."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    part, middle, host = (layout.create_cell(name)
+                          for name in ("part", "middle", "host"))
+    part.shapes(layout.layer(1, 0)).insert(db.Box(0, 0, 1000, 500))
+    middle.insert(db.CellInstArray(part.cell_index(),
+                                   db.Trans(db.Point(1000, 0))))
+    both = [db.Trans(db.Point(10000, 0)),
+            db.Trans(db.Trans.R90, db.Point(0, 20000))]
+    for trans in (both[::-1] if flipped_first else both):
+        host.insert(db.CellInstArray(middle.cell_index(), trans))
+    layout.create_cell("loose")
+    return layout
+
+
+@pytest.mark.parametrize("flipped_first", [False, True])
+def test_places_through_the_hierarchy(flipped_first):
+    # the box at 1 um in middle, then at 10 um, and turned to x -0.5 um
+    layout = nested(flipped_first)
+    places = ring_check.Places(layout, "part", "host")
+    assert places.text(db.Box(0, 0, 1000, 500)) == (
+        ", in host at x -0.500 to 0.000 um, y 21.000 to 22.000 um and at "
+        "x 11.000 to 12.000 um, y 0.000 to 0.500 um")
+
+
+def test_part_checked_as_its_own_cell_names_no_host():
+    layout = nested(False)
+    for host in (None, "part"):
+        places = ring_check.Places(layout, "part", host)
+        assert places.text(db.Box(0, 0, 1000, 500)) == ""
+
+
+@pytest.mark.parametrize("part, host", [("loose", "host"),
+                                        ("part", "nowhere")])
+def test_part_outside_the_host_fails(part, host):
+    with pytest.raises(ring_check.NotPlaced):
+        ring_check.Places(nested(False), part, host)
+
+
+def test_missing_part_fails():
+    with pytest.raises(geometry.NoCell):
+        ring_check.Places(nested(False), "ghost", "host")
+
+
+def test_ring_round_nothing_fails():
+    band = db.Region(OUTER) - db.Region(INNER)
+    entry = {"ring": {"kind": "p", "inner": [-2, -2, 8, 2],
+                      "outer": [-3, -3, 9, 3]}}
+    places = ring_check.Places(nested(False), "part")
+    assert ring_check.check_rings("quad", entry, {"diffusion": band},
+                                  db.Box(), places) == [
+        "nothing found for the ring to enclose"]
+    assert ring_check.check_rings("quad", entry, {"diffusion": band},
+                                  db.Box(0, 0, 10, 10), places) == []

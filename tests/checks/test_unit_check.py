@@ -2,6 +2,7 @@
 
 import json
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -14,6 +15,9 @@ sys.path.insert(0, str(ROOT / "tests"))
 
 from drawn_copy import drawn_copy  # noqa: E402
 
+PLACE = re.compile(r"x (-?[\d.]+) to (-?[\d.]+) um, y (-?[\d.]+) to "
+                   r"(-?[\d.]+) um")
+SLACK_NM = 2000
 PARTS = ("ota_unit_pair", "ota_unit_tail", "ota_unit_load_dp",
          "ota_unit_load_dm", "ota_unit_load_x")
 
@@ -64,6 +68,7 @@ def test_ring_tile_lost_inside_unit(unit, tmp_path):
                   if inst.cell.name == "ptap"
                   and inst.dcplx_trans.disp.y < -6.0
                   and 60.0 < inst.dcplx_trans.disp.x < 70.0)
+    lost = victim.bbox()
     victim.delete()
     gds = tmp_path / "ota_unit.gds"
     layout.write(str(gds))
@@ -72,6 +77,21 @@ def test_ring_tile_lost_inside_unit(unit, tmp_path):
     assert status == 1
     assert "ota_unit_tail ring: FAIL" in out
     assert "ota_unit_pair ring: pass" in out
+
+    # the gap also named where the tail sits in ota_unit
+    (placed,) = [inst.cplx_trans for inst in
+                 layout.cell("ota_unit").each_inst()
+                 if inst.cell.name == "ota_unit_tail"]
+    lines = [line for line in out.splitlines()
+             if line.startswith("ota_unit_tail ring: FAIL")]
+    assert len(lines) == 2, out
+    for line in lines:
+        own, host = (db.Box(round(float(x1) * 1000), round(float(y1) * 1000),
+                            round(float(x2) * 1000), round(float(y2) * 1000))
+                     for x1, x2, y1, y2 in PLACE.findall(line))
+        assert ", in ota_unit at x" in line, line
+        assert lost.enlarged(SLACK_NM, SLACK_NM).contains(own.center()), line
+        assert host == placed * own, line
 
 
 def test_part_missing_from_gds(unit, tmp_path):

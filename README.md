@@ -60,7 +60,7 @@ listed in signoff/pending, which is not a sign-off.
 | target | what it does |
 |---|---|
 | `make layout` | draws every test cell and the cells ota_unit, bias, vcm_ref, logic and park from layout/*.tcl into build/layout (.mag, .gds, manifest), one Magic session per cell, and adds EXTBlock over every rppd of the GDS |
-| `make check` | `make layout`, then the layout check (end dummies, closed rings, ABBA centroids, the capacitor array's centroids and ring, and the dummy strips of a resistor string) on every test cell and on the primitives of the block's cells; in a cell of bare leaves it checks that each leaf named is placed |
+| `make check` | `make layout`, then the layout check (end dummies, closed rings, ABBA centroids, the capacitor array's centroids and ring, and the dummy strips and ring of a resistor string) on every test cell and on the primitives of the block's cells; in a cell of bare leaves it checks that each leaf named is placed |
 | `make pictures` | `make layout`, then draws doc/ota_unit.png, bias.png, vcm_ref.png, logic.png and park.png from their GDS |
 | `make test` | runs the khotile tests in tests/ with tcltest, and the sizing, bench, script and layout-check tests in tests/sizing, tests/benches, tests/scripts and tests/checks with pytest |
 | `make figures-before` | reruns the decks of before the cost cuts (tests/cases/benches) and writes the figures that the tests hold the testbenches to (tests/cases/benches/figures_before.json); the tests ask for it when the netlist or a testbench script changes |
