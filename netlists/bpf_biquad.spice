@@ -217,28 +217,23 @@ XN2 lp pd_off vcm vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 XP2 lp pd_on vcm vdd sg13_hv_pmos w=0.5u l=0.45u ng=1
 .ends park
 
-* C1 on bp: 14 units, 8 to vdd and 6 to vss, behind the lead resistor
+* C1 on bp: 9 units, 5 to vdd and 4 to vss, behind the lead resistor
 .subckt cap_c1 node vdd vss
-XL node top vss rppd w=2u l=3.4u
+XL node top vss rppd w=2u l=12.5u
 XC1 top vdd cap_cmim w=10u l=10u
 XC2 top vdd cap_cmim w=10u l=10u
 XC3 top vdd cap_cmim w=10u l=10u
 XC4 top vdd cap_cmim w=10u l=10u
 XC5 top vdd cap_cmim w=10u l=10u
-XC6 top vdd cap_cmim w=10u l=10u
-XC7 top vdd cap_cmim w=10u l=10u
-XC8 top vdd cap_cmim w=10u l=10u
+XC6 top vss cap_cmim w=10u l=10u
+XC7 top vss cap_cmim w=10u l=10u
+XC8 top vss cap_cmim w=10u l=10u
 XC9 top vss cap_cmim w=10u l=10u
-XC10 top vss cap_cmim w=10u l=10u
-XC11 top vss cap_cmim w=10u l=10u
-XC12 top vss cap_cmim w=10u l=10u
-XC13 top vss cap_cmim w=10u l=10u
-XC14 top vss cap_cmim w=10u l=10u
 .ends cap_c1
 
-* C2 on lp: 20 units, 12 to vdd and 8 to vss, behind the lead resistor
+* C2 on lp: 23 units, 14 to vdd and 9 to vss, behind the lead resistor
 .subckt cap_c2 node vdd vss
-XL node top vss rppd w=2u l=3.4u
+XL node top vss rppd w=2u l=12.5u
 XC1 top vdd cap_cmim w=10u l=10u
 XC2 top vdd cap_cmim w=10u l=10u
 XC3 top vdd cap_cmim w=10u l=10u
@@ -251,14 +246,17 @@ XC9 top vdd cap_cmim w=10u l=10u
 XC10 top vdd cap_cmim w=10u l=10u
 XC11 top vdd cap_cmim w=10u l=10u
 XC12 top vdd cap_cmim w=10u l=10u
-XC13 top vss cap_cmim w=10u l=10u
-XC14 top vss cap_cmim w=10u l=10u
+XC13 top vdd cap_cmim w=10u l=10u
+XC14 top vdd cap_cmim w=10u l=10u
 XC15 top vss cap_cmim w=10u l=10u
 XC16 top vss cap_cmim w=10u l=10u
 XC17 top vss cap_cmim w=10u l=10u
 XC18 top vss cap_cmim w=10u l=10u
 XC19 top vss cap_cmim w=10u l=10u
 XC20 top vss cap_cmim w=10u l=10u
+XC21 top vss cap_cmim w=10u l=10u
+XC22 top vss cap_cmim w=10u l=10u
+XC23 top vss cap_cmim w=10u l=10u
 .ends cap_c2
 
 * top: G1 input, G3 damping, G2 feedback and G4 forward, three units each

@@ -5,6 +5,7 @@ import pathlib
 import tomllib
 
 from sizing import devices as dev
+from sizing import extracted as ext
 from sizing.budgets import (check_filter, check_lag, check_overdrive,
                             check_supply, worst)
 from sizing import matching
@@ -30,8 +31,10 @@ class Targets:
     f0_code7_min_mhz: float = 3.0
     q_min: float = 2.0
     q_max: float = 4.0
-    q_aim_low: float = 2.3
-    q_aim_high: float = 3.7
+    q_aim_low: float = 2.15
+    q_aim_high: float = 3.75
+    f0_code0_target_mhz: float = 1.45
+    f0_code7_target_mhz: float = 3.12
     veff_pair: float = 0.30
     veff_pair_cold_min: float = 0.18
     veff_tolerance: float = 0.01
@@ -83,11 +86,12 @@ def corners(path=LIMITS):
 # the whole sizing
 
 def size(table=None, passives=None, targets=None, corner_list=None,
-         mismatch=None):
+         mismatch=None, extracted=None):
     """Size the biquad and predict its figures at every corner."""
     table = table or dev.DeviceTable()
     passives = passives or dev.PassiveTable()
     mismatch = mismatch or dev.MismatchTable()
+    extracted = extracted or ext.ExtractedTable()
     targets = targets or limits_targets()
     corner_list = corner_list or corners()
     names = [c["name"] for c in corner_list]
@@ -100,9 +104,11 @@ def size(table=None, passives=None, targets=None, corner_list=None,
     for leaves in CANDIDATES.values():
         needed.update(leaves)
     table.require(names, sorted(needed))
+    extracted.require(names)
 
     sizes = {"vdd": vdd, "vcm_fraction": targets.vcm_fraction,
              "wiring_ff": targets.wiring_ff,
+             "array_wiring_ff": ext.array_wiring_ff(extracted, passives),
              "loads_pf": {"bp_vss": targets.load_bp_vss_pf,
                           "bp_vcm": targets.load_bp_vcm_pf,
                           "vcm_vss": targets.load_vcm_vss_pf}}
@@ -145,9 +151,14 @@ def size(table=None, passives=None, targets=None, corner_list=None,
     check_supply(targets, supply)
 
     # OTA unit at every corner and code
-    otas = {(name, code): ota_unit(table, name, sizes, bias[name]["tail_ua"],
-                                   code)
-            for name in names for code in CODES}
+    schematic = {(name, code): ota_unit(table, name, sizes,
+                                        bias[name]["tail_ua"], code)
+                 for name in names for code in CODES}
+
+    # extracted lag, inputs and output wiring on the model's unit
+    otas = {(name, code): ext.unit(unit, extracted, name, code,
+                                   ext.input_ff(schematic[(name, 4)]))
+            for (name, code), unit in schematic.items()}
 
     # code range against the corner spread
     sizes.update(c1_units=20, c2_units=20, decap_units=35, lead_ohm=0.0,

@@ -142,15 +142,19 @@ def peak_and_q(response, centre, span=4.0, points=801, rounds=4):
     level = float(values[index]) / math.sqrt(2)
 
     # -3 dB points on each side
+    def first_edge(flags):
+        edges = numpy.nonzero(flags[:-1] != flags[1:])[0]
+        if not len(edges):
+            raise ModelError("the response does not cross its -3 dB level "
+                             "where the coarse grid found it")
+        return int(edges[0])
+
     def crossing(part, values_part):
-        above = values_part >= level
-        edge = int(numpy.nonzero(above[:-1] != above[1:])[0][0])
+        edge = first_edge(values_part >= level)
         low, high = part[edge], part[edge + 1]
         for _ in range(rounds):
             fine = numpy.geomspace(low, high, 41)
-            fine_values = numpy.abs(response(fine))
-            flags = fine_values >= level
-            edge = int(numpy.nonzero(flags[:-1] != flags[1:])[0][0])
+            edge = first_edge(numpy.abs(response(fine)) >= level)
             low, high = fine[edge], fine[edge + 1]
         a, b = (abs(response(low)[0]) - level,
                 abs(response(high)[0]) - level)

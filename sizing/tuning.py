@@ -21,8 +21,8 @@ def filter_at(passives, corner, sizes, ota, loaded):
         gate_ground=ota["gate_ground_ff"] * 1e-15,
         c1=sizes["c1_units"] * unit_cap, c2=sizes["c2_units"] * unit_cap,
         lead1=lead, lead2=lead,
-        wiring_bp=sizes["wiring_ff"] * 1e-15,
-        wiring_lp=sizes["wiring_ff"] * 1e-15,
+        wiring_bp=wiring_ff(sizes, "bp") * 1e-15,
+        wiring_lp=wiring_ff(sizes, "lp") * 1e-15,
         cdecap=sizes["decap_units"] * unit_cap,
         rvcm=sizes["divider_thevenin_ohm"][corner],
         load_bp=(targets_load(sizes, "bp_vss") if loaded else 0.0),
@@ -30,6 +30,12 @@ def filter_at(passives, corner, sizes, ota, loaded):
         load_vcm=(targets_load(sizes, "vcm_vss") if loaded else 0.0))
     f0, q = circuit.f0_q()
     return {"f0_mhz": f0 / 1e6, "q": q, "ota": ota, "circuit": circuit}
+
+
+def wiring_ff(sizes, node):
+    """Top's route allowance and the array's wiring on bp or lp."""
+    units = sizes["c1_units"] if node == "bp" else sizes["c2_units"]
+    return sizes["wiring_ff"] + sizes["array_wiring_ff"][node] * units
 
 
 def targets_load(sizes, name):
@@ -65,10 +71,10 @@ def lead_resistor(passives, ohms):
 def choose_capacitors(passives, targets, sizes, otas, names):
     """Unit counts of C1, C2 and the decoupling, and the lead resistor.
 
-    The pick balances the margins of the f0 and Q rows against their
-    limits, among the counts whose Q at code 4 stays within the aims at
-    every corner and load. A coarse grid is searched first and then every
-    count near its best.
+    For each pair of counts the lead is set so that Q at code 4 sits in
+    the middle of its aims over the corners and loads, and the pick
+    balances the margins of f0 and Q against their targets. A coarse grid
+    is searched first and then every count near its best.
     """
     unit_tt = passives.get("tt", "cmim_w10_l10")
     ota4 = otas[("tt", 4)]
@@ -78,13 +84,16 @@ def choose_capacitors(passives, targets, sizes, otas, names):
         if (c1, c2) in tried:
             return tried[(c1, c2)]
         sizes["c1_units"], sizes["c2_units"] = c1, c2
-        # lead cancels the lag of G2 and G4 at code 4
-        wanted = 2 * ota4["tau_ns"] * 1e-9 / ((c1 + c2) * unit_tt)
-        length, ohms = lead_resistor(passives, wanted)
-        sizes["lead_length_um"], sizes["lead_ohm"] = length, ohms
         sizes["decap_units"] = decap_units(targets, sizes, ota4, unit_tt)
-        score = capacitor_score(passives, targets, sizes, otas, names)
-        tried[(c1, c2)] = (score, c1, c2, length, ohms, sizes["decap_units"])
+        length = centred_lead(passives, targets, sizes, otas, names)
+        sizes["lead_length_um"] = length
+        sizes["lead_ohm"] = lead_at(passives, "tt", length)
+        try:
+            score = capacitor_score(passives, targets, sizes, otas, names)
+        except model.ModelError:
+            score = None
+        tried[(c1, c2)] = (score, c1, c2, length, sizes["lead_ohm"],
+                           sizes["decap_units"])
         return tried[(c1, c2)]
 
     step = targets.coarse_step
@@ -98,13 +107,50 @@ def choose_capacitors(passives, targets, sizes, otas, names):
                 for b in range(max(1, c2 - step + 1), c2 + step)]
         best = max((t for t in fine + [best] if t[0] is not None),
                    key=lambda t: t[0])
-    if best is None:
+    if best is None or best[0] <= 1:
         raise SizingError(f"no C1 and C2 up to 40 units each holds Q at "
                           f"code 4 within {targets.q_aim_low} to "
-                          f"{targets.q_aim_high} and f0 within its limits")
+                          f"{targets.q_aim_high}, Q at the other codes and "
+                          f"f0 within their targets")
     score, c1, c2, length, ohms, decap = best
     sizes.update(c1_units=c1, c2_units=c2, lead_length_um=length,
                  lead_ohm=ohms, decap_units=decap, f0_margin=score)
+
+
+def q_code4_span(passives, sizes, otas, names):
+    """Least and greatest Q at code 4 over the corners and loads."""
+    values = [filter_at(passives, name, sizes, otas[(name, 4)], loaded)["q"]
+              for name in names for loaded in (False, True)]
+    return min(values), max(values)
+
+
+def centred_lead(passives, targets, sizes, otas, names, shortest=0.5,
+                 longest=80.0):
+    """Lead length, to 0.1 um, that puts the least and greatest Q at code
+    4 as far inside the aims as each other (Q falls as the lead grows)."""
+    centre = targets.q_aim_low * targets.q_aim_high
+
+    def product(length):
+        sizes["lead_length_um"] = length
+        try:
+            low, high = q_code4_span(passives, sizes, otas, names)
+        except model.ModelError:
+            # a lead this long flattens the peak away
+            return 0.0
+        return low * high
+
+    low, high = shortest, longest
+    if product(low) <= centre:
+        return low
+    if product(high) >= centre:
+        return high
+    while high - low > 0.1:
+        middle = (low + high) / 2
+        if product(middle) > centre:
+            low = middle
+        else:
+            high = middle
+    return round((low + high) / 2, 1)
 
 
 def decap_units(targets, sizes, ota, unit_cap):
@@ -122,23 +168,25 @@ def decap_units(targets, sizes, ota, unit_cap):
 
 
 def capacitor_score(passives, targets, sizes, otas, names):
-    """Least margin of the f0 and Q rows against their limits, or None
-    where Q at code 4 leaves the aims."""
+    """Least margin against the targets inside the rows: f0 at codes 0 and
+    7, Q at code 4 within its aims and Q at codes 0 and 7 at least the
+    row's least. Under 1 where a target is missed."""
     margins = []
     for name in names:
         for loaded in (False, True):
             q = filter_at(passives, name, sizes, otas[(name, 4)], loaded)["q"]
-            if not targets.q_aim_low <= q <= targets.q_aim_high:
-                return None
-            margins += [targets.q_max / q, q / targets.q_min]
+            margins += [targets.q_aim_high / q, q / targets.q_aim_low]
+            for code in (0, 7):
+                q = filter_at(passives, name, sizes, otas[(name, code)],
+                              loaded)["q"]
+                margins.append(q / targets.q_min)
     highest = max(filter_at(passives, name, sizes, otas[(name, 0)],
                             False)["f0_mhz"] for name in names)
     lowest = min(filter_at(passives, name, sizes, otas[(name, 7)],
                            True)["f0_mhz"] for name in names)
-    margins += [targets.f0_code0_max_mhz / highest,
-                lowest / targets.f0_code7_min_mhz]
-    margin = min(margins)
-    return margin if margin > 1 else None
+    margins += [targets.f0_code0_target_mhz / highest,
+                lowest / targets.f0_code7_target_mhz]
+    return min(margins)
 
 
 # lag and parked level

@@ -1,0 +1,117 @@
+"""Extracted OTA unit and capacitor array in the sizing."""
+
+import csv
+import math
+import pathlib
+
+from sizing.errors import SizingError
+
+DATA = pathlib.Path(__file__).resolve().parent / "data" / "extracted.csv"
+COLUMNS = ("bench", "corner", "figure", "value")
+LAG_HZ = 3e6
+LAG_CODES = (0, 4, 7)
+OTA_FIGURES = ([f"lag_code{code}_deg" for code in LAG_CODES]
+               + ["cin_inp_ff", "cin_inn_ff", "wire_out_ff"])
+ARRAY_FIGURES = ("unit_bp_ff", "unit_lp_ff")
+
+
+class ExtractedTable:
+    """Figures of the ota bench on the extracted unit at each corner, and
+    of the caparray bench on the extracted array at tt."""
+
+    def __init__(self, path=DATA):
+        path = pathlib.Path(path)
+        if not path.is_file():
+            raise SizingError(f"{path}: not found; run make unit-figures")
+        lines = [line for line in path.read_text().splitlines()
+                 if line and not line.startswith("#")]
+        if not lines or tuple(lines[0].split(",")) != COLUMNS:
+            raise SizingError(f"{path}: header is not {','.join(COLUMNS)}")
+        self.values = {}
+        for number, row in enumerate(csv.reader(lines[1:]), start=2):
+            if len(row) != len(COLUMNS):
+                raise SizingError(f"{path}: row {number} has {len(row)} "
+                                  f"fields")
+            bench, corner, figure, text = row
+            try:
+                value = float(text)
+            except ValueError:
+                raise SizingError(f"{path}: row {number}: {text!r} is not a "
+                                  f"number")
+            if not math.isfinite(value):
+                raise SizingError(f"{path}: row {number}: {text} is not "
+                                  f"finite")
+            self.values[(bench, corner, figure)] = value
+        self.path = path
+
+    def get(self, bench, corner, figure):
+        try:
+            return self.values[(bench, corner, figure)]
+        except KeyError:
+            raise SizingError(f"{self.path}: no {figure} of the {bench} "
+                              f"bench at {corner}")
+
+    def require(self, corners):
+        for corner in corners:
+            for figure in OTA_FIGURES:
+                self.get("ota", corner, figure)
+        for figure in ARRAY_FIGURES:
+            self.get("caparray", "tt", figure)
+
+
+def lag_deg(table, corner, code):
+    """Lag of the unit at 3 MHz, linear in the code between the codes
+    that the bench measures."""
+    lags = [table.get("ota", corner, f"lag_code{c}_deg") for c in LAG_CODES]
+    for (low, a), (high, b) in zip(zip(LAG_CODES, lags),
+                                   zip(LAG_CODES[1:], lags[1:])):
+        if low <= code <= high:
+            return a + (b - a) * (code - low) / (high - low)
+    raise SizingError(f"code {code} is outside {LAG_CODES[0]} to "
+                      f"{LAG_CODES[-1]}")
+
+
+def unit(ota, table, corner, code, schematic_cin_ff):
+    """The sizing's OTA unit with the extracted lag, input capacitance and
+    output wiring. schematic_cin_ff is the model's own input capacitance
+    at code 4, against which the extracted one is measured."""
+    result = dict(ota)
+
+    # one pole with the measured lag
+    lag = math.radians(lag_deg(table, corner, code))
+    result["tau_ns"] = math.tan(lag) / (2 * math.pi * LAG_HZ) * 1e9
+
+    # extra input capacitance to ground
+    cin = (table.get("ota", corner, "cin_inp_ff")
+           + table.get("ota", corner, "cin_inn_ff")) / 2
+    extra = cin - schematic_cin_ff
+    if extra < 0:
+        raise SizingError(f"extracted input capacitance {cin:.1f} fF at "
+                          f"{corner} is under the model's "
+                          f"{schematic_cin_ff:.1f} fF")
+    result["gate_ground_ff"] = ota["gate_ground_ff"] + extra
+    result["cin_extra_ff"] = extra
+
+    # output wiring
+    result["cout_ff"] = ota["cout_ff"] + table.get("ota", corner,
+                                                   "wire_out_ff")
+    return result
+
+
+def input_ff(ota):
+    """Input capacitance of the model's unit with the other input on
+    ground, as the ota bench measures it."""
+    return ota["gate_couple_ff"] + ota["gate_ground_ff"]
+
+
+def array_wiring_ff(table, passives):
+    """Wiring of the array per unit on bp and on lp: its measured
+    capacitance per unit over the model's unit at tt."""
+    model = passives.get("tt", "cmim_w10_l10") * 1e15
+    wiring = {node: table.get("caparray", "tt", f"unit_{node}_ff") - model
+              for node in ("bp", "lp")}
+    for node, value in wiring.items():
+        if value < 0:
+            raise SizingError(f"the array's unit on {node} is {value:.2f} "
+                              f"fF under the model's")
+    return wiring

@@ -19,14 +19,14 @@ The predictions come from a linear nodal model of the loop (sizing/model.py). It
 | core M2 | hvn_finger_w0p15_l10p0 | 0.15 x 10 | 32 | yes |
 | core pmos mirror device | hvp_finger_w1p00_l8p00 | 1 x 8 | 16 | yes |
 
-The segments hold 2, 1, 2, 4 unit pairs (fixed, bit 0, bit 1, bit 2), so the codes span f0 by 4.50 against the 3.56 that the limits need over the predicted corner spread.
+The segments hold 2, 1, 2, 4 unit pairs (fixed, bit 0, bit 1, bit 2), so the codes span f0 by 4.50 against the 3.47 that the limits need over the predicted corner spread.
 
 | element | value |
 |---|---|
 | core resistor | 11 rppd units of 0.5 x 18.7 um, 106.00 kohm at tt |
-| lead resistor of C1 and C2 | rppd 2 x 3.4 um, 474 ohm at tt |
-| C1 | 14 cap_cmim units, 8 to vdd, 2.122 pF drawn at tt |
-| C2 | 20 cap_cmim units, 12 to vdd, 3.032 pF drawn at tt |
+| lead resistor of C1 and C2 | rppd 2 x 12.5 um, 1650 ohm at tt |
+| C1 | 9 cap_cmim units, 5 to vdd, 1.364 pF drawn at tt |
+| C2 | 23 cap_cmim units, 14 to vdd, 3.487 pF drawn at tt |
 | vcm decoupling | 28 cap_cmim units, 17 to vdd, 4.245 pF at tt |
 | vcm divider | rppd 0.5 x 40 um, 4 units to vdd and 6 to vss |
 
@@ -52,14 +52,14 @@ The ideal loop is the symbolic transfer of sizing/relations.py with the unit gm 
 
 | code | unit pairs | OTA unit gm (uS) | f0 ideal loop (MHz) | Q ideal loop | f0 unloaded (MHz) | Q unloaded | f0 loaded (MHz) | Q loaded |
 |---|---|---|---|---|---|---|---|---|
-| 0 | 2 | 5.81 | 1.055 | 2.53 | 1.055 | 2.61 | 0.935 | 3.19 |
-| 1 | 3 | 8.71 | 1.580 | 2.53 | 1.578 | 2.61 | 1.396 | 3.21 |
-| 2 | 4 | 11.61 | 2.104 | 2.53 | 2.098 | 2.61 | 1.854 | 3.20 |
-| 3 | 5 | 14.52 | 2.626 | 2.53 | 2.615 | 2.60 | 2.311 | 3.19 |
-| 4 | 6 | 17.42 | 3.147 | 2.54 | 3.130 | 2.60 | 2.766 | 3.18 |
-| 5 | 7 | 20.32 | 3.667 | 2.54 | 3.642 | 2.59 | 3.219 | 3.16 |
-| 6 | 8 | 23.23 | 4.185 | 2.54 | 4.152 | 2.58 | 3.670 | 3.15 |
-| 7 | 9 | 26.13 | 4.702 | 2.54 | 4.659 | 2.57 | 4.119 | 3.13 |
+| 0 | 2 | 5.81 | 1.040 | 2.05 | 1.048 | 2.45 | 0.908 | 3.09 |
+| 1 | 3 | 8.71 | 1.557 | 2.06 | 1.571 | 2.57 | 1.357 | 3.27 |
+| 2 | 4 | 11.61 | 2.074 | 2.06 | 2.092 | 2.59 | 1.804 | 3.31 |
+| 3 | 5 | 14.52 | 2.588 | 2.06 | 2.610 | 2.52 | 2.250 | 3.21 |
+| 4 | 6 | 17.42 | 3.102 | 2.06 | 3.125 | 2.37 | 2.694 | 3.00 |
+| 5 | 7 | 20.32 | 3.614 | 2.06 | 3.641 | 2.36 | 3.139 | 2.99 |
+| 6 | 8 | 23.23 | 4.124 | 2.06 | 4.156 | 2.32 | 3.583 | 2.94 |
+| 7 | 9 | 26.13 | 4.633 | 2.06 | 4.670 | 2.27 | 4.026 | 2.87 |
 
 ## Rows per corner
 
@@ -67,17 +67,17 @@ Code 0 is shown unloaded and code 7 loaded, the sides that decide the f0 rows.
 
 | corner | f0 code 0 (MHz) | f0 code 7 (MHz) | Q code 4 unloaded | Q code 4 loaded | OTA lag code 4 (deg) |
 |---|---|---|---|---|---|
-| tt | 1.055 | 4.119 | 2.60 | 3.18 | 1.22 |
-| slow_rc | 0.837 | 3.307 | 2.56 | 3.09 | 1.10 |
-| fast_rc | 1.352 | 5.210 | 2.64 | 3.29 | 1.37 |
-| hot_current | 1.134 | 4.431 | 2.60 | 3.18 | 1.22 |
-| cold_headroom | 0.883 | 3.490 | 2.54 | 3.06 | 1.07 |
-| cold_linearity | 0.994 | 3.883 | 2.59 | 3.17 | 1.23 |
-| hot_leakage | 1.282 | 4.942 | 2.67 | 3.32 | 1.41 |
-| sf_hot | 0.845 | 3.336 | 2.57 | 3.09 | 1.12 |
-| fs_cold | 1.352 | 5.212 | 2.63 | 3.28 | 1.35 |
+| tt | 1.048 | 4.026 | 2.37 | 3.00 | 1.19 |
+| slow_rc | 0.843 | 3.271 | 2.28 | 2.84 | 1.08 |
+| fast_rc | 1.324 | 5.020 | 2.49 | 3.22 | 1.32 |
+| hot_current | 1.129 | 4.331 | 2.41 | 3.06 | 1.18 |
+| cold_headroom | 0.889 | 3.453 | 2.24 | 2.79 | 1.05 |
+| cold_linearity | 0.989 | 3.796 | 2.36 | 2.99 | 1.20 |
+| hot_leakage | 1.257 | 4.760 | 2.75 | 3.59 | 1.36 |
+| sf_hot | 0.852 | 3.300 | 2.29 | 2.86 | 1.10 |
+| fs_cold | 1.324 | 5.023 | 2.51 | 3.24 | 1.30 |
 
-The C1 and C2 counts balance the margins of the f0 and Q rows against their limits, with a wiring allowance of 50 fF on bp and on lp for the layout. The worst code 0 is 1.352 MHz against 1.5 MHz and the worst code 7 3.307 MHz against 3.0 MHz, and the least margin of the three rows is 10.2 %. The design aim of code 0 at most 1.35 MHz is not reached, because the predicted corner spread of f0 is too wide for it.
+The C1 and C2 counts balance the margins of the f0 and Q rows against their limits, with a wiring allowance of 50 fF on bp and on lp for the layout. The worst code 0 is 1.324 MHz against 1.5 MHz and the worst code 7 3.271 MHz against 3.0 MHz, and the least margin of the three rows is 4.3 %. The design aim of code 7 at least 3.3 MHz is not reached, because the predicted corner spread of f0 is too wide for it.
 
 ## Budgets of the plan, recomputed
 
@@ -87,20 +87,20 @@ The C1 and C2 counts balance the margins of the f0 and Q rows against their limi
 | unit pair overdrive at cold_linearity | at least 0.18 V | 2 Id/gm 0.201 V |
 | unit pair tail current | about 0.85 uA | 0.865 uA |
 | unit pair gm | about 2.8 uS | 2.903 uS |
-| C1, C2, drawn and parasitic | about 2.7 pF each | 2.25 pF and 3.14 pF unloaded, drawn 2.12 and 3.03 pF |
-| OTA excess phase at code 4, cap bcs | at most 1.5 degrees | 1.41 degrees at hot_leakage, cancelled by the 474 ohm lead resistors |
-| nominal Q at code 4 | about 3 | 2.60 unloaded, 3.18 loaded |
+| C1, C2, drawn and parasitic | about 2.7 pF each | 1.85 pF and 3.91 pF unloaded, drawn 1.36 and 3.49 pF |
+| OTA excess phase at code 4, cap bcs | at most 1.5 degrees | 1.36 degrees at hot_leakage, cancelled by the 1650 ohm lead resistors |
+| nominal Q at code 4 | about 3 | 2.37 unloaded, 3.00 loaded |
 | THD at cold_linearity, schematic | at most 0.5 % | one pair's HD3 at 100 mV peak is 0.77 % (0.35 % at tt); the four OTAs give 0.25 to 0.75 of it, 0.19 to 0.58 % |
 | supply current, code 7, tt | at most 150 uA | 149.4 uA, 216.7 uA at hot_current (1.45 times) |
 | bias, vcm divider and inverters | at most 25 uA | 24.8 uA, the divider 16.1 uA |
 | power-down current, hot_leakage | at most 0.8 uA | not estimated; the supply bench measures it |
-| wake-up, code 0, slow corner | about 3 us | 3.41 us at slow_rc (0.5 us bias start and 2.2 times 2Q/w0) |
-| area | 0.04 mm2 stretch | 62 cap_cmim units of 100 um2, 0.0062 mm2 before spacing and dummies; the OTA units need the layout |
-| input-referred noise, code 4 | 250 uVrms stretch | 205 uVrms from the pair devices alone and 469 uVrms with the load mirrors, f0/2 to 2 f0 |
+| wake-up, code 0, slow corner | about 3 us | 3.39 us at slow_rc (0.5 us bias start and 2.2 times 2Q/w0) |
+| area | 0.04 mm2 stretch | 60 cap_cmim units of 100 um2, 0.0060 mm2 before spacing and dummies; the OTA units need the layout |
+| input-referred noise, code 4 | 250 uVrms stretch | 203 uVrms from the pair devices alone and 463 uVrms with the load mirrors, f0/2 to 2 f0 |
 
 ## vcm, decoupling and the parked set
 
-The divider draws 16.1 uA at tt. The decoupling is the least unit count that keeps the Q rise from vcm feedback at code 4 (loaded) within 15%. Every capacitor of the parked set is split as near three parts to vdd and two to vss as whole units allow, and the decoupling takes the rest, so the set parks at 0.597 vdd unloaded. At the full port load (0.5 pF from bp and 1 pF from vcm to vss) it parks at 0.515 vdd, 0.25 V below vcm at 2.97 V.
+The divider draws 16.1 uA at tt. The decoupling is the least unit count that keeps the Q rise from vcm feedback at code 4 (loaded) within 15%. Every capacitor of the parked set is split as near three parts to vdd and two to vss as whole units allow, and the decoupling takes the rest, so the set parks at 0.600 vdd unloaded. At the full port load (0.5 pF from bp and 1 pF from vcm to vss) it parks at 0.515 vdd, 0.25 V below vcm at 2.97 V.
 
 ## Hand check
 
@@ -131,7 +131,7 @@ f0 at code 7, tt, by hand: 4.643 MHz
 The hand figures above: unit pair gm 2.9035 uS, bp 2.2454 pF, lp 3.1356 pF,
 coupling 13.44 fF, decoupling 4.245 pF.
 
-The code's figures for this check: unit pair gm 2.9035 uS, bp 2.2454 pF, lp 3.1356 pF, gate coupling of one OTA unit input 13.44 fF, decoupling 4.245 pF, and f0 at code 7 unloaded 4.6587 MHz.
+The code's figures for this check: unit pair gm 2.9035 uS, bp 1.8532 pF, lp 3.9135 pF, gate coupling of one OTA unit input 13.44 fF, decoupling 4.245 pF, and f0 at code 7 unloaded 4.6696 MHz.
 
 ## Matching and noise
 
@@ -163,10 +163,10 @@ Each f0 and Q row at its worst corner, moved by 3 sigma of mismatch:
 
 | row | worst corner | predicted | with 3 sigma | limit |
 |---|---|---|---|---|
-| f0_code0 | fs_cold | 1.352 | 1.411 | 1.5 |
-| f0_code7 | slow_rc | 3.307 | 3.163 | 3 |
-| q_high | hot_leakage | 3.324 | 3.591 | 4 |
-| q_low | cold_headroom | 2.544 | 2.339 | 2 |
+| f0_code0 | fs_cold | 1.324 | 1.382 | 1.5 |
+| f0_code7 | slow_rc | 3.271 | 3.129 | 3 |
+| q_high | hot_leakage | 3.591 | 3.879 | 4 |
+| q_low | cold_headroom | 2.242 | 2.061 | 2 |
 
 The noise estimate counts channel thermal noise (4 k T gamma gm, gamma = 2/3) of the pair and of the six load-mirror devices of every OTA unit at code 4, referred to the input and integrated from f0/2 to 2 f0 as vn_in_uvrms is. Flicker noise and the excess noise of the kit's model are not counted, so the noise bench reads higher.
 
@@ -176,7 +176,7 @@ The noise estimate counts channel thermal noise (4 k T gamma gm, gamma = 2/3) of
 | pmos mirrors | 96.5 | 53 % |
 | nmos mirror | 50.8 | 28 % |
 
-The estimate is 469 uVrms against the 250 uVrms stretch row.
+The estimate is 463 uVrms against the 250 uVrms stretch row.
 
 ## What the model leaves out
 
