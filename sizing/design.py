@@ -55,7 +55,7 @@ class Targets:
     load_bp_vcm_pf: float = 0.1
     load_vcm_vss_pf: float = 1.0
     wiring_ff: float = 50.0
-    coarse_step: int = 5
+    coarse_step: int = 4
     spread_f0_aim: float = 0.015
     spread_shares: dict = dataclasses.field(default_factory=lambda: {
         "core devices": 0.0055, "core mirror": 0.0055, "reference": 0.0055,

@@ -240,13 +240,22 @@ def report_lines(sized):
     highest = max(sized.figures[(n, False, 0)]["f0_mhz"] for n in sized.names)
     lowest = min(sized.figures[(n, True, 7)]["f0_mhz"] for n in sized.names)
     out += ["",
-            f"The C1 and C2 counts balance the margins of the f0 and Q rows "
-            f"against their limits, with a wiring allowance of "
-            f"{sizes['wiring_ff']:g} fF on bp and on lp for the layout. The "
-            f"worst code 0 is {highest:.3f} MHz against "
-            f"{targets.f0_code0_max_mhz} MHz and the worst code 7 {lowest:.3f} "
-            f"MHz against {targets.f0_code7_min_mhz} MHz, and the least margin "
-            f"of the three rows is {(sizes['f0_margin'] - 1) * 100:.1f} %. "
+            f"The C1 and C2 counts are those the common-centroid array can "
+            f"draw, even on each rail. With the lead resistors they balance "
+            f"the margins against the targets inside the rows (f0 at code 0 "
+            f"at most {targets.f0_code0_target_mhz} MHz, f0 at code 7 at "
+            f"least {targets.f0_code7_target_mhz} MHz, Q at code 4 from "
+            f"{targets.q_aim_low} to {targets.q_aim_high}), on the OTA "
+            f"unit's extracted lag, input capacitance and output wiring, the "
+            f"array's measured wiring of "
+            f"{sizes['array_wiring_ff']['bp']:.2f} fF a unit on bp and "
+            f"{sizes['array_wiring_ff']['lp']:.2f} fF on lp, and an allowance "
+            f"of {sizes['wiring_ff']:g} fF on each for the top's routes. The "
+            f"worst code 0 is {highest:.3f} MHz against the row's "
+            f"{targets.f0_code0_max_mhz} MHz and the worst code 7 "
+            f"{lowest:.3f} MHz against {targets.f0_code7_min_mhz} MHz, and "
+            f"the least margin against the targets is "
+            f"{(sizes['f0_margin'] - 1) * 100:.1f} %. "
             f"{aims_sentence(targets, highest, lowest)}", ""]
 
     # budget table
@@ -257,10 +266,10 @@ def report_lines(sized):
     out += ["", "## vcm, decoupling and the parked set", "",
             f"The divider draws {sized.supply['tt']['divider_ua']:.1f} uA at tt. "
             f"The decoupling is the least unit count that keeps the Q rise "
-            f"from vcm feedback at "
-            f"code 4 (loaded) within {targets.vcm_q_rise_max:.0%}. Every capacitor "
-            f"of the parked set is split as near three parts to vdd and two "
-            f"to vss as whole units allow, and the decoupling takes the "
+            f"from vcm feedback at code 4 (loaded) within "
+            f"{targets.vcm_q_rise_max:.0%}. C1 and C2 are split as near three "
+            f"parts to vdd and two to vss as even counts on each rail allow, "
+            f"and the decoupling takes the "
             f"rest, so the set parks at {sized.park['unloaded']:.3f} vdd "
             f"unloaded. "
             f"At the full port load (0.5 pF from bp and 1 pF from vcm to "

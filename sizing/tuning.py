@@ -2,6 +2,7 @@
 
 import math
 
+from sizing import array
 from sizing import model
 from sizing import relations
 from sizing.choice import OTA_UNITS, rppd, rppd_length
@@ -71,10 +72,12 @@ def lead_resistor(passives, ohms):
 def choose_capacitors(passives, targets, sizes, otas, names):
     """Unit counts of C1, C2 and the decoupling, and the lead resistor.
 
-    For each pair of counts the lead is set so that Q at code 4 sits in
-    the middle of its aims over the corners and loads, and the pick
-    balances the margins of f0 and Q against their targets. A coarse grid
-    is searched first and then every count near its best.
+    Only counts that the common-centroid array can draw are tried. For
+    each pair of counts the lead is set so that Q
+    at code 4 sits in the middle of its aims over the corners and loads,
+    and the pick balances the margins of f0 and Q against their targets.
+    A coarse grid of even counts is searched first and then every count
+    near its best.
     """
     unit_tt = passives.get("tt", "cmim_w10_l10")
     ota4 = otas[("tt", 4)]
@@ -84,6 +87,9 @@ def choose_capacitors(passives, targets, sizes, otas, names):
         if (c1, c2) in tried:
             return tried[(c1, c2)]
         sizes["c1_units"], sizes["c2_units"] = c1, c2
+        if array.fits(c1, c2, targets.vcm_fraction) is None:
+            tried[(c1, c2)] = (None, c1, c2, 0.0, 0.0, 0)
+            return tried[(c1, c2)]
         sizes["decap_units"] = decap_units(targets, sizes, ota4, unit_tt)
         length = centred_lead(passives, targets, sizes, otas, names)
         sizes["lead_length_um"] = length
@@ -97,6 +103,9 @@ def choose_capacitors(passives, targets, sizes, otas, names):
         return tried[(c1, c2)]
 
     step = targets.coarse_step
+    if step % 2:
+        raise SizingError(f"the coarse step {step} reaches odd counts, "
+                          f"which the array cannot centre")
     coarse = [trial(c1, c2) for c1 in range(step, 41, step)
               for c2 in range(step, 41, step)]
     best = max((t for t in coarse if t[0] is not None), default=None,
@@ -216,18 +225,23 @@ def bcs_corners(passives, names):
 def parked_level(targets, sizes, passives):
     """Split of every capacitor to vdd, and the parked level over vdd.
 
-    C1 and C2 are split as near 0.6 as whole units allow, and the
-    decoupling takes the rest, so the whole set comes as near 0.6 as one
-    unit allows.
+    C1 and C2 are split as near 0.6 as even counts on both rails allow,
+    so that the array centres them, and the decoupling takes the rest, so
+    the whole set comes as near 0.6 as one unit allows.
     """
     unit = passives.get("tt", "cmim_w10_l10")
     total = sizes["c1_units"] + sizes["c2_units"] + sizes["decap_units"]
     fraction = targets.vcm_fraction
-    sizes["c1_vdd_units"] = round(sizes["c1_units"] * fraction)
-    sizes["c2_vdd_units"] = round(sizes["c2_units"] * fraction)
+    sizes["c1_vdd_units"] = array.rail_split(sizes["c1_units"], fraction)
+    sizes["c2_vdd_units"] = array.rail_split(sizes["c2_units"], fraction)
     sizes["decap_vdd_units"] = (round(total * fraction)
                                 - sizes["c1_vdd_units"]
                                 - sizes["c2_vdd_units"])
+    split = (sizes["decap_vdd_units"],
+             sizes["decap_units"] - sizes["decap_vdd_units"])
+    if min(split) < 0:
+        raise SizingError(f"the decoupling's split {split[0]} to vdd and "
+                          f"{split[1]} to vss cannot be drawn")
     to_vdd = round(total * fraction)
     load = (targets.load_bp_vss_pf + targets.load_vcm_vss_pf) * 1e-12
     return {"unloaded": to_vdd / total,

@@ -24,10 +24,10 @@ The segments hold 2, 1, 2, 4 unit pairs (fixed, bit 0, bit 1, bit 2), so the cod
 | element | value |
 |---|---|
 | core resistor | 11 rppd units of 0.5 x 18.7 um, 106.00 kohm at tt |
-| lead resistor of C1 and C2 | rppd 2 x 12.5 um, 1650 ohm at tt |
-| C1 | 9 cap_cmim units, 5 to vdd, 1.364 pF drawn at tt |
-| C2 | 23 cap_cmim units, 14 to vdd, 3.487 pF drawn at tt |
-| vcm decoupling | 28 cap_cmim units, 17 to vdd, 4.245 pF at tt |
+| lead resistor of C1 and C2 | rppd 2 x 9.9 um, 1314 ohm at tt |
+| C1 | 8 cap_cmim units, 4 to vdd, 1.213 pF drawn at tt |
+| C2 | 24 cap_cmim units, 14 to vdd, 3.638 pF drawn at tt |
+| vcm decoupling | 28 cap_cmim units, 18 to vdd, 4.245 pF at tt |
 | vcm divider | rppd 0.5 x 40 um, 4 units to vdd and 6 to vss |
 
 ## Bias and supply per corner
@@ -52,14 +52,14 @@ The ideal loop is the symbolic transfer of sizing/relations.py with the unit gm 
 
 | code | unit pairs | OTA unit gm (uS) | f0 ideal loop (MHz) | Q ideal loop | f0 unloaded (MHz) | Q unloaded | f0 loaded (MHz) | Q loaded |
 |---|---|---|---|---|---|---|---|---|
-| 0 | 2 | 5.81 | 1.040 | 2.05 | 1.048 | 2.45 | 0.908 | 3.09 |
-| 1 | 3 | 8.71 | 1.557 | 2.06 | 1.571 | 2.57 | 1.357 | 3.27 |
-| 2 | 4 | 11.61 | 2.074 | 2.06 | 2.092 | 2.59 | 1.804 | 3.31 |
-| 3 | 5 | 14.52 | 2.588 | 2.06 | 2.610 | 2.52 | 2.250 | 3.21 |
-| 4 | 6 | 17.42 | 3.102 | 2.06 | 3.125 | 2.37 | 2.694 | 3.00 |
-| 5 | 7 | 20.32 | 3.614 | 2.06 | 3.641 | 2.36 | 3.139 | 2.99 |
-| 6 | 8 | 23.23 | 4.124 | 2.06 | 4.156 | 2.32 | 3.583 | 2.94 |
-| 7 | 9 | 26.13 | 4.633 | 2.06 | 4.670 | 2.27 | 4.026 | 2.87 |
+| 0 | 2 | 5.81 | 1.066 | 1.93 | 1.076 | 2.33 | 0.921 | 2.96 |
+| 1 | 3 | 8.71 | 1.596 | 1.93 | 1.613 | 2.46 | 1.376 | 3.17 |
+| 2 | 4 | 11.61 | 2.125 | 1.93 | 2.148 | 2.52 | 1.830 | 3.25 |
+| 3 | 5 | 14.52 | 2.653 | 1.93 | 2.680 | 2.48 | 2.282 | 3.19 |
+| 4 | 6 | 17.42 | 3.179 | 1.93 | 3.209 | 2.35 | 2.733 | 3.01 |
+| 5 | 7 | 20.32 | 3.703 | 1.93 | 3.738 | 2.37 | 3.183 | 3.03 |
+| 6 | 8 | 23.23 | 4.226 | 1.94 | 4.266 | 2.36 | 3.633 | 3.02 |
+| 7 | 9 | 26.13 | 4.747 | 1.94 | 4.792 | 2.33 | 4.081 | 2.97 |
 
 ## Rows per corner
 
@@ -67,17 +67,17 @@ Code 0 is shown unloaded and code 7 loaded, the sides that decide the f0 rows.
 
 | corner | f0 code 0 (MHz) | f0 code 7 (MHz) | Q code 4 unloaded | Q code 4 loaded | OTA lag code 4 (deg) |
 |---|---|---|---|---|---|
-| tt | 1.048 | 4.026 | 2.37 | 3.00 | 1.19 |
-| slow_rc | 0.843 | 3.271 | 2.28 | 2.84 | 1.08 |
-| fast_rc | 1.324 | 5.020 | 2.49 | 3.22 | 1.32 |
-| hot_current | 1.129 | 4.331 | 2.41 | 3.06 | 1.18 |
-| cold_headroom | 0.889 | 3.453 | 2.24 | 2.79 | 1.05 |
-| cold_linearity | 0.989 | 3.796 | 2.36 | 2.99 | 1.20 |
-| hot_leakage | 1.257 | 4.760 | 2.75 | 3.59 | 1.36 |
-| sf_hot | 0.852 | 3.300 | 2.29 | 2.86 | 1.10 |
-| fs_cold | 1.324 | 5.023 | 2.51 | 3.24 | 1.30 |
+| tt | 1.076 | 4.081 | 2.35 | 3.01 | 1.21 |
+| slow_rc | 0.866 | 3.321 | 2.26 | 2.85 | 1.10 |
+| fast_rc | 1.358 | 5.081 | 2.48 | 3.24 | 1.33 |
+| hot_current | 1.159 | 4.390 | 2.39 | 3.07 | 1.20 |
+| cold_headroom | 0.914 | 3.506 | 2.23 | 2.80 | 1.07 |
+| cold_linearity | 1.015 | 3.847 | 2.35 | 3.01 | 1.21 |
+| hot_leakage | 1.289 | 4.817 | 2.74 | 3.62 | 1.38 |
+| sf_hot | 0.875 | 3.351 | 2.28 | 2.87 | 1.12 |
+| fs_cold | 1.358 | 5.083 | 2.50 | 3.27 | 1.31 |
 
-The C1 and C2 counts balance the margins of the f0 and Q rows against their limits, with a wiring allowance of 50 fF on bp and on lp for the layout. The worst code 0 is 1.324 MHz against 1.5 MHz and the worst code 7 3.271 MHz against 3.0 MHz, and the least margin of the three rows is 4.3 %. The design aim of code 7 at least 3.3 MHz is not reached, because the predicted corner spread of f0 is too wide for it.
+The C1 and C2 counts are those the common-centroid array can draw, even on each rail. With the lead resistors they balance the margins against the targets inside the rows (f0 at code 0 at most 1.45 MHz, f0 at code 7 at least 3.12 MHz, Q at code 4 from 2.15 to 3.75), on the OTA unit's extracted lag, input capacitance and output wiring, the array's measured wiring of 3.64 fF a unit on bp and 3.78 fF on lp, and an allowance of 50 fF on each for the top's routes. The worst code 0 is 1.358 MHz against the row's 1.5 MHz and the worst code 7 3.321 MHz against 3.0 MHz, and the least margin against the targets is 3.5 %. The design aim of code 0 at most 1.35 MHz is not reached, because the predicted corner spread of f0 is too wide for it.
 
 ## Budgets of the plan, recomputed
 
@@ -87,20 +87,20 @@ The C1 and C2 counts balance the margins of the f0 and Q rows against their limi
 | unit pair overdrive at cold_linearity | at least 0.18 V | 2 Id/gm 0.201 V |
 | unit pair tail current | about 0.85 uA | 0.865 uA |
 | unit pair gm | about 2.8 uS | 2.903 uS |
-| C1, C2, drawn and parasitic | about 2.7 pF each | 1.85 pF and 3.91 pF unloaded, drawn 1.36 and 3.49 pF |
-| OTA excess phase at code 4, cap bcs | at most 1.5 degrees | 1.36 degrees at hot_leakage, cancelled by the 1650 ohm lead resistors |
-| nominal Q at code 4 | about 3 | 2.37 unloaded, 3.00 loaded |
+| C1, C2, drawn and parasitic | about 2.7 pF each | 1.70 pF and 4.07 pF unloaded, drawn 1.21 and 3.64 pF |
+| OTA excess phase at code 4, cap bcs | at most 1.5 degrees | 1.38 degrees at hot_leakage, cancelled by the 1314 ohm lead resistors |
+| nominal Q at code 4 | about 3 | 2.35 unloaded, 3.01 loaded |
 | THD at cold_linearity, schematic | at most 0.5 % | one pair's HD3 at 100 mV peak is 0.77 % (0.35 % at tt); the four OTAs give 0.25 to 0.75 of it, 0.19 to 0.58 % |
 | supply current, code 7, tt | at most 150 uA | 149.4 uA, 216.7 uA at hot_current (1.45 times) |
 | bias, vcm divider and inverters | at most 25 uA | 24.8 uA, the divider 16.1 uA |
 | power-down current, hot_leakage | at most 0.8 uA | not estimated; the supply bench measures it |
-| wake-up, code 0, slow corner | about 3 us | 3.39 us at slow_rc (0.5 us bias start and 2.2 times 2Q/w0) |
+| wake-up, code 0, slow corner | about 3 us | 3.23 us at slow_rc (0.5 us bias start and 2.2 times 2Q/w0) |
 | area | 0.04 mm2 stretch | 60 cap_cmim units of 100 um2, 0.0060 mm2 before spacing and dummies; the OTA units need the layout |
-| input-referred noise, code 4 | 250 uVrms stretch | 203 uVrms from the pair devices alone and 463 uVrms with the load mirrors, f0/2 to 2 f0 |
+| input-referred noise, code 4 | 250 uVrms stretch | 204 uVrms from the pair devices alone and 466 uVrms with the load mirrors, f0/2 to 2 f0 |
 
 ## vcm, decoupling and the parked set
 
-The divider draws 16.1 uA at tt. The decoupling is the least unit count that keeps the Q rise from vcm feedback at code 4 (loaded) within 15%. Every capacitor of the parked set is split as near three parts to vdd and two to vss as whole units allow, and the decoupling takes the rest, so the set parks at 0.600 vdd unloaded. At the full port load (0.5 pF from bp and 1 pF from vcm to vss) it parks at 0.515 vdd, 0.25 V below vcm at 2.97 V.
+The divider draws 16.1 uA at tt. The decoupling is the least unit count that keeps the Q rise from vcm feedback at code 4 (loaded) within 15%. C1 and C2 are split as near three parts to vdd and two to vss as even counts on each rail allow, and the decoupling takes the rest, so the set parks at 0.600 vdd unloaded. At the full port load (0.5 pF from bp and 1 pF from vcm to vss) it parks at 0.515 vdd, 0.25 V below vcm at 2.97 V.
 
 ## Hand check
 
@@ -131,7 +131,7 @@ f0 at code 7, tt, by hand: 4.643 MHz
 The hand figures above: unit pair gm 2.9035 uS, bp 2.2454 pF, lp 3.1356 pF,
 coupling 13.44 fF, decoupling 4.245 pF.
 
-The code's figures for this check: unit pair gm 2.9035 uS, bp 1.8532 pF, lp 3.9135 pF, gate coupling of one OTA unit input 13.44 fF, decoupling 4.245 pF, and f0 at code 7 unloaded 4.6696 MHz.
+The code's figures for this check: unit pair gm 2.9035 uS, bp 1.6979 pF, lp 4.0689 pF, gate coupling of one OTA unit input 13.44 fF, decoupling 4.245 pF, and f0 at code 7 unloaded 4.7922 MHz.
 
 ## Matching and noise
 
@@ -163,10 +163,10 @@ Each f0 and Q row at its worst corner, moved by 3 sigma of mismatch:
 
 | row | worst corner | predicted | with 3 sigma | limit |
 |---|---|---|---|---|
-| f0_code0 | fs_cold | 1.324 | 1.382 | 1.5 |
-| f0_code7 | slow_rc | 3.271 | 3.129 | 3 |
-| q_high | hot_leakage | 3.591 | 3.879 | 4 |
-| q_low | cold_headroom | 2.242 | 2.061 | 2 |
+| f0_code0 | fs_cold | 1.358 | 1.417 | 1.5 |
+| f0_code7 | slow_rc | 3.321 | 3.176 | 3 |
+| q_high | hot_leakage | 3.615 | 3.906 | 4 |
+| q_low | cold_headroom | 2.226 | 2.047 | 2 |
 
 The noise estimate counts channel thermal noise (4 k T gamma gm, gamma = 2/3) of the pair and of the six load-mirror devices of every OTA unit at code 4, referred to the input and integrated from f0/2 to 2 f0 as vn_in_uvrms is. Flicker noise and the excess noise of the kit's model are not counted, so the noise bench reads higher.
 
@@ -176,7 +176,7 @@ The noise estimate counts channel thermal noise (4 k T gamma gm, gamma = 2/3) of
 | pmos mirrors | 96.5 | 53 % |
 | nmos mirror | 50.8 | 28 % |
 
-The estimate is 463 uVrms against the 250 uVrms stretch row.
+The estimate is 466 uVrms against the 250 uVrms stretch row.
 
 ## What the model leaves out
 
