@@ -33,9 +33,9 @@ let c_lp_ff = imag(-i(vlp_b)) / w * 1e15
 let c_vcm_ff = imag(-i(vvcm_c)) / w * 1e15
 
 * per unit, against the mean per unit of all; units as the test cell draws them
-let n_bp = 14
-let n_lp = 20
-let n_vcm = 28
+let n_bp = 8
+let n_lp = 24
+let n_vcm = 32
 let unit_bp_ff = c_bp_ff / n_bp
 let unit_lp_ff = c_lp_ff / n_lp
 let unit_vcm_ff = c_vcm_ff / n_vcm

@@ -11,7 +11,7 @@ command) and call one procedure per primitive:
    package require khotile
    khotile::outdir build/layout
    khotile::pair kt_pair_n segments {2 1 2 4} sources {s0 s1 s2 s3} ring p
-   khotile::caparray kt_caparray caps {{bp 14 8} {lp 20 12}} ring {vcm 17}
+   khotile::caparray kt_caparray caps {{bp 8 4} {lp 24 14}} ring {vcm 19}
    khotile::rstring kt_rstring_core leaf rppd_w0p50_l18p7 count 11 \
        taps {0 rs 11 vss} rail vss
    khotile::mirror kt_mirror_casc_n type n w 0.50 l 1.50 ratio {1 1} \
@@ -106,7 +106,7 @@ cmim_unit           cap_cmim of 10 x 10 um on an 11.2 um        C1, C2, vcm
                     into the unit's channel
 rppd_w0p50_l18p7    one rppd strip of 0.5 x 18.7 um             core resistor
 rppd_w0p50_l40p0    one rppd strip of 0.5 x 40 um               vcm divider
-rppd_w2p00_l3p40    one rppd strip of 2 x 3.4 um, six contacts  lead resistors
+rppd_w2p00_l9p90    one rppd strip of 2 x 9.9 um, six contacts  lead resistors
                     at each end
 ==================  ==========================================  ===============
 
@@ -346,9 +346,9 @@ even count on each rail. The ring has 2 (rows + columns) + 4 units and no
 centre unit, so an odd split of the ring takes three units whose positions
 add to zero, one on the middle of the right side, one in the top left
 corner and one on the middle of the bottom, on the first rail and their
-mirrors on the second. The biquad's C1 (14 units, 8 to vdd), C2 (20 units,
-12 to vdd) and decoupling (28 units, 17 to vdd) fill a core of 5 by 7 and a
-ring of 9 by 7.
+mirrors on the second. The biquad's C1 (8 units, 4 to vdd) and C2 (24
+units, 14 to vdd) fill a core of 3 by 11, and the ring of 13 by 5 around
+it holds 32 units on vcm, 19 to vdd.
 
 Each unit's top plate reaches its net the same way: its TopMetal2 strap
 (in the leaf) lands through a TopVia2 on a TopMetal1 track in the channel

@@ -45,7 +45,7 @@ namespace eval khotile {
         cmim_unit              {role cap width 11.8 box {0.3 0 11.5 13.1}}
         rppd_w0p50_l18p7       {role res w 0.50 l 18.7 width 0.50 box {0 0 0.50 19.56} pad {0.10 0.40} pad_height 0.30}
         rppd_w0p50_l40p0       {role res w 0.50 l 40.0 width 0.50 box {0 0 0.50 40.86} pad {0.10 0.40} pad_height 0.30}
-        rppd_w2p00_l12p5       {role res w 2.00 l 12.5 width 2.00 box {0 0 2.00 13.36} pad {0.02 1.98} pad_height 0.30}
+        rppd_w2p00_l9p90       {role res w 2.00 l 9.9 width 2.00 box {0 0 2.00 10.76} pad {0.02 1.98} pad_height 0.30}
     }
 }
 

@@ -2,4 +2,4 @@
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] khotile]
 package require khotile
 
-khotile::caparray kt_caparray caps {{bp 9 5} {lp 23 14}} rails {vdd vss} ring {vcm 17}
+khotile::caparray kt_caparray caps {{bp 8 4} {lp 24 14}} rails {vdd vss} ring {vcm 19}

@@ -2,5 +2,5 @@
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] khotile]
 package require khotile
 
-khotile::rstring kt_rstring_lead leaf rppd_w2p00_l12p5 count 1 mode series \
+khotile::rstring kt_rstring_lead leaf rppd_w2p00_l9p90 count 1 mode series \
     taps {0 node 1 top} rail vss ring p

@@ -14,7 +14,7 @@ namespace eval vcm {
     # Decoupling grid of cmim_unit tiles, and its bottom plates on vdd
     variable columns 7
     variable rows 4
-    variable vdd_units 17
+    variable vdd_units 18
 
     # TopMetal2 strap of cmim_unit, from the channel up to its TopVia2
     variable stub {4.9 6.9}

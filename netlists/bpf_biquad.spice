@@ -178,7 +178,7 @@ XH3 h3 h3 vcm vcm sg13_hv_pmos w=0.5u l=2u ng=1
 XH4 h4 h4 h3 h3 sg13_hv_pmos w=0.5u l=2u ng=1
 XH5 vss vss h4 h4 sg13_hv_pmos w=0.5u l=2u ng=1
 
-* decoupling, 17 units to vdd and 11 to vss
+* decoupling, 18 units to vdd and 10 to vss
 XD1 vcm vdd cap_cmim w=10u l=10u
 XD2 vcm vdd cap_cmim w=10u l=10u
 XD3 vcm vdd cap_cmim w=10u l=10u
@@ -196,7 +196,7 @@ XD14 vcm vdd cap_cmim w=10u l=10u
 XD15 vcm vdd cap_cmim w=10u l=10u
 XD16 vcm vdd cap_cmim w=10u l=10u
 XD17 vcm vdd cap_cmim w=10u l=10u
-XD18 vcm vss cap_cmim w=10u l=10u
+XD18 vcm vdd cap_cmim w=10u l=10u
 XD19 vcm vss cap_cmim w=10u l=10u
 XD20 vcm vss cap_cmim w=10u l=10u
 XD21 vcm vss cap_cmim w=10u l=10u
@@ -217,23 +217,22 @@ XN2 lp pd_off vcm vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 XP2 lp pd_on vcm vdd sg13_hv_pmos w=0.5u l=0.45u ng=1
 .ends park
 
-* C1 on bp: 9 units, 5 to vdd and 4 to vss, behind the lead resistor
+* C1 on bp: 8 units, 4 to vdd and 4 to vss, behind the lead resistor
 .subckt cap_c1 node vdd vss
-XL node top vss rppd w=2u l=12.5u
+XL node top vss rppd w=2u l=9.9u
 XC1 top vdd cap_cmim w=10u l=10u
 XC2 top vdd cap_cmim w=10u l=10u
 XC3 top vdd cap_cmim w=10u l=10u
 XC4 top vdd cap_cmim w=10u l=10u
-XC5 top vdd cap_cmim w=10u l=10u
+XC5 top vss cap_cmim w=10u l=10u
 XC6 top vss cap_cmim w=10u l=10u
 XC7 top vss cap_cmim w=10u l=10u
 XC8 top vss cap_cmim w=10u l=10u
-XC9 top vss cap_cmim w=10u l=10u
 .ends cap_c1
 
-* C2 on lp: 23 units, 14 to vdd and 9 to vss, behind the lead resistor
+* C2 on lp: 24 units, 14 to vdd and 10 to vss, behind the lead resistor
 .subckt cap_c2 node vdd vss
-XL node top vss rppd w=2u l=12.5u
+XL node top vss rppd w=2u l=9.9u
 XC1 top vdd cap_cmim w=10u l=10u
 XC2 top vdd cap_cmim w=10u l=10u
 XC3 top vdd cap_cmim w=10u l=10u
@@ -257,6 +256,7 @@ XC20 top vss cap_cmim w=10u l=10u
 XC21 top vss cap_cmim w=10u l=10u
 XC22 top vss cap_cmim w=10u l=10u
 XC23 top vss cap_cmim w=10u l=10u
+XC24 top vss cap_cmim w=10u l=10u
 .ends cap_c2
 
 * top: G1 input, G3 damping, G2 feedback and G4 forward, three units each

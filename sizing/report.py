@@ -98,6 +98,10 @@ def spice_lines(sized):
         f".param c1_units={sizes['c1_units']} c1_vdd_units={sizes['c1_vdd_units']} "
         f"c2_units={sizes['c2_units']} c2_vdd_units={sizes['c2_vdd_units']}",
         f".param rlead_w=2u rlead_l={sizes['lead_length_um']:g}u",
+        "",
+        "* dummy ring of the array, on vcm",
+        f".param ring_units={sizes['ring_units']} "
+        f"ring_vdd_units={sizes['ring_vdd_units']}",
     ]
 
 

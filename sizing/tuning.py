@@ -237,6 +237,12 @@ def parked_level(targets, sizes, passives):
     sizes["decap_vdd_units"] = (round(total * fraction)
                                 - sizes["c1_vdd_units"]
                                 - sizes["c2_vdd_units"])
+    drawn = array.fits(sizes["c1_units"], sizes["c2_units"], fraction)
+    if drawn is None:
+        raise SizingError(f"the array cannot draw C1 of {sizes['c1_units']} "
+                          f"and C2 of {sizes['c2_units']} units")
+    sizes["ring_units"] = drawn.ring_units
+    sizes["ring_vdd_units"] = round(drawn.ring_units * fraction)
     split = (sizes["decap_vdd_units"],
              sizes["decap_units"] - sizes["decap_vdd_units"])
     if min(split) < 0:

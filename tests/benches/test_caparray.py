@@ -135,8 +135,8 @@ def test_deck_counts_follow_the_sizing():
     counts = dict(re.findall(r"let n_(\w+) = (\d+)", deck))
     params = dict(re.findall(r"(\w+)=(\d+)", sizes))
     assert counts == {"bp": params["c1_units"], "lp": params["c2_units"],
-                      "vcm": params["decap_units"]}
+                      "vcm": params["ring_units"]}
     split = (f"{{bp {params['c1_units']} {params['c1_vdd_units']}}} "
              f"{{lp {params['c2_units']} {params['c2_vdd_units']}}}")
     assert split in cell
-    assert f"ring {{vcm {params['decap_vdd_units']}}}" in cell
+    assert f"ring {{vcm {params['ring_vdd_units']}}}" in cell

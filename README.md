@@ -90,7 +90,7 @@ cut it.
 | kt_mirror_p | a 1:1 PMOS load mirror in an n-well ring | netlists/kt_mirror_p.spice |
 | kt_pair_iso | the same pair in an iso ring (p+ body ring on pw inside an n-well ring on vdd over nBuLay) | netlists/kt_pair_iso.spice |
 | kt_leaf_pair, kt_leaf_core, kt_leaf_tail, kt_leaf_corep, kt_leaf_mirp, kt_leaf_mirn, kt_leaf_switch, kt_leaf_pswitch, kt_leaf_hold, kt_leaf_bcp, kt_leaf_startp, kt_leaf_bcn | one cell for each finger size of the block: two fingers with both end dummies in a ring | netlists/kt_leaf_*.spice |
-| kt_caparray | C1 (14 units on bp), C2 (20 units on lp) and the vcm decoupling (28 units, as the ring) in one common-centroid array, each split between vdd and vss as the sizing says | netlists/kt_caparray.spice |
+| kt_caparray | C1 (8 units on bp) and C2 (24 units on lp) in one common-centroid array with a ring of 32 units on vcm, each split between vdd and vss as the sizing says | netlists/kt_caparray.spice |
 | kt_rstring_core, kt_rstring_div, kt_rstring_lead | the core resistor, the vcm divider and a lead resistor as rppd strings | netlists/kt_rstring_*.spice |
 | kt_mirror_casc_p, kt_mirror_casc_n | the OTA unit's pmos and nmos wide-swing cascode load mirrors, a mirror row and a cascode row each, in an n-well and a p+ ring | netlists/kt_mirror_casc_*.spice |
 
