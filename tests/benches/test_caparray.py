@@ -43,11 +43,11 @@ def unit_by_hand():
 def wiring_by_hand():
     """Wiring of one C1 unit to AC ground, fF, as Magic counts it: its
     channel track, its TopMetal1 pad over its own bottom plate, and its
-    share of C1's riser."""
+    share of C1's riser: two pitches over the 8 units of C1."""
     track = (2 * 0.4 * 11.8 * TM1_OVER_M4 + (1.9 * 11.8 - 2 * 0.4 * 11.8)
              * TM1_FIELD + 2 * 11.8 * TM1_EDGE_TO_M5)
     pad = 3.4 * 5.3 * TM1_OVER_M5 + 2 * (3.4 + 5.3) * TM1_EDGE_TO_M5
-    riser = 4 * 13.1 / 14 * (2 * TM2_OVER_M5 + 2 * TM2_EDGE_OVER_M5)
+    riser = 2 * 13.1 / 8 * (2 * TM2_OVER_M5 + 2 * TM2_EDGE_OVER_M5)
     return (track + pad + riser) / 1000
 
 
@@ -67,14 +67,18 @@ def figures(text):
     return {name: float(value) for name, value in found.items()}
 
 
-def sim(folder, *extra):
-    """Run the caparray bench at tt in a folder; its figures."""
+def sim(folder, *extra, may_miss=False):
+    """Run the caparray bench at tt in a folder; its figures. A planted
+    array may miss the row cap_ratio, and nothing else."""
     assert shutil.which("signoff"), "signoff is not on PATH"
     result = subprocess.run(
         ["signoff", "sim", "signoff/khotile.toml", "caparray", "--corner",
          "tt", *extra], cwd=folder, capture_output=True, text=True,
         timeout=TIMEOUT)
-    assert result.returncode == 0, result.stdout + result.stderr
+    missed = (result.returncode == 1
+              and "row cap_ratio, missed" in result.stdout)
+    assert result.returncode == 0 or (may_miss and missed), \
+        result.stdout + result.stderr
     return figures(result.stdout)
 
 
@@ -88,7 +92,7 @@ def extracted(tmp_path_factory):
     """Figures of the clean array and of the one with the extra strap."""
     clean = project_copy(tmp_path_factory.mktemp("caparray_clean"))
     planted = project_copy(tmp_path_factory.mktemp("caparray_strap"), STRAP)
-    return sim(clean), sim(planted)
+    return sim(clean), sim(planted, may_miss=True)
 
 
 def test_kit_terms_are_the_ones_used():

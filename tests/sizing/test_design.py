@@ -8,6 +8,7 @@ import pytest
 from sizing import design as des
 from sizing import devices as dev
 from sizing import report
+from sizing import tuning
 
 CASES = pathlib.Path(__file__).resolve().parents[1] / "cases" / "sizing"
 
@@ -45,9 +46,14 @@ def test_supply_and_overdrive_budgets(sized):
 
 
 def test_hand_check_within_one_percent(sized):
+    # the hand figure leaves out the lag and the lead
     text = report.HAND.read_text()
-    hand = float(re.search(r"by hand: ([0-9.]+) MHz", text).group(1))
-    code = sized.figures[("tt", False, 7)]["f0_mhz"]
+    hand = float(re.search(r"by hand, no lag and no lead: ([0-9.]+) MHz",
+                           text).group(1))
+    sizes = dict(sized.sizes, lead_length_um=0)
+    ota = dict(sized.otas[("tt", 7)], tau_ns=0)
+    code = tuning.filter_at(sized.passives, "tt", sizes, ota,
+                            False)["f0_mhz"]
     assert hand == pytest.approx(code, rel=0.01)
 
 
