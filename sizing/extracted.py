@@ -115,3 +115,53 @@ def array_wiring_ff(table, passives):
             raise SizingError(f"the array's unit on {node} is {value:.2f} "
                               f"fF under the model's")
     return wiring
+
+
+# second opinion: the cells-extracted run
+
+RUN = (pathlib.Path(__file__).resolve().parents[1] / "doc" / "cells_extracted"
+       / "values.csv")
+RUN_COLUMNS = ("figure", "corner", "value")
+
+
+def read_run(path=RUN):
+    """Figures of the cells-extracted run, (figure, corner) to value."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise SizingError(f"{path}: not found; run make cells-extracted")
+    lines = [line for line in path.read_text().splitlines()
+             if line and not line.startswith("#")]
+    if not lines or tuple(lines[0].split(",")) != RUN_COLUMNS:
+        raise SizingError(f"{path}: header is not {','.join(RUN_COLUMNS)}")
+    values = {}
+    for number, row in enumerate(csv.reader(lines[1:]), start=2):
+        if len(row) != len(RUN_COLUMNS):
+            raise SizingError(f"{path}: row {number} has {len(row)} fields")
+        figure, corner, text = row
+        try:
+            value = float(text)
+        except ValueError:
+            raise SizingError(f"{path}: row {number}: {text!r} is not a "
+                              f"number")
+        if not math.isfinite(value) or value <= 0:
+            raise SizingError(f"{path}: row {number}: {text} is not a "
+                              f"positive figure")
+        if (figure, corner) in values:
+            raise SizingError(f"{path}: {figure} at {corner} given twice")
+        values[(figure, corner)] = value
+    return values
+
+
+def compare(predicted, measured, f0_rel=0.03, q_rel=0.05):
+    """Where the sizing's f0 and Q part from a run's by more than the
+    bounds, as text; empty where both agree."""
+    found = []
+    for name, bound in (("f0_mhz", f0_rel), ("q", q_rel)):
+        if name not in predicted or name not in measured:
+            raise SizingError(f"no {name} to compare")
+        error = predicted[name] / measured[name] - 1
+        if abs(error) > bound:
+            found.append(f"{name} predicted {predicted[name]:.4g} against "
+                         f"{measured[name]:.4g}, {error * 100:+.2f} % "
+                         f"(bound {bound * 100:g} %)")
+    return found
