@@ -97,9 +97,11 @@ choices are:
   such fingers that runs at twice the core current;
 * load mirrors of six pmos fingers of 0.5 um by 0.7 um and four nmos
   fingers of 0.5 um by 1.5 um;
-* C1 of 14 and C2 of 20 cap_cmim units, each behind a short rppd lead
-  resistor that cancels the OTA excess phase, and 28 units of vcm
-  decoupling.
+* C1 of 8 and C2 of 24 cap_cmim units, their bottom plates split between
+  vdd and vss near vcm's 0.6 vdd in even counts (4 of C1's and 14 of
+  C2's on vdd), each behind an rppd lead resistor of 2 um by
+  9.9 um (1314 ohm at tt) that cancels most of the OTA unit's excess phase,
+  and 28 units of vcm decoupling (18 on vdd, 10 on vss).
 
 The bias and mirror lengths are chosen for matching. The sizing code
 predicts each device group's part of the spread of f0 under mismatch from
@@ -107,7 +109,10 @@ the kit's coefficients, and takes for each group the shortest leaf whose
 part is within its share (see Mismatch below).
 
 C1 is smaller than C2 so that Q at code 4 sits near 3 with the port loads on
-bp and without them.
+bp and without them. The sizing takes the OTA unit's extracted lag, input
+capacitance and output wiring (`make unit-figures`), and the counts are
+those the common-centroid array can draw (see Results on the extracted
+cells below).
 
 Schematic
 ---------

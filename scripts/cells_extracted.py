@@ -214,7 +214,7 @@ def misses(values, targets):
 
 # report
 
-def table(values, corners, kind, wires, seconds, found):
+def table(values, corners, kind, wires, found):
     """The run's table in Markdown."""
     lines = [
         "# Cells-extracted run of bpf_biquad", "",
@@ -224,8 +224,7 @@ def table(values, corners, kind, wires, seconds, found):
         f"that `signoff extract` writes, {kind}. The capacitor subcircuits "
         f"and the top are the schematic's, with {wires['bp']:.1f} fF added "
         f"on bp and {wires['lp']:.1f} fF on lp for the array's wiring and "
-        f"the top's routes. The ac bench ran at the nine corners in "
-        f"{seconds:.0f} s.", "",
+        f"the top's routes. The ac bench ran at the nine corners.", "",
         "| figure | " + " | ".join(corners) + " |",
         "|---|" + "---|" * len(corners)]
     for name in NAMES:
@@ -325,7 +324,7 @@ def main():
     found = misses(values, Targets())
     args.out.mkdir(parents=True, exist_ok=True)
     (args.out / "table.md").write_text(
-        table(values, corners, kind, wires, seconds, found))
+        table(values, corners, kind, wires, found))
     (args.out / "values.csv").write_text(values_csv(values, corners, kind))
     for miss in found:
         print(f"cells-extracted: outside the target: {miss}")
