@@ -179,41 +179,120 @@ Results on the schematic
 ------------------------
 
 The table gives each row of the specification at the nine corners, from
-`signoff run signoff/bpf_biquad.toml` on the schematic. f0 and Q are given
-unloaded and at the full port load (unloaded / loaded), and the ac testbench
-prints both under one name, so both are judged.
+`signoff run signoff/bpf_biquad.toml` on the schematic with the sizes of
+the re-size on the extracted cells. f0 and Q are given unloaded and at the
+full port load (unloaded / loaded), and the ac testbench prints both under
+one name, so both are judged.
 
 ==============  ===============  ===============  ===========  ===============  ===========
 corner          f0 code 0 (MHz)  f0 code 7 (MHz)  Q code 4     idd code 7 (uA)  idd pd (uA)
 ==============  ===============  ===============  ===========  ===============  ===========
-tt              1.032 / 0.916    4.550 / 4.030    2.72 / 3.31  146.6            0.0210
-slow_rc         0.822 / 0.737    3.634 / 3.248    2.67 / 3.22  144.6            0.0104
-fast_rc         1.329 / 1.167    5.837 / 5.120    2.77 / 3.45  143.0            0.0529
-hot_current     1.107 / 0.983    4.892 / 4.334    2.74 / 3.35  211.9            0.0615
-cold_headroom   0.865 / 0.775    3.809 / 3.406    2.65 / 3.19  100.0            0.0002
-cold_linearity  0.977 / 0.868    4.300 / 3.810    2.71 / 3.31  96.8             0.0024
-hot_leakage     1.260 / 1.106    5.544 / 4.863    2.92 / 3.65  202.8            0.1673
-sf_hot          0.829 / 0.743    3.668 / 3.278    2.69 / 3.24  143.4            0.0334
-fs_cold         1.314 / 1.155    5.774 / 5.059    2.76 / 3.43  143.8            0.0102
+tt              1.221 / 1.018    5.362 / 4.467    1.66 / 2.14  146.7            0.0213
+slow_rc         0.975 / 0.823    4.290 / 3.621    1.64 / 2.08  144.7            0.0106
+fast_rc         1.571 / 1.289    6.873 / 5.643    1.68 / 2.22  143.1            0.0532
+hot_current     1.312 / 1.093    5.771 / 4.808    1.67 / 2.16  212.1            0.0618
+cold_headroom   1.025 / 0.865    4.492 / 3.793    1.62 / 2.06  100.1            0.0004
+cold_linearity  1.157 / 0.964    5.066 / 4.222    1.65 / 2.13  96.9             0.0026
+hot_leakage     1.491 / 1.223    6.543 / 5.368    1.75 / 2.32  202.9            0.1678
+sf_hot          0.984 / 0.830    4.332 / 3.656    1.64 / 2.09  143.5            0.0337
+fs_cold         1.553 / 1.275    6.796 / 5.579    1.68 / 2.22  143.9            0.0104
 ==============  ===============  ===============  ===========  ===============  ===========
 
-The worst figures are f0 at code 0 of 1.329 MHz at fast_rc (unloaded), f0 at
-code 7 of 3.248 MHz at slow_rc (loaded), Q at code 4 of 3.65 at hot_leakage
-(loaded), 211.9 uA at code 7 at hot_current and 0.167 uA in power-down at
-hot_leakage. Every row holds at every corner, with margins of 11.4 % at
-code 0, 8.3 % at code 7 and 8.8 % on Q.
+Two rows miss on the schematic, and both stand in signoff/pending: Q at
+code 4 reads 1.62 (cold_headroom, unloaded) to 2.32 against 2 to 4, and f0
+at code 0 reads 1.571 MHz at fast_rc and 1.553 MHz at fs_cold (unloaded)
+against 1.5 MHz. f0 at code 7 holds with 3.621 MHz at slow_rc (loaded),
+the supply current with 212.1 uA at hot_current and the power-down current
+with 0.168 uA at hot_leakage.
 
-The aims of the matching re-size were to keep each binding row at least as
-far inside its limit as before it. They hold for f0 at code 0 (1.329 MHz
-against 1.386 MHz before), f0 at code 7 (3.248 against 3.162 MHz), Q
-(3.65 against 3.75), the wake-up (3.49 against 4.38 us, both with the
-band around the AC level of that time) and THD (0.31 against 0.49 %). The supply aim of 210 uA at code 7 is missed by 1.9 uA,
-because the tail reference now runs at twice the core current (design
-review W1). The limit is 300 uA.
+The sizes are set on the extracted cells, which are what the block is
+built from, and the schematic no longer stands for them. Its OTA unit lags
+1.78 degrees at 3 MHz and code 4 against 5.23 extracted, and its inputs
+carry 39 fF against 74 fF (see OTA unit layout below). The lead resistors
+that cancel the extracted lag overcompensate the schematic's, so its Q
+sits about 1.4 times under the extracted Q, and the missing input and
+wiring capacitance puts its f0 about 16 % over. The window of the Q row
+is a factor of 2, and the spread over corners and loads alone is 1.43 on
+the schematic and 1.61 on the extracted cells, so no lead length holds
+both. Three attempts, each with C1 8 and C2 24 and run with `signoff sim`
+on the ac testbench at the two corners that bound Q:
 
-At tt, codes 0, 4 and 7, the schematic's f0 lies 2 to 3 % under the sizing
-code's prediction and its Q 4 to 5 % over it. tests/benches/test_tuning.py
-prints both and fails beyond 15 %.
+=====================  ==========================  ===========================
+lead resistor          Q code 4, schematic,        Q code 4, extracted cells,
+                       cold_headroom, unloaded     hot_leakage, loaded
+=====================  ==========================  ===========================
+2 um by 9.9 um (kept)  1.62                        3.64
+2 um by 7.5 um         1.71                        3.91
+2 um by 5.0 um         1.81                        4.23
+=====================  ==========================  ===========================
+
+Before the re-size (C1 14, C2 20), the schematic gave 2.65 to 3.65 and the
+extracted cells 3.86 to 6.57 (design review H1). f0 alone could be held
+on both: about 5 % more capacitance brings the schematic's code 0 under
+1.5 MHz and leaves the extracted code 7 at about 3.10 MHz, over the row's
+3.0 MHz but under the 3.12 MHz target. With Q missed either way, the sizes
+keep the targets on the extracted cells (design review H4). The fault
+doubled_bias_mirror is judged by the f0 code 0 row and can show nothing
+while that row misses on the clean schematic, so it is listed in
+signoff/pending as well.
+
+At tt, codes 0, 4 and 7, the sizing code with the schematic's own OTA
+unit (its model's lag, no extracted wiring) predicts the schematic's f0
+within 1 % and its Q within 4 %. tests/benches/test_tuning.py prints both
+and fails beyond 15 %. With the extracted unit it predicts the extracted
+block (see Results on the extracted cells).
+
+Results on the extracted cells
+------------------------------
+
+Until the top is laid out, you judge f0 and Q on the block with its cells
+extracted. `make cells-extracted` takes the netlists that `signoff extract`
+writes for ota_unit, bias, vcm_ref, logic and park (capacitance only),
+puts them in place of those subcircuits in a copy of
+netlists/bpf_biquad.spice, adds the array's measured wiring and the sizing's
+50 fF allowance for the top's routes on bp (80.9 fF in all) and lp
+(137.1 fF), and runs the ac testbench at the nine corners. It writes
+doc/cells_extracted/table.md, with every code, and values.csv. The table
+below is taken from that run. It took 407 s on six cores.
+
+==============  ===============  ===============  ===========  ============
+corner          f0 code 0 (MHz)  f0 code 7 (MHz)  Q code 4     Q, any code
+==============  ===============  ===============  ===========  ============
+tt              1.053 / 0.904    4.675 / 3.994    2.40 / 3.03  2.36 to 3.05
+slow_rc         0.852 / 0.736    3.785 / 3.262    2.30 / 2.88  2.25 to 2.95
+fast_rc         1.336 / 1.135    5.909 / 4.994    2.53 / 3.27  2.47 to 3.27
+hot_current     1.132 / 0.970    5.027 / 4.297    2.44 / 3.10  2.40 to 3.24
+cold_headroom   0.895 / 0.774    3.968 / 3.423    2.26 / 2.83  2.19 to 2.88
+cold_linearity  0.998 / 0.857    4.420 / 3.777    2.40 / 3.04  2.34 to 3.06
+hot_leakage     1.268 / 1.076    5.608 / 4.741    2.80 / 3.64  2.70 to 3.72
+sf_hot          0.860 / 0.743    3.823 / 3.293    2.32 / 2.89  2.25 to 3.07
+fs_cold         1.321 / 1.121    5.845 / 4.940    2.55 / 3.29  2.47 to 3.29
+==============  ===============  ===============  ===========  ============
+
+The figures are unloaded / loaded, and the last column spans both loads
+and all eight codes. The targets of the re-size lie inside the rows by the
+3 sigma of the last Monte Carlo: f0 at code 0 at most 1.45 MHz, f0 at
+code 7 at least 3.12 MHz, Q at code 4 from 2.15 to 3.75, and Q at every
+other code at least 2. Every figure is inside them. The worst are f0 at
+code 0 of 1.336 MHz at fast_rc, f0 at code 7 of 3.262 MHz at slow_rc
+(loaded), Q at code 4 of 2.26 at cold_headroom and 3.64 at hot_leakage
+(loaded), and Q at any other code of 2.19 (code 7, cold_headroom) to 3.72
+(code 2, hot_leakage, loaded). Q falls slightly from code 2 to code 7,
+because the lead resistors cancel more of the unit's lag at the higher
+codes.
+
+Before the re-size, the same cells gave Q at code 4 of 3.86 to 6.57 and,
+with the array's wiring, f0 at code 7 of 2.990 MHz at slow_rc (design
+review H1). The sizing now takes the extracted unit's lag at codes 0, 4
+and 7, its input capacitance and output wiring, and the array's wiring per
+unit (sizing/data/extracted.csv, written by `make unit-figures`). At tt
+and code 4 it predicts f0 2.6 % over the run and Q 1.7 % under it;
+tests/sizing/test_extracted.py holds both within 3 % and 5 %.
+
+The run uses capacitance only. The RC netlists of the cells stall the
+operating point (design review H2); doc/ci.md gives the attempt. CI does
+not run `make cells-extracted` (407 s on six cores here; it was not timed
+on two); it checks the committed values through the test above.
 
 Wake-up and distortion
 ----------------------

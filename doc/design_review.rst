@@ -12,10 +12,11 @@ resistor strings (K1 to K3), by the cascode mirror, the mirror and pair
 benches and the layout check's cases (K4 to K8), by the review after the
 library's sign-off (F1 and F2), by the tests of the fix of F2 (K9),
 by the layout and extraction of the OTA unit (O1 to O6), and by the
-layout of the bias, vcm, logic and park cells (C1 to C7).
+layout of the bias, vcm, logic and park cells (C1 to C7), and by the
+review after the extracted cells (H1 to H3).
 Each row gives the fix now in the design and the testbench or run that covers
 it, and the severity is as the reviewers graded it. B1, W1 and B2 were graded
-here, and so were K1 to K9, O1 to O6 and C1 to C7. Unless a row says otherwise, its figures come from one
+here, and so were K1 to K9, O1 to O6 and C1 to C7. The severities of H1 to H3 are the reviewers'. Unless a row says otherwise, its figures come from one
 `signoff run signoff/bpf_biquad.toml` on the schematic with the sizes of
 the matching re-size (M1) and the wake-up measurement of the fix of B1.
 
@@ -741,3 +742,39 @@ the matching re-size (M1) and the wake-up measurement of the fix of B1.
        idd_pd at fs_cold reads 0.0104 against 0.0102 uA without it.
      - idd_top/schematic and idd_pd/schematic of `signoff run
        signoff/bpf_biquad.toml` at all nine corners.
+   * - **H1.** With the extracted netlists of ota_unit, bias, vcm_ref,
+       logic and park in place of their subcircuits, Q at code 4 read 3.86
+       to 6.57 (hot_leakage) and, with the array's wiring, f0 at code 7
+       2.990 MHz at slow_rc. The unit lags 5.23 degrees at 3 MHz and
+       code 4 against the sizing's 1.78, and an input carries 74 fF
+       against 13 fF.
+     - high
+     - The sizing reads the extracted unit's lag per code, input
+       capacitance and output wiring and the array's measured wiring
+       (`make unit-figures`), and re-sizes: lead resistors of 2 um by
+       9.9 um, C1 8 and C2 24 units. On the cells-extracted run f0 at
+       code 0 is at most 1.336 MHz (fast_rc), f0 at code 7 at least
+       3.262 MHz (slow_rc, loaded), Q at code 4 2.262 (cold_headroom) to
+       3.637 (hot_leakage, loaded), and Q at every other code 2.193 to
+       3.724, all inside the targets of 1.45 MHz, 3.12 MHz and 2.15 to
+       3.75.
+     - doc/cells_extracted/table.md (`make cells-extracted`, capacitance
+       only); test_prediction_against_the_run and test_lag_left_out_fails
+       in tests/sizing/test_extracted.py (f0 at tt and code 4 predicted
+       2.6 % over the run, Q 1.7 % under; without the lag Q reads 26 %
+       under).
+   * - **H2.** The RC netlists stall the operating point: at each corner
+       the first one failed gmin and source stepping and took about
+       6.5 minutes in the transient fallback.
+     - high for CI
+     - RC_FIX_PENDING
+     - RC_COVER_PENDING
+   * - **H3.** The tap rings of the resistor strings (bias_res in bias,
+       vcm_ref_divider in vcm_ref) were not checked: four full-width cuts
+       passed `make check`.
+     - medium
+     - The layout check judges a string's ring as it judges a mirror's,
+       closed in diffusion and metal1, and names the place of a gap.
+     - tests/checks/test_string_ring.py: a cut on each side of both
+       rings caught with its place, the script failing a cut ring, the
+       uncut cells passing, a string without a ring failing.

@@ -359,8 +359,8 @@ the first capacitor takes one unbroken stretch about the centre column in
 the other rows. TopMetal2 risers then join the tracks: one over each ring
 column, one over the first and last core column for the second capacitor,
 and one over the centre column for the first. In kt_caparray a riser passes
-only over units of its own net or the dummy, and the risers come to 3.9 um
-per unit of C1, 5.4 um per unit of C2 and 5.8 um per unit of the ring. The track under the centre dummy belongs to
+only over units of its own net or the dummy, and the risers come to 3.5 um
+per unit of C1, 2.3 um per unit of C2 and 3.4 um per unit of the ring. The track under the centre dummy belongs to
 its row, and the dummy's strap crosses it without a via, so the dummy keeps
 the wiring of its neighbours and floats on a net of its own, with no label;
 write it into the schematic as a cap_cmim from an inner net to the second
@@ -383,7 +383,7 @@ one or of all but one unit.
 The test cell kt_caparray holds the biquad's C1 on bp, C2 on lp and the vcm
 decoupling as the ring, with the bottom plates on vdd and vss as
 netlists/sizes.spice splits them. Its schematic is netlists/kt_caparray.spice.
-It is 112.2 by 91.7 um, 10,289 um2 (`signoff run signoff/khotile.toml`):
+It is 159.4 by 65.5 um, 10,441 um2 (`signoff run signoff/khotile.toml`):
 the plan's budget has 6,000 um2 for C1 and C2 with a dummy ring and puts the
 decoupling over the OTA units, so the array that you see here, with the
 decoupling as its ring, stands for both.
@@ -402,32 +402,35 @@ at most 0.5 %. `signoff sim signoff/khotile.toml caparray --corner C` gives:
 ======  ========  ========  ========  =========  =========  =========
 corner  C1 fF     C2 fF     vcm fF    C1 %       C2 %       vcm %
 ======  ========  ========  ========  =========  =========  =========
-tt      2173.4    3107.7    4342.6    +0.015     +0.104     -0.082
-slow    2383.9    3408.4    4763.6    +0.014     +0.095     -0.075
-fast    1963.0    2807.0    3921.7    +0.017     +0.115     -0.091
+tt      1243.6    3725.5    4959.4    +0.208     +0.061     -0.098
+slow    1363.9    4086.3    5440.6    +0.190     +0.055     -0.089
+fast    1123.4    3364.7    4478.4    +0.230     +0.067     -0.108
 ======  ========  ========  ========  =========  =========  =========
 
 The percentages are the signed deviations (ratio_dev_bp_pct and so on); the
-row judges their magnitude, at worst 0.115 % at fast. A unit reads
-155.24 fF at tt, of which 151.6 fF is the device.
+row judges their magnitude, at worst 0.230 % at fast, on C1, whose 8
+units share the most wiring per unit. A unit of C1 reads 155.46 fF at tt,
+of which 151.6 fF is the device.
 
 tests/benches/test_caparray.py holds the bench to hand values. The kit's
 terms at tt (1.5 fF/um2 and 0.04 fF/um) give 151.6 fF for one unit, and the
 bench on the schematic reads each unit within 0.3 % of it. On the extracted
 array, the unit's wiring worked from Magic's coefficients (its channel track,
 its TopMetal1 pad over its own plate and its share of C1's riser) comes to
-4.05 fF, so 155.65 fF by hand against 155.24 fF, within the test's 2 %. A
+4.01 fF, so 155.61 fF by hand against 155.46 fF, within the test's 2 %. A
 planted patch (tests/cases/benches/caparray_extra_strap.patch) runs C1's
 riser on for 124.3 um, 100 um of it past the array: by hand that is 9.0 fF
-and a rise of C1's deviation of 0.32 %; the bench reads 8.6 fF and 0.30 %,
-and the test holds both within 30 %.
+and a rise of C1's deviation of 0.63 %; the bench reads 8.6 fF and 0.60 %,
+and the test holds both within 30 %. With C1's 8 units the planted strap
+takes C1 to 0.81 %, past the row's 0.5 %, and the test takes that miss of
+cap_ratio as the planted array's only allowed failure.
 
 What the array leaves to you: the pattern cancels a gradient that is linear
 across the array exactly, but keeps C1 about the centre column and C2 at the
-row ends. The mean square distance of a unit from the centre is 625 um2 for
-C1 and 1,138 um2 for C2 (from the manifest of kt_caparray), so a bowl-shaped
+row ends. The mean square distance of a unit from the centre is 380 um2 for
+C1 and 1,945 um2 for C2 (from the manifest of kt_caparray), so a bowl-shaped
 spread of the capacitance per area that is 0.1 % higher 50 um from the
-centre would move C1 against C2 by about 0.02 %. Neither the extraction nor
+centre would move C1 against C2 by about 0.06 %. Neither the extraction nor
 the bench models such a gradient. The centre dummy's top plate has no DC
 path, so the bench runs with ``rshunt=1e12``.
 
@@ -467,7 +470,7 @@ kt_rstring_core    the core resistor: 11 strips of 0.5 x 18.7 um, rs to   430.43
                    vss
 kt_rstring_div     the vcm divider: 10 strips of 0.5 x 40 um, vt, vcm     753.23
                    after the fourth, vb
-kt_rstring_lead    one lead resistor: a strip of 2 x 3.4 um               110.09
+kt_rstring_lead    one lead resistor: a strip of 2 x 9.9 um               179.33
 =================  =====================================================  ========
 
 signoff judges these three from the GDS that ``make layout`` writes

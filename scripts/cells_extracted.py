@@ -138,7 +138,7 @@ def extract_config(parasitics):
             + changed)
 
 
-def sim_config(netlist):
+def sim_config(netlist, deck="benches/ac.sp"):
     """The spliced netlist as the block's schematic, with the ac bench."""
     return "\n".join([
         "# cells-extracted run, written by scripts/cells_extracted.py",
@@ -146,8 +146,21 @@ def sim_config(netlist):
         "[[cell]]", 'name = "bpf_biquad"', 'layout = ""',
         f'schematic = "{netlist}"',
         'ports = "vdd vss inp inn bp vcm code0 code1 code2 pd"', "",
-        "[[bench]]", 'name = "ac"', 'deck = "benches/ac.sp"',
+        "[[bench]]", 'name = "ac"', f'deck = "{deck}"',
         'post = "python3 benches/ac.py"', ""])
+
+
+OPTRAN = ("* operating point by a transient from the start: on the RC netlist\n"
+          "* of ota_unit gmin and source stepping fail, and the fallback\n"
+          "* comes only after them\n"
+          "optran 0 0 0 100n 10u 0\n")
+
+
+def rc_deck(text):
+    """The ac deck with its operating point found by a transient at once."""
+    if text.count("\n.control\n") != 1:
+        raise RunError("the ac deck has no single .control section")
+    return text.replace("\n.control\n", "\n.control\n" + OPTRAN, 1)
 
 
 # figures of the run
@@ -305,8 +318,12 @@ def main():
               flush=True)
 
         # ac bench at every corner
+        deck = "benches/ac.sp"
+        if args.parasitics == "rc":
+            (work / "ac.sp").write_text(rc_deck((ROOT / deck).read_text()))
+            deck = str((work / "ac.sp").relative_to(ROOT))
         config = work / "sim.toml"
-        config.write_text(sim_config(netlist.relative_to(ROOT)))
+        config.write_text(sim_config(netlist.relative_to(ROOT), deck))
         run(["signoff", "sim", str(config.relative_to(ROOT)), "ac",
              "--schematic", "-j", str(args.cores), "--out",
              str((work / "sim").relative_to(ROOT))], work / "sim.log")

@@ -3,6 +3,8 @@
 import pytest
 
 import ac
+from sizing import design as des
+from sizing import tuning
 
 CODES = (0, 4, 7)
 
@@ -22,7 +24,11 @@ def schematic(tt_runs):
 @pytest.mark.parametrize("code", CODES)
 @pytest.mark.parametrize("case, index", [("unloaded", 0), ("loaded", 1)])
 def test_schematic_near_the_sizing(schematic, sized, code, case, index):
-    figure = sized.figures[("tt", index == 1, code)]
+    # the model's own unit, without the extracted lag and inputs
+    ota = des.ota_unit(sized.table, "tt", sized.sizes,
+                       sized.bias["tt"]["tail_ua"], code)
+    figure = tuning.filter_at(sized.passives, "tt", sized.sizes, ota,
+                              index == 1)
     f0 = schematic[f"f0_code{code}_mhz"][index]
     q = schematic[f"q_code{code}"][index]
     print(f"code {code} {case}: schematic f0 {f0:.3f} MHz Q {q:.2f}, "

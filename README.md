@@ -100,13 +100,13 @@ signoff/khotile.toml lists them, with four layout faults that the layout
 check must catch, and the benches caparray, mirror and pair of the rows
 cap_ratio, mirror_ratio and pair_offset. DRC, LVS and extraction pass on
 all twenty-two, and at the three khotile corners cap_ratio holds at worst
-0.115 % (fast) against 0.5 %, mirror_ratio 0.0185 % (fast) against 1 % and
+0.230 % (fast) against 0.5 %, mirror_ratio 0.0185 % (fast) against 1 % and
 pair_offset 8.7e-5 mV (slow) against 0.5 mV, so the run ends in SIGNOFF
 PASS. The stretch row mirror_sigma is printed unmet, 6.01 % against 0.5 %
 over 40 seeds, and stays in signoff/pending. The areas that it reports are
 1291.6 um2 for kt_pair_n, 416.75 um2 for kt_mirror_n, 237.98 um2 for
 kt_mirror_p, 2082.6 um2 for kt_pair_iso, 487.58 um2 for kt_mirror_casc_p,
-395.51 um2 for kt_mirror_casc_n and 10,289 um2 for kt_caparray;
+395.51 um2 for kt_mirror_casc_n and 10,441 um2 for kt_caparray;
 doc/khotile.rst gives the others (`signoff run signoff/khotile.toml`, the
 stage "khotile cells" of .ci/run).
 
