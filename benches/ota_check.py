@@ -85,9 +85,12 @@ def predicted(corner, code, extra_ff=None):
     # model runs with rfmode 0 and has no non-quasi-static charge. Note
     # that its quasi-static transcapacitance still gives the pair a lag
     # near tau_pair_ns in simulation, so that part is returned apart.
+    # The model's own input, without the extracted unit's extra
     omega = 2 * math.pi * LAG_HZ
+    cin = (ota["gate_couple_ff"] + ota["gate_ground_ff"]
+           - ota.get("cin_extra_ff", 0.0))
     return {"gm_us": ota["gm_us"], "gout_us": ota["gout_us"],
-            "cin_ff": ota["gate_couple_ff"] + ota["gate_ground_ff"],
+            "cin_ff": cin,
             "tau_mirror_ns": tau_ns,
             "lag_deg": math.degrees(omega * tau_ns * 1e-9),
             "pair_lag_deg": math.degrees(omega * ota["tau_pair_ns"] * 1e-9)}

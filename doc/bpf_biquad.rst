@@ -317,25 +317,27 @@ eleven periods of settling. Both run at the full port load.
 ==============  ==================  ======================
 corner          worst wake-up (us)  THD code 0 / 4 / 7 (%)
 ==============  ==================  ======================
-tt              2.84                0.12 / 0.17 / 0.22
-slow_rc         3.29                0.09 / 0.13 / 0.17
-fast_rc         3.40                0.16 / 0.23 / 0.30
-hot_current     3.13                0.08 / 0.11 / 0.15
-cold_headroom   2.73                0.16 / 0.20 / 0.24
-cold_linearity  3.46                0.19 / 0.25 / 0.31
-hot_leakage     2.86                0.11 / 0.16 / 0.21
-sf_hot          3.18                0.10 / 0.13 / 0.18
-fs_cold         3.32                0.16 / 0.22 / 0.28
+tt              2.30                0.06 / 0.09 / 0.11
+slow_rc         2.50                0.05 / 0.07 / 0.09
+fast_rc         2.27                0.08 / 0.13 / 0.16
+hot_current     1.81                0.04 / 0.07 / 0.08
+cold_headroom   2.47                0.07 / 0.10 / 0.13
+cold_linearity  2.69                0.08 / 0.13 / 0.16
+hot_leakage     2.54                0.07 / 0.09 / 0.10
+sf_hot          2.07                0.05 / 0.08 / 0.09
+fs_cold         2.35                0.08 / 0.12 / 0.15
 ==============  ==================  ======================
 
 The figures are those of `signoff run signoff/bpf_biquad.toml` on the
-schematic. The longest wake-up is 3.46 us at cold_linearity, the first
-wake-up after power-up at code 0. The wake from the long power-down at
-code 0 takes up to 3.40 us (fast_rc), and the code 0 wake-ups of the cycle
-at slow_rc and sf_hot take 3.2 to 3.3 us. Each holds the 5 us limit and
-the 4.4 us aim of the matching re-size. THD is at most 0.31 % at
-cold_linearity (code 7), inside the 0.5 % aim of design review R8, so the
-unit pair is not linearised.
+schematic with the sizes of the re-size on the extracted cells. The
+longest wake-up is 2.69 us at cold_linearity, the third wake-up of the
+cycle (code 4). The wake from the long power-down at code 0 takes up to
+2.54 us (hot_leakage). Each holds the 5 us limit. THD is at most 0.16 %
+(code 7, at fast_rc and cold_linearity), inside the 0.5 % aim of design
+review R8, so the unit pair is not linearised. Both are shorter and lower
+than with the sizes before (3.46 us and 0.31 %), because Q on the
+schematic now sits near 2; on the extracted cells Q is about 1.4 times
+higher, and neither row is run there until the block is extracted.
 
 The settled level that the band is drawn around comes from the transient
 itself, and the testbench integrates with the trapezoidal rule at a
@@ -366,18 +368,21 @@ furthest toward the limit and the limit.
 ==============  ==================  ========  =========  ===============  =============  ======
 corner          figure              mean      sigma      mean +- 3 sigma  extreme seed   limit
 ==============  ==================  ========  =========  ===============  =============  ======
-tt              f0 code 4 (MHz)     2.690     1.66 %     2.557 to 2.824                  
-tt              Q code 4            3.33      0.087      3.07 to 3.59     3.53           2 to 4
+tt              f0 code 4 (MHz)     2.995     1.54 %     2.857 to 3.134                  
+tt              Q code 4            2.14      0.041      2.02 to 2.27     2.04           2 to 4
 fast_rc         f0 code 0 (MHz)     1.158     2.58 %     up to 1.247      1.255          1.5
 slow_rc         f0 code 7 (MHz)     3.235     1.33 %     down to 3.105    3.124          3.0
 hot_leakage     Q code 4            3.66      0.077      up to 3.89       3.82           4
 ==============  ==================  ========  =========  ===============  =============  ======
 
-The tt row is that of `signoff run signoff/bpf_biquad.toml`, and the others
-come from the command above. No seed leaves a limit. The testbench runs
-loaded, and the unloaded code 0 at fast_rc sits 14 % higher (1.329 MHz),
-so with the same 2.58 % of sigma it reaches 1.432 MHz at 3 sigma, inside
-1.5 MHz. sigma(f0)/f0 at code 4 is 1.99 % at fast_rc, 1.45 % at slow_rc and
+The tt rows are those of `signoff run signoff/bpf_biquad.toml` with the
+sizes of the re-size on the extracted cells. The other rows come from the
+command above with the sizes before it (C1 14, C2 20), and were not run
+again. At tt no seed leaves the Q row (the lowest reads 2.04), but the
+mean sits near its lower edge on the schematic (see Results on the
+schematic). With the sizes before, no seed left a limit at any of the four
+corners, and the unloaded code 0 at fast_rc, 14 % over the loaded one
+(1.329 MHz), reached 1.432 MHz at 3 sigma with the same 2.58 % of sigma. sigma(f0)/f0 at code 4 is 1.99 % at fast_rc, 1.45 % at slow_rc and
 1.31 % at hot_leakage. Before the matching re-size the 40 seeds at tt gave
 6.14 % and Q from 3.09 to 4.25.
 
@@ -399,19 +404,20 @@ noise power of each device group.
 corner          vn_in        vn_out        pair  pmos mirror  nmos mirror
                 (uVrms)      (uVrms)       (%)   (%)          (%)
 ==============  ===========  ============  ====  ===========  ===========
-tt              549          330           18    55           27
-slow_rc         577          345           18    55           26
-fast_rc         505          307           18    53           28
-hot_current     613          371           17    56           26
-cold_headroom   462          274           18    52           28
-cold_linearity  472          284           19    53           28
-hot_leakage     629          395           17    56           26
-sf_hot          576          346           18    55           26
-fs_cold         506          307           18    53           28
+tt              532          326           18    55           27
+slow_rc         559          343           18    55           26
+fast_rc         488          301           18    53           28
+hot_current     593          366           17    56           26
+cold_headroom   448          273           18    53           28
+cold_linearity  457          280           19    53           28
+hot_leakage     608          386           17    56           26
+sf_hot          558          343           18    55           26
+fs_cold         489          301           18    53           28
 ==============  ===========  ============  ====  ===========  ===========
 
-The figures are those of `signoff run signoff/bpf_biquad.toml`. The row
-noise_in is missed at every corner. The pair devices alone give 231 uVrms
+The figures are those of `signoff run signoff/bpf_biquad.toml` with the
+sizes of the re-size on the extracted cells. The row noise_in is missed at
+every corner. The attempts below were run with the sizes before it. The pair devices alone give 231 uVrms
 at tt, so the six load-mirror devices of every OTA unit may add only 0.17
 of the pair's noise power, and even at a sixth of the pair's gm each they
 would add 0.5. The sizing code's thermal estimate is 469 uVrms
@@ -651,9 +657,15 @@ pd_gate_tied_on       idd_pd/schematic    211.9 uA at hot_current, every corner 
 Status
 ------
 
-The schematic meets every binding row at the nine corners, and the three
-netlist faults are caught. The stretch row f0_spread is met (1.66 %) and
-noise_in is missed (549 uVrms at tt, 629 uVrms at hot_leakage). The OTA
+The sizes are set on the extracted cells: with them, the cells-extracted
+run holds f0 and Q inside the re-size's targets at the nine corners,
+loaded and unloaded (doc/cells_extracted/table.md). On the schematic, Q
+at code 4 (1.62 to 2.32) and f0 at code 0 (1.571 MHz at fast_rc) miss,
+and both rows stand in signoff/pending with the fault doubled_bias_mirror
+that f0 at code 0 judges; the other binding rows hold at the nine corners,
+and the faults removed_startup and pd_gate_tied_on are caught. The
+stretch row f0_spread is met (1.54 %) and noise_in is missed (532 uVrms at
+tt, 608 uVrms at hot_leakage). The OTA
 unit, bias, vcm_ref, logic and park cells are laid out and pass DRC, LVS
 and extraction. The extracted bias starts about 0.6 us later than its
 schematic, which the wake_up row will carry once the block is extracted.

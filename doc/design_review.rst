@@ -11,12 +11,13 @@ mismatch and noise (M1, N1, T1 to T5), by the re-size for matching
 resistor strings (K1 to K3), by the cascode mirror, the mirror and pair
 benches and the layout check's cases (K4 to K8), by the review after the
 library's sign-off (F1 and F2), by the tests of the fix of F2 (K9),
-by the layout and extraction of the OTA unit (O1 to O6), and by the
-layout of the bias, vcm, logic and park cells (C1 to C7), and by the
-review after the extracted cells (H1 to H3).
+by the layout and extraction of the OTA unit (O1 to O6), by the
+layout of the bias, vcm, logic and park cells (C1 to C7), by the
+review after the extracted cells (H1 to H3) and by the re-size that
+followed it (H4).
 Each row gives the fix now in the design and the testbench or run that covers
 it, and the severity is as the reviewers graded it. B1, W1 and B2 were graded
-here, and so were K1 to K9, O1 to O6 and C1 to C7. The severities of H1 to H3 are the reviewers'. Unless a row says otherwise, its figures come from one
+here, and so were K1 to K9, O1 to O6 and C1 to C7. The severities of H1 to H3 are the reviewers', and H4 was graded here. Unless a row says otherwise, its figures come from one
 `signoff run signoff/bpf_biquad.toml` on the schematic with the sizes of
 the matching re-size (M1) and the wake-up measurement of the fix of B1.
 
@@ -778,3 +779,23 @@ the matching re-size (M1) and the wake-up measurement of the fix of B1.
      - tests/checks/test_string_ring.py: a cut on each side of both
        rings caught with its place, the script failing a cut ring, the
        uncut cells passing, a string without a ring failing.
+   * - **H4.** With the sizes of the fix of H1, the schematic misses two
+       rows: Q at code 4 reads 1.62 (cold_headroom) to 2.32 against 2 to
+       4, and f0 at code 0 1.571 MHz at fast_rc against 1.5 MHz. The
+       schematic's unit lags 1.78 degrees against 5.23 extracted and its
+       inputs carry 39 fF against 74 fF, so the lead resistors that cancel
+       the extracted lag overcompensate it, and its Q sits about 1.4 times
+       under the extracted Q. The fault doubled_bias_mirror, judged by f0
+       at code 0, can show nothing while that row misses.
+     - high
+     - None that holds both. The Q row's window is a factor of 2 and the
+       spread over corners and loads alone is 1.43 on the schematic and
+       1.61 extracted; three lead lengths (9.9, 7.5 and 5.0 um) gave
+       schematic Q 1.62, 1.71 and 1.81 against extracted Q 3.64, 3.91 and
+       4.23. The sizes keep the targets on the extracted cells, which the
+       block is built from; the two rows and the fault stand in
+       signoff/pending until the rows are judged on the extracted block.
+     - q_mid/schematic and f0_code0/schematic of `signoff run
+       signoff/bpf_biquad.toml`; the attempts in doc/bpf_biquad.rst
+       (Results on the schematic); tests/benches/test_tuning.py holds the
+       sizing's model with the schematic's own unit to the schematic.

@@ -68,7 +68,7 @@ listed in signoff/pending, which is not a sign-off.
 | `make devices` | rebuilds the device tables in sizing/data with ngspice (one thread per run), and the mismatch table |
 | `make mismatch` | rebuilds only the mismatch table (sizing/data/mismatch.csv) from the kit's mismatch libraries |
 | `make unit-figures` | `make layout`, then the ota bench at every corner on the extracted OTA unit and the caparray bench at tt on the extracted array, whose figures the sizing reads (sizing/data/extracted.csv); `JOBS=N` sets the cores (2 by default) |
-| `make cells-extracted` | `make layout`, then the ac bench of bpf_biquad at the nine corners with ota_unit, bias, vcm_ref, logic and park extracted (capacitance only) and the array's wiring on bp and lp; writes doc/cells_extracted/table.md and values.csv; `JOBS=N` as above |
+| `make cells-extracted` | `make layout`, then the ac bench of bpf_biquad at the nine corners with ota_unit, bias, vcm_ref, logic and park extracted (capacitance only by default) and the array's wiring on bp and lp; writes doc/cells_extracted/table.md and values.csv; `JOBS=N` as above, `PARASITICS=rc` for the RC netlists |
 | `make signoff` | `make layout`, then `signoff run` on signoff/khotile.toml and signoff/bpf_biquad.toml |
 | `make all` | the same as `make signoff` |
 

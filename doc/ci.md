@@ -602,3 +602,50 @@ them).
 | removed_startup | dutycycle | sf_hot | 27.8 | 27.8 | 28.4 | 28.4 | 32.2 | 33.2 | 26.3 | 27.0 |
 | removed_startup | dutycycle | slow_rc | 27.9 | 28.3 | 28.3 | 29.2 | 29.7 | 30.6 | 28.7 | 29.5 |
 | removed_startup | dutycycle | tt | 29.6 | 30.6 | 28.7 | 28.8 | 36.6 | 37.9 | 29.6 | 30.5 |
+
+## The cells-extracted run and the RC netlists
+
+`make cells-extracted` (scripts/cells_extracted.py) runs the ac testbench at
+the nine corners on bpf_biquad with the extracted netlists of ota_unit,
+bias, vcm_ref, logic and park. CI does not run it; the committed values
+are checked by tests/sizing/test_extracted.py. With capacitance only it
+took 407 s with `-j 6` here, with other work on the machine; it was not
+timed on two cores.
+
+With the RC netlists, each corner's first operating point failed dynamic
+gmin stepping, true gmin stepping and source stepping, and then converged
+in ngspice's transient fallback. The runs below took one deck at tt with
+code 4 only (one operating point and one AC sweep of both copies), one
+ngspice process each, on the 8-core machine with 8 to 10 other processes
+running. f0 lies on the testbench's grid and reads 3.0887 MHz unloaded and
+2.7489 MHz loaded in every run that finished.
+
+| deck at tt, code 4 | operating point | time | Q unloaded | Q loaded |
+|---|---|---|---|---|
+| capacitance only | gmin stepping | 37 s | 2.3527 | 3.0204 |
+| RC, the testbench as it is | gmin and source stepping fail, transient fallback | 560 s | 2.3544 | 3.0272 |
+| RC, `.nodeset` on 428 nodes from the capacitance-only operating point | the same | 659 s | | |
+| RC, `.option klu` | the same | 139 s | | |
+| RC, `.option itl1=1000` | still in the first Newton iteration after 320 s of CPU; stopped | | | |
+| RC, `optran 0 0 0 100n 10u 0` | transient at once | 142 s | 2.3555 | 3.0271 |
+| RC for bias only, the others capacitance only | gmin stepping | 50 s | | |
+| RC for vcm_ref only | gmin stepping | 48 s | | |
+| RC for logic only | gmin stepping | 55 s | | |
+| RC for park only | gmin stepping | 43 s | | |
+| RC for ota_unit only | gmin and source stepping fail | over 400 s, time-out | | |
+
+The stall comes with the RC netlist of ota_unit (1281 resistors and 549
+nodes, 16 instances in the testbench's two copies of the block). The same
+netlist converges in the ota testbench, with its bias from ideal sources,
+in 20 s at tt (`signoff sim` with parasitics = "rc"). What in the block
+makes the stepping fail was not found. The 10 Tohm shunt is on every node
+in all of these runs, and no node of the RC netlist of ota_unit is held
+by gates alone.
+
+The mend is in the run, not in the netlists: with `--parasitics rc`
+(`make cells-extracted PARASITICS=rc`), the script writes a copy of the
+ac testbench whose control section starts with `optran 0 0 0 100n 10u 0`,
+so ngspice skips the stepping that fails and finds each operating point by
+a 10 us transient at once. The testbench itself is unchanged for the
+schematic runs, where gmin stepping converges in seconds. RC moved Q at
+code 4 by 0.12 % unloaded and 0.22 % loaded against capacitance only.
