@@ -768,8 +768,19 @@ the matching re-size (M1) and the wake-up measurement of the fix of B1.
        the first one failed gmin and source stepping and took about
        6.5 minutes in the transient fallback.
      - high for CI
-     - RC_FIX_PENDING
-     - RC_COVER_PENDING
+     - The stall comes with the RC netlist of ota_unit: with RC for any
+       one of the other four cells alone, gmin stepping converges. A
+       nodeset from the capacitance-only operating point, KLU and a
+       larger iteration limit did not help. The run with `--parasitics
+       rc` finds each operating point by a transient at once (optran),
+       which took 142 s against 560 s at tt for one code and moved Q by
+       0.2 %; the netlists are unchanged. In the full RC run the
+       transient operating point of some codes did not finish within
+       10 to 15 minutes (code 0 at slow_rc, fast_rc and
+       cold_linearity), so the committed run is capacitance only, and
+       the stall stays open.
+     - doc/ci.md (The cells-extracted run and the RC netlists); the
+       cells-extracted table says capacitance only.
    * - **H3.** The tap rings of the resistor strings (bias_res in bias,
        vcm_ref_divider in vcm_ref) were not checked: four full-width cuts
        passed `make check`.

@@ -649,3 +649,13 @@ so ngspice skips the stepping that fails and finds each operating point by
 a 10 us transient at once. The testbench itself is unchanged for the
 schematic runs, where gmin stepping converges in seconds. RC moved Q at
 code 4 by 0.12 % unloaded and 0.22 % loaded against capacitance only.
+
+That is not yet enough for the whole run. `make cells-extracted
+PARASITICS=rc JOBS=6` took 1.6 to 1.8 minutes for each of codes 0 to 2 at
+tt and hot_current, but the transient operating point of code 3 at tt
+and hot_current, code 1 at cold_headroom and code 0 at slow_rc, fast_rc
+and cold_linearity had not finished 10 to 15 minutes later, and the run
+was stopped after 16 minutes. So the committed run
+(doc/cells_extracted/) is capacitance only, and says so; the row-level
+effect of RC, 0.2 % on Q at tt against margins of 3 % or more on the
+targets, is the one figure of the attempt.
