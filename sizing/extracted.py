@@ -15,32 +15,39 @@ OTA_FIGURES = ([f"lag_code{code}_deg" for code in LAG_CODES]
 ARRAY_FIGURES = ("unit_bp_ff", "unit_lp_ff")
 
 
+def figure_rows(path, columns, command):
+    """Row number, fields and finite value of each row of a figure table
+    whose last column is the value."""
+    if not path.is_file():
+        raise SizingError(f"{path}: not found; run {command}")
+    lines = [line for line in path.read_text().splitlines()
+             if line and not line.startswith("#")]
+    if not lines or tuple(lines[0].split(",")) != columns:
+        raise SizingError(f"{path}: header is not {','.join(columns)}")
+    for number, row in enumerate(csv.reader(lines[1:]), start=2):
+        if len(row) != len(columns):
+            raise SizingError(f"{path}: row {number} has {len(row)} fields")
+        try:
+            value = float(row[-1])
+        except ValueError:
+            raise SizingError(f"{path}: row {number}: {row[-1]!r} is not a "
+                              f"number")
+        if not math.isfinite(value):
+            raise SizingError(f"{path}: row {number}: {row[-1]} is not "
+                              f"finite")
+        yield number, row, value
+
+
 class ExtractedTable:
     """Figures of the ota bench on the extracted unit at each corner, and
     of the caparray bench on the extracted array at tt."""
 
     def __init__(self, path=DATA):
         path = pathlib.Path(path)
-        if not path.is_file():
-            raise SizingError(f"{path}: not found; run make unit-figures")
-        lines = [line for line in path.read_text().splitlines()
-                 if line and not line.startswith("#")]
-        if not lines or tuple(lines[0].split(",")) != COLUMNS:
-            raise SizingError(f"{path}: header is not {','.join(COLUMNS)}")
         self.values = {}
-        for number, row in enumerate(csv.reader(lines[1:]), start=2):
-            if len(row) != len(COLUMNS):
-                raise SizingError(f"{path}: row {number} has {len(row)} "
-                                  f"fields")
-            bench, corner, figure, text = row
-            try:
-                value = float(text)
-            except ValueError:
-                raise SizingError(f"{path}: row {number}: {text!r} is not a "
-                                  f"number")
-            if not math.isfinite(value):
-                raise SizingError(f"{path}: row {number}: {text} is not "
-                                  f"finite")
+        for _, row, value in figure_rows(path, COLUMNS,
+                                         "make unit-figures"):
+            bench, corner, figure, _ = row
             self.values[(bench, corner, figure)] = value
         self.path = path
 
@@ -127,23 +134,11 @@ RUN_COLUMNS = ("figure", "corner", "value")
 def read_run(path=RUN):
     """Figures of the cells-extracted run, (figure, corner) to value."""
     path = pathlib.Path(path)
-    if not path.is_file():
-        raise SizingError(f"{path}: not found; run make cells-extracted")
-    lines = [line for line in path.read_text().splitlines()
-             if line and not line.startswith("#")]
-    if not lines or tuple(lines[0].split(",")) != RUN_COLUMNS:
-        raise SizingError(f"{path}: header is not {','.join(RUN_COLUMNS)}")
     values = {}
-    for number, row in enumerate(csv.reader(lines[1:]), start=2):
-        if len(row) != len(RUN_COLUMNS):
-            raise SizingError(f"{path}: row {number} has {len(row)} fields")
+    for number, row, value in figure_rows(path, RUN_COLUMNS,
+                                          "make cells-extracted"):
         figure, corner, text = row
-        try:
-            value = float(text)
-        except ValueError:
-            raise SizingError(f"{path}: row {number}: {text!r} is not a "
-                              f"number")
-        if not math.isfinite(value) or value <= 0:
+        if value <= 0:
             raise SizingError(f"{path}: row {number}: {text} is not a "
                               f"positive figure")
         if (figure, corner) in values:
