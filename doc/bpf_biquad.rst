@@ -253,7 +253,8 @@ netlists/bpf_biquad.spice, adds the array's measured wiring and the sizing's
 50 fF allowance for the top's routes on bp (80.9 fF in all) and lp
 (137.1 fF), and runs the ac testbench at the nine corners. It writes
 doc/cells_extracted/table.md, with every code, and values.csv. The table
-below is taken from that run. It took 407 s on six cores.
+below is taken from that run. It took 407 s with `-j 6`, and 472 s in a
+second run that wrote the same values.
 
 ==============  ===============  ===============  ===========  ============
 corner          f0 code 0 (MHz)  f0 code 7 (MHz)  Q code 4     Q, any code
@@ -291,7 +292,7 @@ tests/sizing/test_extracted.py holds both within 3 % and 5 %.
 
 The run uses capacitance only. The RC netlists of the cells stall the
 operating point (design review H2); doc/ci.md gives the attempt. CI does
-not run `make cells-extracted` (407 s on six cores here; it was not timed
+not run `make cells-extracted` (seven to eight minutes on six cores here; it was not timed
 on two); it checks the committed values through the test above.
 
 Wake-up and distortion

@@ -786,7 +786,12 @@ the matching re-size (M1) and the wake-up measurement of the fix of B1.
        passed `make check`.
      - medium
      - The layout check judges a string's ring as it judges a mirror's,
-       closed in diffusion and metal1, and names the place of a gap.
+       closed in diffusion and metal1, and names the place of a gap. Left
+       open from the review of that fix: a part checked as its own cell
+       gets no "in CELL" in its message; the cut cases run the check
+       script with --only on a cut copy, not `make check`; no case places
+       the capacitor array inside another cell; and a pair or mirror with
+       no gates now fails the ring check, which no case covers.
      - tests/checks/test_string_ring.py: a cut on each side of both
        rings caught with its place, the script failing a cut ring, the
        uncut cells passing, a string without a ring failing.

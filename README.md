@@ -180,6 +180,15 @@ The configuration also plants three faults in copies of the netlist
 a removed start-up device the wake-up, and the pd_on buffer tied to its
 enabled level the power-down current.
 
+The sizes are set on the extracted cells, not on the schematic: `make
+cells-extracted` runs the ac bench with the five cells' extracted
+netlists and writes doc/cells_extracted/, where f0 and Q hold the
+re-size's targets at the nine corners. On the schematic, whose OTA unit
+lags less and loads its inputs less, Q at code 4 and f0 at code 0 miss,
+so the biquad's run ends in SIGNOFF OPEN with those two rows and the
+doubled-mirror fault in signoff/pending (doc/bpf_biquad.rst, Results on
+the schematic).
+
 You can run one bench at one corner while you design, for example
 `signoff sim signoff/bpf_biquad.toml ac --corner slow_rc --schematic`. The
 results of the last full run are in doc/bpf_biquad.rst.

@@ -609,8 +609,8 @@ them).
 the nine corners on bpf_biquad with the extracted netlists of ota_unit,
 bias, vcm_ref, logic and park. CI does not run it; the committed values
 are checked by tests/sizing/test_extracted.py. With capacitance only it
-took 407 s with `-j 6` here, with other work on the machine; it was not
-timed on two cores.
+took 407 s and 472 s in two runs with `-j 6` here, with other work on
+the machine; it was not timed on two cores.
 
 With the RC netlists, each corner's first operating point failed dynamic
 gmin stepping, true gmin stepping and source stepping, and then converged
