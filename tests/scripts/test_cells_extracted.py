@@ -141,3 +141,20 @@ def test_misses_name_the_corner():
               ("fast_rc", "f0_code7_loaded_mhz"): 3.5}
     found = run.misses(values, TARGETS)
     assert len(found) == 1 and "slow_rc" in found[0]
+
+
+# the RC run's deck
+
+def test_rc_deck_starts_control_with_optran():
+    deck = "* deck\nV1 a 0 1\n.control\nop\n.endc\n.end\n"
+    text = run.rc_deck(deck)
+    body = text.split(".control\n", 1)[1]
+    assert body.splitlines()[3] == "optran 0 0 0 100n 10u 0"
+    assert text.count("optran") == 1 and "V1 a 0 1" in text
+
+
+def test_rc_deck_without_one_control_fails():
+    with pytest.raises(run.RunError, match="single .control"):
+        run.rc_deck("* deck\nV1 a 0 1\n.end\n")
+    with pytest.raises(run.RunError, match="single .control"):
+        run.rc_deck("* deck\n.control\nop\n.endc\n.control\nop\n.endc\n")
