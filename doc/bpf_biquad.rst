@@ -292,8 +292,8 @@ tests/sizing/test_extracted.py holds both within 3 % and 5 %.
 
 The run uses capacitance only. The RC netlists of the cells stall the
 operating point (design review H2); doc/ci.md gives the attempt. CI does
-not run `make cells-extracted` (seven to eight minutes on six cores here; it was not timed
-on two); it checks the committed values through the test above.
+not run `make cells-extracted` (1068 s on two cores under `taskset -c 4,5` with `JOBS=2`,
+while CI ran on two other cores); it checks the committed values through the test above.
 
 Wake-up and distortion
 ----------------------

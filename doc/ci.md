@@ -610,7 +610,8 @@ the nine corners on bpf_biquad with the extracted netlists of ota_unit,
 bias, vcm_ref, logic and park. CI does not run it; the committed values
 are checked by tests/sizing/test_extracted.py. With capacitance only it
 took 407 s and 472 s in two runs with `-j 6` here, with other work on
-the machine; it was not timed on two cores.
+the machine, and 1068 s on two cores (`taskset -c 4,5`, `-j 2`) while a
+CI run used two other cores; all three wrote the same values.
 
 With the RC netlists, each corner's first operating point failed dynamic
 gmin stepping, true gmin stepping and source stepping, and then converged
