@@ -660,3 +660,38 @@ was stopped after 16 minutes. So the committed run
 (doc/cells_extracted/) is capacitance only, and says so; the row-level
 effect of RC, 0.2 % on Q at tt against margins of 3 % or more on the
 targets, is the one figure of the attempt.
+
+## Stage times with the re-size on the extracted cells
+
+`.ci/run` on a clean clone of afab108, with an empty HOME, CI=true, no
+stdin and `taskset -c 2,3`, passed in 2832 s, with the biquad's run
+ending in SIGNOFF OPEN. A cells-extracted run on cores 4 and 5 and a
+pytest run on cores 0 and 1 shared the machine for most of it.
+
+| stage | afab108 | plan group | group's budget |
+|---|---|---|---|
+| install and tests | 263 s | pytest, layout check | 240 s |
+| sizing | 34 s | install and build | 300 s |
+| layout | 14 s | install and build | |
+| layout check | 26 s | pytest, layout check | |
+| khotile cells | 79 s | khotile cells | 360 s |
+| biquad, DRC, LVS and extraction of the five cells | 282 s | biquad DRC, LVS, extraction | 480 s |
+| biquad, spec | 1320 s | | |
+| of it the other benches | 1165 s | biquad benches | 960 s |
+| of it mismatch and noise | 155 s | mismatch (40 seeds) and noise | 300 s |
+| biquad, faults | 666 s | signoff faults | 840 s |
+| ota, bias and vcm benches with their compares | 148 s | biquad benches | |
+| biquad benches in all | 1313 s | biquad benches | 960 s |
+| total | 2832 s | | 3480 s |
+
+Two groups are over their budgets. "pytest, layout check" took 289 s of
+240 s: pytest alone on cores 0 and 1 took 236 s for tests/sizing,
+tests/benches and tests/scripts, of which the sizing fixture, the
+caparray bench's two drawn copies and the figures-before check take
+about 40 s each. "biquad benches" took 1313 s of 960 s, against 976 s at
+e1df956. From the file times of the run folders (scripts/bench_time.py
+with `--jobs 2`), the duty-cycle bench took about 804 s of the spec
+check, ac 192 s, thd 133 s and supply 32 s; the duty-cycle bench took
+459 s in the study above. Why the duty-cycle bench runs longer on the new
+sizes was not studied. The whole run stays inside the 58 minutes of the
+plan.
