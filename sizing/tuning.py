@@ -5,7 +5,7 @@ import math
 from sizing import array
 from sizing import model
 from sizing import relations
-from sizing.choice import OTA_UNITS, rppd, rppd_length
+from sizing.choice import OTA_UNITS, rppd
 from sizing.errors import SizingError
 
 
@@ -61,12 +61,6 @@ def ideal_loop(gm_us, c1, c2):
 def lead_at(passives, corner, length):
     """Resistance of the 2 um wide lead rppd at a corner, none for 0 um."""
     return rppd(passives, corner, 2.0, length) if length > 0 else 0.0
-
-
-def lead_resistor(passives, ohms):
-    """Length of a 2 um wide rppd with the given resistance at tt."""
-    length = max(0.5, rppd_length(passives, 2.0, ohms))
-    return length, rppd(passives, "tt", 2.0, length)
 
 
 def choose_capacitors(passives, targets, sizes, otas, names):
