@@ -6,7 +6,7 @@ PYTHON ?= /usr/bin/python3
 KLAYOUT_PYTHON ?= python3
 JOBS ?= 2
 PARASITICS ?= c
-CELLS = kt_pair_n kt_mirror_n kt_mirror_p kt_pair_iso kt_leaf_pair kt_leaf_core kt_leaf_tail kt_leaf_corep kt_leaf_mirp kt_leaf_mirn kt_leaf_switch kt_caparray kt_rstring_core kt_rstring_div kt_rstring_lead kt_mirror_casc_p kt_mirror_casc_n kt_leaf_pswitch kt_leaf_hold kt_leaf_bcp kt_leaf_startp kt_leaf_bcn ota_unit bias vcm_ref logic park
+CELLS = kt_pair_n kt_mirror_n kt_mirror_p kt_pair_iso kt_leaf_pair kt_leaf_core kt_leaf_tail kt_leaf_corep kt_leaf_mirp kt_leaf_mirn kt_leaf_switch kt_caparray kt_rstring_core kt_rstring_div kt_rstring_lead kt_mirror_casc_p kt_mirror_casc_n kt_leaf_pswitch kt_leaf_hold kt_leaf_bcp kt_leaf_startp kt_leaf_bcn ota_unit bias vcm_ref logic park bpf_biquad
 CONFIGS = signoff/khotile.toml signoff/bpf_biquad.toml
 
 export PDK_ROOT ?= /opt/pdk

@@ -259,6 +259,44 @@ XC23 top vss cap_cmim w=10u l=10u
 XC24 top vss cap_cmim w=10u l=10u
 .ends cap_c2
 
+* ring of the capacitor array: vcm decoupling, 19 units to vdd and 13 to vss,
+* and the centre dummy with its top plate on a net of its own
+.subckt cap_ring vcm vdd vss
+XC1 vcm vdd cap_cmim w=10u l=10u
+XC2 vcm vdd cap_cmim w=10u l=10u
+XC3 vcm vdd cap_cmim w=10u l=10u
+XC4 vcm vdd cap_cmim w=10u l=10u
+XC5 vcm vdd cap_cmim w=10u l=10u
+XC6 vcm vdd cap_cmim w=10u l=10u
+XC7 vcm vdd cap_cmim w=10u l=10u
+XC8 vcm vdd cap_cmim w=10u l=10u
+XC9 vcm vdd cap_cmim w=10u l=10u
+XC10 vcm vdd cap_cmim w=10u l=10u
+XC11 vcm vdd cap_cmim w=10u l=10u
+XC12 vcm vdd cap_cmim w=10u l=10u
+XC13 vcm vdd cap_cmim w=10u l=10u
+XC14 vcm vdd cap_cmim w=10u l=10u
+XC15 vcm vdd cap_cmim w=10u l=10u
+XC16 vcm vdd cap_cmim w=10u l=10u
+XC17 vcm vdd cap_cmim w=10u l=10u
+XC18 vcm vdd cap_cmim w=10u l=10u
+XC19 vcm vdd cap_cmim w=10u l=10u
+XC20 vcm vss cap_cmim w=10u l=10u
+XC21 vcm vss cap_cmim w=10u l=10u
+XC22 vcm vss cap_cmim w=10u l=10u
+XC23 vcm vss cap_cmim w=10u l=10u
+XC24 vcm vss cap_cmim w=10u l=10u
+XC25 vcm vss cap_cmim w=10u l=10u
+XC26 vcm vss cap_cmim w=10u l=10u
+XC27 vcm vss cap_cmim w=10u l=10u
+XC28 vcm vss cap_cmim w=10u l=10u
+XC29 vcm vss cap_cmim w=10u l=10u
+XC30 vcm vss cap_cmim w=10u l=10u
+XC31 vcm vss cap_cmim w=10u l=10u
+XC32 vcm vss cap_cmim w=10u l=10u
+XCX dummy vss cap_cmim w=10u l=10u
+.ends cap_ring
+
 * top: G1 input, G3 damping, G2 feedback and G4 forward, three units each
 .subckt bpf_biquad vdd vss inp inn bp vcm code0 code1 code2 pd
 Xlogic pd code0 code1 code2 pd_on pd_off en0 en1 en2 vdd vss logic
@@ -277,4 +315,5 @@ XG4c bp vcm lp vbn vbcp vbcn pd_on en0 en1 en2 vdd vss ota_unit
 
 XC1 bp vdd vss cap_c1
 XC2 lp vdd vss cap_c2
+Xring vcm vdd vss cap_ring
 .ends bpf_biquad
