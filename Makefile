@@ -11,7 +11,7 @@ CONFIGS = signoff/khotile.toml signoff/bpf_biquad.toml
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all layout check pictures test figures-before sizing devices mismatch unit-figures cells-extracted signoff clean
+.PHONY: all layout check pictures test figures-before sizing devices mismatch unit-figures top-wiring cells-extracted signoff clean
 
 all: layout signoff
 
@@ -60,6 +60,14 @@ mismatch:
 # figures of the extracted OTA unit and array for the sizing
 unit-figures: layout
 	$(PYTHON) scripts/unit_figures.py -j $(JOBS)
+
+# wiring of the top's routes on bp and lp for the sizing
+top-wiring: layout
+	@rm -rf build/top_wiring
+	signoff extract signoff/bpf_biquad.toml bpf_biquad ota_unit park --to build/top_wiring
+	$(PYTHON) scripts/net_wiring.py build/top_wiring/bpf_biquad.spice \
+		--cell ota_unit=build/top_wiring/ota_unit.spice --cell park=build/top_wiring/park.spice \
+		--csv sizing/data/top_wiring.csv
 
 # ac bench of the block on its extracted cells
 cells-extracted: layout

@@ -120,8 +120,9 @@ def wiring(text, table, passives, allowance_ff):
     """Capacitance added on bp and lp: the array's and the top's."""
     c1, c2 = counts(text)
     per_unit = figures.array_wiring_ff(table, passives)
-    return {"bp": allowance_ff + per_unit["bp"] * c1,
-            "lp": allowance_ff + per_unit["lp"] * c2}
+    routes = figures.route_wiring_ff(allowance_ff)
+    return {"bp": routes["bp"] + per_unit["bp"] * c1,
+            "lp": routes["lp"] + per_unit["lp"] * c2}
 
 
 # configurations of the run

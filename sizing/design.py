@@ -107,7 +107,8 @@ def size(table=None, passives=None, targets=None, corner_list=None,
     extracted.require(names)
 
     sizes = {"vdd": vdd, "vcm_fraction": targets.vcm_fraction,
-             "wiring_ff": targets.wiring_ff,
+             "wiring_ff": ext.route_wiring_ff(targets.wiring_ff),
+             "wiring_allowance_ff": targets.wiring_ff,
              "array_wiring_ff": ext.array_wiring_ff(extracted, passives),
              "loads_pf": {"bp_vss": targets.load_bp_vss_pf,
                           "bp_vcm": targets.load_bp_vcm_pf,

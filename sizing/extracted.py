@@ -7,6 +7,8 @@ import pathlib
 from sizing.errors import SizingError
 
 DATA = pathlib.Path(__file__).resolve().parent / "data" / "extracted.csv"
+TOP_WIRING = (pathlib.Path(__file__).resolve().parent / "data"
+              / "top_wiring.csv")
 COLUMNS = ("bench", "corner", "figure", "value")
 LAG_HZ = 3e6
 LAG_CODES = (0, 4, 7)
@@ -121,6 +123,25 @@ def array_wiring_ff(table, passives):
         if value < 0:
             raise SizingError(f"the array's unit on {node} is {value:.2f} "
                               f"fF under the model's")
+    return wiring
+
+
+def route_wiring_ff(allowance_ff, path=TOP_WIRING):
+    """Wiring of the top's routes on bp and on lp: the extracted figure
+    where it passes the allowance, else the allowance."""
+    found = {}
+    for _, row, value in figure_rows(pathlib.Path(path), COLUMNS,
+                                     "make top-wiring"):
+        bench, _, figure, _ = row
+        if bench == "top" and figure.startswith("routes_"):
+            found[figure[len("routes_"):-len("_ff")]] = value
+    wiring = {}
+    for node in ("bp", "lp"):
+        if node not in found:
+            raise SizingError(f"{path}: no routes_{node}_ff of the top")
+        if found[node] <= 0:
+            raise SizingError(f"{path}: routes_{node}_ff is not positive")
+        wiring[node] = max(allowance_ff, found[node])
     return wiring
 
 

@@ -253,8 +253,10 @@ def report_lines(sized):
             f"unit's extracted lag, input capacitance and output wiring, the "
             f"array's measured wiring of "
             f"{sizes['array_wiring_ff']['bp']:.2f} fF a unit on bp and "
-            f"{sizes['array_wiring_ff']['lp']:.2f} fF on lp, and an allowance "
-            f"of {sizes['wiring_ff']:g} fF on each for the top's routes. The "
+            f"{sizes['array_wiring_ff']['lp']:.2f} fF on lp, and the top's "
+            f"routes as extracted, {sizes['wiring_ff']['bp']:.2f} fF on bp "
+            f"and {sizes['wiring_ff']['lp']:.2f} fF on lp, or the allowance "
+            f"of {sizes['wiring_allowance_ff']:g} fF where that is more. The "
             f"worst code 0 is {highest:.3f} MHz against the row's "
             f"{targets.f0_code0_max_mhz} MHz and the worst code 7 "
             f"{lowest:.3f} MHz against {targets.f0_code7_min_mhz} MHz, and "
@@ -298,8 +300,9 @@ def report_lines(sized):
     # omissions
     out += matching_lines(sized, table_lines)
     out += ["## What the model leaves out", "",
-            "The model takes wiring as an allowance of "
-            f"{sized.sizes['wiring_ff']:g} fF on bp and on lp, and it has no "
+            "The model takes the top's wiring as extracted, "
+            f"{sized.sizes['wiring_ff']['bp']:.2f} fF on bp and "
+            f"{sized.sizes['wiring_ff']['lp']:.2f} fF on lp, and it has no "
             "cascode-node poles and no junction capacitance of the pair's "
             "own drains. The pair "
             "lag is the non-quasi-static one, 0.4 w Cgs/gm, which the kit's "

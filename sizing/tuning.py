@@ -36,7 +36,7 @@ def filter_at(passives, corner, sizes, ota, loaded):
 def wiring_ff(sizes, node):
     """Top's route allowance and the array's wiring on bp or lp."""
     units = sizes["c1_units"] if node == "bp" else sizes["c2_units"]
-    return sizes["wiring_ff"] + sizes["array_wiring_ff"][node] * units
+    return sizes["wiring_ff"][node] + sizes["array_wiring_ff"][node] * units
 
 
 def targets_load(sizes, name):

@@ -52,14 +52,14 @@ The ideal loop is the symbolic transfer of sizing/relations.py with the unit gm 
 
 | code | unit pairs | OTA unit gm (uS) | f0 ideal loop (MHz) | Q ideal loop | f0 unloaded (MHz) | Q unloaded | f0 loaded (MHz) | Q loaded |
 |---|---|---|---|---|---|---|---|---|
-| 0 | 2 | 5.81 | 1.066 | 1.93 | 1.076 | 2.33 | 0.921 | 2.97 |
-| 1 | 3 | 8.71 | 1.596 | 1.93 | 1.613 | 2.47 | 1.376 | 3.17 |
-| 2 | 4 | 11.61 | 2.125 | 1.93 | 2.147 | 2.52 | 1.830 | 3.25 |
-| 3 | 5 | 14.52 | 2.653 | 1.93 | 2.679 | 2.48 | 2.282 | 3.19 |
-| 4 | 6 | 17.42 | 3.178 | 1.94 | 3.208 | 2.36 | 2.733 | 3.02 |
-| 5 | 7 | 20.32 | 3.703 | 1.94 | 3.738 | 2.37 | 3.183 | 3.03 |
-| 6 | 8 | 23.23 | 4.225 | 1.94 | 4.266 | 2.36 | 3.633 | 3.02 |
-| 7 | 9 | 26.13 | 4.746 | 1.94 | 4.792 | 2.33 | 4.082 | 2.98 |
+| 0 | 2 | 5.81 | 1.063 | 1.93 | 1.073 | 2.33 | 0.919 | 2.96 |
+| 1 | 3 | 8.71 | 1.592 | 1.93 | 1.609 | 2.46 | 1.373 | 3.17 |
+| 2 | 4 | 11.61 | 2.120 | 1.93 | 2.142 | 2.52 | 1.825 | 3.24 |
+| 3 | 5 | 14.52 | 2.645 | 1.93 | 2.672 | 2.48 | 2.277 | 3.19 |
+| 4 | 6 | 17.42 | 3.170 | 1.93 | 3.200 | 2.35 | 2.726 | 3.01 |
+| 5 | 7 | 20.32 | 3.693 | 1.93 | 3.728 | 2.37 | 3.175 | 3.03 |
+| 6 | 8 | 23.23 | 4.214 | 1.94 | 4.254 | 2.36 | 3.624 | 3.02 |
+| 7 | 9 | 26.13 | 4.734 | 1.94 | 4.779 | 2.33 | 4.071 | 2.97 |
 
 ## Rows per corner
 
@@ -67,17 +67,17 @@ Code 0 is shown unloaded and code 7 loaded, the sides that decide the f0 rows.
 
 | corner | f0 code 0 (MHz) | f0 code 7 (MHz) | Q code 4 unloaded | Q code 4 loaded | OTA lag code 4 (deg) |
 |---|---|---|---|---|---|
-| tt | 1.076 | 4.082 | 2.36 | 3.02 | 1.21 |
-| slow_rc | 0.866 | 3.321 | 2.26 | 2.85 | 1.10 |
-| fast_rc | 1.358 | 5.081 | 2.48 | 3.24 | 1.34 |
-| hot_current | 1.159 | 4.390 | 2.40 | 3.07 | 1.20 |
-| cold_headroom | 0.914 | 3.506 | 2.23 | 2.80 | 1.07 |
-| cold_linearity | 1.015 | 3.848 | 2.35 | 3.01 | 1.21 |
-| hot_leakage | 1.289 | 4.817 | 2.75 | 3.62 | 1.38 |
-| sf_hot | 0.875 | 3.351 | 2.28 | 2.87 | 1.12 |
-| fs_cold | 1.358 | 5.083 | 2.50 | 3.27 | 1.31 |
+| tt | 1.073 | 4.071 | 2.35 | 3.01 | 1.20 |
+| slow_rc | 0.864 | 3.313 | 2.26 | 2.84 | 1.10 |
+| fast_rc | 1.353 | 5.067 | 2.48 | 3.24 | 1.33 |
+| hot_current | 1.156 | 4.379 | 2.39 | 3.07 | 1.20 |
+| cold_headroom | 0.912 | 3.498 | 2.23 | 2.80 | 1.07 |
+| cold_linearity | 1.012 | 3.838 | 2.35 | 3.01 | 1.21 |
+| hot_leakage | 1.285 | 4.804 | 2.74 | 3.61 | 1.37 |
+| sf_hot | 0.873 | 3.343 | 2.28 | 2.87 | 1.12 |
+| fs_cold | 1.354 | 5.070 | 2.50 | 3.27 | 1.31 |
 
-The C1 and C2 counts are those the common-centroid array can draw, even on each rail. With the lead resistors they balance the margins against the targets inside the rows (f0 at code 0 at most 1.45 MHz, f0 at code 7 at least 3.12 MHz, Q at code 4 from 2.15 to 3.75), on the OTA unit's extracted lag, input capacitance and output wiring, the array's measured wiring of 3.86 fF a unit on bp and 3.63 fF on lp, and an allowance of 50 fF on each for the top's routes. The worst code 0 is 1.358 MHz against the row's 1.5 MHz and the worst code 7 3.321 MHz against 3.0 MHz, and the least margin against the targets is 3.6 %. The design aim of code 0 at most 1.35 MHz is not reached, because the predicted corner spread of f0 is too wide for it.
+The C1 and C2 counts are those the common-centroid array can draw, even on each rail. With the lead resistors they balance the margins against the targets inside the rows (f0 at code 0 at most 1.45 MHz, f0 at code 7 at least 3.12 MHz, Q at code 4 from 2.15 to 3.75), on the OTA unit's extracted lag, input capacitance and output wiring, the array's measured wiring of 3.86 fF a unit on bp and 3.63 fF on lp, and the top's routes as extracted, 52.69 fF on bp and 65.60 fF on lp, or the allowance of 50 fF where that is more. The worst code 0 is 1.354 MHz against the row's 1.5 MHz and the worst code 7 3.313 MHz against 3.0 MHz, and the least margin against the targets is 3.5 %. The design aim of code 0 at most 1.35 MHz is not reached, because the predicted corner spread of f0 is too wide for it.
 
 ## Budgets of the plan, recomputed
 
@@ -87,9 +87,9 @@ The C1 and C2 counts are those the common-centroid array can draw, even on each 
 | unit pair overdrive at cold_linearity | at least 0.18 V | 2 Id/gm 0.201 V |
 | unit pair tail current | about 0.85 uA | 0.865 uA |
 | unit pair gm | about 2.8 uS | 2.903 uS |
-| C1, C2, drawn and parasitic | about 2.7 pF each | 1.70 pF and 4.07 pF unloaded, drawn 1.21 and 3.64 pF |
-| OTA excess phase at code 4, cap bcs | at most 1.5 degrees | 1.38 degrees at hot_leakage, cancelled by the 1314 ohm lead resistors |
-| nominal Q at code 4 | about 3 | 2.36 unloaded, 3.02 loaded |
+| C1, C2, drawn and parasitic | about 2.7 pF each | 1.70 pF and 4.08 pF unloaded, drawn 1.21 and 3.64 pF |
+| OTA excess phase at code 4, cap bcs | at most 1.5 degrees | 1.37 degrees at hot_leakage, cancelled by the 1314 ohm lead resistors |
+| nominal Q at code 4 | about 3 | 2.35 unloaded, 3.01 loaded |
 | THD at cold_linearity, schematic | at most 0.5 % | one pair's HD3 at 100 mV peak is 0.77 % (0.35 % at tt); the four OTAs give 0.25 to 0.75 of it, 0.19 to 0.58 % |
 | supply current, code 7, tt | at most 150 uA | 149.4 uA, 216.7 uA at hot_current (1.45 times) |
 | bias, vcm divider and inverters | at most 25 uA | 24.8 uA, the divider 16.1 uA |
@@ -136,7 +136,7 @@ f0 at code 7, tt, by hand, no lag and no lead: 4.686 MHz
 The hand figures above: unit pair gm 2.9035 uS, bp 1.6997 pF, lp 4.0653 pF,
 coupling 13.44 fF, decoupling 4.245 pF.
 
-The code's figures for this check: unit pair gm 2.9035 uS, bp 1.6997 pF, lp 4.0653 pF, gate coupling of one OTA unit input 13.44 fF, decoupling 4.245 pF, and f0 at code 7 unloaded 4.7918 MHz.
+The code's figures for this check: unit pair gm 2.9035 uS, bp 1.7024 pF, lp 4.0809 pF, gate coupling of one OTA unit input 13.44 fF, decoupling 4.245 pF, and f0 at code 7 unloaded 4.7787 MHz.
 
 ## Matching and noise
 
@@ -168,10 +168,10 @@ Each f0 and Q row at its worst corner, moved by 3 sigma of mismatch:
 
 | row | worst corner | predicted | with 3 sigma | limit |
 |---|---|---|---|---|
-| f0_code0 | fs_cold | 1.358 | 1.417 | 1.5 |
-| f0_code7 | slow_rc | 3.321 | 3.176 | 3 |
-| q_high | hot_leakage | 3.619 | 3.910 | 4 |
-| q_low | cold_headroom | 2.228 | 2.049 | 2 |
+| f0_code0 | fs_cold | 1.354 | 1.413 | 1.5 |
+| f0_code7 | slow_rc | 3.313 | 3.169 | 3 |
+| q_high | hot_leakage | 3.611 | 3.902 | 4 |
+| q_low | cold_headroom | 2.226 | 2.047 | 2 |
 
 The noise estimate counts channel thermal noise (4 k T gamma gm, gamma = 2/3) of the pair and of the six load-mirror devices of every OTA unit at code 4, referred to the input and integrated from f0/2 to 2 f0 as vn_in_uvrms is. Flicker noise and the excess noise of the kit's model are not counted, so the noise bench reads higher.
 
@@ -185,4 +185,4 @@ The estimate is 466 uVrms against the 250 uVrms stretch row.
 
 ## What the model leaves out
 
-The model takes wiring as an allowance of 50 fF on bp and on lp, and it has no cascode-node poles and no junction capacitance of the pair's own drains. The pair lag is the non-quasi-static one, 0.4 w Cgs/gm, which the kit's PSP model leaves out with rfmode = 0. The vcm hold, the power-down current and the area of the OTA units are not estimated here; the supply bench and the layout give them.
+The model takes the top's wiring as extracted, 52.69 fF on bp and 65.60 fF on lp, and it has no cascode-node poles and no junction capacitance of the pair's own drains. The pair lag is the non-quasi-static one, 0.4 w Cgs/gm, which the kit's PSP model leaves out with rfmode = 0. The vcm hold, the power-down current and the area of the OTA units are not estimated here; the supply bench and the layout give them.
