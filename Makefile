@@ -11,7 +11,7 @@ CONFIGS = signoff/khotile.toml signoff/bpf_biquad.toml
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all layout check pictures test figures-before sizing devices mismatch unit-figures top-wiring cells-extracted signoff clean
+.PHONY: all layout check pictures test figures-before sizing devices mismatch unit-figures merged top-wiring cells-extracted signoff clean
 
 all: layout signoff
 
@@ -36,6 +36,7 @@ check: layout
 
 pictures: layout
 	$(KLAYOUT_PYTHON) scripts/render.py build/layout/ota_unit.gds doc/ota_unit.png --width 2400
+	$(KLAYOUT_PYTHON) scripts/render.py build/layout/bpf_biquad.gds doc/bpf_biquad.png --width 1200
 	@for cell in bias vcm_ref logic park; do \
 		$(KLAYOUT_PYTHON) scripts/render.py build/layout/$$cell.gds doc/$$cell.png --width 1600 || exit 1; \
 	done
@@ -61,6 +62,13 @@ mismatch:
 unit-figures: layout
 	$(PYTHON) scripts/unit_figures.py -j $(JOBS)
 
+# the block's capacitance extraction with its parallel fingers merged,
+# which the benches simulate
+merged: layout
+	@rm -rf build/merged
+	signoff extract signoff/bpf_biquad_raw.toml bpf_biquad --to build/merged/raw
+	$(PYTHON) scripts/merge_fingers.py build/merged/raw/bpf_biquad.spice build/merged/bpf_biquad.spice
+
 # wiring of the top's routes on bp and lp for the sizing
 top-wiring: layout
 	@rm -rf build/top_wiring
@@ -73,7 +81,7 @@ top-wiring: layout
 cells-extracted: layout
 	$(PYTHON) scripts/cells_extracted.py -j $(JOBS) --parasitics $(PARASITICS)
 
-signoff: layout
+signoff: layout merged
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:

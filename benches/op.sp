@@ -1,5 +1,8 @@
 * op: operating point of bpf_biquad at code 4, inputs on vcm, full load
 
+* 1e-13 S on every node and KLU, as in the ac bench
+.option gshunt=1e-13 klu
+
 * supply, code 4, enabled
 Vdd vdd 0 dc {vdd}
 Vc0 c0 0 dc 0

@@ -18,7 +18,7 @@ G4   bp, vcm       lp      loop forward
 ===  ============  ======  ====================
 
 The code and pd inputs are buffered by hv inverters inside the block. lp is
-labelled in the top cell for probing but is not a port.
+not a port, and the testbenches probe only the ports.
 
 ===================  =========  ==========================================  ==============================
 port                 direction  function                                    largest load
@@ -639,6 +639,98 @@ start-up as a miss: the extracted cell starts 0.60 us later at tt and
 review C3). benches/vcm_compare.py holds each vcm figure at tt within
 10 mV of the schematic's (+1.3 mV enabled, +0.6 mV at 4 us, 0 mV
 settled).
+
+Block layout
+------------
+
+layout/bpf_biquad.tcl places the cells of the block and draws the wiring
+between them, and ``make layout`` writes build/layout/bpf_biquad.gds with
+EXTBlock over every rppd. signoff passes DRC and LVS of the top (475
+devices and 10 ports) in `signoff run signoff/bpf_biquad.toml`. The
+picture is drawn from the GDS by ``make pictures``.
+
+.. image:: bpf_biquad.png
+   :width: 50%
+
+From the bottom up, the block holds:
+
+=============  ==========================================================
+row            contents
+=============  ==========================================================
+foot           logic, its pd and code inputs on Metal3 to the bottom edge
+bias           bias, its Metal4 trunks under the Metal5 channel
+band           vcm_ref, the Metal5 channel, kt_caparray (C1, C2 and the
+               vcm ring)
+lead strip     the lead resistors of C1 and C2 over their risers, park
+               between them
+units          eight ota_unit, from the bottom G4a, G2a, G2b, G1, G3, G4b,
+               G4c, G2c
+=============  ==========================================================
+
+G1 and G3 sit in the middle of the column. The G2 units are at places
+2, 3 and 8 and the G4 units at 1, 6 and 7, so the centroid of each group
+is within 0.17 of a unit pitch of the column's centre (4.33 and 4.67
+against 4.5). Three units of one group cannot share the centre exactly
+over the six places left.
+
+The bias, power-down and code nets run in a Metal5 channel of ten buses
+(x 85.7 to 121.8 um), which crosses every unit's Metal4 trunks, the bias
+trunks and the vcm_ref pins, and ends on the logic outputs. vdd and vss are
+3 um buses with three vias at each trunk, and each unit takes at most
+about 40 uA at the top code, so the straps run far below their current
+limit. bp, lp and vcm are TopMetal2 buses up the column, on the array's own
+riser columns. Each unit's inp and inn stubs and its out trunk reach their
+buses on TopMetal1, clear of the channel. The buses cross the units'
+Metal4 code and pd_on trunks at right angles, and park's pd_on and pd_off
+wires pass under the start of the lp bus in the lead strip. In the
+capacitance extraction (``make merged``), bp couples 3.7 fF to the code
+and pd nets (1.8 fF to en0) and lp 3.6 fF (1.6 fF to en0), against 1.70
+and 4.08 pF on the two nodes. Of that, 0.29 fF a unit lies inside the
+unit's own out wiring, 1.45 fF on bp and 0.87 fF on lp.
+
+The block measures 288.1 by 511.8 um, 147,456 um2, against the stretch
+row's 40,000 um2 (`signoff run signoff/bpf_biquad.toml`,
+bpf_biquad.area_um2). The row is missed, and the pair is not shortened for
+it.
+
+=========================  ===========  =================  ================
+part                       area (um2)   plan's budget      notes
+=========================  ===========  =================  ================
+eight ota_unit             83,720       29,000             pairs, rings,
+                                                           mirrors and tails
+kt_caparray                10,441       6,000              with its ring
+bias, vcm_ref, logic,      21,828       3,000
+park
+two leads                  358
+wiring and space           31,109       2,000
+block                      147,456      40,000
+=========================  ===========  =================  ================
+
+Wiring on bp and lp
+~~~~~~~~~~~~~~~~~~~
+
+``make top-wiring`` extracts the block and its ota_unit and park cells,
+and scripts/net_wiring.py sums the capacitance from each net to every
+other net in the block, less what the cells hold of it in their own
+extraction. The rest is the top's routes, which the sizing allows 50 fF
+on each net for.
+
+===  ==========  ============  ============  =========
+net  block (fF)  in the cells  top's routes  allowance
+===  ==========  ============  ============  =========
+bp   294.80      242.11        52.69         50
+lp   231.83      166.22        65.60         50
+===  ==========  ============  ============  =========
+
+Both pass the allowance, so sizing/data/top_wiring.csv holds the two
+figures and ``make sizing`` takes them in place of 50 fF. The capacitor
+counts stay at 8 and 24 units. The sizing's worst f0 at code 7 moves from
+3.321 to 3.313 MHz at slow_rc and its worst f0 at code 0 from 1.358 to
+1.354 MHz at fs_cold (doc/sizing.md). A hand figure of the bp routes from
+Magic's area and fringe capacitance to substrate, the TopMetal2 bus of
+332 by 2 um and about 170 um of TopMetal1, gives 37 fF. The extracted
+figure is 1.4 times that, the rest being the overlap of the TopMetal1
+jogs with the units under them.
 
 Faults
 ------
