@@ -5,6 +5,7 @@
 * conductance of 1e-13 S on every node (gshunt) holds both. The same
 * shunt as rshunt took about 12 s at every analysis of the extracted
 * block, and the Sparse solver took four times as long as KLU there.
+* The transient testbenches keep rshunt, which is faster in a transient.
 .option gshunt=1e-13 klu
 
 * supply, code and power-down

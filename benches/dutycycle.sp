@@ -2,7 +2,7 @@
 
 * Many nodes float in power-down, held only by fA of leakage. The power-down
 * operating point and the edges into and out of power-down failed to
-* converge at the cold and fast corners until every node got a shunt of 1e-13 S
+* converge at the cold and fast corners until every node got a 10 Tohm shunt
 * and reltol was tightened. The shunt draws under 1 pA a node. With the
 * long-channel bias and tail mirrors, the code edges in power-down at
 * fast_rc and fs_cold then stopped on a time step too small until abstol
@@ -11,7 +11,9 @@
 * step, by up to 5 % at tt between trtol 7 and 2.333. The trapezoidal
 * rule at trtol 2.333 holds every wake-up within 2 % of the same run at a
 * third of that tolerance.
-.option method=trap trtol=2.333 reltol=1e-5 gshunt=1e-13 klu abstol=1e-14
+* The shunt stays rshunt: as gshunt with KLU, which the ac bench uses, the
+* first 0.52 ms of the transient ran over ten minutes against 44 s.
+.option method=trap trtol=2.333 reltol=1e-5 rshunt=1e13 abstol=1e-14
 
 * run selection: AC (both 0), the duty cycle (first 1) or the long power-down (second 1)
 .param first=0 second=0 amp=0

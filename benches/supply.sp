@@ -1,8 +1,8 @@
 * supply: current at code 7 and in power-down after a transient from code 7
 
-* 1e-13 S on every node and KLU, as in the ac deck: with the M2 rows' end
+* 10 Tohm on every node, as in the ac deck: with the M2 rows' end
 * dummies on rs, the operating point at fs_cold failed every stepping
-.option method=gear reltol=1e-5 gshunt=1e-13 klu
+.option method=gear reltol=1e-5 rshunt=1e13
 
 * supply, code 7 and power-down asserted at 1 us
 Vdd vdd 0 dc {vdd}

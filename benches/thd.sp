@@ -1,8 +1,8 @@
 * thd: distortion of bp for 200 mVpp differential at f0, codes 0, 4 and 7
 
-* 1e-13 S on every node and KLU, as in the ac bench, for the cold corners, whose
+* 10 Tohm on every node, as in the ac bench, for the cold corners, whose
 * operating points took five times as long without it
-.option gshunt=1e-13 klu
+.option rshunt=1e13
 
 * supply, code and power-down
 Vdd vdd 0 dc {vdd}

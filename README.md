@@ -6,8 +6,8 @@ interdigitated ratioed mirror with end dummies and an optional cascode row
 in the same pattern, closed p+ and n-well tap
 rings, a common-centroid capacitor array of cap_cmim units with a ring of
 units around it, and strings of rppd strips with a dummy at each end. Its
-first block will be bpf_biquad, the tunable gm-C bandpass biquad of a class-1
-agile filter at 3.3 V (see doc/bpf_biquad.rst).
+first block is bpf_biquad, the tunable gm-C bandpass biquad of a class-1
+agile filter at 3.3 V, laid out from these primitives (see doc/bpf_biquad.rst).
 
 The leaves are .mag files in leaves/, drawn by hand: a finger and its dummy
 for every transistor size that the biquad's sizing picks, the tap tiles, the
@@ -59,9 +59,9 @@ listed in signoff/pending, which is not a sign-off.
 
 | target | what it does |
 |---|---|
-| `make layout` | draws every test cell and the cells ota_unit, bias, vcm_ref, logic and park from layout/*.tcl into build/layout (.mag, .gds, manifest), one Magic session per cell, and adds EXTBlock over every rppd of the GDS |
+| `make layout` | draws every test cell, the cells ota_unit, bias, vcm_ref, logic and park and the block bpf_biquad from layout/*.tcl into build/layout (.mag, .gds, manifest), one Magic session per cell, and adds EXTBlock over every rppd of the GDS |
 | `make check` | `make layout`, then the layout check (end dummies, closed rings, ABBA centroids, the capacitor array's centroids and ring, and the dummy strips and ring of a resistor string) on every test cell and on the primitives of the block's cells; in a cell of bare leaves it checks that each leaf named is placed |
-| `make pictures` | `make layout`, then draws doc/ota_unit.png, bias.png, vcm_ref.png, logic.png and park.png from their GDS |
+| `make pictures` | `make layout`, then draws doc/ota_unit.png, bpf_biquad.png, bias.png, vcm_ref.png, logic.png and park.png from their GDS |
 | `make test` | runs the khotile tests in tests/ with tcltest, and the sizing, bench, script and layout-check tests in tests/sizing, tests/benches, tests/scripts and tests/checks with pytest |
 | `make figures-before` | reruns the decks of before the cost cuts (tests/cases/benches) and writes the figures that the tests hold the testbenches to (tests/cases/benches/figures_before.json); the tests ask for it when the netlist or a testbench script changes |
 | `make sizing` | writes netlists/sizes.spice and doc/sizing.md from the committed device tables |
@@ -69,7 +69,9 @@ listed in signoff/pending, which is not a sign-off.
 | `make mismatch` | rebuilds only the mismatch table (sizing/data/mismatch.csv) from the kit's mismatch libraries |
 | `make unit-figures` | `make layout`, then the ota bench at every corner on the extracted OTA unit and the caparray bench at tt on the extracted array, whose figures the sizing reads (sizing/data/extracted.csv); `JOBS=N` sets the cores (2 by default) |
 | `make cells-extracted` | `make layout`, then the ac bench of bpf_biquad at the nine corners with ota_unit, bias, vcm_ref, logic and park extracted (capacitance only by default) and the array's wiring on bp and lp; writes doc/cells_extracted/table.md and values.csv; `JOBS=N` as above, `PARASITICS=rc` for the RC netlists |
-| `make signoff` | `make layout`, then `signoff run` on signoff/khotile.toml and signoff/bpf_biquad.toml |
+| `make merged` | `make layout`, then the block's capacitance extraction by `signoff extract` (signoff/bpf_biquad_raw.toml) with each group of identical parallel fingers written as one device with m (scripts/merge_fingers.py), into build/merged/bpf_biquad.spice, which the block's benches simulate |
+| `make top-wiring` | `make layout`, then the wiring capacitance of the top's routes on bp and lp (scripts/net_wiring.py), written to sizing/data/top_wiring.csv for the sizing |
+| `make signoff` | `make layout` and `make merged`, then `signoff run` on signoff/khotile.toml and signoff/bpf_biquad.toml |
 | `make all` | the same as `make signoff` |
 
 .ci/run does the set-up, the tests, the sizing, the layout, the layout check
