@@ -5,7 +5,8 @@
 * conductance of 1e-13 S on every node (gshunt) holds both. The same
 * shunt as rshunt took about 12 s at every analysis of the extracted
 * block, and the Sparse solver took four times as long as KLU there.
-* The transient testbenches keep rshunt, which is faster in a transient.
+* The transient testbenches keep rshunt, which is faster in a transient,
+* and so does the noise testbench, as ngspice has no noise analysis with KLU.
 .option gshunt=1e-13 klu
 
 * supply, code and power-down

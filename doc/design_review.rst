@@ -13,11 +13,11 @@ benches and the layout check's cases (K4 to K8), by the review after the
 library's sign-off (F1 and F2), by the tests of the fix of F2 (K9),
 by the layout and extraction of the OTA unit (O1 to O6), by the
 layout of the bias, vcm, logic and park cells (C1 to C7), by the
-review after the extracted cells (H1 to H3) and by the re-size that
-followed it (H4).
+review after the extracted cells (H1 to H3), by the re-size that
+followed it (H4) and by the layout and extraction of the block (E1 to E7).
 Each row gives the fix now in the design and the testbench or run that covers
 it, and the severity is as the reviewers graded it. B1, W1 and B2 were graded
-here, and so were K1 to K9, O1 to O6 and C1 to C7. The severities of H1 to H3 are the reviewers', and H4 was graded here. Unless a row says otherwise, its figures come from one
+here, and so were K1 to K9, O1 to O6 and C1 to C7. The severities of H1 to H3 are the reviewers', and H4 and E1 to E7 were graded here. Unless a row says otherwise, its figures come from one
 `signoff run signoff/bpf_biquad.toml` on the schematic with the sizes of
 the matching re-size (M1) and the wake-up measurement of the fix of B1.
 
@@ -815,3 +815,73 @@ the matching re-size (M1) and the wake-up measurement of the fix of B1.
        signoff/bpf_biquad.toml`; the attempts in doc/bpf_biquad.rst
        (Results on the schematic); tests/benches/test_tuning.py holds the
        sizing's model with the schematic's own unit to the schematic.
+   * - **E1.** The RC netlist that signoff extracts for the whole block
+       has no operating point that ngspice finds. Its 14,356 resistors
+       run from 1 mohm to 1e15 ohm, and the 606 above 100 Mohm lie nearly
+       all on vss, between device bulk terminals through the substrate.
+       At tt the ac testbench's first operating point ran into signoff's
+       30-minute time-out in gmin stepping (rshunt and Sparse). With gshunt
+       and KLU, dynamic gmin, true gmin and source stepping all failed,
+       and the run was stopped at 15 minutes.
+     - high
+     - None in the netlist. The block is judged on signoff's capacitance
+       extraction (E3), and the RC row stands in signoff/pending
+       (layout:bpf_biquad_rc). The cells keep their RC netlists, whose own
+       benches converge.
+     - The attempts in doc/ci.md (The extracted block's testbenches).
+   * - **E2.** A shunt on every node as rshunt cost about 12 s at each
+       analysis of the extracted block, whatever the solver: an operating
+       point from a nodeset took 43 s with it and Sparse, 13 s with it and
+       KLU, and 0.6 s with KLU and no shunt. Without any shunt the centre dummy of
+       the array (E6) leaves the matrix singular.
+     - medium
+     - The testbenches that only solve operating points and AC sweeps
+       (ac, mismatch, op) take 1e-13 S as gshunt with KLU. The noise
+       testbench keeps rshunt, as ngspice has no noise analysis with KLU,
+       and so do the transient testbenches (dutycycle, thd, supply): with gshunt and KLU the first 0.52 ms of the duty-cycle
+       transient ran over ten minutes against 44 s.
+     - The runs in doc/ci.md (The extracted block's testbenches).
+   * - **E3.** The extraction writes one MOS device for each finger, 1,554
+       for the block against 402 distinct devices, and device evaluation
+       is most of the simulation time.
+     - medium
+     - ``make merged`` writes each group of parallel fingers with the same
+       terminals, drain and source areas and sizes as one device with m
+       (scripts/merge_fingers.py), and signoff/bpf_biquad.toml signs the
+       block off on that netlist (extracted), which LVS matches against
+       the schematic. The merged netlist's operating point takes 9.7 s
+       against 35 s.
+     - tests/scripts/test_merge_fingers.py; a second simulation of the ac
+       testbench at tt on both netlists gave the same f0 and Q at all
+       eight codes, loaded and unloaded, to 1 part in 1e5.
+   * - **E4.** The top's routes put 52.69 fF on bp and 65.60 fF on lp,
+       over the sizing's allowance of 50 fF.
+     - low
+     - sizing/data/top_wiring.csv holds both figures (``make
+       top-wiring``), and the sizing takes the larger of each and the
+       allowance. The capacitor counts stay at 8 and 24 units, and the
+       sizing's worst f0 at code 7 moves from 3.321 to 3.313 MHz.
+     - tests/scripts/test_net_wiring.py, including a hand figure of the bp
+       routes from the tech's area and fringe capacitance.
+   * - **E5.** The block takes 147,456 um2 against the stretch row's
+       40,000 um2. The eight OTA units alone take 83,720 um2, 10,465 um2
+       each against the plan's 3,625.
+     - low
+     - None. The pair is not shortened for area, and the row is printed
+       as unmet (stretch:area).
+     - bpf_biquad.area_um2 of `signoff run signoff/bpf_biquad.toml`.
+   * - **E6.** The top plate of the array's centre dummy is enclosed by
+       the top-plate straps of the units around it, so no wire can tie it
+       to a rail, and it has no DC path.
+     - low
+     - The schematic holds the same dummy (cap_ring in
+       netlists/bpf_biquad.spice), and every block testbench has a shunt
+       on every node (E2).
+     - LVS of bpf_biquad in `signoff run signoff/bpf_biquad.toml`.
+   * - **E7.** The sizing models the vcm decoupling as vcm_ref's 28 units,
+       while the block also holds the array's ring of 32 units on vcm.
+     - low
+     - None yet. The ring lowers the vcm feedback that the model predicts,
+       so the model's Q rise from vcm is an upper bound. The rows are
+       judged on the extracted block, which holds both.
+     - The extracted rows of `signoff run signoff/bpf_biquad.toml`.

@@ -695,3 +695,56 @@ check, ac 192 s, thd 133 s and supply 32 s; the duty-cycle bench took
 459 s in the study above. Why the duty-cycle bench runs longer on the new
 sizes was not studied. The whole run stays inside the 58 minutes of the
 plan.
+
+## The extracted block's testbenches
+
+The block's testbenches run on its extraction, and the first runs of the
+ac testbench at tt took far longer than on the schematic. The runs below
+were made by hand from the decks that `signoff sim` leaves, one ngspice
+process each (`ngspice -b`, one thread), on the 8-core machine with other
+work on it, so a time can be up to twice its CPU time. Each deck holds the
+ac testbench's two copies of the block at code 4 and tt.
+
+| netlist and options | analysis | time |
+|---|---|---|
+| RC, rshunt, Sparse (the testbench as it was) | the ac testbench, eight codes | over 30 min, signoff's time-out, still in gmin stepping |
+| RC, gshunt and KLU | operating point | every stepping failed, stopped at 15 min |
+| capacitance only, rshunt, Sparse | operating point, then AC | 50 s and 59 s, 868 iterations each |
+| capacitance only, rshunt, Sparse, nodeset from the solution | operating point, 12 iterations | 43 s |
+| capacitance only, rshunt, KLU, the same nodeset | operating point | 13 s |
+| capacitance only, KLU, the same nodeset, no shunt | operating point | 0.6 s |
+| capacitance only, KLU, no shunt, no nodeset | operating point | singular at the array's centre dummy, every stepping failed |
+| capacitance only, gshunt, Sparse | operating point | 32 s |
+| capacitance only, gshunt, KLU | operating point, 602 iterations | 35 s |
+| capacitance only with fingers merged, gshunt, KLU | operating point, 746 iterations | 9.7 s |
+
+Three things set the time. rshunt costs about 12 s at every analysis of
+the extracted block, whatever the solver, and the ac testbench makes one
+analysis per code and copy. The extraction writes one MOS device per
+finger, 1,554 for the block, and evaluating them is most of each
+iteration, so ``make merged`` writes each group of identical parallel
+fingers as one device with m (402 in all). And the RC netlist's resistors
+span 1 mohm to 1e15 ohm (design review E1), so its operating point is
+not found at all. The block is therefore judged on the merged capacitance
+extraction, and the RC row stays open (layout:bpf_biquad_rc in
+signoff/pending).
+
+The shunt matters in the other direction in a transient. The first
+0.52 ms of the duty-cycle transient (supply ramp and the first wake) took:
+
+| netlist | rshunt, Sparse | gshunt, KLU |
+|---|---|---|
+| schematic | 44 s, 1,772 time points, 8,725 iterations | over 10 min, stopped |
+| merged extraction | 48 s, 1,940 time points, 8,285 iterations | over 10 min, stopped |
+
+So the testbenches that solve only operating points and AC sweeps (ac,
+mismatch, op) take gshunt with KLU, and the transient ones (dutycycle,
+thd, supply) keep rshunt and Sparse. So does the noise testbench, because
+ngspice has no noise analysis with KLU. On the merged extraction
+a transient costs about what it costs on the schematic.
+
+A second simulation of the ac testbench at tt on the merged and on the
+raw capacitance extraction gave the same f0 and Q at all eight codes,
+loaded and unloaded, to 1 part in 1e5 (f0 at code 0 loaded 0.89917 and
+0.89918 MHz, Q at code 4 loaded 2.8317 on both). The merged run took
+2.0 minutes and the raw one 5.5.
