@@ -1,13 +1,11 @@
 * ac: f0 and Q of bpf_biquad at every code, unloaded and at full port load
 
-* The first iteration of every operating point finds a singular matrix,
-* and the centre dummy of the capacitor array has no DC path. A
-* conductance of 1e-13 S on every node (gshunt) holds both. The same
-* shunt as rshunt took about 12 s at every analysis of the extracted
-* block, and the Sparse solver took four times as long as KLU there.
-* The transient testbenches keep rshunt, which is faster in a transient,
-* and so does the noise testbench, as ngspice has no noise analysis with KLU.
-.option gshunt=1e-13 klu
+* The first iteration of every operating point finds a singular matrix.
+* At the cold corners the solver then kept a pivot order with ten times
+* the fill-in, and each operating point took 13 s instead of 3 s. A
+* 10 Tohm shunt on every node prevents both and adds 1e-13 S. KLU, tried
+* in its place, failed to converge at cold_headroom.
+.option rshunt=1e13
 
 * supply, code and power-down
 Vdd vdd 0 dc {vdd}

@@ -11,8 +11,6 @@
 * step, by up to 5 % at tt between trtol 7 and 2.333. The trapezoidal
 * rule at trtol 2.333 holds every wake-up within 2 % of the same run at a
 * third of that tolerance.
-* The shunt stays rshunt: as gshunt with KLU, which the ac bench uses, the
-* first 0.52 ms of the transient ran over ten minutes against 44 s.
 .option method=trap trtol=2.333 reltol=1e-5 rshunt=1e13 abstol=1e-14
 
 * run selection: AC (both 0), the duty cycle (first 1) or the long power-down (second 1)

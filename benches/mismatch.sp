@@ -1,7 +1,7 @@
 * mismatch: f0 and Q of bpf_biquad at codes 4, 0 and 7 for one mismatch sample
 
-* 1e-13 S on every node and KLU, as in the ac bench, for the cold corners
-.option gshunt=1e-13 klu
+* 10 Tohm on every node, as in the ac bench, for the cold corners
+.option rshunt=1e13
 
 * supply, code and power-down
 Vdd vdd 0 dc {vdd}

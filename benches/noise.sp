@@ -1,7 +1,6 @@
 * noise: input-referred noise of bpf_biquad at code 4 from f0/2 to 2 f0
 
-* 10 Tohm on every node for the cold corners, as rshunt, since ngspice has
-* no noise analysis with the KLU solver that the ac bench uses
+* 10 Tohm on every node, as in the ac bench, for the cold corners
 .option rshunt=1e13
 
 * supply, code 4 and power-down

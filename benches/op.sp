@@ -1,7 +1,8 @@
 * op: operating point of bpf_biquad at code 4, inputs on vcm, full load
 
-* 1e-13 S on every node and KLU, as in the ac bench
-.option gshunt=1e-13 klu
+* 10 Tohm on every node, as in the ac bench, for the top plate of the
+* array's centre dummy, which has no DC path
+.option rshunt=1e13
 
 * supply, code 4, enabled
 Vdd vdd 0 dc {vdd}

@@ -1,6 +1,6 @@
 * supply: current at code 7 and in power-down after a transient from code 7
 
-* 10 Tohm on every node (rshunt, for the transient): with the M2 rows' end
+* 10 Tohm on every node, as in the ac deck: with the M2 rows' end
 * dummies on rs, the operating point at fs_cold failed every stepping
 .option method=gear reltol=1e-5 rshunt=1e13
 

@@ -1,6 +1,6 @@
 * thd: distortion of bp for 200 mVpp differential at f0, codes 0, 4 and 7
 
-* 10 Tohm on every node (rshunt, for the transient), for the cold corners, whose
+* 10 Tohm on every node, as in the ac bench, for the cold corners, whose
 * operating points took five times as long without it
 .option rshunt=1e13
 

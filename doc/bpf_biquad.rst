@@ -175,6 +175,61 @@ pair drain                      2.515 V
 pair source                     0.899 V
 ==============================  ==========
 
+Results on the extracted block
+------------------------------
+
+signoff/bpf_biquad.toml judges every row on the block's own extraction:
+signoff's capacitance extraction of the laid-out top, with each group of
+identical parallel fingers written as one device (``make merged``, design
+review E3). The RC extraction has no operating point that ngspice finds
+(design review E1) and stands open in signoff/pending. The figures are
+from `signoff run signoff/bpf_biquad.toml -j 6` on the layout of this
+issue, with the ac and mismatch testbenches on gshunt and KLU and the
+others on rshunt. f0 and Q are given unloaded and at the full port load
+(unloaded / loaded).
+
+==============  ===============  ===============  ===========  ===============  ===========  ==========  ======================
+corner          f0 code 0 (MHz)  f0 code 7 (MHz)  Q code 4     idd code 7 (uA)  idd pd (uA)  wake (us)   THD code 0 / 4 / 7 (%)
+==============  ===============  ===============  ===========  ===============  ===========  ==========  ======================
+tt              1.049 / 0.899    4.687 / 4.012    2.31 / 2.83  146.7            0.0215       3.62        0.16 / 0.28 / 0.30
+slow_rc         0.848 / 0.733    3.793 / 3.274    2.23 / 2.70  144.7            0.0109       3.35        0.13 / 0.22 / 0.24
+fast_rc         1.330 / 1.128    5.929 / 5.019    2.43 / 3.02  143.1            0.0533       2.87        0.22 / 0.38 / 0.44
+hot_current     1.127 / 0.965    5.040 / 4.314    2.35 / 2.89  212.1            0.0622       2.88        0.13 / 0.21 / 0.22
+cold_headroom   0.891 / 0.770    3.976 / 3.435    2.19 / 2.65  100.1            0.0007       3.21        0.20 / 0.31 / 0.35
+cold_linearity  0.994 / 0.852    4.433 / 3.794    2.31 / 2.83  96.9             0.0028       4.47        0.25 / 0.38 / 0.43
+hot_leakage     1.261 / 1.070    5.628 / 4.765    2.67 / 3.33  202.9            0.1677       4.17        0.18 / 0.29 / 0.30
+sf_hot          0.856 / 0.739    3.831 / 3.305    2.24 / 2.71  143.5            0.0340       3.12        0.14 / 0.23 / 0.24
+fs_cold         1.315 / 1.115    5.864 / 4.962    2.45 / 3.04  143.9            0.0106       3.17        0.22 / 0.38 / 0.43
+==============  ===============  ===============  ===========  ===============  ===========  ==========  ======================
+
+Each row's worst figure on the extracted block, beside the schematic's of
+the re-size on the extracted cells (Results on the schematic, which
+predates the array's ring in the schematic):
+
+=====================  ==================  ===============================  ===============================
+row                    limit               extracted block                  schematic
+=====================  ==================  ===============================  ===============================
+f0_code0               at most 1.5 MHz     1.3295 MHz, fast_rc, met         1.571 MHz, fast_rc, missed
+f0_code7               at least 3.0 MHz    3.2738 MHz, slow_rc, met         3.621 MHz, slow_rc, met
+q_mid                  2 to 4              2.194 cold_headroom to           1.62 cold_headroom to
+                                           3.329 hot_leakage, met           2.32 hot_leakage, missed
+idd_top                at most 300 uA      212.1 uA, hot_current, met       212.1 uA, hot_current, met
+idd_pd                 at most 2 uA        0.168 uA, hot_leakage, met       0.168 uA, hot_leakage, met
+wake_up                at most 5 us        4.468 us, cold_linearity, met    2.69 us, cold_linearity, met
+thd                    at most 1 %         0.437 %, fast_rc, met            0.16 %, fast_rc, met
+f0_spread (stretch)    at most 2 %         1.76 %, tt, met                  1.54 %, tt, met
+noise_in (stretch)     at most 250 uVrms   see Noise                        532 uVrms, tt, missed
+area (stretch)         at most 40,000 um2  147,456 um2, missed              not laid out
+=====================  ==================  ===============================  ===============================
+
+Every binding row holds on the extracted block, and the two that missed on
+the schematic hold with margin: f0 at code 0 by 11 % and Q at code 4 by
+0.19 over its floor of 2 and 0.67 under its ceiling of 4. The wake-up and THD rows read worse
+extracted than on the schematic, and the wake-up has the least margin,
+0.53 us at cold_linearity. The extracted bias starts about 0.6 us later
+than its schematic (design review C3), and the wake-up at that corner
+carries it.
+
 Results on the schematic
 ------------------------
 

@@ -830,16 +830,19 @@ the matching re-size (M1) and the wake-up measurement of the fix of B1.
        benches converge.
      - The attempts in doc/ci.md (The extracted block's testbenches).
    * - **E2.** A shunt on every node as rshunt cost about 12 s at each
-       analysis of the extracted block, whatever the solver: an operating
-       point from a nodeset took 43 s with it and Sparse, 13 s with it and
-       KLU, and 0.6 s with KLU and no shunt. Without any shunt the centre dummy of
-       the array (E6) leaves the matrix singular.
+       analysis of the raw extraction of the block, whatever the solver:
+       an operating point from a nodeset took 43 s with it and Sparse,
+       13 s with it and KLU, and 0.6 s with KLU and no shunt. Without any
+       shunt the centre dummy of the array (E6) leaves the matrix
+       singular.
      - medium
-     - The testbenches that only solve operating points and AC sweeps
-       (ac, mismatch, op) take 1e-13 S as gshunt with KLU. The noise
-       testbench keeps rshunt, as ngspice has no noise analysis with KLU,
-       and so do the transient testbenches (dutycycle, thd, supply): with gshunt and KLU the first 0.52 ms of the duty-cycle
-       transient ran over ten minutes against 44 s.
+     - The cost goes with the devices of the raw extraction: on the merged
+       netlist (E3) an operating point takes 10.0 s with rshunt and Sparse
+       and 9.7 s with gshunt and KLU. Every testbench keeps rshunt and
+       Sparse. gshunt with KLU was tried and dropped: on the schematic at
+       tt it failed every stepping at code 2, and it slowed the first
+       0.52 ms of the duty-cycle transient from 44 s to over ten minutes.
+       ngspice also has no noise analysis with KLU.
      - The runs in doc/ci.md (The extracted block's testbenches).
    * - **E3.** The extraction writes one MOS device for each finger, 1,554
        for the block against 402 distinct devices, and device evaluation

@@ -131,10 +131,14 @@ khotile corners:
 
 ## bpf_biquad
 
-The biquad's schematic is netlists/bpf_biquad.spice, and signoff/bpf_biquad.toml
-judges it. Until the block is laid out, that configuration has no layout, so
-signoff holds the schematic to every row of the specification (the items
-ROW/schematic) while the rows themselves stay open. The testbenches are plain
+The biquad's schematic is netlists/bpf_biquad.spice, and its layout is
+layout/bpf_biquad.tcl, which places eight ota_unit, bias, vcm_ref, logic,
+park, kt_caparray and the two lead resistors and wires them (doc/bpf_biquad.rst,
+Block layout). signoff/bpf_biquad.toml passes DRC and LVS of the top and
+judges every row of the specification on the block's capacitance extraction
+with its parallel fingers merged (`make merged`), at the nine corners. The
+RC extraction has no operating point that ngspice finds, so that row stands
+in signoff/pending (design review E1). The testbenches are plain
 ngspice decks in benches/:
 
 | bench | figures | what it does |
@@ -143,11 +147,11 @@ ngspice decks in benches/:
 | supply | idd_code7_ua, idd_pd_ua | supply current at code 7, and after a transient from code 7 into power-down |
 | thd | thd_pct, once for each of codes 0, 4 and 7 | 200 mVpp differential at f0, the second to fifth harmonic of bp - vcm over six whole periods after eleven to settle; benches/thd.py |
 | dutycycle | wake_us, once for each of five wake-ups | supply ramp with pd high, four enables at 1 kHz at codes 0, 7, 4 and 0, and one enable at code 0 from the power-down operating point, each with a tone at its code's f0 for 15 us; benches/dutycycle.py finds when the envelope last enters 1 dB of its own settled level |
-| op | node voltages and bias currents | operating point at code 4, for the block description |
+| op | node voltages and bias currents | operating point at code 4 on the schematic, for the block description and the tests; its device probes need the schematic, so signoff does not run it |
 | mismatch | f0_mhz, q_code4, f0_code0_mhz, f0_code7_mhz | AC at codes 4, 0 and 7 at the full port load, run by signoff with 40 mismatch seeds at tt for the stretch row f0_spread; benches/mismatch.py |
 | noise | vn_in_uvrms, vn_out_uvrms and the share of each device group | input-referred noise of bp - vcm from f0/2 to 2 f0 at code 4, at the full port load; benches/noise.py |
 
-Five cells of the block are laid out, each by its own script in layout/:
+The five cells of the block are laid out ahead of the top, each by its own script in layout/:
 ota_unit, the OTA unit that the block places eight times, and the bias,
 vcm_ref, logic and park cells. ota_unit is built from a segmented ABBA
 pair in an iso ring, the switched 2:1:2:4 tail mirror with its four
@@ -177,22 +181,26 @@ benches/vcm_compare.py if a vcm figure at tt moves by more than 10 mV.
 doc/bpf_biquad.rst gives the figures and the cells' floorplans, drawn by
 `make pictures`.
 
-The configuration also plants three faults in copies of the netlist
-(tests/faults): a doubled core-to-tail mirror ratio must fail f0 at code 0,
-a removed start-up device the wake-up, and the pd_on buffer tied to its
-enabled level the power-down current.
+The configuration also plants three faults in copies of the layout and the
+netlist alike (tests/faults), each rebuilt, matched and extracted before its
+row is run: a doubled core-to-tail mirror ratio must fail f0 at code 0, a
+removed start-up device the wake-up, and the pd_on buffer tied to its
+enabled level the power-down current. Four more faults in the top's own
+cells must fail the layout check run on bpf_biquad.gds: a gap in a unit's
+tail ring, an ABBA finger off its slot, two array units swapped and a load
+mirror's outputs off centre.
 
-The sizes are set on the extracted cells, not on the schematic: `make
-cells-extracted` runs the ac bench with the five cells' extracted
-netlists and writes doc/cells_extracted/, where f0 and Q hold the
-re-size's targets at the nine corners. On the schematic, whose OTA unit
-lags less and loads its inputs less, Q at code 4 and f0 at code 0 miss,
-so the biquad's run ends in SIGNOFF OPEN with those two rows and the
-doubled-mirror fault in signoff/pending (doc/bpf_biquad.rst, Results on
-the schematic).
+The sizes are set on the extracted cells and the top's measured wiring:
+`make cells-extracted` runs the ac bench with the five cells' extracted
+netlists and writes doc/cells_extracted/, and `make top-wiring` measures
+the wiring of the top's routes on bp and lp for the sizing. On the
+extracted block every binding row holds at the nine corners
+(doc/bpf_biquad.rst, Results on the extracted block). The biquad's run
+ends in SIGNOFF OPEN on the rows of signoff/pending.
 
 You can run one bench at one corner while you design, for example
-`signoff sim signoff/bpf_biquad.toml ac --corner slow_rc --schematic`. The
+`signoff sim signoff/bpf_biquad.toml ac --corner slow_rc --schematic`, or
+without `--schematic` on the merged extraction after `make merged`. The
 results of the last full run are in doc/bpf_biquad.rst.
 
 To time every simulator run of a sign-off, start it under the sampler and

@@ -737,11 +737,11 @@ The shunt matters in the other direction in a transient. The first
 | schematic | 44 s, 1,772 time points, 8,725 iterations | over 10 min, stopped |
 | merged extraction | 48 s, 1,940 time points, 8,285 iterations | over 10 min, stopped |
 
-So the testbenches that solve only operating points and AC sweeps (ac,
-mismatch, op) take gshunt with KLU, and the transient ones (dutycycle,
-thd, supply) keep rshunt and Sparse. So does the noise testbench, because
-ngspice has no noise analysis with KLU. On the merged extraction
-a transient costs about what it costs on the schematic.
+On the merged netlist the shunt costs nothing measurable: an operating
+point takes 10.0 s with rshunt and Sparse, 877 iterations, against 9.7 s
+with gshunt and KLU. gshunt with KLU also failed every stepping on the
+schematic at tt and code 2, and ngspice has no noise analysis with KLU, so
+every testbench keeps rshunt and Sparse, as on the schematic.
 
 A second simulation of the ac testbench at tt on the merged and on the
 raw capacitance extraction gave the same f0 and Q at all eight codes,
