@@ -184,8 +184,9 @@ identical parallel fingers written as one device (``make merged``, design
 review E3). The RC extraction has no operating point that ngspice finds
 (design review E1) and stands open in signoff/pending. The figures are
 from `signoff run signoff/bpf_biquad.toml -j 6` on the layout of this
-issue, with the ac and mismatch testbenches on gshunt and KLU and the
-others on rshunt. f0 and Q are given unloaded and at the full port load
+issue, in which the ac and mismatch testbenches ran with the same
+1e-13 S as gshunt and KLU in place of rshunt and Sparse (design review
+E2). f0 and Q are given unloaded and at the full port load
 (unloaded / loaded).
 
 ==============  ===============  ===============  ===========  ===============  ===========  ==========  ======================
@@ -790,32 +791,39 @@ jogs with the units under them.
 Faults
 ------
 
-signoff/bpf_biquad.toml plants three faults in copies of the schematic,
-each a patch in tests/faults. In the last run each failed its row:
+signoff/bpf_biquad.toml plants three spec faults, each one patch in
+tests/faults to the layout script and the netlist alike, so that signoff
+rebuilds the layout and the merged extraction (``make layout merged``),
+matches it in LVS and runs the row on the extracted block. In the fault
+runs of `signoff run signoff/bpf_biquad.toml -j 6` on this layout:
 
-====================  ==================  ============================================
-fault                 row                 figure with the fault
-====================  ==================  ============================================
-doubled_bias_mirror   f0_code0/schematic  1.881 MHz at fast_rc, 7 of 18 values over 1.5
-removed_startup       wake_up/schematic   10 us at every corner, the settled envelope
-                                          83 to 114 dB under the AC level
-pd_gate_tied_on       idd_pd/schematic    211.9 uA at hot_current, every corner over 2
-====================  ==================  ============================================
+====================  ========  ==============================================
+fault                 row       figure with the fault
+====================  ========  ==============================================
+doubled_bias_mirror   f0_code0  1.8834 MHz at fast_rc, 7 of 18 values over 1.5
+removed_startup       wake_up   10 us, every wake-up at tt and slow_rc, the
+                                corners that had finished when the run was
+                                stopped
+pd_gate_tied_on       idd_pd    212.1 uA at hot_current, every corner over 2
+====================  ========  ==============================================
+
+Four more faults plant a layout-check case in the top's own cells, each a
+patch in tests/faults: a p+ tile cut from the tail ring of ota_unit
+(top_ring_gap, named at each of its eight places in the block), one A
+finger of the unit's pair moved 40 nm (top_abba_off_centroid), a C1 and a
+C2 unit of the array swapped (top_caparray_swap) and the outputs of the
+load mirror of dp moved off centre (top_mirror_off_centroid). Each must
+make `checks/layout_check.py` on bpf_biquad.gds fail with the line that its
+[[fault]] entry gives.
 
 Status
 ------
 
-The sizes are set on the extracted cells: with them, the cells-extracted
-run holds f0 and Q inside the re-size's targets at the nine corners,
-loaded and unloaded (doc/cells_extracted/table.md). On the schematic, Q
-at code 4 (1.62 to 2.32) and f0 at code 0 (1.571 MHz at fast_rc) miss,
-and both rows stand in signoff/pending with the fault doubled_bias_mirror
-that f0 at code 0 judges; the other binding rows hold at the nine corners,
-and the faults removed_startup and pd_gate_tied_on are caught. The
-stretch row f0_spread is met (1.54 %) and noise_in is missed (532 uVrms at
-tt, 608 uVrms at hot_leakage). The OTA
-unit, bias, vcm_ref, logic and park cells are laid out and pass DRC, LVS
-and extraction. The extracted bias starts about 0.6 us later than its
-schematic, which the wake_up row will carry once the block is extracted.
-The capacitor array of the block and the top come in later issues, and
-signoff/pending lists every open row.
+The block is laid out and passes DRC and LVS, and every binding row holds
+at the nine corners on its merged capacitance extraction (Results on the
+extracted block). The RC extraction has no operating point that ngspice
+finds, and that row stands open (layout:bpf_biquad_rc). The stretch row
+f0_spread is met (1.76 %), noise_in is missed (500.7 uVrms at tt on the
+extraction) and area is missed (147,456 um2). The extracted bias starts
+about 0.6 us later than its schematic, and the wake-up row carries it with
+0.53 us of margin. signoff/pending lists every open row.

@@ -26,8 +26,12 @@ SECTION = re.compile(r"^\w+: \w+$")
 AC_PART = {"* duty cycle from power-up": "quit\n* duty cycle from power-up"}
 
 # options that the decks gained after the cost cuts, given to the old ones
-# so that only the cuts are compared
-OPTIONS = {"dutycycle": {".option method=gear reltol=1e-5 rshunt=1e13":
+# so that only the cuts are compared; the shunt of the ac and thd decks
+# holds the array's centre dummy, whose top plate has no DC path
+SHUNT = {"* supply, code and power-down":
+         ".option rshunt=1e13\n\n* supply, code and power-down"}
+OPTIONS = {"ac": SHUNT, "thd": SHUNT,
+           "dutycycle": {".option method=gear reltol=1e-5 rshunt=1e13":
                          ".option method=gear reltol=1e-5 rshunt=1e13 "
                          "abstol=1e-14", **AC_PART}}
 

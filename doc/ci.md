@@ -717,10 +717,11 @@ ac testbench's two copies of the block at code 4 and tt.
 | capacitance only, gshunt, Sparse | operating point | 32 s |
 | capacitance only, gshunt, KLU | operating point, 602 iterations | 35 s |
 | capacitance only with fingers merged, gshunt, KLU | operating point, 746 iterations | 9.7 s |
+| capacitance only with fingers merged, rshunt, Sparse | operating point, 877 iterations | 10.0 s |
 
 Three things set the time. rshunt costs about 12 s at every analysis of
-the extracted block, whatever the solver, and the ac testbench makes one
-analysis per code and copy. The extraction writes one MOS device per
+the raw extraction, whatever the solver, and the ac testbench makes one
+analysis per code. The extraction writes one MOS device per
 finger, 1,554 for the block, and evaluating them is most of each
 iteration, so ``make merged`` writes each group of identical parallel
 fingers as one device with m (402 in all). And the RC netlist's resistors
@@ -748,3 +749,31 @@ raw capacitance extraction gave the same f0 and Q at all eight codes,
 loaded and unloaded, to 1 part in 1e5 (f0 at code 0 loaded 0.89917 and
 0.89918 MHz, Q at code 4 loaded 2.8317 on both). The merged run took
 2.0 minutes and the raw one 5.5.
+
+## The plan for the extracted block
+
+The OTA unit's own bench ran 10.9 times as long extracted (RC) as on its
+schematic, which planned the block's benches at over an hour. On the
+merged capacitance extraction the ratio is far smaller, because the
+merged netlist holds as many devices as the schematic (402 against about
+410) and each iteration costs about the same (5.8 against 5.0 ms in the
+duty-cycle transient above). One `signoff run signoff/bpf_biquad.toml
+-j 6` on this layout, on the 8-core machine with other work on it, took
+for the spec check 1,218 s, of which:
+
+| bench | time per corner on the extraction, from its run folder's file times | on the schematic, before |
+|---|---|---|
+| ac | 61 to 137 s | 43 s |
+| dutycycle | 413 to 722 s | about 180 s |
+| supply | 20 to 27 s | about 7 s |
+
+The duty-cycle bench is most of it, and it runs twice, in the spec check
+and in the fault removed_startup, which is cheaper because the block
+never wakes. With every corner, code, row and fault kept, the biquad's
+run on two cores comes to about 60 minutes for the spec check and about
+25 for the faults, and the whole of .ci/run to about 100 minutes: over the
+plan's 58 minutes and within the 120 minutes that a run may take. The
+stage times of the run on a clean clone are in the closing note of this
+issue. No corner, code, row or fault was dropped to shorten it; the next
+place to win time back is the duty-cycle transient on the extraction,
+which takes about 2.5 times its schematic's and was not studied further.
