@@ -181,12 +181,12 @@ Results on the extracted block
 signoff/bpf_biquad.toml judges every row on the block's own extraction:
 signoff's capacitance extraction of the laid-out top, with each group of
 identical parallel fingers written as one device (``make merged``, design
-review E3). The RC extraction has no operating point that ngspice finds
-(design review E1) and stands open in signoff/pending. The figures are
-from `signoff run signoff/bpf_biquad.toml -j 6` on the layout of this
-issue, in which the ac and mismatch testbenches ran with the same
-1e-13 S as gshunt and KLU in place of rshunt and Sparse (design review
-E2). f0 and Q are given unloaded and at the full port load
+review E3). The RC extraction found no operating point with the
+testbenches' shunt (design review E1) and stands open in signoff/pending. The figures are
+from the stage biquad of .ci/run on a clean clone of 433eb77, which ended
+in SIGNOFF PASS. An earlier `signoff run signoff/bpf_biquad.toml -j 6`,
+with the ac and mismatch testbenches on gshunt and KLU in place of rshunt
+and Sparse, gave the same figures. f0 and Q are given unloaded and at the full port load
 (unloaded / loaded).
 
 ==============  ===============  ===============  ===========  ===============  ===========  ==========  ======================
@@ -794,16 +794,14 @@ Faults
 signoff/bpf_biquad.toml plants three spec faults, each one patch in
 tests/faults to the layout script and the netlist alike, so that signoff
 rebuilds the layout and the merged extraction (``make layout merged``),
-matches it in LVS and runs the row on the extracted block. In the fault
-runs of `signoff run signoff/bpf_biquad.toml -j 6` on this layout:
+matches it in LVS and runs the row on the extracted block. In the stage
+biquad of .ci/run on a clean clone of 433eb77, each failed its row:
 
 ====================  ========  ==============================================
 fault                 row       figure with the fault
 ====================  ========  ==============================================
 doubled_bias_mirror   f0_code0  1.8834 MHz at fast_rc, 7 of 18 values over 1.5
-removed_startup       wake_up   10 us, every wake-up at tt and slow_rc, the
-                                corners that had finished when the run was
-                                stopped
+removed_startup       wake_up   10 us, the window length, at every corner
 pd_gate_tied_on       idd_pd    212.1 uA at hot_current, every corner over 2
 ====================  ========  ==============================================
 
@@ -814,16 +812,17 @@ finger of the unit's pair moved 40 nm (top_abba_off_centroid), a C1 and a
 C2 unit of the array swapped (top_caparray_swap) and the outputs of the
 load mirror of dp moved off centre (top_mirror_off_centroid). Each must
 make `checks/layout_check.py` on bpf_biquad.gds fail with the line that its
-[[fault]] entry gives.
+[[fault]] entry gives, and in the same run all seven faults were caught.
 
 Status
 ------
 
 The block is laid out and passes DRC and LVS, and every binding row holds
 at the nine corners on its merged capacitance extraction (Results on the
-extracted block). The RC extraction has no operating point that ngspice
-finds, and that row stands open (layout:bpf_biquad_rc). The stretch row
+extracted block). The RC extraction found no operating point with the
+testbenches' shunt, and that row stands open (layout:bpf_biquad_rc). The stretch row
 f0_spread is met (1.76 %), noise_in is missed (500.7 uVrms at tt on the
 extraction) and area is missed (147,456 um2). The extracted bias starts
 about 0.6 us later than its schematic, and the wake-up row carries it with
-0.53 us of margin. signoff/pending lists every open row.
+0.53 us of margin. `signoff run signoff/bpf_biquad.toml` ends in SIGNOFF
+PASS, and signoff/pending lists the project's open rows.

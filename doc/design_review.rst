@@ -816,18 +816,25 @@ the matching re-size (M1) and the wake-up measurement of the fix of B1.
        (Results on the schematic); tests/benches/test_tuning.py holds the
        sizing's model with the schematic's own unit to the schematic.
    * - **E1.** The RC netlist that signoff extracts for the whole block
-       has no operating point that ngspice finds. Its 14,356 resistors
-       run from 1 mohm to 1e15 ohm, and the 606 above 100 Mohm lie nearly
-       all on vss, between device bulk terminals through the substrate.
+       found no operating point with the testbenches' shunt of 1e-13 S.
        At tt the ac testbench's first operating point ran into signoff's
-       30-minute time-out in gmin stepping (rshunt and Sparse). With gshunt
-       and KLU, dynamic gmin, true gmin and source stepping all failed,
-       and the run was stopped at 15 minutes.
+       30-minute time-out in gmin stepping (rshunt and Sparse). With
+       gshunt and KLU, dynamic gmin, true gmin and source stepping all
+       failed, and the run was stopped at 15 minutes. Its 14,356 resistors
+       run from 1 mohm to 1e15 ohm; the 606 above 100 Mohm lie nearly all
+       on vss, in parallel with low paths.
      - high
-     - None in the netlist. The block is judged on signoff's capacitance
-       extraction (E3), and the RC row stands in signoff/pending
-       (layout:bpf_biquad_rc). The cells keep their RC netlists, whose own
-       benches converge.
+     - Not done on the block. A study on the cells-extracted RC netlists
+       (branch rc-wip, not merged) found the cause: the source node of
+       each input-pair segment that the code turns off is held by leakage
+       alone, and in the RC netlist it is several pieces joined by 1 to
+       2 mohm of shared diffusion, which Newton cannot resolve at 1e-13 S
+       (the stepping's floor was 1.85e-13 S). There, rshunt=1e12 with KLU
+       brings in all 72 operating points of the ac bench, and moves f0 by
+       -0.08 to -0.22 % and Q by +0.02 to +0.39 % against capacitance
+       only. The block is judged on signoff's capacitance extraction
+       (E3), and the RC row stands in signoff/pending
+       (layout:bpf_biquad_rc).
      - The attempts in doc/ci.md (The extracted block's testbenches).
    * - **E2.** A shunt on every node as rshunt cost about 12 s at each
        analysis of the raw extraction of the block, whatever the solver:

@@ -724,9 +724,10 @@ the raw extraction, whatever the solver, and the ac testbench makes one
 analysis per code. The extraction writes one MOS device per
 finger, 1,554 for the block, and evaluating them is most of each
 iteration, so ``make merged`` writes each group of identical parallel
-fingers as one device with m (402 in all). And the RC netlist's resistors
-span 1 mohm to 1e15 ohm (design review E1), so its operating point is
-not found at all. The block is therefore judged on the merged capacitance
+fingers as one device with m (402 in all). And the RC netlist's operating point is not found with the
+testbenches' shunt of 1e-13 S: the source nodes of the pair segments that
+the code turns off are held by leakage alone and split into pieces
+joined by 1 to 2 mohm (design review E1). The block is therefore judged on the merged capacitance
 extraction, and the RC row stays open (layout:bpf_biquad_rc in
 signoff/pending).
 
@@ -773,7 +774,37 @@ never wakes. With every corner, code, row and fault kept, the biquad's
 run on two cores comes to about 60 minutes for the spec check and about
 25 for the faults, and the whole of .ci/run to about 100 minutes: over the
 plan's 58 minutes and within the 120 minutes that a run may take. The
-stage times of the run on a clean clone are in the closing note of this
-issue. No corner, code, row or fault was dropped to shorten it; the next
+run on a clean clone is below. No corner, code, row or fault was dropped to shorten it; the next
 place to win time back is the duty-cycle transient on the extraction,
 which takes about 2.5 times its schematic's and was not studied further.
+
+## Stage times with the extracted block
+
+`.ci/run` on a clean clone of 433eb77, with an empty HOME, CI=true, no
+stdin and `taskset -c 2,3`, passed in 4,905 s. Both configurations ended
+in SIGNOFF PASS. A study of the RC netlists ran on cores 4 and 5 for most
+of the run.
+
+| stage | time | plan group | group's budget |
+|---|---|---|---|
+| install and tests | 442 s | pytest, layout check | 240 s |
+| sizing | 61 s | install and build | 300 s |
+| layout | 25 s | install and build | |
+| layout check | 30 s | pytest, layout check | |
+| khotile cells | 99 s | khotile cells | 360 s |
+| merged netlist | 27 s | biquad DRC, LVS, extraction | 480 s |
+| biquad, DRC, LVS and extraction of the block and five cells | 359 s | biquad DRC, LVS, extraction | |
+| biquad, spec | 2228 s | | |
+| of it mismatch and noise | 241 s | mismatch (40 seeds) and noise | 300 s |
+| biquad, faults (three spec faults, four layout-check faults) | 1438 s | signoff faults | 840 s |
+| ota, bias and vcm benches with their compares | 196 s | biquad benches | |
+| biquad benches in all | 2183 s | biquad benches | 960 s |
+| total | 4905 s | | 3480 s |
+
+Three groups are over their budgets. The benches and the faults run on the
+block's extraction now, and the duty-cycle bench is most of both. Of the
+faults, removed_startup took 1412 s, doubled_bias_mirror 441 s and
+pd_gate_tied_on 75 s, from their own logs. The tests took 442 s against
+263 s on afab108; the new tests of this issue take under a second, and
+the rest was not studied. The run stays within the 120 minutes that a run
+may take, with every corner, code, row and fault kept.
