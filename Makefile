@@ -70,10 +70,10 @@ merged: layout
 	$(PYTHON) scripts/merge_fingers.py build/merged/raw/bpf_biquad.spice build/merged/bpf_biquad.spice
 
 # wiring of the top's routes on bp and lp for the sizing
-top-wiring: layout
+top-wiring: merged
 	@rm -rf build/top_wiring
-	signoff extract signoff/bpf_biquad.toml bpf_biquad ota_unit park --to build/top_wiring
-	$(PYTHON) scripts/net_wiring.py build/top_wiring/bpf_biquad.spice \
+	signoff extract signoff/bpf_biquad.toml ota_unit park --to build/top_wiring
+	$(PYTHON) scripts/net_wiring.py build/merged/raw/bpf_biquad.spice \
 		--cell ota_unit=build/top_wiring/ota_unit.spice --cell park=build/top_wiring/park.spice \
 		--csv sizing/data/top_wiring.csv
 

@@ -765,8 +765,8 @@ block                      147,456      40,000
 Wiring on bp and lp
 ~~~~~~~~~~~~~~~~~~~
 
-``make top-wiring`` extracts the block and its ota_unit and park cells,
-and scripts/net_wiring.py sums the capacitance from each net to every
+``make top-wiring`` takes the block's capacitance extraction of ``make
+merged`` and extracts its ota_unit and park cells, and scripts/net_wiring.py sums the capacitance from each net to every
 other net in the block, less what the cells hold of it in their own
 extraction. The rest is the top's routes, which the sizing allows 50 fF
 on each net for.

@@ -70,7 +70,7 @@ listed in signoff/pending, which is not a sign-off.
 | `make unit-figures` | `make layout`, then the ota bench at every corner on the extracted OTA unit and the caparray bench at tt on the extracted array, whose figures the sizing reads (sizing/data/extracted.csv); `JOBS=N` sets the cores (2 by default) |
 | `make cells-extracted` | `make layout`, then the ac bench of bpf_biquad at the nine corners with ota_unit, bias, vcm_ref, logic and park extracted (capacitance only by default) and the array's wiring on bp and lp; writes doc/cells_extracted/table.md and values.csv; `JOBS=N` as above, `PARASITICS=rc` for the RC netlists |
 | `make merged` | `make layout`, then the block's capacitance extraction by `signoff extract` (signoff/bpf_biquad_raw.toml) with each group of identical parallel fingers written as one device with m (scripts/merge_fingers.py), into build/merged/bpf_biquad.spice, which the block's benches simulate |
-| `make top-wiring` | `make layout`, then the wiring capacitance of the top's routes on bp and lp (scripts/net_wiring.py), written to sizing/data/top_wiring.csv for the sizing |
+| `make top-wiring` | `make merged`, then the extraction of ota_unit and park and the wiring capacitance of the top's routes on bp and lp (scripts/net_wiring.py), written to sizing/data/top_wiring.csv for the sizing |
 | `make signoff` | `make layout` and `make merged`, then `signoff run` on signoff/khotile.toml and signoff/bpf_biquad.toml |
 | `make all` | the same as `make signoff` |
 
