@@ -254,7 +254,8 @@ sf_hot          0.984 / 0.830    4.332 / 3.656    1.64 / 2.09  143.5            
 fs_cold         1.553 / 1.275    6.796 / 5.579    1.68 / 2.22  143.9            0.0104
 ==============  ===============  ===============  ===========  ===============  ===========
 
-Two rows miss on the schematic, and both stand in signoff/pending: Q at
+In that run two rows missed on the schematic, and both held once the
+block was judged on its extraction (Results on the extracted block): Q at
 code 4 reads 1.62 (cold_headroom, unloaded) to 2.32 against 2 to 4, and f0
 at code 0 reads 1.571 MHz at fast_rc and 1.553 MHz at fs_cold (unloaded)
 against 1.5 MHz. f0 at code 7 holds with 3.621 MHz at slow_rc (loaded),
@@ -288,9 +289,9 @@ on both: about 5 % more capacitance brings the schematic's code 0 under
 1.5 MHz and leaves the extracted code 7 at about 3.10 MHz, over the row's
 3.0 MHz but under the 3.12 MHz target. With Q missed either way, the sizes
 keep the targets on the extracted cells (design review H4). The fault
-doubled_bias_mirror is judged by the f0 code 0 row and can show nothing
-while that row misses on the clean schematic, so it is listed in
-signoff/pending as well.
+doubled_bias_mirror was judged by the f0 code 0 row, which missed on the
+clean schematic, so it could show nothing there. On the extracted block
+the row holds and the fault is caught (Faults).
 
 At tt, codes 0, 4 and 7, the sizing code with the schematic's own OTA
 unit (its model's lag, no extracted wiring) predicts the schematic's f0

@@ -809,10 +809,11 @@ the matching re-size (M1) and the wake-up measurement of the fix of B1.
        1.61 extracted; three lead lengths (9.9, 7.5 and 5.0 um) gave
        schematic Q 1.62, 1.71 and 1.81 against extracted Q 3.64, 3.91 and
        4.23. The sizes keep the targets on the extracted cells, which the
-       block is built from; the two rows and the fault stand in
-       signoff/pending until the rows are judged on the extracted block.
-     - q_mid/schematic and f0_code0/schematic of `signoff run
-       signoff/bpf_biquad.toml`; the attempts in doc/bpf_biquad.rst
+       block is built from. Judged on the extracted block, both rows
+       hold and the fault is caught, so the rows and the fault have left
+       signoff/pending.
+     - The extracted rows and the fault doubled_bias_mirror of `signoff
+       run signoff/bpf_biquad.toml` (Results on the extracted block); the attempts in doc/bpf_biquad.rst
        (Results on the schematic); tests/benches/test_tuning.py holds the
        sizing's model with the schematic's own unit to the schematic.
    * - **E1.** The RC netlist that signoff extracts for the whole block
