@@ -3,10 +3,13 @@ bpf_biquad
 
 bpf_biquad is a tunable gm-C bandpass biquad for a 3.3 V rail on IHP SG13G2.
 It is the two-integrator loop of four OTAs (G1 to G4) and two grounded
-capacitors, C1 on bp and C2 on lp. With C1 = C2 = C and G2 = G4 = G, the
-centre frequency is f0 = G/(2 pi C), Q = G/G3 and the peak gain is G1/G3.
-You set f0 with code0 to code2, which switch the active unit pairs of every
-OTA from 2 at code 0 to 9 at code 7, and f0 scales with that count.
+capacitors, C1 on bp and C2 on lp. In the ideal loop with G2 = G4 = G, the
+centre frequency is f0 = G/(2 pi sqrt(C1 C2)), Q = (G/G3) sqrt(C1/C2) and
+the peak gain is G1/G3, which is 1 in the block. On the extracted block the
+units' excess phase lowers the loop's damping, so the peak gain lies above
+G1/G3 and Q departs from the ideal value. You set f0 with code0 to code2,
+which switch the active unit pairs of every OTA from 2 at code 0 to 9 at
+code 7, and f0 scales with that count.
 
 ===  ============  ======  ====================
 OTA  input (+, -)  output  role
@@ -36,7 +39,10 @@ bp is an unbuffered integrating node, and a load beyond the table moves f0
 and Q. C1 and the vcm decoupling are sized with the full load. Every
 testbench of the block runs at full load, and the ac testbench runs
 unloaded as well. You should read bp against vcm, because both follow
-supply ripple alike.
+slow changes of the supply alike. Supply ripple near f0 is not rejected.
+C1 and C2 are split between vdd and vss, so ripple drives a current into bp
+and lp that the loop shapes as it does its input. The specification has no
+supply-rejection row, and no testbench drives vdd with AC.
 
 Every row below is judged at each of the nine locked corners.
 

@@ -14,10 +14,11 @@ library's sign-off (F1 and F2), by the tests of the fix of F2 (K9),
 by the layout and extraction of the OTA unit (O1 to O6), by the
 layout of the bias, vcm, logic and park cells (C1 to C7), by the
 review after the extracted cells (H1 to H3), by the re-size that
-followed it (H4) and by the layout and extraction of the block (E1 to E7).
+followed it (H4), by the layout and extraction of the block (E1 to E7)
+and by a check of the block's guide against its extraction (D1).
 Each row gives the fix now in the design and the testbench or run that covers
 it, and the severity is as the reviewers graded it. B1, W1 and B2 were graded
-here, and so were K1 to K9, O1 to O6 and C1 to C7. The severities of H1 to H3 are the reviewers', and H4 and E1 to E7 were graded here. Unless a row says otherwise, its figures come from one
+here, and so were K1 to K9, O1 to O6 and C1 to C7. The severities of H1 to H3 are the reviewers', and H4, E1 to E7 and D1 were graded here. Unless a row says otherwise, its figures come from one
 `signoff run signoff/bpf_biquad.toml` on the schematic with the sizes of
 the matching re-size (M1) and the wake-up measurement of the fix of B1.
 
@@ -896,3 +897,8 @@ the matching re-size (M1) and the wake-up measurement of the fix of B1.
        so the model's Q rise from vcm is an upper bound. The rows are
        judged on the extracted block, which holds both.
      - The extracted rows of `signoff run signoff/bpf_biquad.toml`.
+   * - **D1.** The guide gave the peak gain as G1/G3 and said bp and vcm
+       follow supply ripple alike. The extraction holds neither.
+     - low
+     - Narrowed to the ideal loop and slow supply changes.
+     - None. No testbench drives vdd with AC.
